@@ -1,0 +1,9 @@
+# The weakloop sizing tool, loaded by tclsh, xschem and Magic.
+
+namespace eval weakloop {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+source [file join [file dirname [info script]] hand.tcl]
+
+package provide weakloop 0.1
