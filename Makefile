@@ -28,7 +28,7 @@ build/hand/lpf1.spice: $(HAND) $(TOOL)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym $(HAND) $(TOOL) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	tclsh tcl/write_hand.tcl $(HAND) /dev/null
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; $(LOAD_HAND)' -o $(@D) -N $*.spice $< > build/netlist/$*.xschem.log 2>&1
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; $(LOAD_HAND)' -o $(@D) -N $*.spice $< > build/netlist/$*.xschem.log 2>&1
 	@if grep -n '?' $@; then echo "$@: a value did not resolve"; rm -f $@; exit 1; fi
 
 build/netlist/wl_lpf1.spice: xschem/wl_quad.sym xschem/wl_cap.sym xschem/wl_quad.sch xschem/wl_cap.sch
