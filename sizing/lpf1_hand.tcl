@@ -25,15 +25,18 @@ set cmim_edge     4e-17     ;# F/um, kit typical
 # INTERNAL RAIL (sg13_hv_pmos diode from vdd)
 set rail_w    20
 set rail_l    1
+set rail_fingers 2
 
 # IA SOURCE (sg13_hv_pmos self-cascode mirror)
 set pmirror_w     2
 set pmirror_l     8
 set pcascode_w    16
 set pcascode_l    4
+set pcascode_fingers 2
 
 # IB SINK (sg13_hv_nmos self-cascode mirror)
 set nmirror_w     2
 set nmirror_l     8
 set ncascode_w    16
 set ncascode_l    4
+set ncascode_fingers 2

@@ -6,11 +6,11 @@ namespace eval weakloop::hand {
         fc 0 a 0 c 0 n 1 temp -273.15 iin 0 vout 0
         loop_w 0 loop_l 0 loop_units 0 loop_fingers 0
         cap_units 0 cmim_area 0 cmim_edge 0
-        rail_w 0 rail_l 0
-        pmirror_w 0 pmirror_l 0 pcascode_w 0 pcascode_l 0
-        nmirror_w 0 nmirror_l 0 ncascode_w 0 ncascode_l 0
+        rail_w 0 rail_l 0 rail_fingers 0
+        pmirror_w 0 pmirror_l 0 pcascode_w 0 pcascode_l 0 pcascode_fingers 0
+        nmirror_w 0 nmirror_l 0 ncascode_w 0 ncascode_l 0 ncascode_fingers 0
     }
-    variable counts {loop_units loop_fingers cap_units}
+    variable counts {loop_units loop_fingers cap_units rail_fingers pcascode_fingers ncascode_fingers}
 }
 
 # READ

@@ -1,0 +1,82 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BOLTZMANN_PER_CHARGE = 8.617333262e-5
+NEEDED = ("f3db_hz", "vsg_span_v", "c_hand_f", "hand_ib", "hand_a", "ia_headroom_v")
+CURRENT_SPAN = 4.0  # the deck reads Vsg at a Ib / 2 and 2 a Ib
+HEADROOM_VT = 8
+HEADROOM_EXTRA_V = 0.1
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_values(text, names=NEEDED):
+    """The last value printed under each name; a missing or unreadable one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if match and match[1].lower() in names:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"{name} is missing from the bench's log")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"{name} = {found[name]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{name} = {found[name]} is not finite")
+    return values
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_PER_CHARGE * (celsius + 273.15)
+
+
+def slope_factor(vsg_span, vt):
+    return vsg_span / (vt * math.log(CURRENT_SPAN))
+
+
+def hand_corner_hz(a, ib, n, vt, c):
+    return a * ib / (2 * math.pi * n * vt * c)
+
+
+def error_pct(measured, predicted):
+    if predicted <= 0 or measured <= 0:
+        raise BenchError(f"frequencies must be positive, not {measured} and {predicted}")
+    return 100.0 * (measured / predicted - 1.0)
+
+
+def figures(values, celsius):
+    vt = thermal_voltage(celsius)
+    n = slope_factor(values["vsg_span_v"], vt)
+    hand = hand_corner_hz(values["hand_a"], values["hand_ib"], n, vt, values["c_hand_f"])
+    need = HEADROOM_VT * vt + HEADROOM_EXTRA_V
+    return {"n_ib": n, "f3db_hand_hz": hand, "f3db_error_pct": error_pct(values["f3db_hz"], hand),
+            "ia_headroom_need_v": need, "ia_headroom_margin_v": values["ia_headroom_v"] - need}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+        values = read_values((folder / "run.log").read_text())
+        for name, value in figures(values, celsius).items():
+            print(f"{name} = {value:.6g}")
+    except KeyError as missing:
+        print(f"lpf1_post: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+    except (OSError, ValueError, BenchError) as error:
+        print(f"lpf1_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed once before design work began, and each finding below changed it. This table carries every finding into the project and names the test or run that holds it. Most of those tests belong to parts that are not built yet, and each such part has its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - With the first plan's biases (150 nA input, 100 nA IDC a section) section 2's lossless state sits at 0 nA at tt and 27 C, and section 1 clips near 10 nA of input.
+     - high
+     - The class A conditions are part of the sizing, which refuses a sizing that breaks them. Each section gets its own input DC bias, and the supply budget was rebuilt at about 650 nA.
+     - Not written yet: the tool test that refuses the first plan's biases (weakloop size), and the bench that prints the smallest state current at 1.2 times the 1% THD amplitude at every corner.
+   * - R2
+     - A pole inside a two-integrator loop removes damping. One node at C/20 in each integrator gives a channel Q of 6.3, and Magic's IHP extraction leaves out every n-well capacitance.
+     - high
+     - A loop-phase budget, Q times the sum of (Cp/C)(Ib/I) at most 0.1 at the bcs capacitor, and a Q current of (1 + 1/Q + sum) Ib, with well capacitance added from the kit's diode values.
+     - Not written yet: the loop-phase check on the extracted netlist with its tests, and the q, tune_q_low and tune_q_high rows at the fast corner. The missing well capacitance stands in signoff/pending as a row starting with 'tool:'.
+   * - R3
+     - The first plan's 43 dB rested on a swing that the class A path cannot carry, and an earlier wording of the definition referred the noise to the input frequency by frequency.
+     - high
+     - The limits divide the integrated output noise by the gain at fc where that gain is below one. Noise comes from ngspice .noise over fc/4 to 4 fc with the output device's shot and flicker noise, and the output is section 2's output device itself.
+     - Not written yet: the dr bench at every corner, and the noise integral compared once with a flat spectrum.
+   * - R4
+     - A tuning range fixed in volts loses about a third of its decades from -40 C to 85 C, so ff at 85 C with bcs passives stops at 297 Hz. Widening it puts the slow corner where each 32/2 PMOS leaks 4 to 12 pA and 1/Q moves by 2 to 9%.
+     - high
+     - The tuning input is a fraction of an on-chip span that scales with Vt. Leakage into each capacitor node stays below 3 pA at 85 C, with cascodes holding Vsd low and off branches held off by gate drive. The corner study adds ff at 85 C with bcs passives.
+     - Not written yet: the tune bench at every corner, the corner study at the crossings, and the characteriser's leakage columns at 85 C.
+   * - R5
+     - At ss and 85 C a fixed 10 pA to 2 nA fit window returns n = 1.76 to 1.81 against a local 1.64, and the prediction sits 7 to 11% low.
+     - medium
+     - The fit window starts at 100 times the corner's current at Vgs = 0, every sized geometry is characterised as wired, and n is given at the Ib and the IDC level.
+     - Not written yet: the fit test on a synthetic exponential with a leakage floor, and the slow corner's row of the characterisation. The lpf1_ac bench already takes n locally at the Ib level from a replica loop device at each corner.
+   * - R6
+     - rhigh at 85 C sits 12.6% below its wcs sheet value, so a prediction from sheet values is off by +22% at the slow corner and -18% at the fast one.
+     - medium
+     - rppd by default, and the prediction takes the resistor from an operating point at the corner's temperature.
+     - Not written yet: fc_error at the slow and fast corners, and the characteriser's resistor column compared with a hand calculation from the kit's tc1 and tc2.
+   * - R7
+     - A crossing run such as the slow corner at -40 C would read the 85 C prediction.
+     - medium
+     - Predictions are keyed by process, temperature, supply and passives, and a combination that was not characterised is an error that names it.
+     - Not written yet: the post-script test with an uncharacterised temperature and the one with two corners in both orders. The lpf1_ac post script already takes Vt from SIGNOFF_TEMP, not from the corner's name.
+   * - R8
+     - Halving a capacitor through the sizing record moves the prediction with it, halving a section 2 capacitor moves the peak by only 0.9 to 2.4%, and a widened loop device cannot fail fc_spread.
+     - medium
+     - Patches touch the schematic and the layout generator, never the record, and the halved capacitor is one of section 1's. The widened device keeps its fc_spread entry as an expected miss, and a second entry must fail the locked row fc_band.
+     - Not written yet: signoff's faults check with all entries. Each entry is added with the part that it tests, and until then stands in signoff/pending.
+   * - R9
+     - With hv NMOS at 2.8% per pair the first plan's Q-path sizes give sigma(Q)/Q of 14.5 to 18.7% against the 10% stretch row.
+     - medium
+     - At most 1.8% error at each capacitor node, which needs Q-path NMOS near 550 um2 and PMOS near 400 um2. The area budget carries them.
+     - Not written yet: the q_spread row over 40 samples.
+   * - R10
+     - In the thesis chapter's first-order cell built in PMOS (Current-Mode Filterbank Frontend, section 3.7) the capacitor node sits 176 mV below the loop's rail, which leaves no room for a cascoded source.
+     - high
+     - The loop and its capacitor are referred to an internal rail about 0.5 V below vdd, and every current source into a capacitor node keeps at least 8 Vt plus 100 mV of headroom.
+     - wl_lpf1 is built this way. Its lpf1_ac bench prints the Ia source's headroom, and the row lpf1_headroom holds it above 8 Vt plus 100 mV at the five corners after extraction. Not written yet: the operating-point bench for every current source of the channel, and its runs at the crossings.

@@ -1,0 +1,129 @@
+import math
+import tomllib
+
+import pytest
+
+import lpf1_post
+from conftest import ROOT
+
+FIXTURE = ROOT / "tests/fixtures/lpf1_ac_tt_schematic.txt"
+
+
+def row(name):
+    config = tomllib.loads((ROOT / "signoff/channel.toml").read_text())
+    return next(spec for spec in config["spec"] if spec["name"] == name)
+
+
+def inside(value, spec):
+    return spec["min"] <= value <= spec["max"]
+
+
+def inside_min(value, spec):
+    return spec["min"] <= value
+
+
+# HAND CALCULATION
+# From the fixture: Vsg span 55.7104 mV over a 4:1 current step, 27 C.
+# Vt = 25.8649 mV, n = 55.7104 / (25.8649 x ln 4) = 1.5537,
+# f = 1.25948 nA / (2 pi x 1.5537 x 25.8649 mV x 4.99853 pF) = 997.9 Hz,
+# error = 945.491 / 997.9 - 1 = -5.25 %.
+def test_figures_match_hand_calculation():
+    values = lpf1_post.read_values(FIXTURE.read_text())
+    found = lpf1_post.figures(values, 27.0)
+    assert found["n_ib"] == pytest.approx(1.5537, abs=2e-4)
+    assert found["f3db_hand_hz"] == pytest.approx(997.9, abs=0.2)
+    assert found["f3db_error_pct"] == pytest.approx(-5.25, abs=0.01)
+
+
+# Vdd - V(z) = 739.38 mV; 8 x 25.8649 mV + 100 mV = 306.92 mV; margin 432.46 mV
+def test_headroom_matches_hand_calculation():
+    found = lpf1_post.figures(lpf1_post.read_values(FIXTURE.read_text()), 27.0)
+    assert found["ia_headroom_need_v"] == pytest.approx(0.30692, abs=1e-5)
+    assert found["ia_headroom_margin_v"] == pytest.approx(0.43246, abs=1e-4)
+
+
+@pytest.mark.parametrize("excess, expected", [(0.001, True), (-0.001, False)])
+def test_headroom_just_inside_and_outside(excess, expected):
+    values = lpf1_post.read_values(FIXTURE.read_text())
+    values["ia_headroom_v"] = 8 * lpf1_post.thermal_voltage(85.0) + 0.1 + excess
+    margin = lpf1_post.figures(values, 85.0)["ia_headroom_margin_v"]
+    assert inside_min(margin, row("lpf1_headroom")) is expected
+
+
+def test_temperature_sense():
+    # n comes from the span over Vt, so n falls as the corner warms and n Vt, hence f, stays put
+    values = lpf1_post.read_values(FIXTURE.read_text())
+    cold, hot = lpf1_post.figures(values, -40.0), lpf1_post.figures(values, 85.0)
+    assert cold["n_ib"] / hot["n_ib"] == pytest.approx(358.15 / 233.15, rel=1e-9)
+    assert cold["f3db_hand_hz"] == pytest.approx(hot["f3db_hand_hz"], rel=1e-12)
+
+
+# LIMIT OF THE ROW, BOTH SIGNS
+@pytest.mark.parametrize("ratio, expected", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_error_just_inside_and_outside(ratio, expected):
+    error = lpf1_post.error_pct(ratio * 1000.0, 1000.0)
+    assert inside(error, row("lpf1_f3db_error")) is expected
+
+
+def test_error_sense():
+    assert lpf1_post.error_pct(1100.0, 1000.0) == pytest.approx(10.0)
+    assert lpf1_post.error_pct(900.0, 1000.0) == pytest.approx(-10.0)
+
+
+def test_error_needs_positive_frequencies():
+    with pytest.raises(lpf1_post.BenchError):
+        lpf1_post.error_pct(1000.0, 0.0)
+
+
+# MISSING AND GARBLED INPUT
+def test_missing_value_fails():
+    text = "\n".join(line for line in FIXTURE.read_text().splitlines() if "f3db_hz" not in line)
+    with pytest.raises(lpf1_post.BenchError, match="f3db_hz is missing"):
+        lpf1_post.read_values(text)
+
+
+def test_garbled_value_fails():
+    text = FIXTURE.read_text().replace("9.454912e+02", "9.45x912e+02")
+    with pytest.raises(lpf1_post.BenchError, match="not a number"):
+        lpf1_post.read_values(text)
+
+
+def test_failed_measure_fails():
+    text = FIXTURE.read_text().replace("9.454912e+02", "failed")
+    with pytest.raises(lpf1_post.BenchError, match="f3db_hz = failed"):
+        lpf1_post.read_values(text)
+
+
+def test_nan_fails():
+    text = FIXTURE.read_text().replace("4.9985347343e-12", "nan")
+    with pytest.raises(lpf1_post.BenchError, match="not finite"):
+        lpf1_post.read_values(text)
+
+
+def run_main(monkeypatch, tmp_path, log=None, temp="27"):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if temp is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    return lpf1_post.main()
+
+
+def test_main_prints_figures(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, FIXTURE.read_text()) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert math.isclose(float(printed["f3db_error_pct"]), -5.25, abs_tol=0.01)
+
+
+def test_main_without_log_fails(monkeypatch, tmp_path):
+    assert run_main(monkeypatch, tmp_path, None) == 1
+
+
+def test_main_without_temperature_fails(monkeypatch, tmp_path):
+    assert run_main(monkeypatch, tmp_path, FIXTURE.read_text(), temp=None) == 1
+
+
+def test_main_with_garbled_temperature_fails(monkeypatch, tmp_path):
+    assert run_main(monkeypatch, tmp_path, FIXTURE.read_text(), temp="warm") == 1

@@ -1,0 +1,40 @@
+import tomllib
+
+from conftest import ROOT
+
+PLAN_CELLS = ["wl_quad", "wl_mirror", "wl_cap", "wl_lpf1", "wl_section_q4", "wl_section_q1", "wl_channel", "wl_bias", "wl_top"]
+PLAN_FAULTS = ["cap_halved", "q_mirror", "input_bias_5x", "loop_widened_spread", "loop_widened_band",
+               "guard_ring_removed", "dummy_removed", "log_truncated"]
+
+
+def pending_keys():
+    lines = (ROOT / "signoff/pending").read_text().splitlines()
+    return [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
+
+
+def config():
+    return tomllib.loads((ROOT / "signoff/channel.toml").read_text())
+
+
+def test_every_plan_cell_is_built_or_pending():
+    built = config()["library"]["cells"]
+    for cell in PLAN_CELLS:
+        listed = f"plan:cell:{cell}" in pending_keys()
+        assert (cell in built) != listed, cell
+        if cell in built:
+            assert (ROOT / f"layout/{cell}.tcl").is_file(), cell
+            assert (ROOT / f"xschem/{cell}.sch").is_file(), cell
+
+
+def test_every_plan_fault_is_entered_or_pending():
+    entered = [fault.get("name", "") for fault in config().get("fault", [])]
+    for fault in PLAN_FAULTS:
+        assert (fault in entered) != (f"plan:fault:{fault}" in pending_keys()), fault
+
+
+def test_keys_are_unique_and_have_reasons():
+    keys = pending_keys()
+    assert len(keys) == len(set(keys))
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            assert len(line.split()) >= 4, line
