@@ -1,4 +1,4 @@
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 HAND := sizing/lpf1_hand.tcl

@@ -6,27 +6,30 @@ weakloop::hand::publish sizing/lpf1_hand.tcl
 set side $::wl(cap_side)
 set plate_margin 0.6       ;# generator's Metal5 beyond MIM
 set contact_inset 0.2      ;# generator's TopMetal1 inside MIM
-set gap_x 2.0              ;# MIM to MIM across the columns
-set gap_y 5.0              ;# MIM to MIM across the rows, room for the spine
+set gap_x 2.0              ;# MIM to MIM between the columns
+set gap_y 5.0              ;# MIM to MIM between the rows, holds the spines
 set spine 2.0
-set hub_overlap 2.0
+set hub_overlap 2.0        ;# hub over each plate corner, both ways
 set pad 2.14
 set cut 1.5
-set pad_x -32.5
-set pad_y 3.5
+set column_space 1.8       ;# TopMetal1 plate to the port column
+set port_space 1.4         ;# Metal5 island of top to the bottom spine
 
 set pitch_x [expr {$side + $gap_x}]
 set pitch_y [expr {$side + $gap_y}]
 set plate_half [expr {$side / 2.0 + $plate_margin}]
+set pad_half [expr {$pad / 2.0}]
+set cut_half [expr {$cut / 2.0}]
 set top_inner_x [expr {$gap_x / 2.0 + $contact_inset}]
 set top_inner_y [expr {$gap_y / 2.0 + $contact_inset}]
 set bot_inner_x [expr {$gap_x / 2.0 - $plate_margin}]
 set bot_inner_y [expr {$gap_y / 2.0 - $plate_margin}]
-set pad_half [expr {$pad / 2.0}]
-set cut_half [expr {$cut / 2.0}]
+set pad_x [expr {-($gap_x / 2.0 + $side - $contact_inset + $column_space + $pad_half)}]
+set pad_y [expr {$spine / 2.0 + $port_space + $pad_half}]
+set west [expr {$pad_x - $pad_half}]
 
-# The cell's lower left corner is moved to the origin.
-set origin_x [expr {$pad_half - $pad_x}]
+# Coordinates are written from the array centre and moved so that the cell starts at the origin.
+set origin_x [expr {-$west}]
 set origin_y [expr {$pitch_y / 2.0 + $plate_half}]
 
 proc at {value offset} {
@@ -58,17 +61,17 @@ foreach sx {-1 1} {
 }
 
 # TOP PLATE HUB AND SPINE
-# Every unit reaches the hub through one corner of its own plate, so the four paths are alike.
+# Each unit joins the hub at its inner corner only, and the four joints are mirror images.
 rect m6 [expr {-$top_inner_x - $hub_overlap}] [expr {-$top_inner_y - $hub_overlap}] \
     [expr {$top_inner_x + $hub_overlap}] [expr {$top_inner_y + $hub_overlap}]
-rect m6 [expr {$pad_x - $pad_half}] [expr {-$spine / 2.0}] 0 [expr {$spine / 2.0}]
-rect m6 [expr {$pad_x - $pad_half}] [expr {-$spine / 2.0}] [expr {$pad_x + $pad_half}] $pad_y
+rect m6 $west [expr {-$spine / 2.0}] 0 [expr {$spine / 2.0}]
+rect m6 $west [expr {-$spine / 2.0}] [expr {$pad_x + $pad_half}] $pad_y
 
 # BOTTOM PLATE HUB AND SPINE
 rect m5 [expr {-$bot_inner_x - $hub_overlap}] [expr {-$bot_inner_y - $hub_overlap}] \
     [expr {$bot_inner_x + $hub_overlap}] [expr {$bot_inner_y + $hub_overlap}]
-rect m5 [expr {$pad_x - $pad_half}] [expr {-$spine / 2.0}] 0 [expr {$spine / 2.0}]
-rect m5 [expr {$pad_x - $pad_half}] [expr {-$pad_y}] [expr {$pad_x + $pad_half}] [expr {$spine / 2.0}]
+rect m5 $west [expr {-$spine / 2.0}] 0 [expr {$spine / 2.0}]
+rect m5 $west [expr {-$pad_y}] [expr {$pad_x + $pad_half}] [expr {$spine / 2.0}]
 
 # PORT STACKS
 square {m6 m5 m4 m3} $pad_x $pad_y $pad_half
