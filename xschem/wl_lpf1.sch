@@ -4,72 +4,72 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -300 0 0 {name=p1 lab=iin}
-C {ipin.sym} -300 -270 0 0 {name=p2 lab=ia}
-C {ipin.sym} -300 -240 0 0 {name=p3 lab=ib}
-C {opin.sym} -300 -210 0 0 {name=p4 lab=iout}
+C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=iin}
+C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=ia}
+C {devices/iopin.sym} -300 -240 0 0 {name=p3 lab=ib}
+C {devices/iopin.sym} -300 -210 0 0 {name=p4 lab=iout}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=vss}
 C {wl_quad.sym} 200 0 0 0 {name=xloop}
-C {lab_pin.sym} 110 -50 0 0 {name=l1 sig_type=std_logic lab=r}
-C {lab_pin.sym} 110 -30 0 0 {name=l2 sig_type=std_logic lab=iin}
-C {lab_pin.sym} 110 -10 0 0 {name=l3 sig_type=std_logic lab=iin}
-C {lab_pin.sym} 110 10 0 0 {name=l4 sig_type=std_logic lab=z}
-C {lab_pin.sym} 110 30 0 0 {name=l5 sig_type=std_logic lab=iin}
-C {lab_pin.sym} 110 50 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 290 -50 0 0 {name=l7 sig_type=std_logic lab=z}
-C {lab_pin.sym} 290 -30 0 0 {name=l8 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 290 -10 0 0 {name=l9 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 290 10 0 0 {name=l10 sig_type=std_logic lab=r}
-C {lab_pin.sym} 290 30 0 0 {name=l11 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 290 50 0 0 {name=l12 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 170 -90 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 170 90 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 110 -50 0 0 {name=l1 lab=r}
+C {devices/lab_pin.sym} 110 -30 0 0 {name=l2 lab=iin}
+C {devices/lab_pin.sym} 110 -10 0 0 {name=l3 lab=iin}
+C {devices/lab_pin.sym} 110 10 0 0 {name=l4 lab=z}
+C {devices/lab_pin.sym} 110 30 0 0 {name=l5 lab=iin}
+C {devices/lab_pin.sym} 110 50 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 290 -50 0 0 {name=l7 lab=z}
+C {devices/lab_pin.sym} 290 -30 0 0 {name=l8 lab=g3}
+C {devices/lab_pin.sym} 290 -10 0 0 {name=l9 lab=g3}
+C {devices/lab_pin.sym} 290 10 0 0 {name=l10 lab=r}
+C {devices/lab_pin.sym} 290 30 0 0 {name=l11 lab=g3}
+C {devices/lab_pin.sym} 290 50 0 0 {name=l12 lab=iout}
+C {devices/lab_pin.sym} 170 -90 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 170 90 0 0 {name=l14 lab=vss}
 C {wl_cap.sym} 200 250 0 0 {name=xcap}
-C {lab_pin.sym} 140 250 0 0 {name=l15 sig_type=std_logic lab=z}
-C {lab_pin.sym} 260 250 0 0 {name=l16 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 140 250 0 0 {name=l15 lab=z}
+C {devices/lab_pin.sym} 260 250 0 0 {name=l16 lab=r}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=Mrail l="tcleval($::wl(rail_l)u)" w="tcleval($::wl(rail_w)u)" ng="tcleval($::wl(rail_fingers))" m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -270 0 0 {name=l17 sig_type=std_logic lab=r}
-C {lab_pin.sym} 480 -300 0 0 {name=l18 sig_type=std_logic lab=r}
-C {lab_pin.sym} 520 -330 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 -300 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -270 0 0 {name=l17 lab=r}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l18 lab=r}
+C {devices/lab_pin.sym} 520 -330 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 520 -300 0 0 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=Mia1 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -70 0 0 {name=l21 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 480 -100 0 0 {name=l22 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 520 -130 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 -100 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -70 0 0 {name=l21 lab=ya}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l22 lab=ia}
+C {devices/lab_pin.sym} 520 -130 0 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 520 -100 0 0 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=Mia2 l="tcleval($::wl(pcascode_l)u)" w="tcleval($::wl(pcascode_w)u)" ng="tcleval($::wl(pcascode_fingers))" m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 30 0 0 {name=l25 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 480 0 0 0 {name=l26 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 520 -30 0 0 {name=l27 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 520 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l25 lab=ia}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l26 lab=ia}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l27 lab=ya}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=Mia3 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -70 0 0 {name=l29 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 680 -100 0 0 {name=l30 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 720 -130 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 -100 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -70 0 0 {name=l29 lab=yb}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=l30 lab=ia}
+C {devices/lab_pin.sym} 720 -130 0 0 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 720 -100 0 0 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=Mia4 l="tcleval($::wl(pcascode_l)u)" w="tcleval($::wl(pcascode_w)u)" ng="tcleval($::wl(pcascode_fingers))" m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 30 0 0 {name=l33 sig_type=std_logic lab=z}
-C {lab_pin.sym} 680 0 0 0 {name=l34 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 720 -30 0 0 {name=l35 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 720 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l33 lab=z}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l34 lab=ia}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l35 lab=yb}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=Mib2 l="tcleval($::wl(ncascode_l)u)" w="tcleval($::wl(ncascode_w)u)" ng="tcleval($::wl(ncascode_fingers))" m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 0 {name=l37 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 480 200 0 0 {name=l38 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 520 230 0 0 {name=l39 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 520 200 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 170 0 0 {name=l37 lab=ib}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l38 lab=ib}
+C {devices/lab_pin.sym} 520 230 0 0 {name=l39 lab=xa}
+C {devices/lab_pin.sym} 520 200 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 300 0 0 {name=Mib1 l="tcleval($::wl(nmirror_l)u)" w="tcleval($::wl(nmirror_w)u)" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 270 0 0 {name=l41 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 480 300 0 0 {name=l42 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 520 330 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 300 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 270 0 0 {name=l41 lab=xa}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l42 lab=ib}
+C {devices/lab_pin.sym} 520 330 0 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 520 300 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=Mib4 l="tcleval($::wl(ncascode_l)u)" w="tcleval($::wl(ncascode_w)u)" ng="tcleval($::wl(ncascode_fingers))" m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 170 0 0 {name=l45 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 680 200 0 0 {name=l46 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 720 230 0 0 {name=l47 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 720 200 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 170 0 0 {name=l45 lab=g3}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l46 lab=ib}
+C {devices/lab_pin.sym} 720 230 0 0 {name=l47 lab=xb}
+C {devices/lab_pin.sym} 720 200 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=Mib3 l="tcleval($::wl(nmirror_l)u)" w="tcleval($::wl(nmirror_w)u)" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 270 0 0 {name=l49 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 680 300 0 0 {name=l50 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 720 330 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 300 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 270 0 0 {name=l49 lab=xb}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l50 lab=ib}
+C {devices/lab_pin.sym} 720 330 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 720 300 0 0 {name=l52 lab=vss}
