@@ -1,0 +1,480 @@
+lappend auto_path [file normalize tcl]
+package require weakloop
+weakloop::hand::publish sizing/lpf1_hand.tcl
+
+set output build/mag/wl_lpf1.mag
+file delete -force $output
+addpath build/mag
+
+# LAYOUT RULES
+set wire         0.30   ;# metal2 and metal3 width, metal1 bars
+set stub         0.50   ;# metal1 from the rail diode's upper source to the ring
+set via_cut      0.20   ;# Magic via area, one 0.19 cut
+set pad_length   0.50   ;# metal2 landing, above the Mn.d area
+set strap_width  0.16   ;# generator's gate strap
+set ring_diff    0.40   ;# a 0.30 ring fails TGO.f on one side
+set ring_space   0.60   ;# device diffusion or poly to ring diffusion
+set well_over    0.62   ;# n-well beyond the ntap ring
+set column_space 1.50   ;# diffusion to diffusion in a matched pair
+set row_space    0.50   ;# gate strap of the mirror row to the source bar above it
+set bar_drop     0.40   ;# cascode diffusion to its source bar
+set drain_drop   0.60   ;# drain via below the top of its strip
+set rail_space   1.50   ;# cascode row to the rail diode
+set quad_space   1.00   ;# n-well to the edge of the loop
+set cap_space    2.00   ;# loop to capacitor, holds the plate routes
+set bar_step     0.80   ;# pitch of the join bars under the loop
+set stage        1000.0
+
+# GEOMETRY HELPERS
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return [format %.3fum [snap $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Wires run centre to centre and overhang each end by half their width.
+proc vertical {layer x y1 y2} {
+    global wire
+    rect $layer [expr {$x - $wire / 2.0}] [expr {min($y1, $y2) - $wire / 2.0}] \
+        [expr {$x + $wire / 2.0}] [expr {max($y1, $y2) + $wire / 2.0}]
+}
+
+proc horizontal {layer y x1 x2} {
+    global wire
+    rect $layer [expr {min($x1, $x2) - $wire / 2.0}] [expr {$y - $wire / 2.0}] \
+        [expr {max($x1, $x2) + $wire / 2.0}] [expr {$y + $wire / 2.0}]
+}
+
+proc bbox_of {layer} {
+    box values -100um -100um 100um 100um
+    select clear
+    select area $layer
+    set extent [select bbox]
+    select clear
+    return $extent
+}
+
+proc via {x y from to} {
+    global wire via_cut pad_length
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 1} {
+            centred m1 $x $y $wire [expr {$via_cut + 0.01}]
+        }
+        centred via$level $x $y $via_cut $via_cut
+        centred m[expr {$level + 1}] $x $y $wire $pad_length
+    }
+}
+
+# Centres of the labelled ports of a saved cell, in um from its origin
+proc ports_of {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set scale 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)} $text - numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    set ports [dict create]
+    foreach {- x1 y1 x2 y2 name} [regexp -all -line -inline \
+            {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $text] {
+        dict set ports $name [list [expr {($x1 + $x2) * $scale / 2.0}] \
+            [expr {($y1 + $y2) * $scale / 2.0}]]
+    }
+    return $ports
+}
+
+# DEVICES
+proc device {kind w l fingers args} {
+    return [dict merge [sg13g2::${kind}_defaults] [dict create \
+        w $w l $l nf $fingers m 1 guard 0 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0 doports 0] [dict create {*}$args]]
+}
+
+# One device is drawn at the origin to read its diffusion and poly extents, strip centres,
+# strip top and top gate strap, then erased.
+proc probe {kind parameters} {
+    set contact [dict get $sg13g2::ruleset contact_size]
+    set type [expr {[string match *pmos $kind] ? "p" : "n"}]
+    box values 0 0 0 0
+    sg13g2::${kind}_draw $parameters
+    set diff [bbox_of hv${type}diff]
+    set poly [bbox_of poly]
+    lassign [bbox_of hv${type}dc] left - right top
+    lassign [bbox_of pc] - - - gate_top
+    set fingers [dict get $parameters nf]
+    set step [expr {($right - $left - $contact) / $fingers}]
+    set strips {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        lappend strips [snap [expr {$left + $contact / 2.0 + $j * $step}]]
+    }
+    box values -100um -100um 100um 100um
+    erase *
+    select clear
+    return [dict create diff $diff poly $poly strips $strips strip_top $top \
+        strap [expr {$gate_top - $contact / 2.0}]]
+}
+
+# The generator draws only at the origin, so each device is drawn there and moved out to
+# (x, y) in a staging area, and all of them are moved back once placed.
+proc place {kind parameters x y {turn 0}} {
+    global stage
+    box values 0 0 0 0
+    sg13g2::${kind}_draw $parameters
+    box values -100um -100um 100um 100um
+    select area
+    set cx 0.0
+    set cy 0.0
+    if {$turn} {
+        lassign [select bbox] bx1 by1 bx2 by2
+        clockwise 90
+        lassign [select bbox] ax1 ay1 ax2 ay2
+        set cx [expr {$ax1 - $by1}]
+        set cy [expr {$ay1 + $bx2}]
+    }
+    move e [um [expr {$stage + $x - $cx}]]
+    move n [um [expr {$stage + $y - $cy}]]
+    select clear
+}
+
+# MIRROR PAIR
+# Two self-cascode mirrors side by side, cascodes above and every gate strapped on top.
+# The diode column ties its cascode drain to the gates and takes the gate line down to the
+# pin. The output column takes its cascode drain up on metal2 to out_top.
+proc mirror_pair {upper lower diode output ya yb out_top pin_y ring_y} {
+    global wire strap_width bar_drop drain_drop strip_half
+    set upper_strips [dict get $upper strips]
+    set lower_strips [dict get $lower strips]
+    set upper_reach [dict get $upper strip_top]
+    set lower_reach [dict get $lower strip_top]
+    set source_bar [expr {$ya + [lindex [dict get $upper diff] 1] - $bar_drop - $wire / 2.0}]
+    set upper_strap [expr {$ya + [dict get $upper strap]}]
+    set lower_strap [expr {$yb + [dict get $lower strap]}]
+    set drain_via [expr {$ya + $upper_reach - $drain_drop}]
+    set half $strip_half
+    set first [lindex $upper_strips 0]
+    set middle [lindex $upper_strips 1]
+    set last [lindex $upper_strips end]
+    set gate_x [expr {($first + $middle) / 2.0}]
+
+    foreach x [list $diode $output] {
+        # cascode sources
+        foreach s [list $first $last] {
+            rect m1 [expr {$x + $s - $half}] [expr {$source_bar - $wire / 2.0}] \
+                [expr {$x + $s + $half}] [expr {$ya - $upper_reach}]
+        }
+        rect m1 [expr {$x + $first - $half}] [expr {$source_bar - $wire / 2.0}] \
+            [expr {$x + $last + $half}] [expr {$source_bar + $wire / 2.0}]
+
+        # mirror source to the ring, mirror drain to the cascode source
+        set s [expr {$x + [lindex $lower_strips 0]}]
+        rect m1 [expr {$s - $half}] $ring_y [expr {$s + $half}] [expr {$yb - $lower_reach}]
+        set d [expr {$x + [lindex $lower_strips end]}]
+        via $d $yb 1 2
+        via $d $source_bar 1 2
+        vertical m2 $d $yb $source_bar
+
+        # gate line
+        via [expr {$x + $gate_x}] $upper_strap 1 2
+        via [expr {$x + $gate_x}] $lower_strap 1 2
+        vertical m2 [expr {$x + $gate_x}] $upper_strap $lower_strap
+        via [expr {$x + $middle}] $drain_via 1 2
+    }
+
+    # gate straps across the pair
+    set left [expr {min($diode, $output)}]
+    set right [expr {max($diode, $output)}]
+    foreach strap [list $upper_strap $lower_strap] strips [list $upper_strips $lower_strips] {
+        rect m1 [expr {$left + [lindex $strips 0]}] [expr {$strap - $strap_width / 2.0}] \
+            [expr {$right + [lindex $strips end]}] [expr {$strap + $strap_width / 2.0}]
+    }
+
+    # diode tie, output drain, pin line
+    horizontal m2 $drain_via [expr {$diode + $middle}] [expr {$diode + $gate_x}]
+    vertical m2 [expr {$output + $middle}] $drain_via $out_top
+    vertical m2 [expr {$diode + $gate_x}] $lower_strap $pin_y
+}
+
+# Ring on a centreline box. The kit's procedure draws the contacts on a 0.30 diffusion,
+# which is widened here.
+proc ring {x1 y1 x2 y2 diffusion} {
+    global ring_diff
+    set half [expr {$ring_diff / 2.0}]
+    rect $diffusion [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+    rect $diffusion [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    rect $diffusion [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+    rect $diffusion [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    if {$diffusion eq "hvnsd"} {
+        sg13g2::hvnwell_draw
+    } else {
+        sg13g2::hvsubconn_guard_draw
+    }
+}
+
+proc build {} {
+    global wl wire stub via_cut ring_diff ring_space well_over column_space row_space
+    global bar_drop rail_space quad_space cap_space bar_step stage output strip_half
+
+    # HAND NUMBER CHECKS
+    # Each cascode and the rail diode must have exactly one drain strip, in the middle.
+    foreach key {pcascode_fingers ncascode_fingers rail_fingers} {
+        if {$wl($key) != 2} {
+            error "wl_lpf1: the layout draws two fingers for $key, not $wl($key)"
+        }
+    }
+
+    drc off
+    units microns
+    load wl_lpf1
+    set strip_half [expr {[dict get $sg13g2::ruleset contact_size] / 2.0 \
+        + [dict get $sg13g2::ruleset metal_surround]}]
+
+    # DEVICE PROBES
+    set pcascode [device sg13_hv_pmos [expr {double($wl(pcascode_w)) / $wl(pcascode_fingers)}] \
+        $wl(pcascode_l) $wl(pcascode_fingers) botc 0]
+    set pmirror [device sg13_hv_pmos $wl(pmirror_w) $wl(pmirror_l) 1 botc 0]
+    set ncascode [device sg13_hv_nmos [expr {double($wl(ncascode_w)) / $wl(ncascode_fingers)}] \
+        $wl(ncascode_l) $wl(ncascode_fingers) botc 0]
+    set nmirror [device sg13_hv_nmos $wl(nmirror_w) $wl(nmirror_l) 1 botc 0]
+    set rail [device sg13_hv_pmos [expr {double($wl(rail_w)) / $wl(rail_fingers)}] \
+        $wl(rail_l) $wl(rail_fingers)]
+
+    set upper_p [probe sg13_hv_pmos $pcascode]
+    set lower_p [probe sg13_hv_pmos $pmirror]
+    set upper_n [probe sg13_hv_nmos $ncascode]
+    set lower_n [probe sg13_hv_nmos $nmirror]
+    set rail_probe [probe sg13_hv_pmos $rail]
+
+    # SUBCELL PORTS
+    set quad [ports_of build/mag/wl_quad.mag]
+    set cap [ports_of build/mag/wl_cap.mag]
+    foreach name {sa sb sc sd ga gb gc gd da db dc dd vdd vss} {
+        set q($name) [lindex [dict get $quad $name] 0]
+    }
+
+    # ROWS
+    # The two types share the rows, each set by the larger of its two devices.
+    set half_ring [expr {$ring_diff / 2.0}]
+    set ring_bottom [expr {$well_over + $half_ring}]
+    set lower_bottom [expr {min([lindex [dict get $lower_p poly] 1], [lindex [dict get $lower_n poly] 1])}]
+    set lower_strap [expr {max([dict get $lower_p strap], [dict get $lower_n strap])}]
+    set upper_bottom [expr {min([lindex [dict get $upper_p diff] 1], [lindex [dict get $upper_n diff] 1])}]
+    set upper_poly [expr {max([lindex [dict get $upper_p poly] 3], [lindex [dict get $upper_n poly] 3])}]
+    set yb [expr {$ring_bottom + $half_ring + $ring_space - $lower_bottom}]
+    set lower_top [expr {$yb + $lower_strap + ($via_cut + 0.01) / 2.0}]
+    set ya [expr {$lower_top + $row_space + $wire + $bar_drop - $upper_bottom}]
+    set upper_top [expr {$ya + $upper_poly}]
+
+    # The rail diode is turned a quarter turn and lies with its width along x.
+    lassign [dict get $rail_probe diff] - - rail_half_width -
+    lassign [dict get $rail_probe poly] - - - rail_half_length
+    set ym [expr {$upper_top + $rail_space + $rail_half_width}]
+    set p_ring_top [expr {$ym + $rail_half_width + $ring_space + $half_ring}]
+    set n_ring_top [expr {$upper_top + $ring_space + $half_ring}]
+    set well_top [expr {$p_ring_top + $half_ring + $well_over}]
+    set loop_y [snap [expr {$well_top + $quad_space}]]
+
+    # COLUMNS
+    # Each output drain sits under its loop riser, z under sc and g3 under dc.
+    set pitch 0.0
+    foreach device [list $upper_p $lower_p $upper_n $lower_n] {
+        lassign [dict get $device diff] x1 - x2 -
+        set pitch [expr {max($pitch, $x2 - $x1 + $column_space)}]
+    }
+    foreach type {p n} {
+        lassign [dict get [set upper_$type] diff] upper_left - upper_right -
+        lassign [dict get [set lower_$type] diff] lower_left - lower_right -
+        set ring_from($type) [expr {min($upper_left, $lower_left) - $ring_space - $half_ring}]
+        set ring_to($type) [expr {max($upper_right, $lower_right) + $ring_space + $half_ring}]
+    }
+    set p_output $q(sc)
+    set p_diode [expr {$p_output - $pitch}]
+    set n_output $q(dc)
+    set n_diode [expr {$n_output + $pitch}]
+    set p_ring_left [expr {$p_diode + $ring_from(p)}]
+    set p_ring_right [expr {$p_output + $ring_to(p)}]
+    set n_ring_left [expr {$n_output + $ring_from(n)}]
+    set n_ring_right [expr {$n_diode + $ring_to(n)}]
+    set well_left [expr {$p_ring_left - $half_ring - $well_over}]
+    set well_right [expr {$p_ring_right + $half_ring + $well_over}]
+
+    # The rail diode is centred over the cascode pair to give both cascodes the same
+    # surroundings. Its drain strip must reach under the loop's sa riser.
+    set xr [expr {($p_diode + $p_output) / 2.0}]
+    set rail_reach [dict get $rail_probe strip_top]
+    if {abs($q(sa) - $xr) > $rail_reach - $wire / 2.0} {
+        error "wl_lpf1: the rail diode's drain does not reach under sa"
+    }
+    if {$xr - $rail_half_length < $p_ring_left + $half_ring + $ring_space} {
+        error "wl_lpf1: the rail diode is longer than the cascode pair"
+    }
+    if {$well_left < 0} {
+        error "wl_lpf1: the n-well starts left of the cell"
+    }
+
+    # PLACEMENT
+    place sg13_hv_pmos $pcascode $p_diode $ya
+    place sg13_hv_pmos $pcascode $p_output $ya
+    place sg13_hv_pmos $pmirror $p_diode $yb
+    place sg13_hv_pmos $pmirror $p_output $yb
+    place sg13_hv_nmos $ncascode $n_output $ya
+    place sg13_hv_nmos $ncascode $n_diode $ya
+    place sg13_hv_nmos $nmirror $n_output $yb
+    place sg13_hv_nmos $nmirror $n_diode $yb
+    place sg13_hv_pmos $rail $xr $ym 1
+    box values [um [expr {$stage - 10}]] [um [expr {$stage - 10}]] \
+        [um [expr {$stage + 200}]] [um [expr {$stage + 200}]]
+    select area
+    move w [um $stage]
+    move s [um $stage]
+    select clear
+
+    # RINGS
+    ring $p_ring_left $ring_bottom $p_ring_right $p_ring_top hvnsd
+    rect nwell $well_left 0 $well_right $well_top
+    ring $n_ring_left $ring_bottom $n_ring_right $n_ring_top hvpsd
+
+    # MIRRORS
+    set edge [expr {$wire / 2.0}]
+    mirror_pair $upper_p $lower_p $p_diode $p_output $ya $yb $loop_y $edge $ring_bottom
+    mirror_pair $upper_n $lower_n $n_diode $n_output $ya $yb $loop_y $edge $ring_bottom
+
+    # RAIL DIODE
+    # Turned, its strips run along x with the sources above and below the drain. The gate
+    # straps at both ends are tied to the drain.
+    set rail_source [expr {-[lindex [dict get $rail_probe strips] 0]}]
+    set rail_strap [dict get $rail_probe strap]
+    foreach side {-1 1} {
+        rect m1 [expr {$xr + $side * ($rail_reach - $wire)}] [expr {$ym - $wire / 2.0}] \
+            [expr {$xr + $side * $rail_strap}] [expr {$ym + $wire / 2.0}]
+        set x [expr {$xr + $side * $rail_reach / 2.0}]
+        rect m1 [expr {$x - $stub / 2.0}] [expr {$ym + $rail_source - $strip_half}] \
+            [expr {$x + $stub / 2.0}] $p_ring_top
+        via $x [expr {$ym - $rail_source}] 1 2
+        via $x [expr {$ym + $rail_source}] 1 2
+        vertical m2 $x [expr {$ym - $rail_source}] [expr {$ym + $rail_source}]
+    }
+    via $q(sa) $ym 1 2
+    vertical m2 $q(sa) $ym $loop_y
+
+    # JOINS UNDER THE LOOP
+    set g3_bar [expr {$loop_y - $bar_step}]
+    set iin_bar [expr {$loop_y - 2.0 * $bar_step}]
+    foreach x [list $q(gc) $q(gd)] {
+        vertical m2 $x $g3_bar $loop_y
+    }
+    foreach x [list $q(gc) $q(gd) $q(dc)] {
+        via $x $g3_bar 2 3
+    }
+    horizontal m3 $g3_bar $q(gc) $q(dc)
+    foreach x [list $q(gb) $q(da)] {
+        vertical m2 $x $iin_bar $loop_y
+    }
+    foreach x [list $q(ga) $q(gb) $q(da)] {
+        via $x $iin_bar 2 3
+    }
+    horizontal m3 $iin_bar $q(ga) $q(da)
+    vertical m2 $q(ga) $edge $loop_y
+    vertical m2 $q(dd) $edge $loop_y
+    vertical m2 $q(db) $n_ring_top $loop_y
+    via $q(db) $n_ring_top 1 2
+
+    # LOOP
+    box values 0um [um $loop_y] 0um [um $loop_y]
+    getcell wl_quad
+    lassign [box values] - - loop_x2 loop_top
+    set cap_y [snap [expr {$loop_top + $cap_space}]]
+
+    # CAPACITOR
+    # Turned a quarter turn to bring its west edge, which holds both ports, to face the loop.
+    box values 0um [um $cap_y] 0um [um $cap_y]
+    getcell wl_cap 270
+    lassign [box values] - - cap_x2 cap_y2
+    lassign [dict get $cap top] - cap_z
+    lassign [dict get $cap bot] cap_edge cap_r
+    set z_x [expr {$cap_x2 - $cap_z}]
+    set r_x [expr {$cap_x2 - $cap_r}]
+    set port_y [expr {$cap_y + $cap_edge}]
+
+    # JOINS OVER THE LOOP
+    # z takes metal3 under the r bar, which stays on metal2.
+    set z_bar [expr {$loop_top + 0.60}]
+    set r_bar [expr {$loop_top + 1.50}]
+    foreach x [list $q(sb) $q(sc)] {
+        vertical m2 $x $loop_top $z_bar
+    }
+    horizontal m2 $z_bar $q(sb) $q(sc)
+    via $q(sc) $z_bar 2 3
+    horizontal m3 $z_bar $q(sc) $z_x
+    vertical m3 $z_x $z_bar $port_y
+    foreach x [list $q(sa) $q(sd)] {
+        vertical m2 $x $loop_top $r_bar
+    }
+    horizontal m2 $r_bar $q(sa) $r_x
+    vertical m2 $r_x $r_bar $port_y
+    via $r_x $port_y 2 3
+
+    # SUPPLIES
+    # vdd and vss drop on metal3 over the loop's outer dummy columns, which carry no metal3.
+    set tap_y [expr {$loop_top + 0.30}]
+    foreach {x ring_y} [list $q(vdd) $p_ring_top $q(vss) $n_ring_top] {
+        vertical m2 $x $loop_top $tap_y
+        via $x $tap_y 2 3
+        vertical m3 $x $ring_y $tap_y
+        via $x $ring_y 1 3
+    }
+
+    # PINS
+    lassign [dict get $upper_p strips] first middle
+    set gate_x [expr {($first + $middle) / 2.0}]
+    set vdd_pin [expr {$p_diode - $gate_x}]
+    set vss_pin [expr {$n_diode - $gate_x}]
+    foreach x [list $vdd_pin $vss_pin] {
+        via $x $ring_bottom 1 2
+        vertical m2 $x $edge $ring_bottom
+    }
+    set index 0
+    foreach {name x} [list iin $q(ga) ia [expr {$p_diode + $gate_x}] \
+            ib [expr {$n_diode + $gate_x}] iout $q(dd) vdd $vdd_pin vss $vss_pin] {
+        box values [um [expr {$x - $wire / 2.0}]] 0um [um [expr {$x + $wire / 2.0}]] [um $wire]
+        label $name c m2
+        select clear
+        select area label
+        port make [incr index]
+        select clear
+    }
+
+    # PROBE LABELS
+    foreach {name x y} [list z $q(sc) $well_top r $q(sa) $well_top g3 $q(dc) $n_ring_top] {
+        set y [expr {$y + 0.5}]
+        box values [um [expr {$x - $wire / 2.0}]] [um $y] [um [expr {$x + $wire / 2.0}]] [um [expr {$y + $wire}]]
+        label $name c m2
+    }
+    select clear
+
+    set width [expr {max($cap_x2, $loop_x2)}]
+    box values 0um 0um [um $width] [um $cap_y2]
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+    puts "wl_lpf1: [format %.2f $width] x [format %.2f $cap_y2] um"
+    save $output
+}
+
+if {[catch build message]} {
+    puts stderr $message
+}
+quit -noprompt
