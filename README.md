@@ -12,6 +12,18 @@ The first central cells are built so far:
 
 The cells are sized by hand in sizing/lpf1_hand.tcl until the sizing tool exists. The plan's other cells, benches, faults and views are listed in signoff/pending.
 
+## First-order cell
+
+wl_lpf1 is set for A = 1 and a 1 kHz corner, so Ib = 2 pi fc n Vt C = 1.26 nA at n = 1.55, 27 C and 5 pF, and Ia = 2 Ib. The lpf1_ac bench drives the extracted cell with ideal bias currents and a 100 nA input bias, and compares its -3 dB frequency with A Ib / (2 pi n Vt C), where n comes from a replica loop device swept in the same deck and C from a replica capacitor at the same corner. These figures come from `signoff run signoff/channel.toml` on 2026-12-20, over the five corners on the extracted netlists:
+
+| row | limit | least | greatest |
+|---|---|---|---|
+| lpf1_gain | -1 to 1 dB | 0.177 dB (tt) | 0.221 dB (slow) |
+| lpf1_f3db_error | -15 to 15 % | -8.6 % (fast) | -7.1 % |
+| lpf1_headroom | at least 0 V | 0.393 V (slow) | 0.475 V |
+
+The corner sits low because gate and wiring capacitance add to C. On the schematic the error is about -5 %, mostly the output device's gate capacitance that the diode-connected level shifter charges from the capacitor node. The extracted wiring adds about 2.5 points, most of it inside wl_quad. Magic's IHP extraction carries no n-well capacitance, so the two source wells on node z (about 157 um2) are missing from these figures.
+
 ## Commands
 
     make        # netlists, layouts and signoff run signoff/channel.toml
