@@ -18,9 +18,9 @@ wl_lpf1 is set for A = 1 and a 1 kHz corner, so Ib = 2 pi fc n Vt C = 1.26 nA at
 
 | row | limit | least | greatest |
 |---|---|---|---|
-| lpf1_gain | -1 to 1 dB | 0.177 dB (tt) | 0.221 dB (slow) |
-| lpf1_f3db_error | -15 to 15 % | -8.6 % (fast) | -7.1 % |
-| lpf1_headroom | at least 0 V | 0.393 V (slow) | 0.475 V |
+| lpf1_gain | -1 to 1 dB | 0.177 dB (fs) | 0.221 dB (slow) |
+| lpf1_f3db_error | -15 to 15 % | -8.6 % (fast) | -7.1 % (slow) |
+| lpf1_headroom | at least 0 V | 0.393 V (slow) | 0.475 V (fast) |
 
 The corner sits low because gate and wiring capacitance add to C. On the schematic the error is about -5 %, mostly the output device's gate capacitance that the diode-connected level shifter charges from the capacitor node. The extracted wiring adds about 2.5 points, most of it inside wl_quad. Magic's IHP extraction carries no n-well capacitance, so the two source wells on node z (about 157 um2) are missing from these figures.
 
