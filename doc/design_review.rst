@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began, and each finding below changed it. This table carries every finding into the project and names the test or run that holds it. Most of those tests belong to parts that are not built yet, and each such part has its row in signoff/pending.
+The plan's design review found the faults below before design work began, and each of them changed the plan. This table carries every finding into the project and names the test or run that holds it. Most of those tests belong to parts that are not built yet, and each such part has its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1

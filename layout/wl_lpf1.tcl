@@ -26,24 +26,7 @@ set bar_step     0.80   ;# pitch of the join bars under the loop
 set stage        1000.0
 
 # GEOMETRY HELPERS
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [snap $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
+namespace import weakloop::draw::*
 
 # Wires run centre to centre and overhang each end by half their width.
 proc vertical {layer x y1 y2} {
@@ -56,15 +39,6 @@ proc horizontal {layer y x1 x2} {
     global wire
     rect $layer [expr {min($x1, $x2) - $wire / 2.0}] [expr {$y - $wire / 2.0}] \
         [expr {max($x1, $x2) + $wire / 2.0}] [expr {$y + $wire / 2.0}]
-}
-
-proc bbox_of {layer} {
-    box values -100um -100um 100um 100um
-    select clear
-    select area $layer
-    set extent [select bbox]
-    select clear
-    return $extent
 }
 
 proc via {x y from to} {
@@ -110,15 +84,15 @@ proc probe {kind parameters} {
     set type [expr {[string match *pmos $kind] ? "p" : "n"}]
     box values 0 0 0 0
     sg13g2::${kind}_draw $parameters
-    set diff [bbox_of hv${type}diff]
-    set poly [bbox_of poly]
-    lassign [bbox_of hv${type}dc] left - right top
-    lassign [bbox_of pc] - - - gate_top
+    set diff [bbox_of hv${type}diff 100]
+    set poly [bbox_of poly 100]
+    lassign [bbox_of hv${type}dc 100] left - right top
+    lassign [bbox_of pc 100] - - - gate_top
     set fingers [dict get $parameters nf]
     set step [expr {($right - $left - $contact) / $fingers}]
     set strips {}
     for {set j 0} {$j <= $fingers} {incr j} {
-        lappend strips [snap [expr {$left + $contact / 2.0 + $j * $step}]]
+        lappend strips [on_grid [expr {$left + $contact / 2.0 + $j * $step}]]
     }
     box values -100um -100um 100um 100um
     erase *
@@ -285,7 +259,7 @@ proc build {} {
     set p_ring_top [expr {$ym + $rail_half_width + $ring_space + $half_ring}]
     set n_ring_top [expr {$upper_top + $ring_space + $half_ring}]
     set well_top [expr {$p_ring_top + $half_ring + $well_over}]
-    set loop_y [snap [expr {$well_top + $quad_space}]]
+    set loop_y [on_grid [expr {$well_top + $quad_space}]]
 
     # COLUMNS
     # Each output drain sits under its loop riser, z under sc and g3 under dc.
@@ -396,7 +370,7 @@ proc build {} {
     box values 0um [um $loop_y] 0um [um $loop_y]
     getcell wl_quad
     lassign [box values] - - loop_x2 loop_top
-    set cap_y [snap [expr {$loop_top + $cap_space}]]
+    set cap_y [on_grid [expr {$loop_top + $cap_space}]]
 
     # CAPACITOR
     # Turned a quarter turn to bring its west edge, which holds both ports, to face the loop.

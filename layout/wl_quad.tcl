@@ -22,32 +22,7 @@ set columns 6
 set array_rows 4
 
 # GEOMETRY HELPERS
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [snap $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-proc bbox_of {layer} {
-    box values -1000um -1000um 1000um 1000um
-    select clear
-    select area $layer
-    set extent [select bbox]
-    select clear
-    return $extent
-}
+namespace import weakloop::draw::*
 
 proc draw_unit {} {
     global wl
@@ -82,15 +57,15 @@ proc build {} {
     # One unit is drawn at the origin to read the generator's geometry, then erased.
     load wl_quad
     draw_unit
-    lassign [bbox_of *] unit_x1 unit_y1 unit_x2 unit_y2
-    lassign [bbox_of nwell] - - well_x well_y
-    lassign [bbox_of hvpdc] strip_left - strip_right strip_top
-    lassign [bbox_of pc] - - - gate_top
-    lassign [bbox_of hvnsc] - - ring_x ring_y
+    lassign [bbox_of * 1000] unit_x1 unit_y1 unit_x2 unit_y2
+    lassign [bbox_of nwell 1000] - - well_x well_y
+    lassign [bbox_of hvpdc 1000] strip_left - strip_right strip_top
+    lassign [bbox_of pc 1000] - - - gate_top
+    lassign [bbox_of hvnsc 1000] - - ring_x ring_y
     set strip_step [expr {($strip_right - $strip_left - $contact) / $fingers}]
     set strips {}
     for {set j 0} {$j <= $fingers} {incr j} {
-        lappend strips [snap [expr {$strip_left + $contact / 2.0 + $j * $strip_step}]]
+        lappend strips [on_grid [expr {$strip_left + $contact / 2.0 + $j * $strip_step}]]
     }
     set strap_y [expr {$gate_top - $contact / 2.0}]
     set ring_inner_x [expr {$ring_x - $contact}]
@@ -119,10 +94,10 @@ proc build {} {
     set width [expr {2.0 * $margin + 2.0 * $well_x + ($columns - 1) * $pitch_x}]
     set height [expr {2.0 * $margin + 2.0 * $well_y + ($array_rows - 1) * $pitch_y}]
     for {set column 0} {$column < $columns} {incr column} {
-        set x($column) [snap [expr {$origin_x + $column * $pitch_x}]]
+        set x($column) [on_grid [expr {$origin_x + $column * $pitch_x}]]
     }
     for {set row 0} {$row < $array_rows} {incr row} {
-        set y($row) [snap [expr {$origin_y + $row * $pitch_y}]]
+        set y($row) [on_grid [expr {$origin_y + $row * $pitch_y}]]
     }
 
     # UNIT PLACEMENT
@@ -162,7 +137,7 @@ proc build {} {
     set upper_row 2
     set lower_row 1
     for {set k 0} {$k < $count} {incr k} {
-        set offset [snap [expr {($k - ($count - 1) / 2.0) * $pitch}]]
+        set offset [on_grid [expr {($k - ($count - 1) / 2.0) * $pitch}]]
         set net [lindex $nets $k]
         set track($upper_row,$net) [expr {$y($upper_row) + $offset}]
         set track($lower_row,[lindex $nets end-$k]) [expr {$y($lower_row) + $offset}]
@@ -265,7 +240,7 @@ proc build {} {
         set centre [expr {($x($gap) + $x([expr {$gap + 1}])) / 2.0}]
         foreach device $devices index {0 1 2 3} {
             set net $kind$device
-            set rx [snap [expr {$centre + ($index - 1.5) * $riser_pitch}]]
+            set rx [on_grid [expr {$centre + ($index - 1.5) * $riser_pitch}]]
             rect m2 [expr {$rx - $wire / 2.0}] 0 [expr {$rx + $wire / 2.0}] $height
             foreach row [list $upper_row $lower_row] {
                 lappend vias $rx $track($row,$net) 2

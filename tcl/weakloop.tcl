@@ -5,5 +5,6 @@ namespace eval weakloop {
 }
 
 source [file join [file dirname [info script]] hand.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
 package provide weakloop 0.1

@@ -82,21 +82,14 @@ def test_missing_value_fails():
         lpf1_post.read_values(text)
 
 
-def test_garbled_value_fails():
-    text = FIXTURE.read_text().replace("9.454912e+02", "9.45x912e+02")
-    with pytest.raises(lpf1_post.BenchError, match="not a number"):
-        lpf1_post.read_values(text)
-
-
-def test_failed_measure_fails():
-    text = FIXTURE.read_text().replace("9.454912e+02", "failed")
-    with pytest.raises(lpf1_post.BenchError, match="f3db_hz = failed"):
-        lpf1_post.read_values(text)
-
-
-def test_nan_fails():
-    text = FIXTURE.read_text().replace("4.9985347343e-12", "nan")
-    with pytest.raises(lpf1_post.BenchError, match="not finite"):
+@pytest.mark.parametrize("printed, replaced, message", [
+    ("9.454912e+02", "9.45x912e+02", "not a number"),
+    ("9.454912e+02", "failed", "f3db_hz = failed"),
+    ("4.9985347343e-12", "nan", "not finite"),
+])
+def test_unreadable_value_fails(printed, replaced, message):
+    text = FIXTURE.read_text().replace(printed, replaced)
+    with pytest.raises(lpf1_post.BenchError, match=message):
         lpf1_post.read_values(text)
 
 
