@@ -10,7 +10,7 @@ LOAD_HAND := lappend auto_path [file normalize tcl]; package require weakloop; w
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all netlist layout hand signoff test unit lock clean
+.PHONY: all netlist layout hand char signoff test unit lock clean
 
 all: signoff
 
@@ -59,3 +59,8 @@ lock:
 
 clean:
 	rm -rf build
+
+# CHARACTERISATION
+# The tables in char/ are committed; CI checks them against fresh runs at two corners.
+char:
+	bin/weakloop characterise

@@ -6,5 +6,6 @@ namespace eval weakloop {
 
 source [file join [file dirname [info script]] hand.tcl]
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] characterise.tcl]
 
 package provide weakloop 0.1

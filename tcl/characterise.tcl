@@ -1,0 +1,685 @@
+namespace eval weakloop::char {
+    variable kinds {sg13_hv_pmos sg13_hv_nmos rppd nwell}
+    variable ib_level 1e-9        ;# A, the Ib level
+    variable idc_level 1e-7       ;# A, the IDC level
+    variable floor_factor 100.0   ;# the fit window starts at this multiple of I(Vgs = 0)
+    variable window_decades 2.0
+    variable departure 0.10
+    variable least_points 5
+    variable sweep_top 1.5        ;# V
+    variable sweep_step 0.0025    ;# V
+    variable probe_frequency 1e3  ;# Hz
+    variable end_marker "characterise: end"
+    variable columns {
+        mos {corner process temp_c vdd_v res cap i0_a n n_ib n_idc i_low_a i_high_a i_zero_a
+             i_junction_a cgg_ib_f vds_op_v}
+        rppd {corner process temp_c vdd_v res cap r_ohm v_v}
+        nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um v_reverse_v}
+    }
+}
+
+# FILES
+# Reads the TOML forms that the limits and crossing files use: [[table]] headers and
+# key = string, number or boolean. Anything else is refused, so no line goes unread.
+proc weakloop::char::read_tables {path} {
+    if {![file readable $path]} {
+        error "characterise: cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set top [dict create]
+    set tables {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[(\w+)\]\]$} $line - section]} {
+            lappend tables [list $section [dict create]]
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line - key text]} {
+            error "characterise: $path line $number cannot be read: $line"
+        }
+        if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $text - value]} {
+        } elseif {[regexp {^(\S+)\s*(#.*)?$} $text - value] && ([string is double -strict $value] || $value in {true false})} {
+        } else {
+            error "characterise: $path line $number has a value that cannot be read: $line"
+        }
+        if {[llength $tables] == 0} {
+            dict set top $key $value
+        } else {
+            lassign [lindex $tables end] section fields
+            dict set fields $key $value
+            lset tables end [list $section $fields]
+        }
+    }
+    return [list $top $tables]
+}
+
+proc weakloop::char::corner_entry {path fields} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $fields $key]} {
+            error "characterise: a corner in $path has no $key"
+        }
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $fields $key]]} {
+            error "characterise: corner [dict get $fields name] in $path has $key '[dict get $fields $key]', not a number"
+        }
+    }
+    set corner [dict create name [dict get $fields name] process [dict get $fields process] \
+        vdd [dict get $fields vdd] temp [dict get $fields temp] res typ cap typ]
+    foreach key {res cap} {
+        if {[dict exists $fields $key]} {
+            dict set corner $key [dict get $fields $key]
+        }
+    }
+    return $corner
+}
+
+# The corners of the locked limits, then the crossings, in the order of their files
+proc weakloop::char::corners {limits crossings} {
+    lassign [read_tables $limits] top tables
+    if {![dict exists $top kit]} {
+        error "characterise: $limits names no kit"
+    }
+    set found {}
+    foreach table $tables {
+        lassign $table section fields
+        if {$section eq "corner"} {
+            lappend found [corner_entry $limits $fields]
+        }
+    }
+    lassign [read_tables $crossings] - tables
+    foreach table $tables {
+        lassign $table section fields
+        if {$section ne "crossing"} {
+            error "characterise: $crossings holds a \[\[$section\]\] table, not a crossing"
+        }
+        lappend found [corner_entry $crossings $fields]
+    }
+    set names {}
+    foreach corner $found {
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "characterise: corner $name is given twice"
+        }
+        lappend names $name
+    }
+    return [list [dict get $top kit] $found]
+}
+
+proc weakloop::char::read_devices {path} {
+    variable kinds
+    if {![file readable $path]} {
+        error "characterise: cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set devices {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] < 11} {
+            error "characterise: $path line $number has too few columns: $line"
+        }
+        lassign $line name kind w l ng m wiring vds vds_op vbs
+        if {$kind ni $kinds} {
+            error "characterise: unknown device '$kind' for $name in $path line $number"
+        }
+        foreach key {w l ng m vds vds_op vbs} {
+            if {![string is double -strict [set $key]]} {
+                error "characterise: $key of $name in $path is '[set $key]', not a number"
+            }
+        }
+        if {$wiring ni {source rail}} {
+            error "characterise: wiring of $name in $path is '$wiring', not source or rail"
+        }
+        lappend devices [dict create name $name kind $kind w $w l $l ng $ng m $m wiring $wiring \
+            vds $vds vds_op $vds_op vbs $vbs use [lrange $line 10 end]]
+    }
+    return $devices
+}
+
+proc weakloop::char::models {kit} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "characterise: PDK_ROOT is not set"
+    }
+    set folder [file join $::env(PDK_ROOT) $kit libs.tech ngspice models]
+    if {![file isdirectory $folder]} {
+        error "characterise: kit $kit is not on this machine (no $folder)"
+    }
+    return $folder
+}
+
+# DECKS
+proc weakloop::char::header {device corner models} {
+    set process [dict get $corner process]
+    set lines [list "* characterise [dict get $device name] at [dict get $corner name]" \
+        ".lib $models/cornerMOShv.lib mos_$process" \
+        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+        ".lib $models/cornerDIO.lib dio_[expr {$process in {ss ff} ? $process : "tt"}]" \
+        ".temp [dict get $corner temp]"]
+    return [join $lines \n]
+}
+
+proc weakloop::char::mos_deck {device corner models} {
+    variable sweep_top
+    variable sweep_step
+    variable ib_level
+    variable probe_frequency
+    variable end_marker
+    dict with device {}
+    set size "w=${w}u l=${l}u ng=[expr {int($ng)}] m=[expr {int($m)}]"
+
+    # The source sits on its rail and the bulk vbs beyond it, away from the channel.
+    if {$kind eq "sg13_hv_pmos"} {
+        set netlist [list \
+            "Vs s 0 [dict get $corner vdd]" \
+            "Vb b s $vbs" \
+            "Vg s g dc 0 ac 1" \
+            "Vd s d $vds" \
+            "XM d g s b $kind $size"]
+    } else {
+        set netlist [list \
+            "Vb b 0 0" \
+            "Vs s b $vbs" \
+            "Vg g s dc 0 ac 1" \
+            "Vd d s $vds" \
+            "XM d g s b $kind $size"]
+    }
+    set device_name "@n.xm.n$kind"
+    set control [list \
+        ".control" \
+        "set width=200" \
+        "set nobreak" \
+        "set numdgt=10" \
+        "dc Vg 0 $sweep_top $sweep_step" \
+        "let vgs = abs(v(g) - v(s))" \
+        "let id = -i(vd)" \
+        "print vgs id" \
+        "meas dc vgs_ib find vgs when id=$ib_level" \
+        "alter vg dc = vgs_ib" \
+        "op" \
+        "let cgg_ib_f = ${device_name}\[cgg\] + ${device_name}\[cgsol\] + ${device_name}\[cgdol\]" \
+        "print cgg_ib_f" \
+        "alter vg dc = 0" \
+        "alter vd dc = $vds_op" \
+        "op" \
+        "let i_junction_a = abs(i(vb))" \
+        "print i_junction_a" \
+        "echo \"$end_marker\"" \
+        ".endc" \
+        ".end"]
+    return "[header $device $corner $models]\n[join $netlist \n]\n[join $control \n]\n"
+}
+
+proc weakloop::char::rppd_deck {device corner models} {
+    variable end_marker
+    dict with device {}
+    set netlist [list \
+        "Vr a 0 $vds_op" \
+        "XR a 0 0 rppd w=${w}u l=${l}u b=0 m=[expr {int($m)}]"]
+    set control [list ".control" "set numdgt=10" "op" "let r_ohm = $vds_op / abs(i(vr))" \
+        "print r_ohm" "echo \"$end_marker\"" ".endc" ".end"]
+    return "[header $device $corner $models]\n[join $netlist \n]\n[join $control \n]\n"
+}
+
+# Three wells, so that area, edge and the fixed corner term can be told apart:
+# w x l, 2w x l (more area) and w/2 x 2l (the first's area, more edge).
+proc weakloop::char::nwell_deck {device corner models} {
+    variable probe_frequency
+    variable end_marker
+    dict with device {}
+    set sizes [list [list $w $l] [list [expr {2.0 * $w}] $l] [list [expr {$w / 2.0}] [expr {2.0 * $l}]]]
+    set netlist {}
+    set index 0
+    foreach size $sizes {
+        incr index
+        lassign $size width length
+        lappend netlist "V$index well$index 0 dc $vds_op ac 1" \
+            "XD$index well$index 0 ddnwpsub w=${width}u l=${length}u"
+    }
+    set control [list ".control" "set numdgt=10" "ac lin 1 $probe_frequency $probe_frequency"]
+    foreach index {1 2 3} {
+        lappend control "let c${index}_f = abs(imag(i(v$index))) / (2 * pi * $probe_frequency)"
+    }
+    lappend control "print c1_f c2_f c3_f" "echo \"$end_marker\"" ".endc" ".end"
+    return "[header $device $corner $models]\n[join $netlist \n]\n[join $control \n]\n"
+}
+
+proc weakloop::char::deck {device corner models} {
+    switch -- [dict get $device kind] {
+        rppd {return [rppd_deck $device $corner $models]}
+        nwell {return [nwell_deck $device $corner $models]}
+        default {return [mos_deck $device $corner $models]}
+    }
+}
+
+# LOGS
+proc weakloop::char::number {text what where} {
+    if {![string is double -strict $text]} {
+        error "characterise: $what = '$text' is not a number, at corner $where"
+    }
+    return [expr {double($text)}]
+}
+
+# The log's named values and its sweep table. A missing end line means the log was cut short.
+proc weakloop::char::read_log {text corner device} {
+    variable end_marker
+    set where "$corner ([dict get $device name])"
+    if {[string first $end_marker $text] < 0} {
+        error "characterise: the ngspice log at corner $where is truncated or missing its end"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|timestep too small|could not find} $line]} {
+            error "characterise: ngspice reported an error at corner $where: [string trim $line]"
+        }
+    }
+
+    set values [dict create]
+    set vgs {}
+    set id {}
+    set in_table 0
+    foreach line [split $text \n] {
+        if {[regexp {^Index\s+v-sweep\s+vgs\s+id} $line]} {
+            set in_table 1
+            continue
+        }
+        if {$in_table} {
+            if {[regexp {^-+$} [string trim $line]]} {
+                continue
+            }
+            if {[regexp {^\d+\s} $line]} {
+                if {[llength $line] != 4} {
+                    error "characterise: a sweep line at corner $where cannot be read: $line"
+                }
+                lappend vgs [number [lindex $line 2] vgs $where]
+                lappend id [number [lindex $line 3] id $where]
+                continue
+            }
+            set in_table 0
+        }
+        if {[regexp {^\s*(?:[a-z]+\d*\.)?([a-z_0-9]+)\s*=\s*(\S+)} $line - name value]} {
+            dict set values $name $value
+        }
+    }
+    return [list $values $vgs $id]
+}
+
+proc weakloop::char::value {values name corner} {
+    if {![dict exists $values $name]} {
+        error "characterise: $name is missing from the ngspice log at corner $corner"
+    }
+    return [number [dict get $values $name] $name $corner]
+}
+
+# FIT
+proc weakloop::char::thermal_voltage {celsius} {
+    return [weakloop::hand::thermal_voltage $celsius]
+}
+
+# Least squares of ln I against Vgs over the window [floor_factor I(0), 10^window_decades of that]
+proc weakloop::char::fit {vgs id vt} {
+    variable floor_factor
+    variable window_decades
+    variable least_points
+    set zero [lindex $id 0]
+    if {$zero <= 0} {
+        error "the current at Vgs = 0 is $zero, not positive"
+    }
+    set bottom [expr {$floor_factor * $zero}]
+    set top [expr {$bottom * pow(10.0, $window_decades)}]
+    set count 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    set first -1
+    set last -1
+    set index 0
+    foreach v $vgs i $id {
+        if {$i >= $bottom && $i <= $top} {
+            set y [expr {log($i)}]
+            set sx [expr {$sx + $v}]
+            set sy [expr {$sy + $y}]
+            set sxx [expr {$sxx + $v * $v}]
+            set sxy [expr {$sxy + $v * $y}]
+            incr count
+            if {$first < 0} {
+                set first $index
+            }
+            set last $index
+        }
+        incr index
+    }
+    if {$count < $least_points} {
+        error "the fit window [format %.3g $bottom] A to [format %.3g $top] A holds $count points, fewer than $least_points"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    if {$slope <= 0} {
+        error "the current does not rise with Vgs in the fit window"
+    }
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    return [dict create i0 [expr {exp($intercept)}] n [expr {1.0 / ($slope * $vt)}] \
+        first $first last $last zero $zero]
+}
+
+# Currents where the measured curve first leaves the fit by the departure fraction,
+# below and above the window, interpolated in ln I between the samples
+proc weakloop::char::departures {vgs id vt fitted} {
+    variable departure
+    set i0 [dict get $fitted i0]
+    set n [dict get $fitted n]
+    set error {}
+    foreach v $vgs i $id {
+        lappend error [expr {abs($i / ($i0 * exp($v / ($n * $vt))) - 1.0)}]
+    }
+    set result {}
+    foreach {start step} [list [dict get $fitted first] -1 [dict get $fitted last] 1] {
+        set found ""
+        for {set k $start} {$k >= 0 && $k < [llength $id]} {incr k $step} {
+            if {[lindex $error $k] > $departure} {
+                set previous [expr {$k - $step}]
+                set e1 [lindex $error $previous]
+                set e2 [lindex $error $k]
+                set fraction [expr {$e2 == $e1 ? 0.0 : ($departure - $e1) / ($e2 - $e1)}]
+                set l1 [expr {log([lindex $id $previous])}]
+                set l2 [expr {log([lindex $id $k])}]
+                set found [expr {exp($l1 + $fraction * ($l2 - $l1))}]
+                break
+            }
+        }
+        # Below the window the sweep ends at Vgs = 0, and a fit that holds down to there is
+        # reported as holding to I(0). Above it the sweep must reach strong inversion.
+        if {$found eq "" && $step < 0} {
+            set found [lindex $id 0]
+        } elseif {$found eq ""} {
+            error "the fit does not depart by [expr {int($departure * 100)}]% above its window within the sweep"
+        }
+        lappend result $found
+    }
+    return $result
+}
+
+# Vgs at a current, interpolated in ln I; the sweep must rise through it
+proc weakloop::char::vgs_at {vgs id current} {
+    set target [expr {log($current)}]
+    for {set k 1} {$k < [llength $id]} {incr k} {
+        set i1 [lindex $id [expr {$k - 1}]]
+        set i2 [lindex $id $k]
+        if {$i1 > 0 && $i1 <= $current && $i2 >= $current} {
+            set l1 [expr {log($i1)}]
+            set l2 [expr {log($i2)}]
+            set v1 [lindex $vgs [expr {$k - 1}]]
+            set v2 [lindex $vgs $k]
+            return [expr {$l2 == $l1 ? $v1 : $v1 + ($target - $l1) / ($l2 - $l1) * ($v2 - $v1)}]
+        }
+    }
+    error "the sweep does not reach [format %.3g $current] A"
+}
+
+# Local slope factor from Vgs at half and twice the level
+proc weakloop::char::local_n {vgs id vt level} {
+    set low [vgs_at $vgs $id [expr {$level / 2.0}]]
+    set high [vgs_at $vgs $id [expr {$level * 2.0}]]
+    return [expr {($high - $low) / ($vt * log(4.0))}]
+}
+
+# ROWS
+proc weakloop::char::mos_row {values vgs id corner device} {
+    variable ib_level
+    variable idc_level
+    set name [dict get $corner name]
+    set vt [thermal_voltage [dict get $corner temp]]
+    if {[llength $vgs] < 2} {
+        error "characterise: the ngspice log at corner $name holds no sweep"
+    }
+    if {[catch {
+        set fitted [fit $vgs $id $vt]
+        lassign [departures $vgs $id $vt $fitted] low high
+        set n_ib [local_n $vgs $id $vt $ib_level]
+        set n_idc [local_n $vgs $id $vt $idc_level]
+    } message]} {
+        error "characterise: at corner $name ([dict get $device name]) $message"
+    }
+    return [list [dict get $fitted i0] [dict get $fitted n] $n_ib $n_idc $low $high \
+        [dict get $fitted zero] [value $values i_junction_a $name] [value $values cgg_ib_f $name]]
+}
+
+proc weakloop::char::row {device corner text} {
+    set name [dict get $corner name]
+    lassign [read_log $text $name $device] values vgs id
+    set key [list $name [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] \
+        [dict get $corner res] [dict get $corner cap]]
+    switch -- [dict get $device kind] {
+        rppd {
+            return [concat $key [value $values r_ohm $name] [dict get $device vds_op]]
+        }
+        nwell {
+            set w [dict get $device w]
+            set l [dict get $device l]
+            set c1 [value $values c1_f $name]
+            set c2 [value $values c2_f $name]
+            set c3 [value $values c3_f $name]
+            set edge [expr {($c3 - $c1) / ((($w / 2.0) + 2.0 * $l) * 2.0 - 2.0 * ($w + $l))}]
+            set area [expr {($c2 - $c1 - $edge * 2.0 * $w) / ($w * $l)}]
+            return [concat $key $area $edge [dict get $device vds_op]]
+        }
+        default {
+            return [concat $key [mos_row $values $vgs $id $corner $device] [dict get $device vds_op]]
+        }
+    }
+}
+
+proc weakloop::char::table_kind {device} {
+    switch -- [dict get $device kind] {
+        rppd {return rppd}
+        nwell {return nwell}
+        default {return mos}
+    }
+}
+
+# RUNS
+proc weakloop::char::workers {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc weakloop::char::spiceinit {folder models} {
+    set kit_init [file join [file dirname $models] .spiceinit]
+    file copy -force $kit_init [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# Runs every job, at most workers at a time, each in its own folder. A job is
+# {corner device folder}; its log lands in folder/run.log.
+proc weakloop::char::run_jobs {jobs workers kit models on_done} {
+    variable pending $jobs
+    variable running 0
+    variable finished 0
+    set total [llength $jobs]
+    while {$finished < $total} {
+        while {$running < $workers && [llength $pending] > 0} {
+            set pending [lassign $pending job]
+            lassign $job corner device folder
+            file mkdir $folder
+            spiceinit $folder $models
+            set channel [open [file join $folder deck.sp] w]
+            puts -nonewline $channel [deck $device $corner $models]
+            close $channel
+            set pipe [open |[list env PDK=$kit sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list weakloop::char::reap $pipe $job $on_done]
+            incr running
+        }
+        vwait weakloop::char::finished
+    }
+}
+
+proc weakloop::char::reap {pipe job on_done} {
+    variable running
+    variable finished
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    catch {close $pipe}
+    incr running -1
+    {*}$on_done $job
+    incr finished
+}
+
+# TABLES
+proc weakloop::char::write_table {path command kind rows} {
+    variable columns
+    set channel [open $path w]
+    puts $channel "# written by $command"
+    puts $channel [join [dict get $columns $kind] \t]
+    foreach row $rows {
+        set cells {}
+        foreach cell $row {
+            if {[string is double -strict $cell] && ![string is integer -strict $cell]} {
+                set cell [format %.6g $cell]
+            }
+            lappend cells $cell
+        }
+        puts $channel [join $cells \t]
+    }
+    close $channel
+}
+
+# COMMAND
+proc weakloop::char::characterise {args} {
+    set options [dict create -devices char/devices.txt -limits signoff/channel.limits.toml \
+        -crossings char/crossings.toml -out char -runs build/char -workers [workers] \
+        -corners {} -logs {} -kit {}]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "characterise: unknown option $key (options: [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+    dict with options {}
+    if {![string is integer -strict ${-workers}] || ${-workers} < 1} {
+        error "characterise: -workers must be a count of one or more, not ${-workers}"
+    }
+
+    lassign [corners ${-limits} ${-crossings}] kit corners
+    if {${-kit} ne ""} {
+        set kit ${-kit}
+    }
+    set models [models $kit]
+    set devices [read_devices ${-devices}]
+
+    # A subset of corners keeps the files' order, so the tables do not follow the request's.
+    if {[llength ${-corners}] > 0} {
+        set known {}
+        foreach corner $corners {
+            lappend known [dict get $corner name]
+        }
+        foreach name ${-corners} {
+            if {$name ni $known} {
+                error "characterise: corner $name is not in ${-limits} or ${-crossings}"
+            }
+        }
+        set chosen {}
+        foreach corner $corners {
+            if {[dict get $corner name] in ${-corners}} {
+                lappend chosen $corner
+            }
+        }
+        set corners $chosen
+    }
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+    set command "bin/weakloop characterise -devices ${-devices} -corners {$names}"
+
+    # JOBS
+    set jobs {}
+    foreach corner $corners {
+        foreach device $devices {
+            set folder [file join ${-runs} [dict get $device name] [dict get $corner name]]
+            lappend jobs [list $corner $device [file normalize $folder]]
+        }
+    }
+    variable logs [dict create]
+    variable left [dict create]
+    foreach corner $corners {
+        dict set left [dict get $corner name] [llength $devices]
+    }
+    if {${-logs} eq ""} {
+        run_jobs $jobs ${-workers} $kit $models weakloop::char::collect
+    } else {
+        foreach job $jobs {
+            lassign $job corner device
+            set path [file join ${-logs} [dict get $device name] [dict get $corner name] run.log]
+            if {![file readable $path]} {
+                error "characterise: the ngspice log at corner [dict get $corner name] is missing: $path"
+            }
+            dict set logs [list [dict get $corner name] [dict get $device name]] [read_text $path]
+        }
+    }
+
+    # ROWS AND TABLES
+    # Every log is read before any table is written, so a failure leaves the old tables.
+    set tables [dict create]
+    foreach device $devices {
+        set rows {}
+        foreach corner $corners {
+            set key [list [dict get $corner name] [dict get $device name]]
+            if {![dict exists $logs $key]} {
+                error "characterise: the ngspice log at corner [dict get $corner name] is missing"
+            }
+            lappend rows [row $device $corner [dict get $logs $key]]
+        }
+        dict set tables [dict get $device name] [list [table_kind $device] $rows]
+    }
+    file mkdir ${-out}
+    dict for {name table} $tables {
+        lassign $table kind rows
+        write_table [file join ${-out} $name.tsv] $command $kind $rows
+    }
+    return [dict keys $tables]
+}
+
+proc weakloop::char::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Keeps a finished run's log and prints a line when a corner's last run is in
+proc weakloop::char::collect {job} {
+    variable logs
+    variable left
+    lassign $job corner device folder
+    set name [dict get $corner name]
+    set path [file join $folder run.log]
+    if {[file readable $path]} {
+        dict set logs [list $name [dict get $device name]] [read_text $path]
+    }
+    dict incr left $name -1
+    if {[dict get $left $name] == 0} {
+        puts "characterise: $name done ([dict get $corner process], [dict get $corner temp] C, [dict get $corner vdd] V, res [dict get $corner res], cap [dict get $corner cap])"
+        flush stdout
+    }
+}

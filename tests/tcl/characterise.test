@@ -1,0 +1,338 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require weakloop
+
+set vt27 [weakloop::hand::thermal_voltage 27]
+set cases [file join $root tests cases]
+set fixtures [file join $root tests fixtures char]
+
+# SYNTHETIC CURVES
+# Vgs from 0 to 1.5 V in 2.5 mV steps. The exponential rolls off near 1 mA, far above any window.
+proc curve {i0 n {floor 0.0} {shape {}}} {
+    set vgs {}
+    set id {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set v [expr {$k * 0.0025}]
+        set ideal [expr {$i0 * exp($v / ($n * $::vt27))}]
+        set i [expr {$ideal / (1.0 + $ideal / 1e-3) + $floor}]
+        if {$shape ne ""} {
+            set i [expr {$i * [{*}$shape $ideal]}]
+        }
+        lappend vgs $v
+        lappend id $i
+    }
+    return [list $vgs $id]
+}
+
+proc step_above {current factor ideal} {
+    expr {$ideal > $current ? $factor : 1.0}
+}
+
+proc step_below {current factor ideal} {
+    expr {$ideal < $current ? $factor : 1.0}
+}
+
+proc within {value expected fraction} {
+    expr {abs($value / $expected - 1.0) <= $fraction}
+}
+
+# FIT
+test char-fit-exponential {I0 and n of a clean exponential come back within 1%} -body {
+    lassign [curve 1e-13 1.5] vgs id
+    set fitted [weakloop::char::fit $vgs $id $vt27]
+    list [within [dict get $fitted i0] 1e-13 0.01] [within [dict get $fitted n] 1.5 0.01]
+} -result {1 1}
+
+test char-fit-floor {a 10 pA leakage floor leaves n within 1%} -body {
+    lassign [curve 1e-13 1.5 1e-11] vgs id
+    within [dict get [weakloop::char::fit $vgs $id $vt27] n] 1.5 0.01
+} -result 1
+
+test char-fit-discriminates {a fit of n = 1.5 passes as neither 1.4 nor 1.6} -body {
+    lassign [curve 1e-13 1.5 1e-11] vgs id
+    set n [dict get [weakloop::char::fit $vgs $id $vt27] n]
+    list [within $n 1.4 0.01] [within $n 1.6 0.01]
+} -result {0 0}
+
+# In 50 mV steps only 0.2, 0.25, 0.3 and 0.35 V fall in the 10 pA to 1 nA window.
+test char-fit-few {a window with too few points is refused} -body {
+    set vgs {}
+    set id {}
+    for {set k 0} {$k <= 30} {incr k} {
+        lappend vgs [expr {$k * 0.05}]
+        lappend id [expr {1e-13 * exp($k * 0.05 / (1.5 * $vt27))}]
+    }
+    weakloop::char::fit $vgs $id $vt27
+} -returnCodes error -match glob -result {*holds 4 points, fewer than 5}
+
+# DEPARTURE
+# I(0) is 0.1 pA, so the window is 10 pA to 1 nA and both steps lie outside it.
+test char-departure-upper-11 {an 11% step above the window is found at its current} -body {
+    lassign [curve 1e-13 1.5 0.0 {step_above 1e-7 1.11}] vgs id
+    lassign [weakloop::char::departures $vgs $id $vt27 [weakloop::char::fit $vgs $id $vt27]] low high
+    expr {$high > 0.9e-7 && $high < 1.3e-7}
+} -result 1
+
+test char-departure-upper-9 {a 9% step above the window is not a departure} -body {
+    lassign [curve 1e-13 1.5 0.0 {step_above 1e-7 1.09}] vgs id
+    lassign [weakloop::char::departures $vgs $id $vt27 [weakloop::char::fit $vgs $id $vt27]] low high
+    expr {$high > 1e-5}
+} -result 1
+
+test char-departure-lower-11 {an 11% step below the window is found at its current} -body {
+    lassign [curve 1e-13 1.5 0.0 {step_below 1e-12 1.11}] vgs id
+    lassign [weakloop::char::departures $vgs $id $vt27 [weakloop::char::fit $vgs $id $vt27]] low high
+    expr {$low > 0.8e-12 && $low < 1.2e-12}
+} -result 1
+
+test char-departure-lower-9 {a 9% step below the window holds down to Vgs = 0} -body {
+    lassign [curve 1e-13 1.5 0.0 {step_below 1e-12 1.09}] vgs id
+    lassign [weakloop::char::departures $vgs $id $vt27 [weakloop::char::fit $vgs $id $vt27]] low high
+    expr {$low == [lindex $id 0]}
+} -result 1
+
+test char-departure-floor {a floor F is left near 11 F, where the exponential is 10 F} -body {
+    lassign [curve 1e-13 1.5 1e-11] vgs id
+    lassign [weakloop::char::departures $vgs $id $vt27 [weakloop::char::fit $vgs $id $vt27]] low high
+    within $low 1.1e-10 0.15
+} -result 1
+
+test char-local-n {the local slope factor of a clean exponential} -body {
+    lassign [curve 1e-13 1.5] vgs id
+    within [weakloop::char::local_n $vgs $id $vt27 1e-9] 1.5 0.005
+} -result 1
+
+# RUNS AND LOGS
+proc run_char {args} {
+    weakloop::char::characterise -devices [file join $::cases char_devices.txt] \
+        -limits [file join $::root signoff channel.limits.toml] \
+        -crossings [file join $::root char crossings.toml] {*}$args
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc log_copy {name} {
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    file copy $::fixtures $folder
+    return $folder
+}
+
+test char-order {two corners in both orders give the same tables} -body {
+    set one [file join [temporaryDirectory] order_one]
+    set two [file join [temporaryDirectory] order_two]
+    file delete -force $one $two
+    run_char -corners {tt slow} -out $one -runs [file join [temporaryDirectory] runs_one]
+    run_char -corners {slow tt} -out $two -runs [file join [temporaryDirectory] runs_two]
+    list [string equal [read_file $one/loop_p16x2m2.tsv] [read_file $two/loop_p16x2m2.tsv]] \
+        [string equal [read_file $one/ref_rppd.tsv] [read_file $two/ref_rppd.tsv]]
+} -result {1 1}
+
+test char-first-line {a table's first line names the command that made it} -body {
+    set out [file join [temporaryDirectory] first_line]
+    run_char -corners {tt slow} -logs $fixtures -out $out
+    lindex [split [read_file $out/loop_p16x2m2.tsv] \n] 0
+} -match glob -result {# written by bin/weakloop characterise -devices * -corners {tt slow}}
+
+test char-truncated {a truncated log fails, names its corner and writes no table} -body {
+    set logs [log_copy truncated]
+    file copy -force [file join $cases char_truncated loop_p16x2m2 slow run.log] $logs/loop_p16x2m2/slow/run.log
+    set out [file join [temporaryDirectory] truncated_out]
+    file delete -force $out
+    list [catch {run_char -corners {tt slow} -logs $logs -out $out} message] \
+        [string match {*at corner slow*truncated*} $message] [file exists $out]
+} -result {1 1 0}
+
+test char-missing-log {a missing log fails and names its corner} -body {
+    set logs [log_copy missing]
+    file delete $logs/ref_rppd/tt/run.log
+    run_char -corners {tt slow} -logs $logs -out [file join [temporaryDirectory] missing_out]
+} -returnCodes error -match glob -result {*log at corner tt is missing*}
+
+test char-error-line {an error line in a log fails and names its corner} -body {
+    set logs [log_copy error_line]
+    set path $logs/loop_p16x2m2/tt/run.log
+    set text [read_file $path]
+    set channel [open $path w]
+    puts $channel "Error: no such vector vgs_ib\n$text"
+    close $channel
+    run_char -corners {tt slow} -logs $logs -out [file join [temporaryDirectory] error_out]
+} -returnCodes error -match glob -result {*error at corner tt*no such vector*}
+
+test char-garbled-number {a number that does not parse fails} -body {
+    set logs [log_copy garbled]
+    set path $logs/loop_p16x2m2/slow/run.log
+    set text [regsub {(\n100\t\S+\t\S+\t)\S+} [read_file $path] {\11.2x-09}]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    run_char -corners {tt slow} -logs $logs -out [file join [temporaryDirectory] garbled_out]
+} -returnCodes error -match glob -result {*id = '1.2x-09' is not a number, at corner slow*}
+
+test char-unknown-device {an unknown device is refused} -body {
+    set path [makeFile "qloop sg13_hv_qmos 16 2 2 2 source 1.0 2.5 0 loop\n" devices_unknown.txt]
+    weakloop::char::characterise -devices $path -logs $fixtures -out [file join [temporaryDirectory] unknown_out]
+} -returnCodes error -match glob -result {*unknown device 'sg13_hv_qmos'*}
+
+test char-unknown-corner {a corner that is not in the limits file is refused} -body {
+    run_char -corners {tt nocorner} -logs $fixtures -out [file join [temporaryDirectory] corner_out]
+} -returnCodes error -match glob -result {*corner nocorner is not in*}
+
+test char-unknown-kit {a kit that is not on this machine is refused} -body {
+    run_char -corners {tt} -kit nokit -logs $fixtures -out [file join [temporaryDirectory] kit_out]
+} -returnCodes error -match glob -result {*kit nokit is not on this machine*}
+
+test char-bad-limits {an unreadable line in the limits file is refused} -body {
+    set path [makeFile "kit = \"ihp-sg13g2\"\n\[\[corner\]\]\nname = tt\n" limits_bad.toml]
+    weakloop::char::characterise -limits $path -logs $fixtures -out [file join [temporaryDirectory] limits_out]
+} -returnCodes error -match glob -result {*line 3 has a value that cannot be read*}
+
+# SECOND SIMULATIONS AND HAND CALCULATIONS
+proc table_row {name corner} {
+    set lines [split [string trim [read_file [file join $::root char $name.tsv]]] \n]
+    set header [split [lindex $lines 1] \t]
+    foreach line [lrange $lines 2 end] {
+        set cells [split $line \t]
+        if {[lindex $cells 0] eq $corner} {
+            set row [dict create]
+            foreach key $header cell $cells {
+                dict set row $key $cell
+            }
+            return $row
+        }
+    }
+    error "no row $corner in $name"
+}
+
+proc ngspice {name deck} {
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set models [weakloop::char::models ihp-sg13g2]
+    weakloop::char::spiceinit $folder $models
+    set channel [open $folder/deck.sp w]
+    puts $channel [string map [list @models $models] $deck]
+    close $channel
+    set log [exec env PDK=ihp-sg13g2 sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"]
+    set values [dict create]
+    foreach {- name value} [regexp -all -line -inline {^(?:\w+\.)*(\w+) = (\S+)$} $log] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Two operating points 92 mV apart carry about 0.3 nA and 3 nA, a decade around the Ib level.
+test char-hand-n {n at tt from two operating points a decade apart, within 1%} -body {
+    set values [ngspice hand_n {* two operating points
+.lib @models/cornerMOShv.lib mos_tt
+.temp 27
+Vs s 0 3.3
+Vg s g 0.325
+Vd s d 1.0
+XM d g s s sg13_hv_pmos w=16u l=2u ng=2 m=2
+.control
+set numdgt=10
+op
+let low = -i(vd)
+alter vg dc = 0.417
+op
+let high = -i(vd)
+print op1.low high
+.endc
+.end}]
+    set low [dict get $values low]
+    set high [dict get $values high]
+    set n [expr {0.092 / ($vt27 * log($high / $low))}]
+    list [expr {$high / $low > 8 && $high / $low < 12}] [within $n [dict get [table_row loop_p16x2m2 tt] n_ib] 0.01]
+} -result {1 1}
+
+# R = (rsh l / (w + 2 x 0.006 um) + 2 x 35 ohm um / w) (1 + tc1 dT + tc2 dT^2), tc1 = 170 ppm/K, tc2 = 0.4 ppm/K2
+# slow, 286 ohm/sq at 85 C: (286 x 2050 / 0.512 + 140) x 1.0112056 = 1.15809 Mohm
+# fast, 234 ohm/sq at -40 C: (234 x 2050 / 0.512 + 140) x 0.9904056 = 0.928063 Mohm
+test char-hand-rppd {rppd at 85 C and -40 C from the sheet resistance and tc1, tc2, within 0.1%} -body {
+    list [within [dict get [table_row ref_rppd slow] r_ohm] 1.15809e6 0.001] \
+        [within [dict get [table_row ref_rppd fast] r_ohm] 0.928063e6 0.001]
+} -result {1 1}
+
+test char-hand-rppd-sense {the two temperatures are told apart} -body {
+    within [dict get [table_row ref_rppd slow] r_ohm] 1.14526e6 0.001
+} -result 0
+
+test char-gate-ac {the gate capacitance at the Ib level matches an AC run within 1%} -body {
+    set values [ngspice gate_ac {* gate current at 1 kHz
+.lib @models/cornerMOShv.lib mos_tt
+.temp 27
+Vs s 0 3.3
+Vg s g dc 0 ac 1
+Vd s d 1.0
+XM d g s s sg13_hv_pmos w=16u l=2u ng=2 m=2
+.control
+set numdgt=10
+dc Vg 0 1.5 0.0025
+let id = -i(vd)
+let vsg = v(s) - v(g)
+meas dc vsg_ib find vsg when id=1e-9
+alter vg dc = vsg_ib
+ac lin 1 1e3 1e3
+let gate_f = abs(imag(i(vg))) / (2 * pi * 1e3)
+print gate_f
+.endc
+.end}]
+    within [dict get [table_row loop_p16x2m2 tt] cgg_ib_f] [dict get $values gate_f] 0.01
+} -result 1
+
+# cj (1 + V/vj)^-mj at 2.6 V: 70.13 aF/um2 x (1 + 2.6/0.3357)^-0.3874 = 30.27 aF/um2
+# cjsw (1 + V/php)^-mjsw: 471.3 aF/um x (1 + 2.6/0.6372)^-0.2843 = 296.9 aF/um
+test char-hand-nwell {n-well area and edge capacitance at tt from the kit's diode values, within 1%} -body {
+    set row [table_row nwell tt]
+    list [within [dict get $row c_area_f_um2] 30.27e-18 0.01] [within [dict get $row c_edge_f_um] 296.9e-18 0.01]
+} -result {1 1}
+
+# COMMITTED TABLES
+test char-committed {the committed tables hold what a fresh run gives at tt and slow} -body {
+    set out [file join [temporaryDirectory] committed]
+    weakloop::char::characterise -corners {tt slow} -out $out -runs [file join [temporaryDirectory] committed_runs]
+    set stale {}
+    foreach path [glob [file join $out *.tsv]] {
+        set fresh [lrange [split [string trim [read_file $path]] \n] 2 end]
+        set kept [split [string trim [read_file [file join $root char [file tail $path]]]] \n]
+        foreach line $fresh {
+            if {$line ni $kept} {
+                lappend stale [file tail $path]
+            }
+        }
+    }
+    lsort -unique $stale
+} -result {}
+
+# HOSTS
+test char-host-tclsh {the package loads in tclsh} -body {
+    exec tclsh << "lappend auto_path [file join $root tcl]; package require weakloop; puts \[package present weakloop\]"
+} -result 0.1
+
+test char-host-xschem {the package loads in xschem} -body {
+    set out [file join [temporaryDirectory] host_xschem.txt]
+    file delete $out
+    set script [makeFile "lappend auto_path [file join $root tcl]\npackage require weakloop\nset f \[open $out w\]\nputs \$f \[info commands weakloop::char::characterise\]\nclose \$f\n" host_xschem.tcl]
+    file mkdir [file join $::env(HOME) .xschem]
+    exec xschem -q -x --script $script < /dev/null
+    string trim [read_file $out]
+} -result ::weakloop::char::characterise
+
+test char-host-magic {the package loads in Magic} -body {
+    set script [makeFile "lappend auto_path [file join $root tcl]\npackage require weakloop\nputs \"host: \[info commands weakloop::char::characterise\]\"\nquit -noprompt\n" host_magic.tcl]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set log [exec env PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
+    regexp -line {^host: (\S+)} $log - found
+    set found
+} -result ::weakloop::char::characterise
+
+cleanupTests
