@@ -31,17 +31,17 @@ The plan's design review found the faults below before design work began, and ea
      - A tuning range fixed in volts loses about a third of its decades from -40 C to 85 C, so ff at 85 C with bcs passives stops at 297 Hz. Widening it puts the slow corner where each 32/2 PMOS leaks 4 to 12 pA and 1/Q moves by 2 to 9%.
      - high
      - The tuning input is a fraction of an on-chip span that scales with Vt. Leakage into each capacitor node stays below 3 pA at 85 C, with cascodes holding Vsd low and off branches held off by gate drive. The corner study adds ff at 85 C with bcs passives.
-     - Not written yet: the tune bench at every corner, the corner study at the crossings, and the characteriser's leakage columns at 85 C.
+     - The characteriser's drain leakage column at every corner and crossing (char/). At 2.5 V a 32/2 loop device leaks 6.4 pA at the slow corner and 53 pA at ff and 85 C, so the Vsd of the channel's loop devices must be held low. Not written yet: the tune bench at every corner and the corner study at the crossings.
    * - R5
      - At ss and 85 C a fixed 10 pA to 2 nA fit window returns n = 1.76 to 1.81 against a local 1.64, and the prediction sits 7 to 11% low.
      - medium
      - The fit window starts at 100 times the corner's current at Vgs = 0, every sized geometry is characterised as wired, and n is given at the Ib and the IDC level.
-     - Not written yet: the fit test on a synthetic exponential with a leakage floor, and the slow corner's row of the characterisation. The lpf1_ac bench already takes n locally at the Ib level from a replica loop device at each corner.
+     - The fit test on a synthetic exponential with a 10 pA floor (tests/tcl/characterise.test), and the slow corner's row of char/loop_p16x2m2.tsv, where n at 1 nA is 1.636. The lpf1_ac bench also takes n locally at the Ib level from a replica loop device at each corner.
    * - R6
      - rhigh at 85 C sits 12.6% below its wcs sheet value, so a prediction from sheet values is off by +22% at the slow corner and -18% at the fast one.
      - medium
      - rppd by default, and the prediction takes the resistor from an operating point at the corner's temperature.
-     - Not written yet: fc_error at the slow and fast corners, and the characteriser's resistor column compared with a hand calculation from the kit's tc1 and tc2.
+     - The characteriser's resistor table (char/ref_rppd.tsv), compared with a hand calculation from the kit's sheet resistance, tc1 and tc2 at 85 C and -40 C in tests/tcl/characterise.test. Not written yet: fc_error at the slow and fast corners.
    * - R7
      - A crossing run such as the slow corner at -40 C would read the 85 C prediction.
      - medium
