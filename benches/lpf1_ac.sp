@@ -1,26 +1,26 @@
 wl_lpf1 small-signal response against the hand equation
-.include $ROOT/build/hand/lpf1.spice
+.include $ROOT/build/record/params.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xdut iin ia ib iout vdd vss wl_lpf1
 
 * BIAS AND SIGNAL
-Iin iin vss dc {hand_iin} ac 1
-Iia ia vss dc {hand_ia}
-Iib vdd ib dc {hand_ib}
-Vout iout vss dc {hand_vout}
+Iin iin vss dc {rec_iin} ac 1
+Iia ia vss dc {rec_ia}
+Iib vdd ib dc {rec_ib}
+Vout iout vss dc {rec_vout}
 
 * REPLICA LOOP DEVICE
 * Its drain sits where the follower's source leaves it, about 0.74 V below vdd.
 Vrs rs 0 {vdd}
 Vrg rs rg dc 0.3
 Vrd rd 0 0.74
-XMrep rd rg rs rs sg13_hv_pmos w={hand_loop_unit_w * 1e-6} l={hand_loop_l * 1e-6} ng={hand_loop_fingers} m={hand_loop_units}
+XMrep rd rg rs rs sg13_hv_pmos w={rec_loop_unit_w * 1e-6} l={rec_loop_l * 1e-6} ng={rec_loop_fingers} m={rec_loop_units}
 
 * REPLICA CAPACITOR
 Vcr cr 0 dc 0 ac 1
-XCrep cr 0 cap_cmim w={hand_cap_side * 1e-6} l={hand_cap_side * 1e-6} m={hand_cap_units}
+XCrep cr 0 cap_cmim w={rec_cap_side * 1e-6} l={rec_cap_side * 1e-6} m={rec_cap_units}
 
 .control
 op
@@ -31,8 +31,8 @@ print ia_headroom_v rail_drop_v
 dc Vrg 0.1 0.9 0.001
 let ird = -i(vrs)
 let vsg = v(rs) - v(rg)
-let ilow = hand_a * hand_ib / 2
-let ihigh = hand_a * hand_ib * 2
+let ilow = rec_a * rec_ib / 2
+let ihigh = rec_a * rec_ib * 2
 meas dc vsg_low find vsg when ird=ilow
 meas dc vsg_high find vsg when ird=ihigh
 
@@ -46,6 +46,6 @@ meas ac icap_1k find icap at=1e3
 
 let vsg_span_v = dc1.vsg_high - dc1.vsg_low
 let c_hand_f = icap_1k / (2 * pi * 1e3)
-print vsg_span_v c_hand_f hand_ib hand_a
+print vsg_span_v c_hand_f rec_ib rec_a
 .endc
 .end

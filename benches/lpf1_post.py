@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 BOLTZMANN_PER_CHARGE = 8.617333262e-5
-NEEDED = ("f3db_hz", "vsg_span_v", "c_hand_f", "hand_ib", "hand_a", "ia_headroom_v")
+NEEDED = ("f3db_hz", "vsg_span_v", "c_hand_f", "rec_ib", "rec_a", "ia_headroom_v")
 CURRENT_SPAN = 4.0  # the deck reads Vsg at a Ib / 2 and 2 a Ib
 HEADROOM_VT = 8
 HEADROOM_EXTRA_V = 0.1
@@ -56,7 +56,7 @@ def error_pct(measured, predicted):
 def figures(values, celsius):
     vt = thermal_voltage(celsius)
     n = slope_factor(values["vsg_span_v"], vt)
-    hand = hand_corner_hz(values["hand_a"], values["hand_ib"], n, vt, values["c_hand_f"])
+    hand = hand_corner_hz(values["rec_a"], values["rec_ib"], n, vt, values["c_hand_f"])
     need = HEADROOM_VT * vt + HEADROOM_EXTRA_V
     return {"n_ib": n, "f3db_hand_hz": hand, "f3db_error_pct": error_pct(values["f3db_hz"], hand),
             "ia_headroom_need_v": need, "ia_headroom_margin_v": values["ia_headroom_v"] - need}

@@ -16,12 +16,12 @@ The plan's design review found the faults below before design work began, and ea
      - With the first plan's biases (150 nA input, 100 nA IDC a section) section 2's lossless state sits at 0 nA at tt and 27 C, and section 1 clips near 10 nA of input.
      - high
      - The class A conditions are part of the sizing, which refuses a sizing that breaks them. Each section gets its own input DC bias, and the supply budget was rebuilt at about 650 nA.
-     - Not written yet: the tool test that refuses the first plan's biases (weakloop size), and the bench that prints the smallest state current at 1.2 times the 1% THD amplitude at every corner.
+     - The sizing test that refuses the first plan's biases and names the state that goes negative (tests/tcl/size.test). Not written yet: the bench that prints the smallest state current at 1.2 times the 1% THD amplitude at every corner.
    * - R2
      - A pole inside a two-integrator loop removes damping. One node at C/20 in each integrator gives a channel Q of 6.3, and Magic's IHP extraction leaves out every n-well capacitance.
      - high
      - A loop-phase budget, Q times the sum of (Cp/C)(Ib/I) at most 0.1 at the bcs capacitor, and a Q current of (1 + 1/Q + sum) Ib, with well capacitance added from the kit's diode values.
-     - Not written yet: the loop-phase check on the extracted netlist with its tests, and the q, tune_q_low and tune_q_high rows at the fast corner. The missing well capacitance stands in signoff/pending as a row starting with 'tool:'.
+     - The sizing record carries the sum of phi from the characterised gate and n-well capacitance, and Q times that sum at the bcs capacitor is 0.93 against 0.1, which stands in signoff/pending. Not written yet: the loop-phase check on the extracted netlist with its tests, and the q, tune_q_low and tune_q_high rows at the fast corner. The missing well capacitance stands in signoff/pending as a row starting with 'tool:'.
    * - R3
      - The first plan's 43 dB rested on a swing that the class A path cannot carry, and an earlier wording of the definition referred the noise to the input frequency by frequency.
      - high
@@ -46,7 +46,7 @@ The plan's design review found the faults below before design work began, and ea
      - A crossing run such as the slow corner at -40 C would read the 85 C prediction.
      - medium
      - Predictions are keyed by process, temperature, supply and passives, and a combination that was not characterised is an error that names it.
-     - Not written yet: the post-script test with an uncharacterised temperature and the one with two corners in both orders. The lpf1_ac post script already takes Vt from SIGNOFF_TEMP, not from the corner's name.
+     - The prediction reader's tests with an uncharacterised temperature and with two corners in both orders (tests/python/test_prediction.py), and the predict test with an uncharacterised crossing (tests/tcl/size.test). The lpf1_ac post script also takes Vt from SIGNOFF_TEMP, not from the corner's name.
    * - R8
      - Halving a capacitor through the sizing record moves the prediction with it, halving a section 2 capacitor moves the peak by only 0.9 to 2.4%, and a widened loop device cannot fail fc_spread.
      - medium

@@ -1,6 +1,6 @@
 lappend auto_path [file normalize tcl]
 package require weakloop
-weakloop::hand::publish sizing/lpf1_hand.tcl
+weakloop::record::publish [weakloop::record::path]
 
 # GEOMETRY (um, from the array centre)
 set side $::wl(cap_side)

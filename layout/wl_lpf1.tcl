@@ -1,6 +1,6 @@
 lappend auto_path [file normalize tcl]
 package require weakloop
-weakloop::hand::publish sizing/lpf1_hand.tcl
+weakloop::record::publish [weakloop::record::path]
 
 set output build/mag/wl_lpf1.mag
 file delete -force $output
@@ -202,7 +202,7 @@ proc build {} {
     global wl wire stub via_cut ring_diff ring_space well_over column_space row_space
     global bar_drop rail_space quad_space cap_space bar_step stage output strip_half
 
-    # HAND NUMBER CHECKS
+    # RECORD CHECKS
     # Each cascode and the rail diode must have exactly one drain strip, in the middle.
     foreach key {pcascode_fingers ncascode_fingers rail_fingers} {
         if {$wl($key) != 2} {

@@ -1,6 +1,6 @@
 lappend auto_path [file normalize tcl]
 package require weakloop
-weakloop::hand::publish sizing/lpf1_hand.tcl
+weakloop::record::publish [weakloop::record::path]
 
 set output build/mag/wl_quad.mag
 file delete -force $output
@@ -38,7 +38,7 @@ proc build {} {
     global wl well_space guard_space guard_diff halo wire track_pitch riser_pitch
     global via_cut pad_length devices rows columns array_rows output
 
-    # HAND NUMBER CHECKS
+    # RECORD CHECKS
     # The array is a two-row common centroid, and the outer diffusion strips must both be sources.
     if {$wl(loop_units) != 2} {
         error "wl_quad: the array holds two units per device, but loop_units is $wl(loop_units)"

@@ -1,5 +1,5 @@
 namespace eval weakloop::char {
-    variable kinds {sg13_hv_pmos sg13_hv_nmos rppd nwell}
+    variable kinds {sg13_hv_pmos sg13_hv_nmos rppd nwell cap_cmim}
     variable ib_level 1e-9        ;# A, the Ib level
     variable idc_level 1e-7       ;# A, the IDC level
     variable floor_factor 100.0   ;# the fit window starts at this multiple of I(Vgs = 0)
@@ -15,6 +15,7 @@ namespace eval weakloop::char {
              i_junction_a cgg_ib_f vds_op_v}
         rppd {corner process temp_c vdd_v res cap r_ohm v_v}
         nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um v_reverse_v}
+        cap {corner process temp_c vdd_v res cap c_f}
     }
 }
 
@@ -168,6 +169,7 @@ proc weakloop::char::header {device corner models} {
     set lines [list "* characterise [dict get $device name] at [dict get $corner name]" \
         ".lib $models/cornerMOShv.lib mos_$process" \
         ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
         ".lib $models/cornerDIO.lib dio_[expr {$process in {ss ff} ? $process : "tt"}]" \
         ".temp [dict get $corner temp]"]
     return [join $lines \n]
@@ -258,8 +260,22 @@ proc weakloop::char::nwell_deck {device corner models} {
     return "[header $device $corner $models]\n[join $netlist \n]\n[join $control \n]\n"
 }
 
+proc weakloop::char::cap_deck {device corner models} {
+    variable probe_frequency
+    variable end_marker
+    dict with device {}
+    set netlist [list \
+        "Vc a 0 dc 0 ac 1" \
+        "XC a 0 cap_cmim w=${w}u l=${l}u m=[expr {int($m)}]"]
+    set control [list ".control" "set numdgt=10" "ac lin 1 $probe_frequency $probe_frequency" \
+        "let c_f = abs(imag(i(vc))) / (2 * pi * $probe_frequency)" \
+        "print c_f" "echo \"$end_marker\"" ".endc" ".end"]
+    return "[header $device $corner $models]\n[join $netlist \n]\n[join $control \n]\n"
+}
+
 proc weakloop::char::deck {device corner models} {
     switch -- [dict get $device kind] {
+        cap_cmim {return [cap_deck $device $corner $models]}
         rppd {return [rppd_deck $device $corner $models]}
         nwell {return [nwell_deck $device $corner $models]}
         default {return [mos_deck $device $corner $models]}
@@ -326,7 +342,7 @@ proc weakloop::char::value {values name corner} {
 
 # FIT
 proc weakloop::char::thermal_voltage {celsius} {
-    return [weakloop::hand::thermal_voltage $celsius]
+    return [weakloop::thermal_voltage $celsius]
 }
 
 # Least squares of ln I against Vgs over the window [floor_factor I(0), 10^window_decades of that]
@@ -466,6 +482,9 @@ proc weakloop::char::row {device corner text} {
         rppd {
             return [concat $key [value $values r_ohm $name] [dict get $device vds_op]]
         }
+        cap_cmim {
+            return [concat $key [value $values c_f $name]]
+        }
         nwell {
             set w [dict get $device w]
             set l [dict get $device l]
@@ -484,6 +503,7 @@ proc weakloop::char::row {device corner text} {
 
 proc weakloop::char::table_kind {device} {
     switch -- [dict get $device kind] {
+        cap_cmim {return cap}
         rppd {return rppd}
         nwell {return nwell}
         default {return mos}

@@ -23,23 +23,23 @@ def inside_min(value, spec):
 
 
 # HAND CALCULATION
-# From the fixture: Vsg span 55.7104 mV over a 4:1 current step, 27 C.
-# Vt = 25.8649 mV, n = 55.7104 / (25.8649 x ln 4) = 1.5537,
-# f = 1.25948 nA / (2 pi x 1.5537 x 25.8649 mV x 4.99853 pF) = 997.9 Hz,
-# error = 945.491 / 997.9 - 1 = -5.25 %.
+# From the fixture: Vsg span 55.7093 mV over a 4:1 current step, 27 C.
+# Vt = 25.8649 mV, n = 55.7093 / (25.8649 x ln 4) = 1.5537,
+# f = 1.26188 nA / (2 pi x 1.5537 x 25.8649 mV x 4.99853 pF) = 999.8 Hz,
+# error = 947.304 / 999.8 - 1 = -5.25 %.
 def test_figures_match_hand_calculation():
     values = lpf1_post.read_values(FIXTURE.read_text())
     found = lpf1_post.figures(values, 27.0)
     assert found["n_ib"] == pytest.approx(1.5537, abs=2e-4)
-    assert found["f3db_hand_hz"] == pytest.approx(997.9, abs=0.2)
+    assert found["f3db_hand_hz"] == pytest.approx(999.8, abs=0.2)
     assert found["f3db_error_pct"] == pytest.approx(-5.25, abs=0.01)
 
 
-# Vdd - V(z) = 739.38 mV; 8 x 25.8649 mV + 100 mV = 306.92 mV; margin 432.46 mV
+# Vdd - V(z) = 739.30 mV; 8 x 25.8649 mV + 100 mV = 306.92 mV; margin 432.38 mV
 def test_headroom_matches_hand_calculation():
     found = lpf1_post.figures(lpf1_post.read_values(FIXTURE.read_text()), 27.0)
     assert found["ia_headroom_need_v"] == pytest.approx(0.30692, abs=1e-5)
-    assert found["ia_headroom_margin_v"] == pytest.approx(0.43246, abs=1e-4)
+    assert found["ia_headroom_margin_v"] == pytest.approx(0.43238, abs=1e-4)
 
 
 @pytest.mark.parametrize("excess, expected", [(0.001, True), (-0.001, False)])
@@ -83,8 +83,8 @@ def test_missing_value_fails():
 
 
 @pytest.mark.parametrize("printed, replaced, message", [
-    ("9.454912e+02", "9.45x912e+02", "not a number"),
-    ("9.454912e+02", "failed", "f3db_hz = failed"),
+    ("9.473035e+02", "9.47x035e+02", "not a number"),
+    ("9.473035e+02", "failed", "f3db_hz = failed"),
     ("4.9985347343e-12", "nan", "not finite"),
 ])
 def test_unreadable_value_fails(printed, replaced, message):

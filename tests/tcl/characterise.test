@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root tcl]
 package require weakloop
 
-set vt27 [weakloop::hand::thermal_voltage 27]
+set vt27 [weakloop::thermal_voltage 27]
 set cases [file join $root tests cases]
 set fixtures [file join $root tests fixtures char]
 

@@ -1,0 +1,79 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require weakloop
+
+set record_file [file join $root sizing fc1k_q4_1u.tcl]
+set record_text [weakloop::char::read_text $record_file]
+
+# A copy of the record with one line changed, in the test's temporary folder
+proc variant {name pattern replacement} {
+    set text [regsub -line -- $pattern $::record_text $replacement]
+    if {$text eq $::record_text} {
+        error "variant $name: pattern '$pattern' changed nothing"
+    }
+    return [makeFile $text $name.tcl]
+}
+
+test record-load {the committed record loads, with Ia = 2 Ib for the first-order cell} -body {
+    set record [weakloop::record::load $record_file]
+    expr {abs([dict get $record ia] / [dict get $record ib] - 2) < 1e-6}
+} -result 1
+
+test record-vt {thermal voltage at 27 C and at -40 C} -body {
+    list [format %.4f [weakloop::thermal_voltage 27]] [format %.4f [weakloop::thermal_voltage -40]]
+} -result {0.0259 0.0201}
+
+# MISSING AND GARBLED NUMBERS
+test record-missing {a missing number is named} -body {
+    weakloop::record::load [variant missing {^set c .*$} {}]
+} -returnCodes error -match glob -result {*gives no c}
+
+test record-garbled {a garbled number is named} -body {
+    weakloop::record::load [variant garbled {^set n .*$} {set n 1.5x5}]
+} -returnCodes error -match glob -result {*n in * is '1.5x5', not a number}
+
+test record-empty {an empty value is named} -body {
+    weakloop::record::load [variant empty {^set fc .*$} {set fc {}}]
+} -returnCodes error -match glob -result {*fc in * is '', not a number}
+
+test record-below {a value at its least allowed value is refused} -body {
+    weakloop::record::load [variant below {^set n .*$} {set n 1}]
+} -returnCodes error -match glob -result {*n in * is 1, and must be above 1}
+
+test record-above {a value just above its least allowed value passes} -body {
+    dict get [weakloop::record::load [variant above {^set n .*$} {set n 1.0001}]] n
+} -result 1.0001
+
+test record-count {a unit count must be whole} -body {
+    weakloop::record::load [variant count {^set cap_units .*$} {set cap_units 4.5}]
+} -returnCodes error -match glob -result {*cap_units in * must be a whole number}
+
+test record-parse {a record that does not parse is refused} -body {
+    weakloop::record::load [variant parse {^set a .*$} "set a \{1"]
+} -returnCodes error -match glob -result {*does not parse*}
+
+test record-command {a record can set numbers and run nothing else} -body {
+    weakloop::record::load [variant command {^set a .*$} {set a [exec true]}]
+} -returnCodes error -match glob -result {*does not parse*}
+
+test record-no-file {a missing record is named} -body {
+    weakloop::record::load [file join [temporaryDirectory] nofile.tcl]
+} -returnCodes error -match glob -result {*cannot read*nofile.tcl}
+
+# THE BUILD STOPS
+test record-build {write_record.tcl exits 1, names the number and writes nothing} -body {
+    set out [file join [temporaryDirectory] out.spice]
+    file delete $out
+    set code [catch {exec tclsh [file join $root tcl write_record.tcl] [variant build {^set c .*$} {set c 5e-1x2}] $out} message]
+    list $code [string match {*c in * is '5e-1x2', not a number*} $message] [file exists $out]
+} -result {1 1 0}
+
+test record-spice {the SPICE parameters carry Ib and the capacitor side} -body {
+    set text [weakloop::record::spice $record_file]
+    list [regexp {\.param rec_ib=1\.26[0-9]*e-09} $text] [regexp {\.csparam rec_cap_side=28\.81} $text]
+} -result {1 1}
+
+cleanupTests

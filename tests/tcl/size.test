@@ -1,0 +1,176 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require weakloop
+cd $root
+
+proc within {value expected fraction} {
+    expr {abs($value / $expected - 1.0) <= $fraction}
+}
+
+# Sizes a request into a folder of its own and returns the file list, or the error
+proc size_into {name args} {
+    set out [file join [temporaryDirectory] size_$name]
+    file delete -force $out
+    set code [catch {weakloop::size::size {*}$args -out $out} message]
+    return [list $code $message [glob -nocomplain -directory $out *]]
+}
+
+# HAND CALCULATION
+# 2 pi x 1000 Hz x 1.55 x 25.865 mV x 5 pF = 1.2595 nA
+test size-ib {Ib at 1 kHz, 5 pF, n 1.55, 27 C is 1.26 nA within 1%} -body {
+    within [weakloop::size::bias_current 1000 1.55 27 5e-12] 1.26e-9 0.01
+} -result 1
+
+test size-ib-factor {an Ib that lost its 2 pi would fail the same test} -body {
+    within [expr {[weakloop::size::bias_current 1000 1.55 27 5e-12] / (2 * acos(-1))}] 1.26e-9 0.01
+} -result 0
+
+test size-unity {the lossless integrator's unity-gain frequency returns fc} -body {
+    set ib [weakloop::size::bias_current 2500 1.6 85 5.5e-12]
+    within [weakloop::size::unity_frequency $ib 5.5e-12 1.6 85] 2500 1e-9
+} -result 1
+
+# Two equal sections of high Q meet at -1.5 dB each, so the channel's bandwidth is
+# sqrt(sqrt(2) - 1) = 0.6436 of one section's and its Q is 1.554 times theirs.
+test size-channel-q-equal {two equal sections of Q 10 give a channel Q of 15.5} -body {
+    within [weakloop::size::channel_q 10 10] 15.54 0.01
+} -result 1
+
+test size-channel-q-solved {section 1's Q gives the requested channel Q} -body {
+    set q1 [weakloop::size::section_1_q 4 0.9]
+    list [within [weakloop::size::channel_q $q1 0.9] 4 1e-6] [expr {$q1 < 4}]
+} -result {1 1}
+
+# WORST AND LEAST, BOTH ORDERS
+test size-largest {the largest of unequal values in both orders} -body {
+    list [weakloop::size::largest {tt 0.66 slow 0.71 fast 0.58}] [weakloop::size::largest {fast 0.58 slow 0.71 tt 0.66}]
+} -result {{slow 0.71} {slow 0.71}}
+
+test size-smallest {the smallest of unequal values in both orders} -body {
+    list [weakloop::size::smallest {tt 1.0 fast 0.87 slow 1.07}] [weakloop::size::smallest {slow 1.07 fast 0.87 tt 1.0}]
+} -result {{fast 0.87} {fast 0.87}}
+
+# CLASS A
+# The first plan: 150 nA input, 100 nA IDC a section, no input bias of section 2's own.
+test size-first-plan {the first plan's biases are refused, naming the state that goes negative} -body {
+    set biases [dict create input_peak 30e-9 margin 0.2 q1 3.8 q2 0.9 ratio [expr {1.0 / (3.8 * 0.9)}] \
+        iin1 150e-9 idc1 100e-9 iin2 0.0 idc2 100e-9]
+    weakloop::size::class_a $biases {tt 1.0}
+} -returnCodes error -match glob -result {*section 2 lossless state Ix goes negative*}
+
+test size-class-a-inside {the sized biases hold class A with their margin at the lowest scale} -body {
+    weakloop::size::class_a [weakloop::size::biases 3.8 0.9 0.87] {fast 0.87 tt 1.0 slow 1.07}
+} -result {}
+
+test size-class-a-outside {the same biases 0.1% lower break the margin} -body {
+    set biases [weakloop::size::biases 3.8 0.9 0.87]
+    weakloop::size::class_a $biases {fast 0.8691 tt 1.0}
+} -returnCodes error -match glob -result {*keeps*less than its margin*at corner fast*}
+
+# REQUESTS
+test size-fc-low-inside {fc = 50 is sized} -body {
+    lindex [size_into fc50 fc=50 q=4 budget=1u] 0
+} -result 0
+
+test size-fc-low-outside {fc = 49.9 is refused and nothing is written} -body {
+    lassign [size_into fc49 fc=49.9 q=4 budget=1u] code message files
+    list $code [string match {*fc = 49.9 lies outside 50 Hz to 20000 Hz*} $message] $files
+} -result {1 1 {}}
+
+test size-fc-high-inside {fc = 20k is sized, with a budget of 2 uA} -body {
+    lindex [size_into fc20k fc=20k q=4 budget=2u] 0
+} -result 0
+
+test size-fc-high-outside {fc = 20.1k is refused} -body {
+    lrange [size_into fc20k1 fc=20.1k q=4 budget=2u] 0 0
+} -result 1
+
+test size-q-low-inside {Q = 0.5 is sized} -body {
+    lindex [size_into q05 fc=1k q=0.5 budget=1u] 0
+} -result 0
+
+test size-q-low-outside {Q = 0.49 is refused} -body {
+    lassign [size_into q049 fc=1k q=0.49 budget=1u] code message files
+    list $code [string match {*q = 0.49 lies outside 0.5 to 10*} $message] $files
+} -result {1 1 {}}
+
+test size-q-high-inside {Q = 10 is sized, with a budget of 2 uA} -body {
+    lindex [size_into q10 fc=1k q=10 budget=2u] 0
+} -result 0
+
+test size-q-high-outside {Q = 10.1 is refused} -body {
+    lrange [size_into q101 fc=1k q=10.1 budget=2u] 0 0
+} -result 1
+
+test size-budget-inside {a budget just above the worst corner's supply is met} -body {
+    set worst [dict get [weakloop::record::load sizing/fc1k_q4_1u.tcl] supply_worst]
+    lindex [size_into budget_in fc=1k q=4 budget=[format %.6e [expr {$worst * 1.001}]]] 0
+} -result 0
+
+test size-budget-outside {a budget just below it cannot be met, and nothing is written} -body {
+    set worst [dict get [weakloop::record::load sizing/fc1k_q4_1u.tcl] supply_worst]
+    lassign [size_into budget_out fc=1k q=4 budget=[format %.6e [expr {$worst * 0.999}]]] code message files
+    list $code [string match {*cannot be met: the channel needs * uA at corner slow*} $message] $files
+} -result {1 1 {}}
+
+test size-garbled-fc {fc=abc is refused} -body {
+    lrange [size_into abc fc=abc q=4 budget=1u] 0 1
+} -result {1 {size: fc = 'abc' is not a number}}
+
+test size-garbled-q {q= is refused} -body {
+    lrange [size_into empty fc=1k q= budget=1u] 0 1
+} -result {1 {size: q = '' is not a number}}
+
+test size-garbled-budget {budget=-1 is refused} -body {
+    lrange [size_into negative fc=1k q=4 budget=-1] 0 1
+} -result {1 {size: budget = -1 must be a positive current}}
+
+test size-missing-key {a request without a budget is refused} -body {
+    lrange [size_into nobudget fc=1k q=4] 0 1
+} -result {1 {size: the request gives no budget}}
+
+test size-missing-corner {a corner missing from the characterisation is refused and named} -body {
+    set char [file join [temporaryDirectory] char_no_slow]
+    file delete -force $char
+    file copy char $char
+    set path [file join $char loop_p16x2m2.tsv]
+    set lines [split [weakloop::char::read_text $path] \n]
+    set channel [open $path w]
+    puts -nonewline $channel [join [lsearch -all -inline -not -regexp $lines {^slow\t}] \n]
+    close $channel
+    lassign [size_into nocorner fc=1k q=4 budget=1u -char $char] code message files
+    list $code [string match {*has no row for ss, 85 C, 3.3 V, res wcs, cap wcs*} $message] $files
+} -result {1 1 {}}
+
+# COMMITTED FILES
+test size-record-fresh {the committed record is what the request gives now} -body {
+    lassign [size_into fresh fc=1k q=4 budget=1u] code path
+    string equal [weakloop::char::read_text $path] [weakloop::char::read_text sizing/fc1k_q4_1u.tcl]
+} -result 1
+
+test size-predict-fresh {the committed predictions are what the record gives now} -body {
+    set copy [file join [temporaryDirectory] fresh_record.tcl]
+    file copy -force sizing/fc1k_q4_1u.tcl $copy
+    set out [weakloop::predict::predict $copy]
+    set fresh [lrange [split [weakloop::char::read_text $out] \n] 1 end]
+    set kept [lrange [split [weakloop::char::read_text sizing/fc1k_q4_1u.predict.tsv] \n] 1 end]
+    string equal $fresh $kept
+} -result 1
+
+test size-predict-tt {the prediction at tt is the request} -body {
+    set row [weakloop::size::row_at [weakloop::size::read_table sizing/fc1k_q4_1u.predict.tsv] \
+        {process tt temp 27 vdd 3.3 res typ cap typ} predictions]
+    list [within [dict get $row fc_hz] 1000 0.001] [within [dict get $row q] 4 0.001]
+} -result {1 1}
+
+test size-predict-uncharacterised {a crossing that was not characterised fails and is named} -body {
+    set crossings [makeFile "\[\[crossing\]\]\nname = \"slow_zero\"\nprocess = \"ss\"\nvdd = 3.3\ntemp = 0\ncap = \"wcs\"\nres = \"wcs\"\n" crossings_zero.toml]
+    set copy [file join [temporaryDirectory] zero_record.tcl]
+    file copy -force sizing/fc1k_q4_1u.tcl $copy
+    weakloop::predict::predict $copy -crossings $crossings
+} -returnCodes error -match glob -result {*has no row for ss, 0 C, 3.3 V, res wcs, cap wcs*}
+
+cleanupTests

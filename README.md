@@ -10,11 +10,11 @@ The first central cells are built so far:
 | wl_cap | the 5 pF cap_cmim integrating capacitor, four units in common centroid |
 | wl_lpf1 | the first-order log-domain cell, loop and capacitor referred to an internal rail below vdd, with cascoded bias sources |
 
-The cells are sized by hand in sizing/lpf1_hand.tcl until the sizing tool exists. The plan's other cells, benches, faults and views are listed in signoff/pending.
+The cells read their sizes from the sizing record sizing/fc1k_q4_1u.tcl. The plan's other cells, benches, faults and views are listed in signoff/pending.
 
 ## First-order cell
 
-wl_lpf1 is set for A = 1 and a 1 kHz corner, so Ib = 2 pi fc n Vt C = 1.26 nA at n = 1.55, 27 C and 5 pF, and Ia = 2 Ib. The lpf1_ac bench drives the extracted cell with ideal bias currents and a 100 nA input bias, and compares its -3 dB frequency with A Ib / (2 pi n Vt C), where n comes from a replica loop device swept in the same deck and C from a replica capacitor at the same corner. These figures come from `signoff run signoff/channel.toml` on 2026-12-20, over the five corners on the extracted netlists:
+wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi fc n Vt C = 1.26 nA and Ia = 2 Ib. The lpf1_ac bench drives the extracted cell with ideal bias currents and a 100 nA input bias, and compares its -3 dB frequency with A Ib / (2 pi n Vt C), where n comes from a replica loop device swept in the same deck and C from a replica capacitor at the same corner. These figures come from `signoff run signoff/channel.toml` on 2026-12-20, over the five corners on the extracted netlists:
 
 | row | limit | least | greatest |
 |---|---|---|---|
@@ -42,12 +42,37 @@ The loop device (32/2 um in two units, Vsd 1 V for the sweep, 2.5 V for the leak
 
 At ff and 85 C the drain leakage at 2.5 V is far above the 3 pA that the plan allows into a capacitor node, so the channel's loop devices must run at a much lower Vsd there. At -40 C the slope factor changes enough between 0.1 pA and 1 nA that the fit departs by 10% at 0.8 nA, so the sizing takes n at the current where a device runs.
 
+## Sizing and predictions
+
+`bin/weakloop size fc=1k q=4 budget=1u` writes the sizing record sizing/fc1k_q4_1u.tcl, and `bin/weakloop predict sizing/fc1k_q4_1u.tcl` writes the channel's figures at every corner and crossing beside it, in sizing/fc1k_q4_1u.predict.tsv. Both commands are also procs of the weakloop package in xschem and Magic. The record is Tcl that the schematics, the layout generators and the benches read through the array ::wl, so a size is written in one place only.
+
+The sizing takes n and the gate capacitance of the loop device at 1 nA, the integrating capacitor and the reference resistor from the characterisation at tt, and works as follows.
+
+- Each integrator's Ib is 2 pi fc n Vt C. The thesis chapter's (3.38), fc = 2 pi omega = 1/tau, is not used, because it would put fc off by 2 pi.
+- Section 2's Q is 0.9, or half the request below Q = 1.8, and section 1's Q is solved so that the product of the two sections has the requested Q. For Q = 4, section 1's Q is 3.80.
+- Section 1's input weight is one, so its gain at fc is its Q. The mirror between the sections scales by 1/(Q1 Q2) for unity gain at fc, and each section gets its own input DC bias.
+- Every state keeps 20% of its DC value at a 30 nA peak input, at the corner where the PTAT tree (Vt ln K / R) runs lowest. A sizing that cannot is refused, naming the state.
+- The lossy integrator takes (1 + 1/Q + sum of phi) Ib. The loop phase counts the gate capacitance of two loop devices on each of four nodes a section, the n-well of one loop device on two of them, and 10 fF of routing a node, which is an estimate until the layout exists.
+- The supply is summed from the record's branches and the bias generator and scaled to each corner by Vt / R. A sizing over the budget at any corner of the specification is refused.
+
+The predictions use only each corner's characterisation, its capacitor and resistor and these equations, and are keyed by process, temperature, supply and passives. benches/prediction.py reads them for bench post scripts. From `bin/weakloop predict sizing/fc1k_q4_1u.tcl` on 2026-12-20:
+
+| corner | fc (Hz) | Q | gain at fc (dB) | supply (uA) |
+|---|---|---|---|---|
+| tt | 1000 | 4.00 | 0.00 | 0.661 |
+| slow (ss, 85 C) | 776 | 3.81 | -0.56 | 0.708 |
+| fast (ff, -40 C) | 1298 | 4.26 | 0.71 | 0.576 |
+| sf | 1005 | 4.03 | 0.08 | 0.661 |
+| fs | 995 | 3.97 | -0.07 | 0.661 |
+
+The loop phase does not meet the plan's budget. Q times the sum of phi at the bcs capacitor comes to 0.93 against 0.1, because each level-shifter node carries two 32/2 loop gates of 111 fF at Ib. The Q current centres the design at tt, but Q then moves with the capacitor corner, as the fast corner shows. This stands in signoff/pending.
+
 ## Commands
 
     make        # netlists, layouts and signoff run signoff/channel.toml
     make test   # unit tests (tcltest and pytest), then the same signoff run; CI calls this
 
-`make netlist`, `make layout` and `make hand` build their parts alone into build/, and `make char` runs the characterisation again. `make lock` copies the locked specification into signoff/ and is never run by CI.
+`make netlist`, `make layout` and `make record` build their parts alone into build/. `make char`, `make size` and `make predict` write the committed tables, record and predictions again. `make lock` copies the locked specification into signoff/ and is never run by CI.
 
 ## Tools
 
@@ -58,7 +83,7 @@ At ff and 85 C the drain leakage at 2.5 V is far above the 3 pA that the plan al
 | xschem | schematics and netlists |
 | Magic | layouts, drawn with the kit's device generators |
 | ngspice | benches |
-| Python 3.11 with pytest | bench post scripts and their tests |
+| Python 3.11 with pytest and scipy | bench post scripts, the prediction reader and their tests, and the scipy.signal cross-check of the sizing |
 | IHP SG13G2 PDK | under $PDK_ROOT, with PDK=ihp-sg13g2 |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
@@ -71,7 +96,7 @@ Every tool and package that the request names is served on this machine, so none
 |---|---|
 | bin/, tcl/ | the weakloop tool and its package |
 | char/ | the characteriser's input list, crossings and tables |
-| sizing/ | hand numbers, later the sizing records |
+| sizing/ | sizing records and their predictions |
 | xschem/ | schematics, symbols and xschemrc |
 | layout/ | Magic Tcl, one cell per file |
 | benches/ | ngspice decks and their post scripts |
