@@ -565,35 +565,13 @@ proc weakloop::char::reap {pipe job on_done} {
     incr finished
 }
 
-# TABLES
-proc weakloop::char::write_table {path command kind rows} {
-    variable columns
-    set channel [open $path w]
-    puts $channel "# written by $command"
-    puts $channel [join [dict get $columns $kind] \t]
-    foreach row $rows {
-        set cells {}
-        foreach cell $row {
-            if {[string is double -strict $cell] && ![string is integer -strict $cell]} {
-                set cell [format %.6g $cell]
-            }
-            lappend cells $cell
-        }
-        puts $channel [join $cells \t]
-    }
-    close $channel
-}
-
 # COMMAND
 proc weakloop::char::characterise {args} {
-    set options [dict create -devices char/devices.txt -limits signoff/channel.limits.toml \
-        -crossings char/crossings.toml -out char -runs build/char -workers [workers] \
-        -corners {} -logs {} -kit {}]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "characterise: unknown option $key (options: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
+    lassign [weakloop::arguments characterise [dict create -devices char/devices.txt \
+        -limits signoff/channel.limits.toml -crossings char/crossings.toml -out char -runs build/char \
+        -workers [workers] -corners {} -logs {} -kit {}] $args] options words
+    if {[llength $words] > 0} {
+        error "characterise: '[lindex $words 0]' is not an option"
     }
     dict with options {}
     if {![string is integer -strict ${-workers}] || ${-workers} < 1} {
@@ -673,9 +651,10 @@ proc weakloop::char::characterise {args} {
         dict set tables [dict get $device name] [list [table_kind $device] $rows]
     }
     file mkdir ${-out}
+    variable columns
     dict for {name table} $tables {
         lassign $table kind rows
-        write_table [file join ${-out} $name.tsv] $command $kind $rows
+        weakloop::write_table [file join ${-out} $name.tsv] $command [dict get $columns $kind] $rows
     }
     return [dict keys $tables]
 }

@@ -27,19 +27,8 @@ proc weakloop::predict::corner {record figures reference} {
 
 proc weakloop::predict::predict {args} {
     variable columns
-    set options [dict create -limits signoff/channel.limits.toml -crossings char/crossings.toml -char char]
-    set paths {}
-    for {set k 0} {$k < [llength $args]} {incr k} {
-        set word [lindex $args $k]
-        if {[string index $word 0] eq "-"} {
-            if {![dict exists $options $word]} {
-                error "predict: unknown option $word"
-            }
-            dict set options $word [lindex $args [incr k]]
-        } else {
-            lappend paths $word
-        }
-    }
+    lassign [weakloop::arguments predict [dict create -limits signoff/channel.limits.toml \
+        -crossings char/crossings.toml -char char] $args] options paths
     if {[llength $paths] != 1} {
         error "predict: give exactly one sizing record"
     }
@@ -60,19 +49,6 @@ proc weakloop::predict::predict {args} {
     }
 
     set out [file rootname $path].predict.tsv
-    set channel [open $out w]
-    puts $channel "# written by bin/weakloop predict $path"
-    puts $channel [join $columns \t]
-    foreach row $rows {
-        set cells {}
-        foreach cell $row {
-            if {[string is double -strict $cell] && ![string is integer -strict $cell]} {
-                set cell [format %.6g $cell]
-            }
-            lappend cells $cell
-        }
-        puts $channel [join $cells \t]
-    }
-    close $channel
+    weakloop::write_table $out "bin/weakloop predict $path" $columns $rows
     return $out
 }

@@ -366,20 +366,8 @@ proc weakloop::size::size {args} {
     variable routing_estimate
     variable phase_budget
     variable ref_k
-    set options [dict create -limits signoff/channel.limits.toml -crossings char/crossings.toml \
-        -char char -out sizing]
-    set words {}
-    for {set k 0} {$k < [llength $args]} {incr k} {
-        set word [lindex $args $k]
-        if {[string index $word 0] eq "-"} {
-            if {![dict exists $options $word]} {
-                error "size: unknown option $word"
-            }
-            dict set options $word [lindex $args [incr k]]
-        } else {
-            lappend words $word
-        }
-    }
+    lassign [weakloop::arguments size [dict create -limits signoff/channel.limits.toml \
+        -crossings char/crossings.toml -char char -out sizing] $args] options words
     dict with options {}
     set request [request $words]
     set fc [dict get $request fc]

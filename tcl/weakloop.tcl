@@ -5,6 +5,7 @@ namespace eval weakloop {
 }
 
 source [file join [file dirname [info script]] record.tcl]
+source [file join [file dirname [info script]] files.tcl]
 source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
 source [file join [file dirname [info script]] size.tcl]

@@ -145,6 +145,14 @@ test size-missing-corner {a corner missing from the characterisation is refused 
     list $code [string match {*has no row for ss, 85 C, 3.3 V, res wcs, cap wcs*} $message] $files
 } -result {1 1 {}}
 
+test size-unknown-option {an unknown option is refused} -body {
+    lrange [size_into option fc=1k q=4 budget=1u -chars char] 0 1
+} -returnCodes ok -match glob -result {1 {size: unknown option -chars*}}
+
+test size-option-value {an option without its value is refused} -body {
+    lrange [size_into novalue fc=1k q=4 budget=1u -char] 0 0
+} -result 1
+
 # COMMITTED FILES
 test size-record-fresh {the committed record is what the request gives now} -body {
     lassign [size_into fresh fc=1k q=4 budget=1u] code path
