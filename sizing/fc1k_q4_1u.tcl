@@ -41,7 +41,6 @@ set phase_budget     0.1
 set phase_product    0.92803907
 set phi              0.19653889
 set phi_bcs          0.23200977
-set phi_routing      1e-14
 set pmirror_l        8
 set pmirror_w        2
 set q                4
@@ -59,6 +58,7 @@ set ref_k            8
 set ref_l            2050
 set ref_r            1041160
 set ref_w            0.5
+set routing_estimate 1e-14
 set supply_tt        6.6073203e-07
 set supply_worst     7.0844787e-07
 set temp             27

@@ -8,7 +8,7 @@ namespace eval weakloop::record {
     # Every number a record must give, and the least value each may take
     variable needed {
         fc 0 q 0 budget 0 temp -273.15 vt 0 n 1 c 0 cgg 0 ib 0 f_unity 0
-        q1 0 q2 0 phi 0 phi_bcs 0 phi_routing 0 phase_product 0 phase_budget 0
+        q1 0 q2 0 phi 0 phi_bcs 0 routing_estimate 0 phase_product 0 phase_budget 0
         iq1 0 iq2 0 ilossless 0 input_peak 0 margin 0
         iin1 0 idc1 0 iin2 0 idc2 0 ratio 0 least_scale 0
         ref_k 1 ref_r 0 ref_w 0 ref_l 0 i_ref 0 supply_tt 0 supply_worst 0

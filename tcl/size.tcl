@@ -435,7 +435,7 @@ proc weakloop::size::size {args} {
     set record [dict merge $devices [dict create \
         fc $fc q $q budget $budget temp $temp vt $vt n $n c $c cgg [dict get $reference cgg] \
         ib $ib f_unity $unity \
-        q1 $q1 q2 $q2 phi $phi phi_bcs $bcs_phi phi_routing $routing_estimate \
+        q1 $q1 q2 $q2 phi $phi phi_bcs $bcs_phi routing_estimate $routing_estimate \
         phase_product [expr {$q * $bcs_phi}] phase_budget $phase_budget \
         iq1 $iq1 iq2 $iq2 ilossless $ib \
         input_peak [dict get $biases input_peak] margin [dict get $biases margin] \

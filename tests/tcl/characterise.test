@@ -314,25 +314,29 @@ test char-committed {the committed tables hold what a fresh run gives at tt and 
 } -result {}
 
 # HOSTS
-test char-host-tclsh {the package loads in tclsh} -body {
-    exec tclsh << "lappend auto_path [file join $root tcl]; package require weakloop; puts \[package present weakloop\]"
-} -result 0.1
+# Each host prints the three commands of the tool as it finds them.
+set commands_script "lappend auto_path [file join $root tcl]\npackage require weakloop\nset found \[list\]\nforeach name {char::characterise size::size predict::predict} {lappend found \[info commands weakloop::\$name\]}\n"
+set commands {::weakloop::char::characterise ::weakloop::size::size ::weakloop::predict::predict}
 
-test char-host-xschem {the package loads in xschem} -body {
+test char-host-tclsh {the tool loads in tclsh} -body {
+    exec tclsh << "$commands_script\nputs \$found"
+} -result $commands
+
+test char-host-xschem {the tool loads in xschem} -body {
     set out [file join [temporaryDirectory] host_xschem.txt]
     file delete $out
-    set script [makeFile "lappend auto_path [file join $root tcl]\npackage require weakloop\nset f \[open $out w\]\nputs \$f \[info commands weakloop::char::characterise\]\nclose \$f\n" host_xschem.tcl]
+    set script [makeFile "$commands_script\nset f \[open $out w\]\nputs \$f \$found\nclose \$f\n" host_xschem.tcl]
     file mkdir [file join $::env(HOME) .xschem]
     exec xschem -q -x --script $script < /dev/null
     string trim [read_file $out]
-} -result ::weakloop::char::characterise
+} -result $commands
 
-test char-host-magic {the package loads in Magic} -body {
-    set script [makeFile "lappend auto_path [file join $root tcl]\npackage require weakloop\nputs \"host: \[info commands weakloop::char::characterise\]\"\nquit -noprompt\n" host_magic.tcl]
+test char-host-magic {the tool loads in Magic} -body {
+    set script [makeFile "$commands_script\nputs \"host: \$found\"\nquit -noprompt\n" host_magic.tcl]
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set log [exec env PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
-    regexp -line {^host: (\S+)} $log - found
+    regexp -line {^host: (.*)$} $log - found
     set found
-} -result ::weakloop::char::characterise
+} -result $commands
 
 cleanupTests
