@@ -64,6 +64,9 @@ proc weakloop::size::request {words} {
         if {$key ni {fc q budget}} {
             error "size: unknown key $key (keys: fc, q, budget)"
         }
+        if {[dict exists $found $key]} {
+            error "size: the request gives $key twice"
+        }
         dict set found $key [quantity $key $text]
         dict set found ${key}_text $text
     }

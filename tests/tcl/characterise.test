@@ -313,6 +313,15 @@ test char-committed {the committed tables hold what a fresh run gives at tt and 
     lsort -unique $stale
 } -result {}
 
+# 4 x (1.5 fF/um2 x 28.81^2 + 0.04 fF/um x 4 x 28.81) = 4 x 1249.63 fF = 4.99853 pF at typ and 27 C.
+# wcs and bcs scale the area term by 1.1 and 0.9, and tc1 = 3.6 ppm/K, tc2 = 0.002 ppm/K2 add
+# +0.0215% at 85 C and -0.0232% at -40 C: 5.49772 pF at slow and 4.49948 pF at fast.
+test char-hand-cmim {the integrating capacitor at tt, slow and fast from the kit's area and edge terms, within 0.1%} -body {
+    list [within [dict get [table_row integ_cmim tt] c_f] 4.99853e-12 0.001] \
+        [within [dict get [table_row integ_cmim slow] c_f] 5.49772e-12 0.001] \
+        [within [dict get [table_row integ_cmim fast] c_f] 4.49948e-12 0.001]
+} -result {1 1 1}
+
 # HOSTS
 # Each host prints the three commands of the tool as it finds them.
 set commands_script "lappend auto_path [file join $root tcl]\npackage require weakloop\nset found \[list\]\nforeach name {char::characterise size::size predict::predict} {lappend found \[info commands weakloop::\$name\]}\n"

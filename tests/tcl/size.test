@@ -147,7 +147,11 @@ test size-missing-corner {a corner missing from the characterisation is refused 
 
 test size-unknown-option {an unknown option is refused} -body {
     lrange [size_into option fc=1k q=4 budget=1u -chars char] 0 1
-} -returnCodes ok -match glob -result {1 {size: unknown option -chars*}}
+} -match glob -result {1 {size: unknown option -chars*}}
+
+test size-twice {a request that gives fc twice is refused} -body {
+    lrange [size_into twice fc=1k q=4 budget=1u fc=2k] 0 1
+} -result {1 {size: the request gives fc twice}}
 
 test size-option-value {an option without its value is refused} -body {
     lrange [size_into novalue fc=1k q=4 budget=1u -char] 0 0
@@ -173,6 +177,24 @@ test size-predict-tt {the prediction at tt is the request} -body {
         {process tt temp 27 vdd 3.3 res typ cap typ} predictions]
     list [within [dict get $row fc_hz] 1000 0.001] [within [dict get $row q] 4 0.001]
 } -result {1 1}
+
+# Hand sums from the committed record, in nA:
+# signal 206.66 + 163.63 + 0.29221 x 163.63 + 43.03 + 43.03 = 504.16
+# copies 1.842 + 2.912 + 14 x 1.2619 = 22.42, generator 2.5 x 51.658 = 129.15, start-up 5
+# supply at tt 504.16 + 22.42 + 129.15 + 5 = 660.7 nA
+test size-hand-supply {the predicted supply at tt is the hand sum of the record's branches} -body {
+    set row [weakloop::size::row_at [weakloop::size::read_table sizing/fc1k_q4_1u.predict.tsv] \
+        {process tt temp 27 vdd 3.3 res typ cap typ} predictions]
+    within [dict get $row supply_ua] 0.6607 0.001
+} -result 1
+
+# fc moves as 1 / (R n C) from tt, with R, n at 1 nA and C from the tables:
+# 1000 Hz x (1.04116 / 1.15808) x (1.55341 / 1.63593) x (4.99853 / 5.49773) = 776.2 Hz at slow
+test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling from tt} -body {
+    set row [weakloop::size::row_at [weakloop::size::read_table sizing/fc1k_q4_1u.predict.tsv] \
+        {process ss temp 85 vdd 3.3 res wcs cap wcs} predictions]
+    within [dict get $row fc_hz] 776.2 0.001
+} -result 1
 
 test size-predict-uncharacterised {a crossing that was not characterised fails and is named} -body {
     set crossings [makeFile "\[\[crossing\]\]\nname = \"slow_zero\"\nprocess = \"ss\"\nvdd = 3.3\ntemp = 0\ncap = \"wcs\"\nres = \"wcs\"\n" crossings_zero.toml]
