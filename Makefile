@@ -1,5 +1,6 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export PYTHONDONTWRITEBYTECODE := 1
 
 REQUEST := fc=1k q=4 budget=1u
 export WL_RECORD := sizing/fc1k_q4_1u.tcl
@@ -49,12 +50,18 @@ signoff: netlist layout record
 	signoff run signoff/channel.toml
 
 # TESTS
+# A run must leave the tree outside build/ as it found it, ignored files included.
 unit: record
 	tclsh tests/tcl/all.tcl
-	python3 -m pytest -q tests/python
+	python3 -m pytest -q -p no:cacheprovider tests/python
 
-test: unit
+test:
+	@mkdir -p build
+	bash tests/tree/state.sh > build/tree_before.txt
+	$(MAKE) unit
 	$(MAKE) signoff
+	bash tests/tree/state.sh > build/tree_after.txt
+	@diff build/tree_before.txt build/tree_after.txt || { echo "make test: the run added or changed the files above outside build/"; exit 1; }
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

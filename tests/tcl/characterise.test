@@ -3,7 +3,15 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root tcl]
+
 package require weakloop
+
+# SCRATCH
+# The folder exists before tcltest looks at its parent, so nothing in it counts as left behind.
+set scratch [file join $root build tcltest characterise]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir [file dirname $scratch]
 
 set vt27 [weakloop::thermal_voltage 27]
 set cases [file join $root tests cases]
@@ -120,24 +128,24 @@ proc read_file {path} {
 }
 
 proc log_copy {name} {
-    set folder [file join [temporaryDirectory] $name]
+    set folder [file join $::scratch $name]
     file delete -force $folder
     file copy $::fixtures $folder
     return $folder
 }
 
 test char-order {two corners in both orders give the same tables} -body {
-    set one [file join [temporaryDirectory] order_one]
-    set two [file join [temporaryDirectory] order_two]
+    set one [file join $::scratch order_one]
+    set two [file join $::scratch order_two]
     file delete -force $one $two
-    run_char -corners {tt slow} -out $one -runs [file join [temporaryDirectory] runs_one]
-    run_char -corners {slow tt} -out $two -runs [file join [temporaryDirectory] runs_two]
+    run_char -corners {tt slow} -out $one -runs [file join $::scratch runs_one]
+    run_char -corners {slow tt} -out $two -runs [file join $::scratch runs_two]
     list [string equal [read_file $one/loop_p16x2m2.tsv] [read_file $two/loop_p16x2m2.tsv]] \
         [string equal [read_file $one/ref_rppd.tsv] [read_file $two/ref_rppd.tsv]]
 } -result {1 1}
 
 test char-first-line {a table's first line names the command that made it} -body {
-    set out [file join [temporaryDirectory] first_line]
+    set out [file join $::scratch first_line]
     run_char -corners {tt slow} -logs $fixtures -out $out
     lindex [split [read_file $out/loop_p16x2m2.tsv] \n] 0
 } -match glob -result {# written by bin/weakloop characterise -devices * -corners {tt slow}}
@@ -145,7 +153,7 @@ test char-first-line {a table's first line names the command that made it} -body
 test char-truncated {a truncated log fails, names its corner and writes no table} -body {
     set logs [log_copy truncated]
     file copy -force [file join $cases char_truncated loop_p16x2m2 slow run.log] $logs/loop_p16x2m2/slow/run.log
-    set out [file join [temporaryDirectory] truncated_out]
+    set out [file join $::scratch truncated_out]
     file delete -force $out
     list [catch {run_char -corners {tt slow} -logs $logs -out $out} message] \
         [string match {*at corner slow*truncated*} $message] [file exists $out]
@@ -154,7 +162,7 @@ test char-truncated {a truncated log fails, names its corner and writes no table
 test char-missing-log {a missing log fails and names its corner} -body {
     set logs [log_copy missing]
     file delete $logs/ref_rppd/tt/run.log
-    run_char -corners {tt slow} -logs $logs -out [file join [temporaryDirectory] missing_out]
+    run_char -corners {tt slow} -logs $logs -out [file join $::scratch missing_out]
 } -returnCodes error -match glob -result {*log at corner tt is missing*}
 
 test char-error-line {an error line in a log fails and names its corner} -body {
@@ -164,7 +172,7 @@ test char-error-line {an error line in a log fails and names its corner} -body {
     set channel [open $path w]
     puts $channel "Error: no such vector vgs_ib\n$text"
     close $channel
-    run_char -corners {tt slow} -logs $logs -out [file join [temporaryDirectory] error_out]
+    run_char -corners {tt slow} -logs $logs -out [file join $::scratch error_out]
 } -returnCodes error -match glob -result {*error at corner tt*no such vector*}
 
 test char-garbled-number {a number that does not parse fails} -body {
@@ -174,25 +182,25 @@ test char-garbled-number {a number that does not parse fails} -body {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-    run_char -corners {tt slow} -logs $logs -out [file join [temporaryDirectory] garbled_out]
+    run_char -corners {tt slow} -logs $logs -out [file join $::scratch garbled_out]
 } -returnCodes error -match glob -result {*id = '1.2x-09' is not a number, at corner slow*}
 
 test char-unknown-device {an unknown device is refused} -body {
-    set path [makeFile "qloop sg13_hv_qmos 16 2 2 2 source 1.0 2.5 0 loop\n" devices_unknown.txt]
-    weakloop::char::characterise -devices $path -logs $fixtures -out [file join [temporaryDirectory] unknown_out]
+    set path [makeFile "qloop sg13_hv_qmos 16 2 2 2 source 1.0 2.5 0 loop\n" devices_unknown.txt $::scratch]
+    weakloop::char::characterise -devices $path -logs $fixtures -out [file join $::scratch unknown_out]
 } -returnCodes error -match glob -result {*unknown device 'sg13_hv_qmos'*}
 
 test char-unknown-corner {a corner that is not in the limits file is refused} -body {
-    run_char -corners {tt nocorner} -logs $fixtures -out [file join [temporaryDirectory] corner_out]
+    run_char -corners {tt nocorner} -logs $fixtures -out [file join $::scratch corner_out]
 } -returnCodes error -match glob -result {*corner nocorner is not in*}
 
 test char-unknown-kit {a kit that is not on this machine is refused} -body {
-    run_char -corners {tt} -kit nokit -logs $fixtures -out [file join [temporaryDirectory] kit_out]
+    run_char -corners {tt} -kit nokit -logs $fixtures -out [file join $::scratch kit_out]
 } -returnCodes error -match glob -result {*kit nokit is not on this machine*}
 
 test char-bad-limits {an unreadable line in the limits file is refused} -body {
-    set path [makeFile "kit = \"ihp-sg13g2\"\n\[\[corner\]\]\nname = tt\n" limits_bad.toml]
-    weakloop::char::characterise -limits $path -logs $fixtures -out [file join [temporaryDirectory] limits_out]
+    set path [makeFile "kit = \"ihp-sg13g2\"\n\[\[corner\]\]\nname = tt\n" limits_bad.toml $::scratch]
+    weakloop::char::characterise -limits $path -logs $fixtures -out [file join $::scratch limits_out]
 } -returnCodes error -match glob -result {*line 3 has a value that cannot be read*}
 
 # SECOND SIMULATIONS AND HAND CALCULATIONS
@@ -213,7 +221,7 @@ proc table_row {name corner} {
 }
 
 proc ngspice {name deck} {
-    set folder [file join [temporaryDirectory] $name]
+    set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
     set models [weakloop::char::models ihp-sg13g2]
@@ -298,8 +306,8 @@ test char-hand-nwell {n-well area and edge capacitance at tt from the kit's diod
 
 # COMMITTED TABLES
 test char-committed {the committed tables hold what a fresh run gives at tt and slow} -body {
-    set out [file join [temporaryDirectory] committed]
-    weakloop::char::characterise -corners {tt slow} -out $out -runs [file join [temporaryDirectory] committed_runs]
+    set out [file join $::scratch committed]
+    weakloop::char::characterise -corners {tt slow} -out $out -runs [file join $::scratch committed_runs]
     set stale {}
     foreach path [glob [file join $out *.tsv]] {
         set fresh [lrange [split [string trim [read_file $path]] \n] 2 end]
@@ -332,16 +340,16 @@ test char-host-tclsh {the tool loads in tclsh} -body {
 } -result $commands
 
 test char-host-xschem {the tool loads in xschem} -body {
-    set out [file join [temporaryDirectory] host_xschem.txt]
+    set out [file join $::scratch host_xschem.txt]
     file delete $out
-    set script [makeFile "$commands_script\nset f \[open $out w\]\nputs \$f \$found\nclose \$f\n" host_xschem.tcl]
+    set script [makeFile "$commands_script\nset f \[open $out w\]\nputs \$f \$found\nclose \$f\n" host_xschem.tcl $::scratch]
     file mkdir [file join $::env(HOME) .xschem]
     exec xschem -q -x --script $script < /dev/null
     string trim [read_file $out]
 } -result $commands
 
 test char-host-magic {the tool loads in Magic} -body {
-    set script [makeFile "$commands_script\nputs \"host: \$found\"\nquit -noprompt\n" host_magic.tcl]
+    set script [makeFile "$commands_script\nputs \"host: \$found\"\nquit -noprompt\n" host_magic.tcl $::scratch]
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set log [exec env PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
     regexp -line {^host: (.*)$} $log - found

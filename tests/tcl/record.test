@@ -3,7 +3,15 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root tcl]
+
 package require weakloop
+
+# SCRATCH
+# The folder exists before tcltest looks at its parent, so nothing in it counts as left behind.
+set scratch [file join $root build tcltest record]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir [file dirname $scratch]
 
 set record_file [file join $root sizing fc1k_q4_1u.tcl]
 set record_text [weakloop::char::read_text $record_file]
@@ -14,7 +22,7 @@ proc variant {name pattern replacement} {
     if {$text eq $::record_text} {
         error "variant $name: pattern '$pattern' changed nothing"
     }
-    return [makeFile $text $name.tcl]
+    return [makeFile $text $name.tcl $::scratch]
 }
 
 test record-load {the committed record loads, with Ia = 2 Ib for the first-order cell} -body {
@@ -60,12 +68,12 @@ test record-command {a record can set numbers and run nothing else} -body {
 } -returnCodes error -match glob -result {*does not parse*}
 
 test record-no-file {a missing record is named} -body {
-    weakloop::record::load [file join [temporaryDirectory] nofile.tcl]
+    weakloop::record::load [file join $::scratch nofile.tcl]
 } -returnCodes error -match glob -result {*cannot read*nofile.tcl}
 
 # THE BUILD STOPS
 test record-build {write_record.tcl exits 1, names the number and writes nothing} -body {
-    set out [file join [temporaryDirectory] out.spice]
+    set out [file join $::scratch out.spice]
     file delete $out
     set code [catch {exec tclsh [file join $root tcl write_record.tcl] [variant build {^set c .*$} {set c 5e-1x2}] $out} message]
     list $code [string match {*c in * is '5e-1x2', not a number*} $message] [file exists $out]

@@ -3,7 +3,15 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root tcl]
+
 package require weakloop
+
+# SCRATCH
+# The folder exists before tcltest looks at its parent, so nothing in it counts as left behind.
+set scratch [file join $root build tcltest size]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir [file dirname $scratch]
 cd $root
 
 proc within {value expected fraction} {
@@ -12,7 +20,7 @@ proc within {value expected fraction} {
 
 # Sizes a request into a folder of its own and returns the file list, or the error
 proc size_into {name args} {
-    set out [file join [temporaryDirectory] size_$name]
+    set out [file join $::scratch size_$name]
     file delete -force $out
     set code [catch {weakloop::size::size {*}$args -out $out} message]
     return [list $code $message [glob -nocomplain -directory $out *]]
@@ -133,7 +141,7 @@ test size-missing-key {a request without a budget is refused} -body {
 } -result {1 {size: the request gives no budget}}
 
 test size-missing-corner {a corner missing from the characterisation is refused and named} -body {
-    set char [file join [temporaryDirectory] char_no_slow]
+    set char [file join $::scratch char_no_slow]
     file delete -force $char
     file copy char $char
     set path [file join $char loop_p16x2m2.tsv]
@@ -164,7 +172,7 @@ test size-record-fresh {the committed record is what the request gives now} -bod
 } -result 1
 
 test size-predict-fresh {the committed predictions are what the record gives now} -body {
-    set copy [file join [temporaryDirectory] fresh_record.tcl]
+    set copy [file join $::scratch fresh_record.tcl]
     file copy -force sizing/fc1k_q4_1u.tcl $copy
     set out [weakloop::predict::predict $copy]
     set fresh [lrange [split [weakloop::char::read_text $out] \n] 1 end]
@@ -197,8 +205,8 @@ test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling 
 } -result 1
 
 test size-predict-uncharacterised {a crossing that was not characterised fails and is named} -body {
-    set crossings [makeFile "\[\[crossing\]\]\nname = \"slow_zero\"\nprocess = \"ss\"\nvdd = 3.3\ntemp = 0\ncap = \"wcs\"\nres = \"wcs\"\n" crossings_zero.toml]
-    set copy [file join [temporaryDirectory] zero_record.tcl]
+    set crossings [makeFile "\[\[crossing\]\]\nname = \"slow_zero\"\nprocess = \"ss\"\nvdd = 3.3\ntemp = 0\ncap = \"wcs\"\nres = \"wcs\"\n" crossings_zero.toml $::scratch]
+    set copy [file join $::scratch zero_record.tcl]
     file copy -force sizing/fc1k_q4_1u.tcl $copy
     weakloop::predict::predict $copy -crossings $crossings
 } -returnCodes error -match glob -result {*has no row for ss, 0 C, 3.3 V, res wcs, cap wcs*}
