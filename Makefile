@@ -2,7 +2,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-REQUEST := fc=1k q=4 budget=1u
+REQUEST := fc=1k q=4 budget=1u -list slow_cold,fast_wcs
 export WL_RECORD := sizing/fc1k_q4_1u.tcl
 TOOL := $(wildcard tcl/*.tcl)
 CELLS := wl_quad wl_cap wl_lpf1

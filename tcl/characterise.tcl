@@ -1,5 +1,4 @@
 namespace eval weakloop::char {
-    variable kinds {sg13_hv_pmos sg13_hv_nmos rppd nwell cap_cmim}
     variable ib_level 1e-9        ;# A, the Ib level
     variable idc_level 1e-7       ;# A, the IDC level
     variable floor_factor 100.0   ;# the fit window starts at this multiple of I(Vgs = 0)
@@ -17,139 +16,6 @@ namespace eval weakloop::char {
         nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um v_reverse_v}
         cap {corner process temp_c vdd_v res cap c_f}
     }
-}
-
-# FILES
-# Reads the TOML forms that the limits and crossing files use: [[table]] headers and
-# key = string, number or boolean. Anything else is refused, so no line goes unread.
-proc weakloop::char::read_tables {path} {
-    if {![file readable $path]} {
-        error "characterise: cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set top [dict create]
-    set tables {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[(\w+)\]\]$} $line - section]} {
-            lappend tables [list $section [dict create]]
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line - key text]} {
-            error "characterise: $path line $number cannot be read: $line"
-        }
-        if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $text - value]} {
-        } elseif {[regexp {^(\S+)\s*(#.*)?$} $text - value] && ([string is double -strict $value] || $value in {true false})} {
-        } else {
-            error "characterise: $path line $number has a value that cannot be read: $line"
-        }
-        if {[llength $tables] == 0} {
-            dict set top $key $value
-        } else {
-            lassign [lindex $tables end] section fields
-            dict set fields $key $value
-            lset tables end [list $section $fields]
-        }
-    }
-    return [list $top $tables]
-}
-
-proc weakloop::char::corner_entry {path fields} {
-    foreach key {name process vdd temp} {
-        if {![dict exists $fields $key]} {
-            error "characterise: a corner in $path has no $key"
-        }
-    }
-    foreach key {vdd temp} {
-        if {![string is double -strict [dict get $fields $key]]} {
-            error "characterise: corner [dict get $fields name] in $path has $key '[dict get $fields $key]', not a number"
-        }
-    }
-    set corner [dict create name [dict get $fields name] process [dict get $fields process] \
-        vdd [dict get $fields vdd] temp [dict get $fields temp] res typ cap typ]
-    foreach key {res cap} {
-        if {[dict exists $fields $key]} {
-            dict set corner $key [dict get $fields $key]
-        }
-    }
-    return $corner
-}
-
-# The corners of the locked limits, then the crossings, in the order of their files
-proc weakloop::char::corners {limits crossings} {
-    lassign [read_tables $limits] top tables
-    if {![dict exists $top kit]} {
-        error "characterise: $limits names no kit"
-    }
-    set found {}
-    foreach table $tables {
-        lassign $table section fields
-        if {$section eq "corner"} {
-            lappend found [corner_entry $limits $fields]
-        }
-    }
-    lassign [read_tables $crossings] - tables
-    foreach table $tables {
-        lassign $table section fields
-        if {$section ne "crossing"} {
-            error "characterise: $crossings holds a \[\[$section\]\] table, not a crossing"
-        }
-        lappend found [corner_entry $crossings $fields]
-    }
-    set names {}
-    foreach corner $found {
-        set name [dict get $corner name]
-        if {$name in $names} {
-            error "characterise: corner $name is given twice"
-        }
-        lappend names $name
-    }
-    return [list [dict get $top kit] $found]
-}
-
-proc weakloop::char::read_devices {path} {
-    variable kinds
-    if {![file readable $path]} {
-        error "characterise: cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set devices {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] < 11} {
-            error "characterise: $path line $number has too few columns: $line"
-        }
-        lassign $line name kind w l ng m wiring vds vds_op vbs
-        if {$kind ni $kinds} {
-            error "characterise: unknown device '$kind' for $name in $path line $number"
-        }
-        foreach key {w l ng m vds vds_op vbs} {
-            if {![string is double -strict [set $key]]} {
-                error "characterise: $key of $name in $path is '[set $key]', not a number"
-            }
-        }
-        if {$wiring ni {source rail}} {
-            error "characterise: wiring of $name in $path is '$wiring', not source or rail"
-        }
-        lappend devices [dict create name $name kind $kind w $w l $l ng $ng m $m wiring $wiring \
-            vds $vds vds_op $vds_op vbs $vbs use [lrange $line 10 end]]
-    }
-    return $devices
 }
 
 proc weakloop::char::models {kit} {
@@ -341,10 +207,6 @@ proc weakloop::char::value {values name corner} {
 }
 
 # FIT
-proc weakloop::char::thermal_voltage {celsius} {
-    return [weakloop::thermal_voltage $celsius]
-}
-
 # Least squares of ln I against Vgs over the window [floor_factor I(0), 10^window_decades of that]
 proc weakloop::char::fit {vgs id vt} {
     variable floor_factor
@@ -457,7 +319,7 @@ proc weakloop::char::mos_row {values vgs id corner device} {
     variable ib_level
     variable idc_level
     set name [dict get $corner name]
-    set vt [thermal_voltage [dict get $corner temp]]
+    set vt [weakloop::thermal_voltage [dict get $corner temp]]
     if {[llength $vgs] < 2} {
         error "characterise: the ngspice log at corner $name holds no sweep"
     }
@@ -578,12 +440,12 @@ proc weakloop::char::characterise {args} {
         error "characterise: -workers must be a count of one or more, not ${-workers}"
     }
 
-    lassign [corners ${-limits} ${-crossings}] kit corners
+    lassign [weakloop::corners ${-limits} ${-crossings}] kit corners
     if {${-kit} ne ""} {
         set kit ${-kit}
     }
     set models [models $kit]
-    set devices [read_devices ${-devices}]
+    set devices [weakloop::read_devices ${-devices}]
 
     # A subset of corners keeps the files' order, so the tables do not follow the request's.
     if {[llength ${-corners}] > 0} {
@@ -632,7 +494,7 @@ proc weakloop::char::characterise {args} {
             if {![file readable $path]} {
                 error "characterise: the ngspice log at corner [dict get $corner name] is missing: $path"
             }
-            dict set logs [list [dict get $corner name] [dict get $device name]] [read_text $path]
+            dict set logs [list [dict get $corner name] [dict get $device name]] [weakloop::read_text $path]
         }
     }
 
@@ -659,13 +521,6 @@ proc weakloop::char::characterise {args} {
     return [dict keys $tables]
 }
 
-proc weakloop::char::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Keeps a finished run's log and prints a line when a corner's last run is in
 proc weakloop::char::collect {job} {
     variable logs
@@ -674,7 +529,7 @@ proc weakloop::char::collect {job} {
     set name [dict get $corner name]
     set path [file join $folder run.log]
     if {[file readable $path]} {
-        dict set logs [list $name [dict get $device name]] [read_text $path]
+        dict set logs [list $name [dict get $device name]] [weakloop::read_text $path]
     }
     dict incr left $name -1
     if {[dict get $left $name] == 0} {

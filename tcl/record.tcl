@@ -1,31 +1,30 @@
-namespace eval weakloop {
-    variable boltzmann_per_charge 8.617333262e-5
-}
-
 namespace eval weakloop::record {
     variable default sizing/fc1k_q4_1u.tcl
 
-    # Every number a record must give, and the least value each may take
+    # Every input number a record must give, and the least value each may take. The derived
+    # values are checked against their derivation from these.
     variable needed {
-        fc 0 q 0 budget 0 temp -273.15 vt 0 n 1 c 0 cgg 0 ib 0 f_unity 0
-        q1 0 q2 0 phi 0 phi_bcs 0 routing_estimate 0 phase_product 0 phase_budget 0
-        iq1 0 iq2 0 ilossless 0 input_peak 0 margin 0
-        iin1 0 idc1 0 iin2 0 idc2 0 ratio 0 least_scale 0
-        ref_k 1 ref_r 0 ref_w 0 ref_l 0 i_ref 0 supply_tt 0 supply_worst 0
+        fc 0 q 0 budget 0 temp -273.15 n 1 c 0 cgg 0 well_c_area 0 well_c_edge 0 ref_r 0
+        c_bcs 0 cgg_bcs 0 well_c_area_bcs 0 well_c_edge_bcs 0 least_scale 0 greatest_scale 0
+        q2_most 0 input_peak 0 margin 0 routing_estimate 0 phase_budget 0 ref_k 1 startup_limit 0
+        copies_per_section 0 reference_branches 0 well_area 0 well_edge 0
         loop_w 0 loop_l 0 loop_units 0 loop_fingers 0 loop_unit_w 0
-        cap_side 0 cap_units 0
-        rail_w 0 rail_l 0 rail_fingers 0
-        pmirror_w 0 pmirror_l 0 pcascode_w 0 pcascode_l 0 pcascode_fingers 0 pcascode_vds 0
-        nmirror_w 0 nmirror_l 0 ncascode_w 0 ncascode_l 0 ncascode_fingers 0 ncascode_vds 0
-        qpath_p_w 0 qpath_p_l 0 qpath_n_w 0 qpath_n_l 0
-        a 0 ia 0 iin 0 vout 0
+        rail_w 0 rail_l 0 rail_fingers 0 rail_units 0
+        pmirror_w 0 pmirror_l 0 pmirror_fingers 0 pmirror_units 0
+        pcascode_w 0 pcascode_l 0 pcascode_fingers 0 pcascode_units 0
+        nmirror_w 0 nmirror_l 0 nmirror_fingers 0 nmirror_units 0
+        ncascode_w 0 ncascode_l 0 ncascode_fingers 0 ncascode_units 0
+        qpath_p_w 0 qpath_p_l 0 qpath_p_fingers 0 qpath_p_units 0
+        qpath_n_w 0 qpath_n_l 0 qpath_n_fingers 0 qpath_n_units 0
+        ref_w 0 ref_l 0 cap_side 0 cap_units 0
+        a 0 iin 0 vout 0
     }
-    variable counts {loop_units loop_fingers cap_units rail_fingers pcascode_fingers ncascode_fingers}
-}
-
-proc weakloop::thermal_voltage {celsius} {
-    variable boltzmann_per_charge
-    return [expr {$boltzmann_per_charge * ($celsius + 273.15)}]
+    variable counts {
+        loop_units loop_fingers rail_fingers rail_units pmirror_fingers pmirror_units
+        pcascode_fingers pcascode_units nmirror_fingers nmirror_units ncascode_fingers ncascode_units
+        qpath_p_fingers qpath_p_units qpath_n_fingers qpath_n_units cap_units
+    }
+    variable names {least_corner greatest_corner bcs_corner listed}
 }
 
 # The record named by WL_RECORD, or the default request's
@@ -42,6 +41,7 @@ proc weakloop::record::path {} {
 proc weakloop::record::load {path} {
     variable needed
     variable counts
+    variable names
     if {![file readable $path]} {
         error "sizing record: cannot read $path"
     }
@@ -57,7 +57,7 @@ proc weakloop::record::load {path} {
         error "sizing record: $path does not parse: $message"
     }
 
-    set numbers [dict create]
+    set record [dict create]
     try {
         foreach {name least} $needed {
             if {![$sandbox eval [list info exists $name]]} {
@@ -67,18 +67,42 @@ proc weakloop::record::load {path} {
             if {![string is double -strict $value]} {
                 error "sizing record: $name in $path is '$value', not a number"
             }
+            if {$value != $value || abs($value) > 1e300} {
+                error "sizing record: $name in $path is $value, not a finite number"
+            }
             if {$value <= $least} {
                 error "sizing record: $name in $path is $value, and must be above $least"
             }
             if {$name in $counts && $value != round($value)} {
                 error "sizing record: $name in $path is $value, and must be a whole number"
             }
-            dict set numbers $name $value
+            dict set record $name $value
+        }
+        foreach name [concat [dict keys $weakloop::size::derived] $names] {
+            if {![$sandbox eval [list info exists $name]]} {
+                error "sizing record: $path gives no $name"
+            }
+            set value [$sandbox eval [list set $name]]
+            if {$name ni $names && ![string is double -strict $value]} {
+                error "sizing record: $name in $path is '$value', not a number"
+            }
+            dict set record $name $value
         }
     } finally {
         interp delete $sandbox
     }
-    return $numbers
+
+    # Each derived value must be what its inputs give.
+    if {[catch {weakloop::size::departures $record} found]} {
+        error "sizing record: the inputs of $path do not derive: $found"
+    }
+    foreach {name kept expected} $found {
+        lassign [dict get $weakloop::size::derived $name] unit meaning
+        set kept [string trim "[format %.5g $kept] $unit"]
+        set expected [string trim "[format %.5g $expected] $unit"]
+        error "sizing record: $name in $path is $kept, but $meaning gives $expected"
+    }
+    return $record
 }
 
 # USE

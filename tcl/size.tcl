@@ -2,55 +2,111 @@ namespace eval weakloop::size {
     # REQUEST LIMITS
     variable fc_range {50 20000}
     variable q_range {0.5 10}
+    variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
 
     # DESIGN CHOICES
-    variable q2_most 0.9          ;# section 2's Q, just below one
-    variable input_peak 30e-9     ;# A, target input amplitude at 1% THD
-    variable margin 0.2           ;# each state keeps this share of its DC value at the peak
-    variable routing_estimate 10e-15   ;# F a loop node, an estimate until a layout exists
-    variable phase_budget 0.1     ;# Q times the sum of phi, at the bcs capacitor
-    variable ref_k 8              ;# area ratio of the reference's pair
-    variable startup_limit 5e-9   ;# A, start-up branch once the reference runs
-    variable copies_per_section 7 ;# Ib-level branches of a section besides its Q current
-    variable reference_branches 2.5    ;# the reference's two branches and the tuning source, in units of Iref
+    variable choices {
+        q2_most            0.9
+        input_peak         30e-9
+        margin             0.2
+        routing_estimate   10e-15
+        phase_budget       0.1
+        ref_k              8
+        startup_limit      5e-9
+        copies_per_section 7
+        reference_branches 2.5
+    }
 
     # Wells of one loop device, two units of wl_quad (7.32 x 10.72 um each)
     variable well_area 156.9      ;# um2
     variable well_edge 72.2       ;# um
 
-    # FIXED SIZES (um)
-    variable devices {
-        loop_w 32 loop_l 2 loop_units 2 loop_fingers 2
-        rail_w 20 rail_l 1 rail_fingers 2
-        pmirror_w 2 pmirror_l 8
-        pcascode_w 16 pcascode_l 4 pcascode_fingers 2
-        nmirror_w 2 nmirror_l 8
-        ncascode_w 16 ncascode_l 4 ncascode_fingers 2
-        qpath_p_w 20 qpath_p_l 20
-        qpath_n_w 22 qpath_n_l 25
-        ref_w 0.5 ref_l 2050
-        cap_side 28.81 cap_units 4
+    # Characterised geometry that each role of the channel uses, by its name in char/devices.txt
+    variable geometries {
+        loop     loop_p16x2m2
+        rail     rail_p20x1
+        pmirror  pmirror_p2x8
+        pcascode pcascode_p16x4
+        nmirror  nmirror_n2x8
+        ncascode ncascode_n16x4
+        qpath_p  qpath_p20x20
+        qpath_n  qpath_n22x25
+        ref      ref_rppd
+        cap      integ_cmim
+        nwell    nwell
     }
-
-    # Characterisation tables that the sizing reads
-    variable tables {loop loop_p16x2m2 nwell nwell rppd ref_rppd cap integ_cmim}
 
     # FIRST-ORDER TEST CELL
     variable lpf1 {a 1 iin 100e-9 vout 1.65}
+
+    # A record's computed values must agree with their re-derivation to this fraction.
+    variable tolerance 1e-6
+    variable derived {
+        vt            {V "k T / q at temp"}
+        ib            {A "2 pi fc n Vt C"}
+        f_unity       {Hz "Ib / (2 pi C n Vt)"}
+        q2            {{} "the lesser of q2_most and q / 2"}
+        q1            {{} "the section 1 Q that gives the channel q"}
+        phi           {{} "the loop-phase sum at tt"}
+        phi_bcs       {{} "the loop-phase sum at the bcs capacitor"}
+        phase_product {{} "q phi_bcs"}
+        iq1           {A "(1 + 1/q1 + phi) Ib"}
+        iq2           {A "(1 + 1/q2 + phi) Ib"}
+        ilossless     {A "Ib"}
+        ratio         {{} "1 / (q1 q2)"}
+        iin1          {A "the class A sizing at the least tree scale"}
+        idc1          {A "the class A sizing at the least tree scale"}
+        iin2          {A "the class A sizing at the least tree scale"}
+        idc2          {A "the class A sizing at the least tree scale"}
+        i_ref         {A "Vt ln(ref_k) / ref_r"}
+        ia            {A "(1 + a) Ib"}
+        supply_tt     {A "the sum of the record's branches at tt"}
+        supply_worst  {A "the sum of the record's branches at the greatest tree scale"}
+        pcascode_vds  {V "Vt ln(1 + S_cascode / S_mirror)"}
+        ncascode_vds  {V "Vt ln(1 + S_cascode / S_mirror)"}
+    }
 }
 
 # REQUEST
 # A number with an optional SPICE suffix, such as 1k, 4 or 1u
 proc weakloop::size::quantity {name text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    variable suffixes
     if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[fpnumkg])?$} $text - number suffix]} {
-        error "size: $name = '$text' is not a number"
+        weakloop::usage_error "size: $name = '$text' is not a number (a plain or e-notation number, with one of the suffixes [join [dict keys $suffixes] {, }])"
     }
     set value [expr {double($number)}]
     if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+        set value [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
+    }
+    if {$value != $value || abs($value) > 1e300} {
+        error "size: $name = '$text' is not a finite number"
     }
     return $value
+}
+
+# A value as written back, for messages and record names: fc 1000 is 1k, budget 1e-06 is 1u
+proc weakloop::size::spelled {value {scales {}}} {
+    set suffix ""
+    foreach {name scale} $scales {
+        if {abs($value) >= $scale * (1.0 - 1e-12)} {
+            set suffix $name
+            set value [expr {$value / $scale}]
+            break
+        }
+    }
+    set text [format %.6g $value]
+    if {[string match *e* $text]} {
+        set text [format %.6e $value]
+    }
+    return $text$suffix
+}
+
+proc weakloop::size::spell {key value} {
+    switch -- $key {
+        fc {return [spelled $value {k 1e3 {} 1}]}
+        budget {return [spelled $value {u 1e-6 n 1e-9 p 1e-12}]}
+        default {return [spelled $value]}
+    }
 }
 
 proc weakloop::size::request {words} {
@@ -59,25 +115,32 @@ proc weakloop::size::request {words} {
     set found [dict create]
     foreach word $words {
         if {![regexp {^(\w+)=(.*)$} $word - key text]} {
-            error "size: '$word' is not a key=value pair"
+            weakloop::usage_error "size: '$word' is not a key=value pair"
         }
         if {$key ni {fc q budget}} {
-            error "size: unknown key $key (keys: fc, q, budget)"
+            weakloop::usage_error "size: unknown key $key (keys: fc, q, budget)"
         }
         if {[dict exists $found $key]} {
-            error "size: the request gives $key twice"
+            weakloop::usage_error "size: the request gives $key twice"
         }
         dict set found $key [quantity $key $text]
         dict set found ${key}_text $text
     }
     foreach key {fc q budget} {
         if {![dict exists $found $key]} {
-            error "size: the request gives no $key"
+            weakloop::usage_error "size: the request gives no $key"
         }
     }
+
+    # An upper-case M reads as milli in SPICE, which is rarely meant.
+    set told ""
+    if {[regexp {[0-9.]M$} [dict get $found fc_text]]} {
+        set told "; M is milli, write meg"
+    }
     lassign $fc_range low high
-    if {[dict get $found fc] < $low || [dict get $found fc] > $high} {
-        error "size: fc = [dict get $found fc_text] lies outside $low Hz to $high Hz"
+    set fc [dict get $found fc]
+    if {$fc < $low || $fc > $high} {
+        error "size: fc = [dict get $found fc_text] is [spell fc $fc] Hz$told, which lies outside $low Hz to $high Hz"
     }
     lassign $q_range low high
     if {[dict get $found q] < $low || [dict get $found q] > $high} {
@@ -89,74 +152,73 @@ proc weakloop::size::request {words} {
     return $found
 }
 
-# CHARACTERISATION
-proc weakloop::size::read_table {path} {
-    if {![file readable $path]} {
-        error "size: cannot read the characterisation table $path"
+# GEOMETRY
+# Each role's sizes as the record names them: total width, length, fingers and units
+proc weakloop::size::geometry {devices_path} {
+    variable geometries
+    set listed [dict create]
+    foreach device [weakloop::read_devices $devices_path] {
+        dict set listed [dict get $device name] $device
     }
-    set lines [split [string trim [weakloop::char::read_text $path]] \n]
-    set header [split [lindex $lines 1] \t]
-    set rows {}
-    foreach line [lrange $lines 2 end] {
-        set cells [split $line \t]
-        if {[llength $cells] != [llength $header]} {
-            error "size: a row of $path has [llength $cells] cells, not [llength $header]"
+    set sizes [dict create]
+    foreach {role name} $geometries {
+        if {![dict exists $listed $name]} {
+            error "size: $devices_path has no geometry $name for the $role"
         }
-        set row [dict create]
-        foreach key $header cell $cells {
-            dict set row $key $cell
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
-proc weakloop::size::describe {corner} {
-    return "[dict get $corner process], [dict get $corner temp] C, [dict get $corner vdd] V, res [dict get $corner res], cap [dict get $corner cap]"
-}
-
-# The row whose process, temperature, supply and passives are the corner's, never by name alone
-proc weakloop::size::row_at {rows corner path} {
-    foreach row $rows {
-        if {[dict get $row process] eq [dict get $corner process]
-            && abs([dict get $row temp_c] - [dict get $corner temp]) < 1e-6
-            && abs([dict get $row vdd_v] - [dict get $corner vdd]) < 1e-6
-            && [dict get $row res] eq [dict get $corner res]
-            && [dict get $row cap] eq [dict get $corner cap]} {
-            foreach {key cell} $row {
-                if {$key ni {corner process res cap} && ![string is double -strict $cell]} {
-                    error "size: $key = '$cell' in $path is not a number"
+        set device [dict get $listed $name]
+        dict with device {}
+        switch -- $role {
+            nwell {}
+            cap {
+                if {$w != $l} {
+                    error "size: the integrating capacitor $name must be square, not $w x $l um"
                 }
+                dict set sizes cap_side $w
+                dict set sizes cap_units [expr {int($m)}]
             }
-            return $row
+            ref {
+                dict set sizes ref_w $w
+                dict set sizes ref_l $l
+            }
+            default {
+                dict set sizes ${role}_w [expr {$w * $m}]
+                dict set sizes ${role}_l $l
+                dict set sizes ${role}_fingers [expr {int($ng)}]
+                dict set sizes ${role}_units [expr {int($m)}]
+            }
         }
     }
-    error "size: the characterisation $path has no row for [describe $corner]"
+    dict set sizes loop_unit_w [expr {[dict get $sizes loop_w] / [dict get $sizes loop_units]}]
+    return $sizes
 }
 
-# Characterised figures of one corner: n and gate capacitance of the loop device at 1 nA,
-# n-well capacitance, the reference resistor and the integrating capacitor
+# CHARACTERISATION
+# Figures of one corner: n and gate capacitance of the loop device at 1 nA, n-well capacitance,
+# the reference resistor and the integrating capacitor
 proc weakloop::size::corner_figures {char corner} {
-    variable tables
+    variable geometries
     set found [dict create]
-    foreach {role name} $tables {
-        set path [file join $char $name.tsv]
-        dict set found $role [row_at [read_table $path] $corner $path]
+    foreach role {loop nwell ref cap} {
+        set path [file join $char [dict get $geometries $role].tsv]
+        set row [weakloop::row_at [weakloop::read_table $path] $corner $path]
+        dict set found $role [list $row $path]
     }
-    return [dict create \
-        n [dict get $found loop n_ib] \
-        cgg [dict get $found loop cgg_ib_f] \
-        well_area [dict get $found nwell c_area_f_um2] \
-        well_edge [dict get $found nwell c_edge_f_um] \
-        r [dict get $found rppd r_ohm] \
-        c [dict get $found cap c_f] \
-        vt [weakloop::thermal_voltage [dict get $corner temp]]]
+    set figures [dict create vt [weakloop::thermal_voltage [dict get $corner temp]]]
+    foreach {key role column} {
+        n loop n_ib  cgg loop cgg_ib_f  well_c_area nwell c_area_f_um2  well_c_edge nwell c_edge_f_um
+        r ref r_ohm  c cap c_f
+    } {
+        lassign [dict get $found $role] row path
+        dict set figures $key [weakloop::figure $row $column $path]
+    }
+    return $figures
 }
 
 # EQUATIONS
 # Bandpass section: tau = 1 / (2 pi fc) and tau = n Vt C / Ib, so Ib = 2 pi fc n Vt C.
-# The thesis chapter's (3.38) writes fc = 2 pi omega = 1/tau, which mixes a frequency with an
-# angular frequency and would put fc off by 2 pi either way, so that line is not used.
+# The thesis chapter (Current-Mode Filterbank Frontend, section 3.8) writes in its (3.38)
+# fc = 2 pi omega = 1/tau, which mixes a frequency with an angular frequency and would put fc
+# off by 2 pi either way, so that line is not used.
 proc weakloop::size::bias_current {fc n celsius c} {
     set vt [weakloop::thermal_voltage $celsius]
     return [expr {2.0 * acos(-1) * $fc * $n * $vt * $c}]
@@ -198,8 +260,7 @@ proc weakloop::size::channel_q {q1 q2} {
     return [expr {1.0 / ($high - $low)}]
 }
 
-proc weakloop::size::section_2_q {q} {
-    variable q2_most
+proc weakloop::size::section_2_q {q q2_most} {
     return [expr {min($q2_most, 0.5 * $q)}]
 }
 
@@ -225,22 +286,11 @@ proc weakloop::size::section_1_q {q q2} {
 # Nodes inside one section's two-integrator loop, each at current Ib: the level shifters of the
 # lossy and the lossless integrator (two loop gates each), and the inner nodes of the two
 # feedback loops (two loop gates and one source well each). phi = (Cp / C)(Ib / I).
-proc weakloop::size::loop_phase {figures} {
-    variable routing_estimate
-    variable well_area
-    variable well_edge
-    set cgg [dict get $figures cgg]
-    set well [expr {$well_area * [dict get $figures well_area] + $well_edge * [dict get $figures well_edge]}]
-    set nodes [list \
-        [expr {2.0 * $cgg + $routing_estimate}] \
-        [expr {2.0 * $cgg + $routing_estimate}] \
-        [expr {2.0 * $cgg + $well + $routing_estimate}] \
-        [expr {2.0 * $cgg + $well + $routing_estimate}]]
-    set sum 0.0
-    foreach capacitance $nodes {
-        set sum [expr {$sum + $capacitance / [dict get $figures c]}]
-    }
-    return $sum
+proc weakloop::size::loop_phase {cgg well_c_area well_c_edge c routing well_area well_edge} {
+    set well [expr {$well_area * $well_c_area + $well_edge * $well_c_edge}]
+    set shifter [expr {2.0 * $cgg + $routing}]
+    set inner [expr {2.0 * $cgg + $well + $routing}]
+    return [expr {2.0 * ($shifter + $inner) / $c}]
 }
 
 # BIAS TREE
@@ -272,29 +322,33 @@ proc weakloop::size::states {biases scale} {
         "section 2 lossless state Ix" [expr {$in2 - $idc2 / $q2}] $out2]
 }
 
-proc weakloop::size::class_a {biases corners} {
+# The failures of class A at each corner given as name scale pairs
+proc weakloop::size::class_a_failures {biases corners} {
     set failures {}
     foreach {name scale} $corners {
         foreach {state dc swing} [states $biases $scale] {
             set least [expr {$dc - $swing}]
             set needed [expr {[dict get $biases margin] * $dc}]
             if {$least < 0} {
-                lappend failures [format "%s goes negative, to %.1f nA, at corner %s" $state [expr {$least * 1e9}] $name]
+                lappend failures $name [format "%s goes negative, to %.1f nA, at corner %s" $state [expr {$least * 1e9}] $name]
             } elseif {$least < $needed * (1.0 - 1e-9)} {
-                lappend failures [format "%s keeps %.1f nA at corner %s, less than its margin of %.1f nA" \
+                lappend failures $name [format "%s keeps %.1f nA at corner %s, less than its margin of %.1f nA" \
                     $state [expr {$least * 1e9}] $name [expr {$needed * 1e9}]]
             }
         }
     }
+    return $failures
+}
+
+proc weakloop::size::class_a {biases corners} {
+    set failures [class_a_failures $biases $corners]
     if {[llength $failures] > 0} {
-        error "size: class A fails at the target input of [format %.0f [expr {[dict get $biases input_peak] * 1e9}]] nA peak: [join $failures {; }]"
+        error "size: class A fails at the target input of [format %.0f [expr {[dict get $biases input_peak] * 1e9}]] nA peak: [join [dict values $failures] {; }]"
     }
 }
 
-# Biases that meet class A with the margin at the lowest tree scale of the corners
-proc weakloop::size::biases {q1 q2 least_scale} {
-    variable input_peak
-    variable margin
+# Biases that meet class A with the margin at the lowest tree scale
+proc weakloop::size::biases {q1 q2 least_scale input_peak margin} {
     set unit [expr {$input_peak / ((1.0 - $margin) * $least_scale)}]
     return [dict create input_peak $input_peak margin $margin q1 $q1 q2 $q2 \
         ratio [expr {1.0 / ($q1 * $q2)}] \
@@ -305,27 +359,19 @@ proc weakloop::size::biases {q1 q2 least_scale} {
 # SUPPLY
 # Branches from vdd at tt: the signal path, the Ib and Q copies of both sections, and the bias
 # generator. The start-up branch is held at its limit and does not scale.
-proc weakloop::size::supply_tt {record} {
-    variable copies_per_section
-    variable reference_branches
+proc weakloop::size::supply {record scale} {
     dict with record {}
     set signal [expr {$iin1 + $idc1 + $ratio * $idc1 + $iin2 + $idc2}]
     set copies [expr {$iq1 + $iq2 + 2.0 * $copies_per_section * $ib}]
     set generator [expr {$reference_branches * $i_ref}]
-    return [list $signal $copies $generator]
-}
-
-proc weakloop::size::supply {record scale} {
-    variable startup_limit
-    lassign [supply_tt $record] signal copies generator
     return [expr {$scale * ($signal + $copies + $generator) + $startup_limit}]
 }
 
 # CASCODE BIAS
 # The self-cascode leaves its lower device Vt ln(1 + S2/S1) of Vds in weak inversion, with
 # S the W/L of the cascode (2) and of the mirror device (1). An estimate, to be held by simulation.
-proc weakloop::size::cascode_vds {devices type vt} {
-    dict with devices {}
+proc weakloop::size::cascode_vds {record type} {
+    dict with record {}
     set cascode [expr {double([set ${type}cascode_w]) / [set ${type}cascode_l]}]
     set mirror [expr {double([set ${type}mirror_w]) / [set ${type}mirror_l]}]
     return [expr {$vt * log(1.0 + $cascode / $mirror)}]
@@ -353,131 +399,210 @@ proc weakloop::size::smallest {pairs} {
     return $found
 }
 
+# DERIVATION
+# Every computed value of a record from its inputs alone. The sizing writes these values and
+# the record loader derives them again, so a record edited by hand is caught.
+
+proc weakloop::size::derive {inputs} {
+    set record $inputs
+    dict with inputs {}
+    set vt [weakloop::thermal_voltage $temp]
+    set ib [bias_current $fc $n $temp $c]
+    set q2 [section_2_q $q $q2_most]
+    set q1 [section_1_q $q $q2]
+    set phi [loop_phase $cgg $well_c_area $well_c_edge $c $routing_estimate $well_area $well_edge]
+    set phi_bcs [loop_phase $cgg_bcs $well_c_area_bcs $well_c_edge_bcs $c_bcs $routing_estimate $well_area $well_edge]
+    set biases [biases $q1 $q2 $least_scale $input_peak $margin]
+    dict set record vt $vt
+    dict set record ib $ib
+    dict set record f_unity [unity_frequency $ib $c $n $temp]
+    dict set record q2 $q2
+    dict set record q1 $q1
+    dict set record phi $phi
+    dict set record phi_bcs $phi_bcs
+    dict set record phase_product [expr {$q * $phi_bcs}]
+    dict set record iq1 [expr {(1.0 + 1.0 / $q1 + $phi) * $ib}]
+    dict set record iq2 [expr {(1.0 + 1.0 / $q2 + $phi) * $ib}]
+    dict set record ilossless $ib
+    foreach key {ratio iin1 idc1 iin2 idc2} {
+        dict set record $key [dict get $biases $key]
+    }
+    dict set record i_ref [expr {$vt * log($ref_k) / $ref_r}]
+    dict set record ia [expr {(1.0 + $a) * $ib}]
+    dict set record supply_tt [supply $record 1.0]
+    dict set record supply_worst [supply $record $greatest_scale]
+    dict set record pcascode_vds [cascode_vds $record p]
+    dict set record ncascode_vds [cascode_vds $record n]
+    return $record
+}
+
+# The derived keys whose value in a record departs from its derivation by more than the tolerance
+proc weakloop::size::departures {record} {
+    variable derived
+    variable tolerance
+    set fresh [derive $record]
+    set found {}
+    foreach key [dict keys $derived] {
+        set kept [dict get $record $key]
+        set expected [dict get $fresh $key]
+        if {abs($kept - $expected) > $tolerance * abs($expected)} {
+            lappend found $key $kept $expected
+        }
+    }
+    return $found
+}
+
 # THE RECORD
 proc weakloop::size::name {request} {
     set parts {}
     foreach key {fc q budget} {
-        lappend parts [string map {. p} [string tolower [dict get $request ${key}_text]]]
+        lappend parts [string map {. p - m + {}} [spell $key [dict get $request $key]]]
     }
     lassign $parts fc q budget
     return "fc${fc}_q${q}_${budget}"
 }
 
 proc weakloop::size::size {args} {
-    variable devices
+    variable choices
     variable lpf1
-    variable routing_estimate
-    variable phase_budget
-    variable ref_k
+    variable well_area
+    variable well_edge
     lassign [weakloop::arguments size [dict create -limits signoff/channel.limits.toml \
-        -crossings char/crossings.toml -char char -out sizing] $args] options words
+        -crossings char/crossings.toml -char char -devices char/devices.txt -out sizing -list {}] $args] options words
     dict with options {}
+    set -list [split ${-list} ,]
     set request [request $words]
-    set fc [dict get $request fc]
-    set q [dict get $request q]
-    set budget [dict get $request budget]
 
     # CORNERS
-    lassign [weakloop::char::corners ${-limits} ${-crossings}] kit corners
+    lassign [weakloop::corners ${-limits} ${-crossings}] kit corners
+    set names {}
     foreach corner $corners {
-        set figures($corner) [corner_figures ${-char} $corner]
+        set name [dict get $corner name]
+        lappend names $name
+        set figures($name) [corner_figures ${-char} $corner]
+        set kind($name) [dict get $corner kind]
     }
-    set tt [lindex $corners 0]
-    if {[dict get $tt name] ne "tt"} {
-        error "size: the first corner of ${-limits} is [dict get $tt name], not tt"
+    foreach name ${-list} {
+        if {$name ni $names} {
+            error "size: -list names $name, which is not a corner or crossing"
+        }
+        if {$kind($name) ne "crossing"} {
+            error "size: -list names $name, a corner of the specification; only a crossing may be listed"
+        }
     }
-    set reference $figures($tt)
-    set temp [dict get $tt temp]
-    set n [dict get $reference n]
-    set c [dict get $reference c]
+    set tt [lindex $names 0]
+    if {$tt ne "tt"} {
+        error "size: the first corner of ${-limits} is $tt, not tt"
+    }
+    set reference $figures(tt)
 
-    # The locked corners set the biases and the budget; the crossings are only predicted.
+    # The biases are set for class A at the lowest tree scale of the specification's corners,
+    # and the record's worst supply is the highest of them. Both are then held at the crossings.
+    set scales {}
     set spec_scales {}
-    lassign [weakloop::char::read_tables ${-limits}] - limit_tables
-    set spec_names {}
-    foreach table $limit_tables {
-        lassign $table section fields
-        if {$section eq "corner"} {
-            lappend spec_names [dict get $fields name]
-        }
-    }
+    set bcs {}
     foreach corner $corners {
-        if {[dict get $corner name] in $spec_names} {
-            lappend spec_scales [dict get $corner name] [tree_scale $figures($corner) $reference]
+        set name [dict get $corner name]
+        set scale [tree_scale $figures($name) $reference]
+        lappend scales $name $scale
+        if {$kind($name) eq "spec"} {
+            lappend spec_scales $name $scale
         }
-    }
-    set least_scale [lindex [smallest $spec_scales] 1]
-
-    # INTEGRATORS
-    set ib [bias_current $fc $n $temp $c]
-    set unity [unity_frequency $ib $c $n $temp]
-    if {abs($unity / $fc - 1.0) > 0.001} {
-        error "size: the lossless integrator's unity-gain frequency [format %.6g $unity] Hz differs from fc [format %.6g $fc] Hz by more than 0.1%"
-    }
-
-    # SECTIONS
-    set q2 [section_2_q $q]
-    set q1 [section_1_q $q $q2]
-    set phi [loop_phase $reference]
-    set bcs_phi 0.0
-    foreach corner $corners {
         if {[dict get $corner cap] eq "bcs"} {
-            set bcs_phi [expr {max($bcs_phi, [loop_phase $figures($corner)])}]
+            set found $figures($name)
+            lappend bcs $name [loop_phase [dict get $found cgg] [dict get $found well_c_area] \
+                [dict get $found well_c_edge] [dict get $found c] [dict get $choices routing_estimate] \
+                $well_area $well_edge]
         }
     }
-    set iq1 [expr {(1.0 + 1.0 / $q1 + $phi) * $ib}]
-    set iq2 [expr {(1.0 + 1.0 / $q2 + $phi) * $ib}]
+    lassign [smallest $spec_scales] least_name least_scale
+    lassign [largest $spec_scales] greatest_name greatest_scale
+    lassign [largest $bcs] bcs_name
+    set bcs_figures $figures($bcs_name)
 
-    # CLASS A
-    set biases [biases $q1 $q2 $least_scale]
-    class_a $biases $spec_scales
+    # INPUTS
+    set inputs [dict merge $choices $lpf1 [geometry ${-devices}] [dict create \
+        fc [dict get $request fc] q [dict get $request q] budget [dict get $request budget] \
+        temp [dict get [lindex $corners 0] temp] n [dict get $reference n] c [dict get $reference c] \
+        cgg [dict get $reference cgg] well_c_area [dict get $reference well_c_area] \
+        well_c_edge [dict get $reference well_c_edge] ref_r [dict get $reference r] \
+        c_bcs [dict get $bcs_figures c] cgg_bcs [dict get $bcs_figures cgg] \
+        well_c_area_bcs [dict get $bcs_figures well_c_area] well_c_edge_bcs [dict get $bcs_figures well_c_edge] \
+        well_area $well_area well_edge $well_edge \
+        least_scale $least_scale greatest_scale $greatest_scale]]
+    set record [derive $inputs]
 
-    # RECORD
-    set vt [dict get $reference vt]
-    set i_ref [expr {$vt * log($ref_k) / [dict get $reference r]}]
-    set record [dict merge $devices [dict create \
-        fc $fc q $q budget $budget temp $temp vt $vt n $n c $c cgg [dict get $reference cgg] \
-        ib $ib f_unity $unity \
-        q1 $q1 q2 $q2 phi $phi phi_bcs $bcs_phi routing_estimate $routing_estimate \
-        phase_product [expr {$q * $bcs_phi}] phase_budget $phase_budget \
-        iq1 $iq1 iq2 $iq2 ilossless $ib \
-        input_peak [dict get $biases input_peak] margin [dict get $biases margin] \
-        iin1 [dict get $biases iin1] idc1 [dict get $biases idc1] \
-        iin2 [dict get $biases iin2] idc2 [dict get $biases idc2] ratio [dict get $biases ratio] \
-        least_scale $least_scale ref_k $ref_k ref_r [dict get $reference r] i_ref $i_ref \
-        pcascode_vds [cascode_vds $devices p $vt] ncascode_vds [cascode_vds $devices n $vt]] $lpf1]
-    dict set record loop_unit_w [expr {[dict get $record loop_w] / [dict get $record loop_units]}]
-    dict set record ia [expr {(1.0 + [dict get $record a]) * $ib}]
-
-    # SUPPLY
-    set supplies {}
-    foreach {name scale} $spec_scales {
-        lappend supplies $name [supply $record $scale]
+    # CHECKS
+    if {abs([dict get $record f_unity] / [dict get $record fc] - 1.0) > 0.001} {
+        error "size: the lossless integrator's unity-gain frequency [format %.6g [dict get $record f_unity]] Hz differs from fc [format %.6g [dict get $record fc]] Hz by more than 0.1%"
     }
-    lassign [largest $supplies] worst_name worst
-    dict set record supply_tt [supply $record 1.0]
-    dict set record supply_worst $worst
-    if {$worst > $budget} {
-        error [format "size: the budget of %s cannot be met: the channel needs %.3f uA at corner %s" \
-            [dict get $request budget_text] [expr {$worst * 1e6}] $worst_name]
+    set failures [class_a_failures $record $scales]
+    set supplies {}
+    foreach {name scale} $scales {
+        set supply [supply $record $scale]
+        lappend supplies $name $supply
+        if {$supply > [dict get $record budget]} {
+            lappend failures $name [format "the channel needs %.3f uA at %s, over the budget of %s" \
+                [expr {$supply * 1e6}] $name [dict get $request budget_text]]
+        }
+    }
+
+    # A failure at a corner of the specification refuses the sizing; at a crossing, only where
+    # the request lists that crossing.
+    set refused {}
+    set listed {}
+    foreach {name reason} $failures {
+        if {$name in ${-list}} {
+            dict lappend listed $name $reason
+        } else {
+            lappend refused [expr {$kind($name) eq "crossing" ? "at crossing $name: $reason" : $reason}]
+        }
+    }
+    if {[llength $refused] > 0} {
+        error "size: [join $refused {; }]"
+    }
+    foreach name ${-list} {
+        if {![dict exists $listed $name]} {
+            error "size: -list names $name, where every condition holds"
+        }
     }
 
     set path [file join ${-out} [name $request].tcl]
-    write_record $path "bin/weakloop size fc=[dict get $request fc_text] q=[dict get $request q_text] budget=[dict get $request budget_text]" $record
+    set command "bin/weakloop size fc=[dict get $request fc_text] q=[dict get $request q_text] budget=[dict get $request budget_text]"
+    if {[llength ${-list}] > 0} {
+        append command " -list [join ${-list} ,]"
+    }
+    dict set record least_corner $least_name
+    dict set record greatest_corner $greatest_name
+    dict set record bcs_corner $bcs_name
+    dict set record listed $listed
+    write_record $path $command $record
     return $path
 }
 
 # Each value on a line of its own, as Tcl that the record loader, xschem and Magic read
 proc weakloop::size::write_record {path command record} {
+    variable derived
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel "# written by $command"
+    set inputs {}
     foreach key [lsort [dict keys $record]] {
-        set value [dict get $record $key]
-        if {[string is double -strict $value] && ![string is integer -strict $value]} {
-            set value [format %.8g $value]
+        if {![dict exists $derived $key]} {
+            lappend inputs $key
         }
-        puts $channel [format "set %-16s %s" $key $value]
+    }
+    foreach {label keys} [list INPUTS $inputs DERIVED [lsort [dict keys $derived]]] {
+        puts $channel "\n# $label"
+        foreach key $keys {
+            set value [dict get $record $key]
+            if {[string is double -strict $value] && ![string is integer -strict $value]} {
+                set value [format %.8g $value]
+            } elseif {![string is double -strict $value]} {
+                set value [list $value]
+            }
+            puts $channel [format "set %-18s %s" $key $value]
+        }
     }
     close $channel
 }

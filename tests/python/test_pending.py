@@ -1,3 +1,4 @@
+import subprocess
 import tomllib
 
 from conftest import ROOT
@@ -38,3 +39,11 @@ def test_keys_are_unique_and_have_reasons():
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             assert len(line.split()) >= 4, line
+
+
+def test_every_crossing_the_record_lists_is_pending():
+    script = ("lappend auto_path tcl; package require weakloop; "
+              "puts [dict keys [dict get [weakloop::record::load sizing/fc1k_q4_1u.tcl] listed]]")
+    names = subprocess.run(["tclsh"], input=script, text=True, capture_output=True, check=True, cwd=ROOT).stdout.split()
+    pending = [key.split(":")[2] for key in pending_keys() if key.startswith("plan:crossing:")]
+    assert names and sorted(names) == sorted(pending)

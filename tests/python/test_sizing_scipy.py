@@ -12,11 +12,15 @@ RECORD = ROOT / "sizing/fc1k_q4_1u.tcl"
 PREDICTIONS = ROOT / "sizing/fc1k_q4_1u.predict.tsv"
 
 
+# The record's numbers; its few names (corners and listed crossings) are left out.
+NAMES = ("least_corner", "greatest_corner", "bcs_corner", "listed")
+
+
 def read_record(path):
     values = {}
     for line in path.read_text().splitlines():
         match = re.match(r"set (\w+)\s+(\S+)$", line)
-        if match:
+        if match and match[1] not in NAMES:
             values[match[1]] = float(match[2])
     return values
 
@@ -91,5 +95,6 @@ def test_a_swapped_section_fails():
 
 def test_record_reader_reads_every_line():
     text = RECORD.read_text().splitlines()
-    assert text[0] == "# written by bin/weakloop size fc=1k q=4 budget=1u"
-    assert len(read_record(RECORD)) == len(text) - 1
+    assert text[0] == "# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs"
+    settings = [line for line in text if line.startswith("set ")]
+    assert len(read_record(RECORD)) == len(settings) - len(NAMES)

@@ -14,7 +14,7 @@ file mkdir $scratch
 configure -tmpdir [file dirname $scratch]
 
 set record_file [file join $root sizing fc1k_q4_1u.tcl]
-set record_text [weakloop::char::read_text $record_file]
+set record_text [weakloop::read_text $record_file]
 
 # A copy of the record with one line changed, in the test's temporary folder
 proc variant {name pattern replacement} {
@@ -51,9 +51,50 @@ test record-below {a value at its least allowed value is refused} -body {
     weakloop::record::load [variant below {^set n .*$} {set n 1}]
 } -returnCodes error -match glob -result {*n in * is 1, and must be above 1}
 
+test record-string {a name the record gives as a string is kept} -body {
+    dict get [weakloop::record::load $record_file] least_corner
+} -result fast
+
 test record-above {a value just above its least allowed value passes} -body {
-    dict get [weakloop::record::load [variant above {^set n .*$} {set n 1.0001}]] n
-} -result 1.0001
+    dict get [weakloop::record::load [variant above {^set vout .*$} {set vout 0.0001}]] vout
+} -result 0.0001
+
+test record-infinite {a value that is not finite is refused} -body {
+    weakloop::record::load [variant infinite {^set budget .*$} {set budget Inf}]
+} -returnCodes error -match glob -result {*budget in * is Inf, not a finite number}
+
+# DERIVED VALUES
+test record-ib {ib changed from 1.26e-9 to 1.36e-9 is refused, naming the key, both values and the file} -body {
+    weakloop::record::load [variant ib {^set ib (\s+)1\.26} {set ib \11.36}]
+} -returnCodes error -match glob -result {sizing record: ib in */ib.tcl is 1.3619e-09 A, but 2 pi fc n Vt C gives 1.2619e-09 A}
+
+test record-iq1 {iq1 with its exponent raised by one is refused} -body {
+    weakloop::record::load [variant iq1 {^(set iq1 .*)e-09$} {\1e-08}]
+} -returnCodes error -match glob -result {sizing record: iq1 in * is 1.8418e-08 A, but (1 + 1/q1 + phi) Ib gives 1.8418e-09 A}
+
+test record-iin1 {iin1 with its exponent raised by one is refused} -body {
+    weakloop::record::load [variant iin1 {^(set iin1 .*)e-07$} {\1e-06}]
+} -returnCodes error -match glob -result {sizing record: iin1 in * is 2.0666e-06 A, *}
+
+# The values are written to eight figures, so the tolerance of one part in a million is
+# what a hand edit of the sixth figure breaks.
+proc scaled_ib {factor} {
+    regexp -line {^set ib\s+(\S+)$} $::record_text - ib
+    return "set ib [format %.10g [expr {$ib * $factor}]]"
+}
+
+test record-tolerance-inside {ib off by half the tolerance is accepted} -body {
+    set record [weakloop::record::load [variant inside {^set ib .*$} [scaled_ib 1.0000005]]]
+    expr {[dict get $record ib] > 0}
+} -result 1
+
+test record-tolerance-outside {ib off by twice the tolerance is refused} -body {
+    weakloop::record::load [variant outside {^set ib .*$} [scaled_ib 1.000002]]
+} -returnCodes error -match glob -result {*ib in * but 2 pi fc n Vt C gives*}
+
+test record-input-moves-derived {an input changed alone leaves its derived values behind} -body {
+    weakloop::record::load [variant input {^set n .*$} {set n 1.6}]
+} -returnCodes error -match glob -result {*ib in * but 2 pi fc n Vt C gives*}
 
 test record-count {a unit count must be whole} -body {
     weakloop::record::load [variant count {^set cap_units .*$} {set cap_units 4.5}]

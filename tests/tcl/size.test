@@ -18,12 +18,20 @@ proc within {value expected fraction} {
     expr {abs($value / $expected - 1.0) <= $fraction}
 }
 
+# The default request lists the two cold crossings with wcs passives, where the class A margin
+# falls short; every other request in these tests is sized the same way.
+set listed {-list slow_cold,fast_wcs}
+
 # Sizes a request into a folder of its own and returns the file list, or the error
 proc size_into {name args} {
     set out [file join $::scratch size_$name]
     file delete -force $out
     set code [catch {weakloop::size::size {*}$args -out $out} message]
     return [list $code $message [glob -nocomplain -directory $out *]]
+}
+
+proc size_listed {name args} {
+    size_into $name {*}$args {*}$::listed
 }
 
 # HAND CALCULATION
@@ -70,82 +78,164 @@ test size-first-plan {the first plan's biases are refused, naming the state that
 } -returnCodes error -match glob -result {*section 2 lossless state Ix goes negative*}
 
 test size-class-a-inside {the sized biases hold class A with their margin at the lowest scale} -body {
-    weakloop::size::class_a [weakloop::size::biases 3.8 0.9 0.87] {fast 0.87 tt 1.0 slow 1.07}
+    weakloop::size::class_a [weakloop::size::biases 3.8 0.9 0.87 30e-9 0.2] {fast 0.87 tt 1.0 slow 1.07}
 } -result {}
 
 test size-class-a-outside {the same biases 0.1% lower break the margin} -body {
-    set biases [weakloop::size::biases 3.8 0.9 0.87]
+    set biases [weakloop::size::biases 3.8 0.9 0.87 30e-9 0.2]
     weakloop::size::class_a $biases {fast 0.8691 tt 1.0}
-} -returnCodes error -match glob -result {*keeps*less than its margin*at corner fast*}
+} -returnCodes error -match glob -result {*keeps * nA at corner fast, less than its margin*}
 
 # REQUESTS
 test size-fc-low-inside {fc = 50 is sized} -body {
-    lindex [size_into fc50 fc=50 q=4 budget=1u] 0
+    lindex [size_listed fc50 fc=50 q=4 budget=1u] 0
 } -result 0
 
 test size-fc-low-outside {fc = 49.9 is refused and nothing is written} -body {
-    lassign [size_into fc49 fc=49.9 q=4 budget=1u] code message files
-    list $code [string match {*fc = 49.9 lies outside 50 Hz to 20000 Hz*} $message] $files
+    lassign [size_listed fc49 fc=49.9 q=4 budget=1u] code message files
+    list $code [string match {*fc = 49.9 is 49.9 Hz, which lies outside 50 Hz to 20000 Hz*} $message] $files
 } -result {1 1 {}}
 
 test size-fc-high-inside {fc = 20k is sized, with a budget of 2 uA} -body {
-    lindex [size_into fc20k fc=20k q=4 budget=2u] 0
+    lindex [size_listed fc20k fc=20k q=4 budget=2u] 0
 } -result 0
 
 test size-fc-high-outside {fc = 20.1k is refused} -body {
-    lrange [size_into fc20k1 fc=20.1k q=4 budget=2u] 0 0
+    lrange [size_listed fc20k1 fc=20.1k q=4 budget=2u] 0 0
 } -result 1
 
 test size-q-low-inside {Q = 0.5 is sized} -body {
-    lindex [size_into q05 fc=1k q=0.5 budget=1u] 0
+    lindex [size_listed q05 fc=1k q=0.5 budget=1u] 0
 } -result 0
 
 test size-q-low-outside {Q = 0.49 is refused} -body {
-    lassign [size_into q049 fc=1k q=0.49 budget=1u] code message files
+    lassign [size_listed q049 fc=1k q=0.49 budget=1u] code message files
     list $code [string match {*q = 0.49 lies outside 0.5 to 10*} $message] $files
 } -result {1 1 {}}
 
 test size-q-high-inside {Q = 10 is sized, with a budget of 2 uA} -body {
-    lindex [size_into q10 fc=1k q=10 budget=2u] 0
+    lindex [size_listed q10 fc=1k q=10 budget=2u] 0
 } -result 0
 
 test size-q-high-outside {Q = 10.1 is refused} -body {
-    lrange [size_into q101 fc=1k q=10.1 budget=2u] 0 0
+    lrange [size_listed q101 fc=1k q=10.1 budget=2u] 0 0
 } -result 1
 
-test size-budget-inside {a budget just above the worst corner's supply is met} -body {
-    set worst [dict get [weakloop::record::load sizing/fc1k_q4_1u.tcl] supply_worst]
-    lindex [size_into budget_in fc=1k q=4 budget=[format %.6e [expr {$worst * 1.001}]]] 0
+# The largest supply of the corners and of the crossings, from the committed predictions
+proc greatest_supply {kind} {
+    set corners [lindex [weakloop::corners signoff/channel.limits.toml char/crossings.toml] 1]
+    set greatest 0.0
+    foreach row [weakloop::read_table sizing/fc1k_q4_1u.predict.tsv] {
+        foreach corner $corners {
+            if {[dict get $corner name] eq [dict get $row corner] && [dict get $corner kind] eq $kind} {
+                set greatest [expr {max($greatest, [dict get $row supply_ua] * 1e-6)}]
+            }
+        }
+    }
+    return $greatest
+}
+
+test size-budget-inside {a budget just above the largest supply of corners and crossings is met} -body {
+    lindex [size_listed budget_in fc=1k q=4 budget=[format %.6e [expr {[greatest_supply crossing] * 1.001}]]] 0
 } -result 0
 
-test size-budget-outside {a budget just below it cannot be met, and nothing is written} -body {
+test size-budget-crossing {a budget met at every corner but not at a crossing is refused, naming the crossing} -body {
+    set budget [expr {[greatest_supply crossing] * 0.999}]
+    lassign [size_listed budget_cross fc=1k q=4 budget=[format %.6e $budget]] code message files
+    list [expr {$budget > [greatest_supply spec]}] $code \
+        [string match {*at crossing fast_hot_3v0: the channel needs * uA at fast_hot_3v0, over the budget*} $message] $files
+} -result {1 1 1 {}}
+
+test size-budget-outside {a budget just below the worst corner's supply cannot be met, and nothing is written} -body {
     set worst [dict get [weakloop::record::load sizing/fc1k_q4_1u.tcl] supply_worst]
-    lassign [size_into budget_out fc=1k q=4 budget=[format %.6e [expr {$worst * 0.999}]]] code message files
-    list $code [string match {*cannot be met: the channel needs * uA at corner slow*} $message] $files
+    lassign [size_listed budget_out fc=1k q=4 budget=[format %.6e [expr {$worst * 0.999}]]] code message files
+    list $code [string match {size: the channel needs * uA at slow, over the budget*} $message] $files
 } -result {1 1 {}}
 
-test size-garbled-fc {fc=abc is refused} -body {
+# CROSSINGS
+test size-crossing-refused {the default request without its list is refused, naming both crossings} -body {
+    lassign [size_into unlisted fc=1k q=4 budget=1u] code message files
+    list $code [string match {*at crossing slow_cold: section 1 output IDC keeps 2.6 nA*at crossing fast_wcs:*} $message] $files
+} -result {1 1 {}}
+
+test size-crossing-one {listing one of the two crossings still refuses the other} -body {
+    lassign [size_into one fc=1k q=4 budget=1u -list slow_cold] code message files
+    list $code [string match {*at crossing fast_wcs:*} $message] [string match {*slow_cold*} $message] $files
+} -result {1 1 0 {}}
+
+test size-crossing-record {a listed crossing is named in the record with its reasons} -body {
+    lassign [size_listed record fc=1k q=4 budget=1u] code path
+    set record [weakloop::record::load $path]
+    list $code [dict keys [dict get $record listed]] [lindex [split [weakloop::read_text $path] \n] 0]
+} -result {0 {slow_cold fast_wcs} {# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs}}
+
+test size-list-spec-corner {a corner of the specification cannot be listed} -body {
+    lrange [size_into list_spec fc=1k q=4 budget=1u -list slow_cold,fast] 0 1
+} -result {1 {size: -list names fast, a corner of the specification; only a crossing may be listed}}
+
+test size-list-needless {a crossing where every condition holds cannot be listed} -body {
+    lrange [size_into list_needless fc=1k q=4 budget=1u -list slow_cold,fast_wcs,slow_bcs] 0 1
+} -result {1 {size: -list names slow_bcs, where every condition holds}}
+
+test size-list-unknown {an unknown crossing cannot be listed} -body {
+    lrange [size_into list_unknown fc=1k q=4 budget=1u -list slow_cold,nocorner] 0 1
+} -result {1 {size: -list names nocorner, which is not a corner or crossing}}
+
+# fc 2.5 kHz, Q 6 passes every corner of the specification but needs 1.07 uA at the hot bcs crossings.
+test size-crossing-only {a request that fails at a crossing only is refused, naming it} -body {
+    lassign [size_listed fc2k5 fc=2.5k q=6 budget=1u] code message files
+    list $code [regexp {^size: at crossing fast_hot_3v0: the channel needs 1\.\d+ uA at fast_hot_3v0} $message] $files
+} -result {1 1 {}}
+
+test size-garbled-fc {fc=abc is refused, listing the suffixes} -body {
     lrange [size_into abc fc=abc q=4 budget=1u] 0 1
-} -result {1 {size: fc = 'abc' is not a number}}
+} -result {1 {size: fc = 'abc' is not a number (a plain or e-notation number, with one of the suffixes f, p, n, u, m, k, meg, g)}}
 
 test size-garbled-q {q= is refused} -body {
     lrange [size_into empty fc=1k q= budget=1u] 0 1
-} -result {1 {size: q = '' is not a number}}
+} -match glob -result {1 {size: q = '' is not a number *}}
 
 test size-garbled-budget {budget=-1 is refused} -body {
     lrange [size_into negative fc=1k q=4 budget=-1] 0 1
 } -result {1 {size: budget = -1 must be a positive current}}
 
+test size-infinite {budget=1e400 is refused} -body {
+    lrange [size_into infinite fc=1k q=4 budget=1e400] 0 1
+} -result {1 {size: budget = '1e400' is not a finite number}}
+
+test size-milli {fc=1M is read as milli and says so} -body {
+    lrange [size_into milli fc=1M q=4 budget=1u] 0 1
+} -result {1 {size: fc = 1M is 0.001 Hz; M is milli, write meg, which lies outside 50 Hz to 20000 Hz}}
+
+test size-meg {fc=1meg is a megahertz} -body {
+    lrange [size_into meg fc=1meg q=4 budget=1u] 0 1
+} -result {1 {size: fc = 1meg is 1000k Hz, which lies outside 50 Hz to 20000 Hz}}
+
 test size-missing-key {a request without a budget is refused} -body {
     lrange [size_into nobudget fc=1k q=4] 0 1
 } -result {1 {size: the request gives no budget}}
+
+# NAMES
+test size-name-spelling {one sizing gets one name whatever the spelling} -body {
+    set names {}
+    foreach words {{fc=1k q=4 budget=1u} {fc=1000 q=4 budget=1e-6} {fc=1K q=4.0 budget=1000n}} {
+        lappend names [weakloop::size::name [weakloop::size::request $words]]
+    }
+    lsort -unique $names
+} -result fc1k_q4_1u
+
+test size-name-fractions {fractions and other decades are spelled with p and the nearest suffix} -body {
+    lmap words {{fc=2.5k q=6 budget=1.5u} {fc=200 q=0.5 budget=500n} {fc=20k q=10 budget=2u}} {
+        weakloop::size::name [weakloop::size::request $words]
+    }
+} -result {fc2p5k_q6_1p5u fc200_q0p5_500n fc20k_q10_2u}
 
 test size-missing-corner {a corner missing from the characterisation is refused and named} -body {
     set char [file join $::scratch char_no_slow]
     file delete -force $char
     file copy char $char
     set path [file join $char loop_p16x2m2.tsv]
-    set lines [split [weakloop::char::read_text $path] \n]
+    set lines [split [weakloop::read_text $path] \n]
     set channel [open $path w]
     puts -nonewline $channel [join [lsearch -all -inline -not -regexp $lines {^slow\t}] \n]
     close $channel
@@ -167,21 +257,21 @@ test size-option-value {an option without its value is refused} -body {
 
 # COMMITTED FILES
 test size-record-fresh {the committed record is what the request gives now} -body {
-    lassign [size_into fresh fc=1k q=4 budget=1u] code path
-    string equal [weakloop::char::read_text $path] [weakloop::char::read_text sizing/fc1k_q4_1u.tcl]
+    lassign [size_listed fresh fc=1k q=4 budget=1u] code path
+    string equal [weakloop::read_text $path] [weakloop::read_text sizing/fc1k_q4_1u.tcl]
 } -result 1
 
 test size-predict-fresh {the committed predictions are what the record gives now} -body {
     set copy [file join $::scratch fresh_record.tcl]
     file copy -force sizing/fc1k_q4_1u.tcl $copy
     set out [weakloop::predict::predict $copy]
-    set fresh [lrange [split [weakloop::char::read_text $out] \n] 1 end]
-    set kept [lrange [split [weakloop::char::read_text sizing/fc1k_q4_1u.predict.tsv] \n] 1 end]
+    set fresh [lrange [split [weakloop::read_text $out] \n] 1 end]
+    set kept [lrange [split [weakloop::read_text sizing/fc1k_q4_1u.predict.tsv] \n] 1 end]
     string equal $fresh $kept
 } -result 1
 
 test size-predict-tt {the prediction at tt is the request} -body {
-    set row [weakloop::size::row_at [weakloop::size::read_table sizing/fc1k_q4_1u.predict.tsv] \
+    set row [weakloop::row_at [weakloop::read_table sizing/fc1k_q4_1u.predict.tsv] \
         {process tt temp 27 vdd 3.3 res typ cap typ} predictions]
     list [within [dict get $row fc_hz] 1000 0.001] [within [dict get $row q] 4 0.001]
 } -result {1 1}
@@ -191,7 +281,7 @@ test size-predict-tt {the prediction at tt is the request} -body {
 # copies 1.842 + 2.912 + 14 x 1.2619 = 22.42, generator 2.5 x 51.658 = 129.15, start-up 5
 # supply at tt 504.16 + 22.42 + 129.15 + 5 = 660.7 nA
 test size-hand-supply {the predicted supply at tt is the hand sum of the record's branches} -body {
-    set row [weakloop::size::row_at [weakloop::size::read_table sizing/fc1k_q4_1u.predict.tsv] \
+    set row [weakloop::row_at [weakloop::read_table sizing/fc1k_q4_1u.predict.tsv] \
         {process tt temp 27 vdd 3.3 res typ cap typ} predictions]
     within [dict get $row supply_ua] 0.6607 0.001
 } -result 1
@@ -199,7 +289,7 @@ test size-hand-supply {the predicted supply at tt is the hand sum of the record'
 # fc moves as 1 / (R n C) from tt, with R, n at 1 nA and C from the tables:
 # 1000 Hz x (1.04116 / 1.15808) x (1.55341 / 1.63593) x (4.99853 / 5.49773) = 776.2 Hz at slow
 test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling from tt} -body {
-    set row [weakloop::size::row_at [weakloop::size::read_table sizing/fc1k_q4_1u.predict.tsv] \
+    set row [weakloop::row_at [weakloop::read_table sizing/fc1k_q4_1u.predict.tsv] \
         {process ss temp 85 vdd 3.3 res wcs cap wcs} predictions]
     within [dict get $row fc_hz] 776.2 0.001
 } -result 1
