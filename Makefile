@@ -7,17 +7,19 @@ export WL_RECORD := sizing/fc1k_q4_1u.tcl
 TOOL := $(wildcard tcl/*.tcl)
 CELLS := wl_quad wl_cap wl_lpf1
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LPF1_LOOP := --cell wl_lpf1 --nodes layout/wl_lpf1.loop.toml --gds build/gds/wl_lpf1.gds --netlist build/signoff/channel/netlists/wl_lpf1.spice
 LOAD_RECORD := lappend auto_path [file normalize tcl]; package require weakloop; weakloop::record::publish $(WL_RECORD)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
+GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout record char size predict signoff test unit lock clean
+.PHONY: all netlist layout record char size predict signoff loop-phase test unit lock clean
 
 all: signoff
 
 netlist: $(NETLISTS)
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(GDS)
 record: build/record/params.spice
 
 # SIZING RECORD
@@ -45,21 +47,34 @@ build/mag/%.mag: layout/%.tcl $(WL_RECORD) $(TOOL)
 
 build/mag/wl_lpf1.mag: build/mag/wl_quad.mag build/mag/wl_cap.mag
 
+# GDS for the project's own layout checks, which read wells and labels with KLayout
+build/gds/%.gds: build/mag/%.mag layout/gds.tcl
+	@mkdir -p $(@D)
+	WL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/gds.tcl < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "$@ was not written"; exit 1; }
+
 # SIGN-OFF
 signoff: netlist layout record
 	signoff run signoff/channel.toml
 
+# LOOP NODES
+# The loop-phase check's table for wl_lpf1 on signoff's extracted netlist, at tt and at the bcs capacitor
+loop-phase:
+	python3 rules/loop_phase.py $(LPF1_LOOP) --corner tt
+	python3 rules/loop_phase.py $(LPF1_LOOP) --corner fast
+
 # TESTS
 # A run must leave the tree outside build/ as it found it, ignored files included.
-unit: record
+unit: record netlist
 	tclsh tests/tcl/all.tcl
-	python3 -m pytest -q -p no:cacheprovider tests/python
+	python3 -m pytest -q -p no:cacheprovider --basetemp=build/pytest tests/python
 
 test:
 	@mkdir -p build
 	bash tests/tree/state.sh > build/tree_before.txt
 	$(MAKE) unit
 	$(MAKE) signoff
+	$(MAKE) loop-phase
 	bash tests/tree/state.sh > build/tree_after.txt
 	@diff build/tree_before.txt build/tree_after.txt || { echo "make test: the run added or changed the files above outside build/"; exit 1; }
 

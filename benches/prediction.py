@@ -48,7 +48,7 @@ def same_key(first, second):
             and abs(first[1] - second[1]) <= TOLERANCE and abs(first[2] - second[2]) <= TOLERANCE)
 
 
-def read_table(path):
+def read_table(path, required=COLUMNS):
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -62,7 +62,7 @@ def read_table(path):
         raise PredictionError(f"{path}: no header line")
     header_line, header = lines[0]
     columns = [cell.strip() for cell in header.split("\t")]
-    missing = [column for column in COLUMNS if column not in columns]
+    missing = [column for column in required if column not in columns]
     if missing:
         raise PredictionError(f"{path} line {header_line}: the header lacks {', '.join(missing)}")
     doubled = sorted({column for column in columns if columns.count(column) > 1})
@@ -113,7 +113,8 @@ def lookup(rows, process, temp, vdd, res, cap):
     raise PredictionError(f"{len(found)} predictions for {describe(*wanted)}{where}")
 
 
-def from_environment(path, environ=os.environ):
+def environment_key(environ=os.environ):
+    """The run's process, temperature, supply and passives, as signoff sets them."""
     told = {}
     for variable in VARIABLES:
         told[variable] = environ.get(variable, "").strip()
@@ -129,5 +130,8 @@ def from_environment(path, environ=os.environ):
             raise PredictionError(f"{variable} '{told[variable]}' is not one of {' '.join(PASSIVES)}")
     temp = number(told["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
     vdd = number(told["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    return process, temp, vdd, res, cap
 
-    return lookup(read_table(path), process, temp, vdd, res, cap)
+
+def from_environment(path, environ=os.environ):
+    return lookup(read_table(path), *environment_key(environ))

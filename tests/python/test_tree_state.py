@@ -1,3 +1,4 @@
+import os
 import subprocess
 
 import pytest
@@ -51,6 +52,8 @@ def test_a_second_change_to_a_changed_file_shows(repository):
     assert "kept.txt" in before and before != after
 
 
+# The ceiling keeps git from finding the project's own repository above the scratch folder.
 def test_outside_a_repository_fails(tmp_path):
-    result = subprocess.run(["bash", str(SCRIPT), str(tmp_path)], capture_output=True)
+    result = subprocess.run(["bash", str(SCRIPT), str(tmp_path)], capture_output=True,
+                            env=dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path.parent)))
     assert result.returncode != 0
