@@ -41,6 +41,12 @@ proc weakloop::char::header {device corner models} {
     return [join $lines \n]
 }
 
+proc weakloop::char::sweep_rows {} {
+    variable sweep_top
+    variable sweep_step
+    return [expr {round($sweep_top / $sweep_step) + 1}]
+}
+
 proc weakloop::char::mos_deck {device corner models} {
     variable sweep_top
     variable sweep_step
@@ -173,8 +179,23 @@ proc weakloop::char::read_log {text corner device} {
     set vgs {}
     set id {}
     set in_table 0
+    set last_count ""
+    set stated ""
     foreach line [split $text \n] {
+        if {[regexp {^\s*No\. of Data Rows\s*:(.*)$} $line - count]} {
+            set last_count [string trim $count]
+            continue
+        }
         if {[regexp {^Index\s+v-sweep\s+vgs\s+id} $line]} {
+            if {$stated eq ""} {
+                if {$last_count eq ""} {
+                    error "characterise: the ngspice log at corner $where states no row count before its sweep"
+                }
+                if {![string is integer -strict $last_count] || $last_count < 1} {
+                    error "characterise: the sweep's row count '$last_count' at corner $where is not a count"
+                }
+                set stated $last_count
+            }
             set in_table 1
             continue
         }
@@ -195,6 +216,11 @@ proc weakloop::char::read_log {text corner device} {
         if {[regexp {^\s*(?:[a-z]+\d*\.)?([a-z_0-9]+)\s*=\s*(\S+)} $line - name value]} {
             dict set values $name $value
         }
+    }
+
+    # A log can lose rows in the middle and keep its end line.
+    if {$stated ne "" && [llength $vgs] != $stated} {
+        error "characterise: the sweep at corner $where holds [llength $vgs] rows, but the log states $stated"
     }
     return [list $values $vgs $id]
 }
@@ -322,6 +348,9 @@ proc weakloop::char::mos_row {values vgs id corner device} {
     set vt [weakloop::thermal_voltage [dict get $corner temp]]
     if {[llength $vgs] < 2} {
         error "characterise: the ngspice log at corner $name holds no sweep"
+    }
+    if {[llength $vgs] != [sweep_rows]} {
+        error "characterise: the sweep at corner $name ([dict get $device name]) holds [llength $vgs] rows, not the [sweep_rows] that the deck asks for"
     }
     if {[catch {
         set fitted [fit $vgs $id $vt]

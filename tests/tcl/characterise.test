@@ -138,8 +138,8 @@ test char-order {two corners in both orders give the same tables} -body {
     set one [file join $::scratch order_one]
     set two [file join $::scratch order_two]
     file delete -force $one $two
-    run_char -corners {tt slow} -out $one -runs [file join $::scratch runs_one]
-    run_char -corners {slow tt} -out $two -runs [file join $::scratch runs_two]
+    run_char -corners {tt slow} -workers 3 -out $one -runs [file join $::scratch runs_one]
+    run_char -corners {slow tt} -workers 3 -out $two -runs [file join $::scratch runs_two]
     list [string equal [read_file $one/loop_p16x2m2.tsv] [read_file $two/loop_p16x2m2.tsv]] \
         [string equal [read_file $one/ref_rppd.tsv] [read_file $two/ref_rppd.tsv]]
 } -result {1 1}
@@ -158,6 +158,40 @@ test char-truncated {a truncated log fails, names its corner and writes no table
     list [catch {run_char -corners {tt slow} -logs $logs -out $out} message] \
         [string match {*at corner slow*truncated*} $message] [file exists $out]
 } -result {1 1 0}
+
+# ROW COUNTS
+# Each case is the fixtures' slow loop log: rows 300 to 600 cut (cut), cut with the stated count
+# changed to match (short), the count line dropped (unstated), the count garbled (garbled).
+proc rows_case {name} {
+    set logs [log_copy rows_$name]
+    file copy -force [file join $::cases char_rows $name.log] $logs/loop_p16x2m2/slow/run.log
+    set out [file join $::scratch rows_${name}_out]
+    file delete -force $out
+    set code [catch {run_char -corners {tt slow} -logs $logs -out $out} message]
+    list $code $message [file exists $out]
+}
+
+test char-rows-cut {a log that lost sweep rows but kept its end line fails and names its corner} -body {
+    rows_case cut
+} -match glob -result {1 {*at corner slow (loop_p16x2m2) holds 300 rows, but the log states 601} 0}
+
+test char-rows-short {a sweep shorter than the deck asks for fails and names its corner} -body {
+    rows_case short
+} -match glob -result {1 {*at corner slow (loop_p16x2m2) holds 300 rows, not the 601 that the deck asks for} 0}
+
+test char-rows-unstated {a log that states no row count for its sweep fails} -body {
+    rows_case unstated
+} -match glob -result {1 {*at corner slow (loop_p16x2m2) states no row count before its sweep} 0}
+
+test char-rows-garbled {a garbled row count fails} -body {
+    rows_case garbled
+} -match glob -result {1 {*row count '6O1' at corner slow (loop_p16x2m2) is not a count} 0}
+
+test char-rows-full {a full log reads all 601 rows it states} -body {
+    set text [read_file [file join $fixtures loop_p16x2m2 slow run.log]]
+    lassign [weakloop::char::read_log $text slow [dict create name loop_p16x2m2]] values vgs id
+    list [llength $vgs] [llength $id] [regexp {No\. of Data Rows : 601} $text]
+} -result {601 601 1}
 
 test char-missing-log {a missing log fails and names its corner} -body {
     set logs [log_copy missing]
@@ -307,7 +341,7 @@ test char-hand-nwell {n-well area and edge capacitance at tt from the kit's diod
 # COMMITTED TABLES
 test char-committed {the committed tables hold what a fresh run gives at tt and slow} -body {
     set out [file join $::scratch committed]
-    weakloop::char::characterise -corners {tt slow} -out $out -runs [file join $::scratch committed_runs]
+    weakloop::char::characterise -corners {tt slow} -workers 3 -out $out -runs [file join $::scratch committed_runs]
     set stale {}
     foreach path [glob [file join $out *.tsv]] {
         set fresh [lrange [split [string trim [read_file $path]] \n] 2 end]
