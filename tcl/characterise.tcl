@@ -4,6 +4,8 @@ namespace eval weakloop::char {
     variable floor_factor 100.0   ;# the fit window starts at this multiple of I(Vgs = 0)
     variable window_decades 2.0
     variable departure 0.10
+    variable inversion_margin 0.15
+    variable inversion_mark not_wi
     variable least_points 5
     variable sweep_top 1.5        ;# V
     variable sweep_step 0.0025    ;# V
@@ -340,6 +342,21 @@ proc weakloop::char::local_n {vgs id vt level} {
     return [expr {($high - $low) / ($vt * log(4.0))}]
 }
 
+# A level is out of weak inversion when the local slope factor there exceeds the fitted n by
+# more than the margin. In EKV the local factor is n (1 + sqrt(1 + 4 IC)) / 2, so 15% is IC = 0.17,
+# just past the usual 0.1, which leaves room for the few percent that n drifts inside weak
+# inversion. The departure current is no guide here: at -40 C the loop device departs at 0.8 nA
+# and is still in weak inversion at 1 nA.
+proc weakloop::char::level_n {vgs id vt level fitted_n} {
+    variable inversion_margin
+    variable inversion_mark
+    set local [local_n $vgs $id $vt $level]
+    if {$local > (1.0 + $inversion_margin) * $fitted_n} {
+        return $inversion_mark
+    }
+    return $local
+}
+
 # ROWS
 proc weakloop::char::mos_row {values vgs id corner device} {
     variable ib_level
@@ -355,8 +372,8 @@ proc weakloop::char::mos_row {values vgs id corner device} {
     if {[catch {
         set fitted [fit $vgs $id $vt]
         lassign [departures $vgs $id $vt $fitted] low high
-        set n_ib [local_n $vgs $id $vt $ib_level]
-        set n_idc [local_n $vgs $id $vt $idc_level]
+        set n_ib [level_n $vgs $id $vt $ib_level [dict get $fitted n]]
+        set n_idc [level_n $vgs $id $vt $idc_level [dict get $fitted n]]
     } message]} {
         error "characterise: at corner $name ([dict get $device name]) $message"
     }

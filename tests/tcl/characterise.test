@@ -113,6 +113,77 @@ test char-local-n {the local slope factor of a clean exponential} -body {
     within [weakloop::char::local_n $vgs $id $vt27 1e-9] 1.5 0.005
 } -result 1
 
+# WEAK INVERSION
+# Exponential up to the knee, then the square law that continues its value and slope there:
+# I = knee (1 + (Vgs - Vknee) / (2 n Vt))^2
+proc square_curve {i0 n knee} {
+    set v_knee [expr {$n * $::vt27 * log($knee / $i0)}]
+    set vgs {}
+    set id {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set v [expr {$k * 0.0025}]
+        if {$v < $v_knee} {
+            set i [expr {$i0 * exp($v / ($n * $::vt27))}]
+        } else {
+            set i [expr {$knee * pow(1.0 + ($v - $v_knee) / (2.0 * $n * $::vt27), 2)}]
+        }
+        lappend vgs $v
+        lappend id $i
+    }
+    return [list $vgs $id]
+}
+
+# Slope factor n below the knee and n_top above it
+proc kink_curve {i0 n n_top knee} {
+    set v_knee [expr {$n * $::vt27 * log($knee / $i0)}]
+    set vgs {}
+    set id {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set v [expr {$k * 0.0025}]
+        if {$v < $v_knee} {
+            set i [expr {$i0 * exp($v / ($n * $::vt27))}]
+        } else {
+            set i [expr {$knee * exp(($v - $v_knee) / ($n_top * $::vt27))}]
+        }
+        lappend vgs $v
+        lappend id $i
+    }
+    return [list $vgs $id]
+}
+
+proc level_n {curve level} {
+    lassign $curve vgs id
+    set fitted [weakloop::char::fit $vgs $id $::vt27]
+    weakloop::char::level_n $vgs $id $::vt27 $level [dict get $fitted n]
+}
+
+# The fit window is 10 pA to 1 nA and the knee sits at 10 nA, so 100 nA lies in the square law.
+test char-wi-square-top {n is marked inside a square-law top and kept below it} -body {
+    set curve [square_curve 1e-13 1.5 1e-8]
+    list [level_n $curve 1e-7] [within [level_n $curve 1e-9] 1.5 0.005]
+} -result {not_wi 1}
+
+# Above a 20 nA knee the local factor at 100 nA is n_top itself.
+test char-wi-past {a local n 16% above the fitted n is marked} -body {
+    level_n [kink_curve 1e-13 1.5 [expr {1.5 * 1.16}] 2e-8] 1e-7
+} -result not_wi
+
+test char-wi-inside {a local n 14% above the fitted n is kept} -body {
+    within [level_n [kink_curve 1e-13 1.5 [expr {1.5 * 1.14}] 2e-8] 1e-7] [expr {1.5 * 1.14}] 0.002
+} -result 1
+
+test char-wi-reader {a reader that needs a marked figure fails and names it} -body {
+    lassign [square_curve 1e-13 1.5 1e-8] vgs id
+    set corner [dict create name tt process tt temp 27 vdd 3.3 res typ cap typ]
+    set device [dict create name square_top]
+    set row [weakloop::char::mos_row [dict create i_junction_a 1e-15 cgg_ib_f 1e-13] $vgs $id $corner $device]
+    set path [file join $::scratch square_top.tsv]
+    weakloop::write_table $path test [dict get $weakloop::char::columns mos] \
+        [list [concat tt tt 27 3.3 typ typ $row 1.0]]
+    set read [lindex [weakloop::read_table $path] 0]
+    list [weakloop::figure $read n_ib $path] [catch {weakloop::figure $read n_idc $path} message] $message
+} -match glob -result {1.5* 1 {n_idc = 'not_wi' in */square_top.tsv at tt is not a number}}
+
 # RUNS AND LOGS
 proc run_char {args} {
     weakloop::char::characterise -devices [file join $::cases char_devices.txt] \
