@@ -15,7 +15,8 @@ namespace eval weakloop::char {
         mos {corner process temp_c vdd_v res cap i0_a n n_ib n_idc i_low_a i_high_a i_zero_a
              i_junction_a cgg_ib_f vds_op_v}
         rppd {corner process temp_c vdd_v res cap r_ohm v_v}
-        nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um v_reverse_v}
+        nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um i_area_a_um2 i_edge_a_um
+               v_reverse_v}
         cap {corner process temp_c vdd_v res cap c_f}
     }
 }
@@ -113,20 +114,30 @@ proc weakloop::char::rppd_deck {device corner models} {
 
 # Three wells, so that area, edge and the fixed corner term can be told apart:
 # w x l, 2w x l (more area) and w/2 x 2l (the first's area, more edge).
+proc weakloop::char::nwell_sizes {w l} {
+    return [list [list $w $l] [list [expr {2.0 * $w}] $l] [list [expr {$w / 2.0}] [expr {2.0 * $l}]]]
+}
+
+# The leakage is read with gmin near zero. ngspice puts gmin across every junction, and at the
+# default 1e-12 S it adds 2.6 pA to each of the kit's four diodes in a well, a thousand times
+# the leakage of the whole well at 27 C.
 proc weakloop::char::nwell_deck {device corner models} {
     variable probe_frequency
     variable end_marker
     dict with device {}
-    set sizes [list [list $w $l] [list [expr {2.0 * $w}] $l] [list [expr {$w / 2.0}] [expr {2.0 * $l}]]]
-    set netlist {}
+    set netlist [list ".option gmin=1e-30"]
     set index 0
-    foreach size $sizes {
+    foreach size [nwell_sizes $w $l] {
         incr index
         lassign $size width length
         lappend netlist "V$index well$index 0 dc $vds_op ac 1" \
             "XD$index well$index 0 ddnwpsub w=${width}u l=${length}u"
     }
-    set control [list ".control" "set numdgt=10" "ac lin 1 $probe_frequency $probe_frequency"]
+    set control [list ".control" "set numdgt=10" "op"]
+    foreach index {1 2 3} {
+        lappend control "let i${index}_a = abs(i(v$index))"
+    }
+    lappend control "print i1_a i2_a i3_a" "ac lin 1 $probe_frequency $probe_frequency"
     foreach index {1 2 3} {
         lappend control "let c${index}_f = abs(imag(i(v$index))) / (2 * pi * $probe_frequency)"
     }
@@ -394,19 +405,39 @@ proc weakloop::char::row {device corner text} {
             return [concat $key [value $values c_f $name]]
         }
         nwell {
-            set w [dict get $device w]
-            set l [dict get $device l]
-            set c1 [value $values c1_f $name]
-            set c2 [value $values c2_f $name]
-            set c3 [value $values c3_f $name]
-            set edge [expr {($c3 - $c1) / ((($w / 2.0) + 2.0 * $l) * 2.0 - 2.0 * ($w + $l))}]
-            set area [expr {($c2 - $c1 - $edge * 2.0 * $w) / ($w * $l)}]
-            return [concat $key $area $edge [dict get $device vds_op]]
+            set sizes [nwell_sizes [dict get $device w] [dict get $device l]]
+            set figures {}
+            foreach prefix {c i} unit {f a} {
+                set readings {}
+                foreach index {1 2 3} {
+                    lappend readings [value $values $prefix${index}_$unit $name]
+                }
+                lappend figures {*}[per_area_edge $sizes $readings]
+            }
+            return [concat $key $figures [dict get $device vds_op]]
         }
         default {
             return [concat $key [mos_row $values $vgs $id $corner $device] [dict get $device vds_op]]
         }
     }
+}
+
+# Per um2 and per um of well edge from three wells whose first and third have the same area;
+# the fixed corner term cancels in both differences
+proc weakloop::char::per_area_edge {sizes readings} {
+    set areas {}
+    set edges {}
+    foreach size $sizes {
+        lassign $size width length
+        lappend areas [expr {$width * $length}]
+        lappend edges [expr {2.0 * ($width + $length)}]
+    }
+    lassign $areas a1 a2
+    lassign $edges e1 e2 e3
+    lassign $readings r1 r2 r3
+    set edge [expr {($r3 - $r1) / ($e3 - $e1)}]
+    set area [expr {($r2 - $r1 - $edge * ($e2 - $e1)) / ($a2 - $a1)}]
+    return [list $area $edge]
 }
 
 proc weakloop::char::table_kind {device} {

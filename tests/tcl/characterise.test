@@ -264,6 +264,21 @@ test char-rows-full {a full log reads all 601 rows it states} -body {
     list [llength $vgs] [llength $id] [regexp {No\. of Data Rows : 601} $text]
 } -result {601 601 1}
 
+# N-WELL LEAKAGE LOGS
+proc nwell_case {name} {
+    set logs [log_copy nwell_$name]
+    file copy -force [file join $::cases char_nwell $name.log] $logs/nwell/slow/run.log
+    run_char -corners {tt slow} -logs $logs -out [file join $::scratch nwell_${name}_out]
+}
+
+test char-nwell-missing {an n-well log without one well's leakage fails and names its corner} -body {
+    nwell_case missing
+} -returnCodes error -match glob -result {*i2_a is missing from the ngspice log at corner slow}
+
+test char-nwell-garbled {a garbled n-well leakage fails} -body {
+    nwell_case garbled
+} -returnCodes error -match glob -result {*i2_a = '1.4848O86838e-11' is not a number, at corner slow}
+
 test char-missing-log {a missing log fails and names its corner} -body {
     set logs [log_copy missing]
     file delete $logs/ref_rppd/tt/run.log
@@ -408,6 +423,36 @@ test char-hand-nwell {n-well area and edge capacitance at tt from the kit's diod
     set row [table_row nwell tt]
     list [within [dict get $row c_area_f_um2] 30.27e-18 0.01] [within [dict get $row c_edge_f_um] 296.9e-18 0.01]
 } -result {1 1}
+
+# ddnwpsub at 2.6 V reverse: is = 4.052 aA per um2 of area, is + jsw = 4.052 + 17.26 aA per um of
+# edge at 27 C. Each scales by (T/Tnom)^(xti/n) exp(Eg(Tnom)/(n Vt(Tnom)) - Eg(T)/(n Vt(T))), with
+# xti = 2.112, Eg(T) = 1.16 - 7.02e-4 T^2/(T + 1108) and n = 1.01 for is, 1 for jsw:
+# 2468.8 and 2669.4 at 85 C, so 10.004 fA/um2 and 4.052 x 2468.8 + 17.26 x 2669.4 = 56077 aA/um.
+test char-hand-nwell-leakage {n-well leakage per um2 and per um at 27 C and 85 C from the kit's diode values, within 1%} -body {
+    set found {}
+    foreach corner {tt slow fast_hot_bcs} area {4.052e-18 10.004e-15 10.004e-15} edge {21.312e-18 56.077e-15 56.077e-15} {
+        set row [table_row nwell $corner]
+        lappend found [within [dict get $row i_area_a_um2] $area 0.01] [within [dict get $row i_edge_a_um] $edge 0.01]
+    }
+    set found
+} -result {1 1 1 1 1 1}
+
+test char-hand-nwell-leakage-sense {the 85 C leakage is told from half or twice its value} -body {
+    set row [table_row nwell slow]
+    list [within [dict get $row i_area_a_um2] 5.002e-15 0.01] [within [dict get $row i_edge_a_um] 112.15e-15 0.01]
+} -result {0 0}
+
+test char-follower {the follower's drain leakage at 0.3 V is tabled at every corner and crossing} -body {
+    set rows [weakloop::read_table [file join $root char follower_p16x2m2.tsv]]
+    lassign [weakloop::corners [file join $root signoff channel.limits.toml] [file join $root char crossings.toml]] - corners
+    set found {}
+    foreach corner $corners {
+        set row [weakloop::row_at $rows $corner follower_p16x2m2.tsv]
+        lappend found [expr {[dict get $row vds_op_v] == 0.3
+            && [weakloop::figure $row i_junction_a follower_p16x2m2.tsv] >= 0}]
+    }
+    list [llength $found] [lsort -unique $found]
+} -result {10 1}
 
 # COMMITTED TABLES
 test char-committed {the committed tables hold what a fresh run gives at tt and slow} -body {
