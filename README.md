@@ -26,7 +26,7 @@ The corner sits low because gate and wiring capacitance add to C. On the schemat
 
 ## Characterisation
 
-`bin/weakloop characterise` sweeps the gate of every geometry in char/devices.txt in ngspice at the five corners of the specification and the five crossings in char/crossings.toml, and writes one table for each geometry in char/. Each device is wired as the channel wires it, with the loop PMOS bulk at its source and mirror devices' bulk on their rail. A row gives I0 and n of I = I0 exp(Vgs/(n Vt)) fitted over two decades from 100 times the current at Vgs = 0, n at 1 nA and at 100 nA, the currents where the fit departs by 10%, the current at Vgs = 0, the junction leakage into the drain at the operating Vds, and the gate capacitance at 1 nA. The reference resistor (rppd, 4100 squares) and the n-well to substrate capacitance per um2 and per um have tables of their own. Runs are spread over one worker per core, each in its own folder under build/char.
+`bin/weakloop characterise` sweeps the gate of every geometry in char/devices.txt in ngspice at the five corners of the specification and the five crossings in char/crossings.toml, and writes one table for each geometry in char/. Each device is wired as the channel wires it, with the loop PMOS bulk at its source and mirror devices' bulk on their rail. A row gives I0 and n of I = I0 exp(Vgs/(n Vt)) fitted over two decades from 100 times the current at Vgs = 0, n at 1 nA and at 100 nA, the currents where the fit departs by 10%, the current at Vgs = 0, the junction leakage into the drain at the operating Vds, and the gate capacitance at 1 nA. Where the local slope factor at 1 nA or 100 nA exceeds the fitted n by more than 15%, about an inversion coefficient of 0.17 in the EKV model, the cell reads not_wi instead of a number, so a reader that needs it stops and names it. In the committed tables this marks n at 100 nA of the mirror, cascode PMOS, budget and Q-path geometries at every corner. The reference resistor (rppd, 4100 squares) has a table of its own, and so has the n-well, with its capacitance and its leakage to the substrate per um2 and per um of edge at 2.6 V reverse bias. A log that is cut short, that reports an error, or whose sweep does not hold the rows that it states and the deck asks for is refused, naming its corner. Runs are spread over one worker per core, each in its own folder under build/char.
 
 The loop device (32/2 um in two units, Vsd 1 V for the sweep, 2.5 V for the leakage) gives, from `bin/weakloop characterise` on 2026-12-20:
 
@@ -41,6 +41,16 @@ The loop device (32/2 um in two units, Vsd 1 V for the sweep, 2.5 V for the leak
 | ff, 85 C (3.0 V and 3.3 V) | 1.587 | 1.608 | 1.613 | 30 pA | 53 pA |
 
 At ff and 85 C the drain leakage at 2.5 V is far above the 3 pA that the plan allows into a capacitor node, so the channel's loop devices must run at a much lower Vsd there. At -40 C the slope factor changes enough between 0.1 pA and 1 nA that the fit departs by 10% at 0.8 nA, so the sizing takes n at the current where a device runs.
+
+Two leakages reach the capacitor node z: the drain junction of the follower loop device, which its cascode will hold near Vsd 0.3 V (char/follower_p16x2m2.tsv, a placeholder until the cascode is sized), and the n-well to substrate junction of every source well on z (char/nwell.tsv). The kit's ddnwpsub card has no process corner, so the well leakage follows temperature alone:
+
+| corner | follower at 0.3 V | n-well per um2 | n-well per um of edge | four unit wells (7.32 x 10.72 um) |
+|---|---|---|---|---|
+| tt | 0.0028 pA | 0.0041 fA | 0.021 fA | 0.0043 pA |
+| slow (ss, 85 C) | 1.19 pA | 10.0 fA | 56.1 fA | 11.2 pA |
+| ff, 85 C, 3.3 V | 1.38 pA | 10.0 fA | 56.1 fA | 11.2 pA |
+
+At 85 C the four wells alone leak almost four times the 3 pA that the plan allows into a capacitor node, 72% of it at the well edge. Their area term alone is 3.1 pA, so merging them into one well would not bring z within the plan.
 
 ## Sizing and predictions
 
