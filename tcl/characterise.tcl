@@ -4,6 +4,8 @@ namespace eval weakloop::char {
     variable floor_factor 100.0   ;# the fit window starts at this multiple of I(Vgs = 0)
     variable window_decades 2.0
     variable departure 0.10
+    variable inversion_margin 0.15
+    variable inversion_mark not_wi
     variable least_points 5
     variable sweep_top 1.5        ;# V
     variable sweep_step 0.0025    ;# V
@@ -13,7 +15,8 @@ namespace eval weakloop::char {
         mos {corner process temp_c vdd_v res cap i0_a n n_ib n_idc i_low_a i_high_a i_zero_a
              i_junction_a cgg_ib_f vds_op_v}
         rppd {corner process temp_c vdd_v res cap r_ohm v_v}
-        nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um v_reverse_v}
+        nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um i_area_a_um2 i_edge_a_um
+               v_reverse_v}
         cap {corner process temp_c vdd_v res cap c_f}
     }
 }
@@ -39,6 +42,12 @@ proc weakloop::char::header {device corner models} {
         ".lib $models/cornerDIO.lib dio_[expr {$process in {ss ff} ? $process : "tt"}]" \
         ".temp [dict get $corner temp]"]
     return [join $lines \n]
+}
+
+proc weakloop::char::sweep_rows {} {
+    variable sweep_top
+    variable sweep_step
+    return [expr {round($sweep_top / $sweep_step) + 1}]
 }
 
 proc weakloop::char::mos_deck {device corner models} {
@@ -105,20 +114,30 @@ proc weakloop::char::rppd_deck {device corner models} {
 
 # Three wells, so that area, edge and the fixed corner term can be told apart:
 # w x l, 2w x l (more area) and w/2 x 2l (the first's area, more edge).
+proc weakloop::char::nwell_sizes {w l} {
+    return [list [list $w $l] [list [expr {2.0 * $w}] $l] [list [expr {$w / 2.0}] [expr {2.0 * $l}]]]
+}
+
+# The leakage is read with gmin near zero. ngspice puts gmin across every junction, and at the
+# default 1e-12 S it adds 2.6 pA to each of the kit's four diodes in a well, a thousand times
+# the leakage of the whole well at 27 C.
 proc weakloop::char::nwell_deck {device corner models} {
     variable probe_frequency
     variable end_marker
     dict with device {}
-    set sizes [list [list $w $l] [list [expr {2.0 * $w}] $l] [list [expr {$w / 2.0}] [expr {2.0 * $l}]]]
-    set netlist {}
+    set netlist [list ".option gmin=1e-30"]
     set index 0
-    foreach size $sizes {
+    foreach size [nwell_sizes $w $l] {
         incr index
         lassign $size width length
         lappend netlist "V$index well$index 0 dc $vds_op ac 1" \
             "XD$index well$index 0 ddnwpsub w=${width}u l=${length}u"
     }
-    set control [list ".control" "set numdgt=10" "ac lin 1 $probe_frequency $probe_frequency"]
+    set control [list ".control" "set numdgt=10" "op"]
+    foreach index {1 2 3} {
+        lappend control "let i${index}_a = abs(i(v$index))"
+    }
+    lappend control "print i1_a i2_a i3_a" "ac lin 1 $probe_frequency $probe_frequency"
     foreach index {1 2 3} {
         lappend control "let c${index}_f = abs(imag(i(v$index))) / (2 * pi * $probe_frequency)"
     }
@@ -173,8 +192,23 @@ proc weakloop::char::read_log {text corner device} {
     set vgs {}
     set id {}
     set in_table 0
+    set last_count ""
+    set stated ""
     foreach line [split $text \n] {
+        if {[regexp {^\s*No\. of Data Rows\s*:(.*)$} $line - count]} {
+            set last_count [string trim $count]
+            continue
+        }
         if {[regexp {^Index\s+v-sweep\s+vgs\s+id} $line]} {
+            if {$stated eq ""} {
+                if {$last_count eq ""} {
+                    error "characterise: the ngspice log at corner $where states no row count before its sweep"
+                }
+                if {![string is integer -strict $last_count] || $last_count < 1} {
+                    error "characterise: the sweep's row count '$last_count' at corner $where is not a count"
+                }
+                set stated $last_count
+            }
             set in_table 1
             continue
         }
@@ -195,6 +229,11 @@ proc weakloop::char::read_log {text corner device} {
         if {[regexp {^\s*(?:[a-z]+\d*\.)?([a-z_0-9]+)\s*=\s*(\S+)} $line - name value]} {
             dict set values $name $value
         }
+    }
+
+    # A log can lose rows in the middle and keep its end line.
+    if {$stated ne "" && [llength $vgs] != $stated} {
+        error "characterise: the sweep at corner $where holds [llength $vgs] rows, but the log states $stated"
     }
     return [list $values $vgs $id]
 }
@@ -314,6 +353,21 @@ proc weakloop::char::local_n {vgs id vt level} {
     return [expr {($high - $low) / ($vt * log(4.0))}]
 }
 
+# A level is out of weak inversion when the local slope factor there exceeds the fitted n by
+# more than the margin. In EKV the local factor is n (1 + sqrt(1 + 4 IC)) / 2, so 15% is IC = 0.17,
+# just past the usual 0.1, which leaves room for the few percent that n drifts inside weak
+# inversion. The departure current is no guide here: at -40 C the loop device departs at 0.8 nA
+# and is still in weak inversion at 1 nA.
+proc weakloop::char::level_n {vgs id vt level fitted_n} {
+    variable inversion_margin
+    variable inversion_mark
+    set local [local_n $vgs $id $vt $level]
+    if {$local > (1.0 + $inversion_margin) * $fitted_n} {
+        return $inversion_mark
+    }
+    return $local
+}
+
 # ROWS
 proc weakloop::char::mos_row {values vgs id corner device} {
     variable ib_level
@@ -323,11 +377,14 @@ proc weakloop::char::mos_row {values vgs id corner device} {
     if {[llength $vgs] < 2} {
         error "characterise: the ngspice log at corner $name holds no sweep"
     }
+    if {[llength $vgs] != [sweep_rows]} {
+        error "characterise: the sweep at corner $name ([dict get $device name]) holds [llength $vgs] rows, not the [sweep_rows] that the deck asks for"
+    }
     if {[catch {
         set fitted [fit $vgs $id $vt]
         lassign [departures $vgs $id $vt $fitted] low high
-        set n_ib [local_n $vgs $id $vt $ib_level]
-        set n_idc [local_n $vgs $id $vt $idc_level]
+        set n_ib [level_n $vgs $id $vt $ib_level [dict get $fitted n]]
+        set n_idc [level_n $vgs $id $vt $idc_level [dict get $fitted n]]
     } message]} {
         error "characterise: at corner $name ([dict get $device name]) $message"
     }
@@ -348,19 +405,39 @@ proc weakloop::char::row {device corner text} {
             return [concat $key [value $values c_f $name]]
         }
         nwell {
-            set w [dict get $device w]
-            set l [dict get $device l]
-            set c1 [value $values c1_f $name]
-            set c2 [value $values c2_f $name]
-            set c3 [value $values c3_f $name]
-            set edge [expr {($c3 - $c1) / ((($w / 2.0) + 2.0 * $l) * 2.0 - 2.0 * ($w + $l))}]
-            set area [expr {($c2 - $c1 - $edge * 2.0 * $w) / ($w * $l)}]
-            return [concat $key $area $edge [dict get $device vds_op]]
+            set sizes [nwell_sizes [dict get $device w] [dict get $device l]]
+            set figures {}
+            foreach prefix {c i} unit {f a} {
+                set readings {}
+                foreach index {1 2 3} {
+                    lappend readings [value $values $prefix${index}_$unit $name]
+                }
+                lappend figures {*}[per_area_edge $sizes $readings]
+            }
+            return [concat $key $figures [dict get $device vds_op]]
         }
         default {
             return [concat $key [mos_row $values $vgs $id $corner $device] [dict get $device vds_op]]
         }
     }
+}
+
+# Per um2 and per um of well edge from three wells whose first and third have the same area;
+# the fixed corner term cancels in both differences
+proc weakloop::char::per_area_edge {sizes readings} {
+    set areas {}
+    set edges {}
+    foreach size $sizes {
+        lassign $size width length
+        lappend areas [expr {$width * $length}]
+        lappend edges [expr {2.0 * ($width + $length)}]
+    }
+    lassign $areas a1 a2
+    lassign $edges e1 e2 e3
+    lassign $readings r1 r2 r3
+    set edge [expr {($r3 - $r1) / ($e3 - $e1)}]
+    set area [expr {($r2 - $r1 - $edge * ($e2 - $e1)) / ($a2 - $a1)}]
+    return [list $area $edge]
 }
 
 proc weakloop::char::table_kind {device} {

@@ -113,6 +113,77 @@ test char-local-n {the local slope factor of a clean exponential} -body {
     within [weakloop::char::local_n $vgs $id $vt27 1e-9] 1.5 0.005
 } -result 1
 
+# WEAK INVERSION
+# Exponential up to the knee, then the square law that continues its value and slope there:
+# I = knee (1 + (Vgs - Vknee) / (2 n Vt))^2
+proc square_curve {i0 n knee} {
+    set v_knee [expr {$n * $::vt27 * log($knee / $i0)}]
+    set vgs {}
+    set id {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set v [expr {$k * 0.0025}]
+        if {$v < $v_knee} {
+            set i [expr {$i0 * exp($v / ($n * $::vt27))}]
+        } else {
+            set i [expr {$knee * pow(1.0 + ($v - $v_knee) / (2.0 * $n * $::vt27), 2)}]
+        }
+        lappend vgs $v
+        lappend id $i
+    }
+    return [list $vgs $id]
+}
+
+# Slope factor n below the knee and n_top above it
+proc kink_curve {i0 n n_top knee} {
+    set v_knee [expr {$n * $::vt27 * log($knee / $i0)}]
+    set vgs {}
+    set id {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set v [expr {$k * 0.0025}]
+        if {$v < $v_knee} {
+            set i [expr {$i0 * exp($v / ($n * $::vt27))}]
+        } else {
+            set i [expr {$knee * exp(($v - $v_knee) / ($n_top * $::vt27))}]
+        }
+        lappend vgs $v
+        lappend id $i
+    }
+    return [list $vgs $id]
+}
+
+proc level_n {curve level} {
+    lassign $curve vgs id
+    set fitted [weakloop::char::fit $vgs $id $::vt27]
+    weakloop::char::level_n $vgs $id $::vt27 $level [dict get $fitted n]
+}
+
+# The fit window is 10 pA to 1 nA and the knee sits at 10 nA, so 100 nA lies in the square law.
+test char-wi-square-top {n is marked inside a square-law top and kept below it} -body {
+    set curve [square_curve 1e-13 1.5 1e-8]
+    list [level_n $curve 1e-7] [within [level_n $curve 1e-9] 1.5 0.005]
+} -result {not_wi 1}
+
+# Above a 20 nA knee the local factor at 100 nA is n_top itself.
+test char-wi-past {a local n 16% above the fitted n is marked} -body {
+    level_n [kink_curve 1e-13 1.5 [expr {1.5 * 1.16}] 2e-8] 1e-7
+} -result not_wi
+
+test char-wi-inside {a local n 14% above the fitted n is kept} -body {
+    within [level_n [kink_curve 1e-13 1.5 [expr {1.5 * 1.14}] 2e-8] 1e-7] [expr {1.5 * 1.14}] 0.002
+} -result 1
+
+test char-wi-reader {a reader that needs a marked figure fails and names it} -body {
+    lassign [square_curve 1e-13 1.5 1e-8] vgs id
+    set corner [dict create name tt process tt temp 27 vdd 3.3 res typ cap typ]
+    set device [dict create name square_top]
+    set row [weakloop::char::mos_row [dict create i_junction_a 1e-15 cgg_ib_f 1e-13] $vgs $id $corner $device]
+    set path [file join $::scratch square_top.tsv]
+    weakloop::write_table $path test [dict get $weakloop::char::columns mos] \
+        [list [concat tt tt 27 3.3 typ typ $row 1.0]]
+    set read [lindex [weakloop::read_table $path] 0]
+    list [weakloop::figure $read n_ib $path] [catch {weakloop::figure $read n_idc $path} message] $message
+} -match glob -result {1.5* 1 {n_idc = 'not_wi' in */square_top.tsv at tt is not a number}}
+
 # RUNS AND LOGS
 proc run_char {args} {
     weakloop::char::characterise -devices [file join $::cases char_devices.txt] \
@@ -138,8 +209,8 @@ test char-order {two corners in both orders give the same tables} -body {
     set one [file join $::scratch order_one]
     set two [file join $::scratch order_two]
     file delete -force $one $two
-    run_char -corners {tt slow} -out $one -runs [file join $::scratch runs_one]
-    run_char -corners {slow tt} -out $two -runs [file join $::scratch runs_two]
+    run_char -corners {tt slow} -workers 3 -out $one -runs [file join $::scratch runs_one]
+    run_char -corners {slow tt} -workers 3 -out $two -runs [file join $::scratch runs_two]
     list [string equal [read_file $one/loop_p16x2m2.tsv] [read_file $two/loop_p16x2m2.tsv]] \
         [string equal [read_file $one/ref_rppd.tsv] [read_file $two/ref_rppd.tsv]]
 } -result {1 1}
@@ -158,6 +229,55 @@ test char-truncated {a truncated log fails, names its corner and writes no table
     list [catch {run_char -corners {tt slow} -logs $logs -out $out} message] \
         [string match {*at corner slow*truncated*} $message] [file exists $out]
 } -result {1 1 0}
+
+# ROW COUNTS
+# Each case is the fixtures' slow loop log: rows 300 to 600 cut (cut), cut with the stated count
+# changed to match (short), the count line dropped (unstated), the count garbled (garbled).
+proc rows_case {name} {
+    set logs [log_copy rows_$name]
+    file copy -force [file join $::cases char_rows $name.log] $logs/loop_p16x2m2/slow/run.log
+    set out [file join $::scratch rows_${name}_out]
+    file delete -force $out
+    set code [catch {run_char -corners {tt slow} -logs $logs -out $out} message]
+    list $code $message [file exists $out]
+}
+
+test char-rows-cut {a log that lost sweep rows but kept its end line fails and names its corner} -body {
+    rows_case cut
+} -match glob -result {1 {*at corner slow (loop_p16x2m2) holds 300 rows, but the log states 601} 0}
+
+test char-rows-short {a sweep shorter than the deck asks for fails and names its corner} -body {
+    rows_case short
+} -match glob -result {1 {*at corner slow (loop_p16x2m2) holds 300 rows, not the 601 that the deck asks for} 0}
+
+test char-rows-unstated {a log that states no row count for its sweep fails} -body {
+    rows_case unstated
+} -match glob -result {1 {*at corner slow (loop_p16x2m2) states no row count before its sweep} 0}
+
+test char-rows-garbled {a garbled row count fails} -body {
+    rows_case garbled
+} -match glob -result {1 {*row count '6O1' at corner slow (loop_p16x2m2) is not a count} 0}
+
+test char-rows-full {a full log reads all 601 rows it states} -body {
+    set text [read_file [file join $fixtures loop_p16x2m2 slow run.log]]
+    lassign [weakloop::char::read_log $text slow [dict create name loop_p16x2m2]] values vgs id
+    list [llength $vgs] [llength $id] [regexp {No\. of Data Rows : 601} $text]
+} -result {601 601 1}
+
+# N-WELL LEAKAGE LOGS
+proc nwell_case {name} {
+    set logs [log_copy nwell_$name]
+    file copy -force [file join $::cases char_nwell $name.log] $logs/nwell/slow/run.log
+    run_char -corners {tt slow} -logs $logs -out [file join $::scratch nwell_${name}_out]
+}
+
+test char-nwell-missing {an n-well log without one well's leakage fails and names its corner} -body {
+    nwell_case missing
+} -returnCodes error -match glob -result {*i2_a is missing from the ngspice log at corner slow}
+
+test char-nwell-garbled {a garbled n-well leakage fails} -body {
+    nwell_case garbled
+} -returnCodes error -match glob -result {*i2_a = '1.4848O86838e-11' is not a number, at corner slow}
 
 test char-missing-log {a missing log fails and names its corner} -body {
     set logs [log_copy missing]
@@ -304,10 +424,40 @@ test char-hand-nwell {n-well area and edge capacitance at tt from the kit's diod
     list [within [dict get $row c_area_f_um2] 30.27e-18 0.01] [within [dict get $row c_edge_f_um] 296.9e-18 0.01]
 } -result {1 1}
 
+# ddnwpsub at 2.6 V reverse: is = 4.052 aA per um2 of area, is + jsw = 4.052 + 17.26 aA per um of
+# edge at 27 C. Each scales by (T/Tnom)^(xti/n) exp(Eg(Tnom)/(n Vt(Tnom)) - Eg(T)/(n Vt(T))), with
+# xti = 2.112, Eg(T) = 1.16 - 7.02e-4 T^2/(T + 1108) and n = 1.01 for is, 1 for jsw:
+# 2468.8 and 2669.4 at 85 C, so 10.004 fA/um2 and 4.052 x 2468.8 + 17.26 x 2669.4 = 56077 aA/um.
+test char-hand-nwell-leakage {n-well leakage per um2 and per um at 27 C and 85 C from the kit's diode values, within 1%} -body {
+    set found {}
+    foreach corner {tt slow fast_hot_bcs} area {4.052e-18 10.004e-15 10.004e-15} edge {21.312e-18 56.077e-15 56.077e-15} {
+        set row [table_row nwell $corner]
+        lappend found [within [dict get $row i_area_a_um2] $area 0.01] [within [dict get $row i_edge_a_um] $edge 0.01]
+    }
+    set found
+} -result {1 1 1 1 1 1}
+
+test char-hand-nwell-leakage-sense {the 85 C leakage is told from half or twice its value} -body {
+    set row [table_row nwell slow]
+    list [within [dict get $row i_area_a_um2] 5.002e-15 0.01] [within [dict get $row i_edge_a_um] 112.15e-15 0.01]
+} -result {0 0}
+
+test char-follower {the follower's drain leakage at 0.3 V is tabled at every corner and crossing} -body {
+    set rows [weakloop::read_table [file join $root char follower_p16x2m2.tsv]]
+    lassign [weakloop::corners [file join $root signoff channel.limits.toml] [file join $root char crossings.toml]] - corners
+    set found {}
+    foreach corner $corners {
+        set row [weakloop::row_at $rows $corner follower_p16x2m2.tsv]
+        lappend found [expr {[dict get $row vds_op_v] == 0.3
+            && [weakloop::figure $row i_junction_a follower_p16x2m2.tsv] >= 0}]
+    }
+    list [llength $found] [lsort -unique $found]
+} -result {10 1}
+
 # COMMITTED TABLES
 test char-committed {the committed tables hold what a fresh run gives at tt and slow} -body {
     set out [file join $::scratch committed]
-    weakloop::char::characterise -corners {tt slow} -out $out -runs [file join $::scratch committed_runs]
+    weakloop::char::characterise -corners {tt slow} -workers 3 -out $out -runs [file join $::scratch committed_runs]
     set stale {}
     foreach path [glob [file join $out *.tsv]] {
         set fresh [lrange [split [string trim [read_file $path]] \n] 2 end]
