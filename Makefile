@@ -58,10 +58,13 @@ signoff: netlist layout record
 	signoff run signoff/channel.toml
 
 # LOOP NODES
-# The loop-phase check's table for wl_lpf1 on signoff's extracted netlist, at tt and at the bcs capacitor
+# The loop-phase check's table for wl_lpf1 on signoff's extracted netlist: tt, the bcs capacitor, and
+# the two hot corners that set the leakage into z
 loop-phase:
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner tt
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner fast
+	python3 rules/loop_phase.py $(LPF1_LOOP) --corner slow
+	python3 rules/loop_phase.py $(LPF1_LOOP) --corner fast_hot_bcs
 
 # TESTS
 # A run must leave the tree outside build/ as it found it, ignored files included.

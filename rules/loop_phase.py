@@ -22,6 +22,7 @@ TEXTS = {(8, 0): (8, 25), (10, 0): (10, 25), (30, 0): (30, 25), (50, 0): (50, 25
 
 DEVICE_MODELS = {"sg13_hv_pmos": "p", "sg13_hv_nmos": "n"}
 CHAR_KEYS = ("corner", "process", "temp_c", "vdd_v", "res", "cap")
+DRAIN_GEOMETRY_UM2 = 32 * 2  # gate area of the characterised loop device whose drain leakage is read
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
@@ -228,8 +229,11 @@ def gate_density(char, key):
     return densities
 
 
-def node_figures(nodes, capacitors, devices, wells, record, densities, well_density):
-    """Each loop node's capacitance to nets that do not follow it, split by kind, and its phi."""
+def node_figures(nodes, capacitors, devices, wells, record, densities, well_density, leakage=None):
+    """Each loop node's capacitance to nets that do not follow it, split by kind, and its phi. A
+    capacitor node also gets the leakage of its wells to the substrate and of every drain junction
+    of a device whose well sits on it; leakage gives the densities per um2 and per um and the
+    drain junction's current per um2 of gate."""
     c = record["c"]
     ib = record["ib"]
     rows = []
@@ -258,10 +262,18 @@ def node_figures(nodes, capacitors, devices, wells, record, densities, well_dens
         well = area * well_density[0] + edge * well_density[1]
         current = current_of(str(node["current"]), record, where)
         total = routing + gate + well
+        leak = None
+        if node.get("capacitor") and leakage is not None:
+            leak = area * leakage["area"] + edge * leakage["edge"]
+            # Extraction names either diffusion the drain, so the junction away from the node is the one that leaks.
+            for device in devices:
+                away = {device["drain"], device["source"]} - {name}
+                if device["bulk"] == name and away and device["type"] == "p":
+                    leak += device["area_um2"] * leakage["drain"]
         rows.append({"node": name, "current_a": current, "routing_f": routing, "gate_f": gate,
                      "routing_max_f": node.get("routing_max_f"),
                      "well_f": well, "well_um2": area, "well_um": edge, "total_f": total,
-                     "phi": (total / c) * (ib / current), "coupling": coupling})
+                     "phi": (total / c) * (ib / current), "coupling": coupling, "leak_a": leak})
     return rows
 
 
@@ -281,6 +293,9 @@ def report(rows, out=sys.stdout):
         print(f"{row['node']:6} {row['current_a'] * 1e9:8.2f}nA {row['routing_f'] * 1e15:7.1f}fF {row['gate_f'] * 1e15:7.1f}fF "
               f"{row['well_f'] * 1e15:7.1f}fF {row['total_f'] * 1e15:7.1f}fF {row['phi']:8.4f}  {coupling}", file=out)
     print(f"sum of phi {sum(row['phi'] for row in rows):.4f}", file=out)
+    for row in rows:
+        if row["leak_a"] is not None:
+            print(f"leakage into {row['node']} {row['leak_a'] * 1e12:.2f} pA", file=out)
 
 
 def figures(rows):
@@ -291,6 +306,9 @@ def figures(rows):
     held = [row for row in rows if row["routing_max_f"] is not None]
     lines.append(f"routing_max_ff = {worst(held, 'routing_f')['routing_f'] * 1e15:.6g}")
     lines.append(f"phi_sum = {sum(row['phi'] for row in rows):.6g}")
+    for row in rows:
+        if row["leak_a"] is not None:
+            lines.append(f"leak_{row['node']}_pa = {row['leak_a'] * 1e12:.6g}")
     return lines
 
 
@@ -348,7 +366,13 @@ def main(arguments=None):
         well_density = (figure(well_row, "c_area_f_um2", "nwell"), figure(well_row, "c_edge_f_um", "nwell"))
         cap_row = char_row(options.char, "integ_cmim", key)
         record = dict(record, c=figure(cap_row, "c_f", "integ_cmim"))
-        rows = node_figures(nodes, capacitors, devices, wells, record, gate_density(options.char, key), well_density)
+        leakage = None
+        if any(node.get("capacitor") for node in nodes["node"]):
+            name = nodes.get("drain_leakage", "")
+            drain_row = char_row(options.char, name, key)
+            leakage = {"area": figure(well_row, "i_area_a_um2", "nwell"), "edge": figure(well_row, "i_edge_a_um", "nwell"),
+                       "drain": figure(drain_row, "i_junction_a", name) / DRAIN_GEOMETRY_UM2}
+        rows = node_figures(nodes, capacitors, devices, wells, record, gate_density(options.char, key), well_density, leakage)
     except (CheckError, prediction.PredictionError, tomllib.TOMLDecodeError, OSError) as error:
         print(f"loop_phase: {error}", file=sys.stderr)
         return 2

@@ -160,3 +160,24 @@ def test_wells_by_net_from_a_gds(tmp_path):
     wells = loop_phase.read_wells(path)
     assert wells["z"] == (pytest.approx(200.0), pytest.approx(60.0))
     assert sorted(area for area, _ in wells.values()) == [pytest.approx(25.0), pytest.approx(200.0)]
+
+
+# LEAKAGE INTO A CAPACITOR NODE
+# a holds a well of 100 um2 and 40 um; X2 has its bulk on a and its other diffusion on vss, so
+# its 16 um2 count at the drain density. X1's bulk is on vdd and does not count.
+def test_leakage_by_hand():
+    nodes = loop_phase.read_nodes(CASES / "nodes.toml")
+    nodes["node"][0]["capacitor"] = True
+    leakage = {"area": 1e-17, "edge": 5e-17, "drain": 2e-14}
+    rows = loop_phase.node_figures(nodes, *loop_phase.read_netlist(CASES / "cell.spice", "cell"), {"a": (100.0, 40.0)},
+                                   RECORD, DENSITY, (0.0, 0.0), leakage)
+    assert rows[0]["leak_a"] == pytest.approx(100 * 1e-17 + 40 * 5e-17 + 16 * 2e-14)
+    assert rows[1]["leak_a"] is None
+
+
+def test_a_device_with_both_diffusions_on_the_node_does_not_leak():
+    nodes = nodes_of('[[node]]\nname = "a"\nfollows = []\ncurrent = "ib"\nrouting_max_f = 1e-14\ncapacitor = true\n')
+    device = {"drain": "a", "gate": "g", "source": "a", "bulk": "a", "type": "p", "area_um2": 16.0}
+    rows = loop_phase.node_figures(nodes, [], [device], {}, RECORD, DENSITY, (0.0, 0.0),
+                                   {"area": 0.0, "edge": 0.0, "drain": 1e-14})
+    assert rows[0]["leak_a"] == 0.0
