@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout record char size predict signoff loop-phase test unit lock clean
+.PHONY: all netlist layout record char size predict signoff loop-phase nodes test unit lock clean
 
 all: signoff
 
@@ -61,10 +61,15 @@ signoff: netlist layout record
 # The loop-phase check's table for wl_lpf1 on signoff's extracted netlist: tt, the bcs capacitor, and
 # the two hot corners that set the leakage into z
 loop-phase:
-	python3 rules/loop_phase.py $(LPF1_LOOP) --corner tt
+	python3 rules/loop_phase.py $(LPF1_LOOP) --corner tt --table build/loop/wl_lpf1.nodes.tsv
+	@diff build/loop/wl_lpf1.nodes.tsv layout/wl_lpf1.nodes.tsv || { echo "layout/wl_lpf1.nodes.tsv is stale: run make nodes size predict"; exit 1; }
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner fast
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner slow
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner fast_hot_bcs
+
+# The node table that the sizing reads, from the last signoff run's extraction
+nodes:
+	python3 rules/loop_phase.py $(LPF1_LOOP) --corner tt --table layout/wl_lpf1.nodes.tsv > /dev/null
 
 # TESTS
 # A run must leave the tree outside build/ as it found it, ignored files included.

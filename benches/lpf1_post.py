@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import prediction
+
 BOLTZMANN_PER_CHARGE = 8.617333262e-5
 NEEDED = ("f3db_hz", "vsg_span_v", "c_hand_f", "rec_ib", "rec_a", "ia_headroom_v")
 CURRENT_SPAN = 4.0  # the deck reads Vsg at a Ib / 2 and 2 a Ib
@@ -62,17 +64,35 @@ def figures(values, celsius):
             "ia_headroom_need_v": need, "ia_headroom_margin_v": values["ia_headroom_v"] - need}
 
 
+# The tool's prediction for the run's process, temperature, supply and passives
+def predicted(measured_hz, row):
+    return {"f3db_predicted_hz": row["lpf1_f3db_hz"],
+            "f3db_prediction_error_pct": error_pct(measured_hz, row["lpf1_f3db_hz"])}
+
+
+def predictions_path(environ=os.environ):
+    if environ.get("WL_PREDICTIONS"):
+        return Path(environ["WL_PREDICTIONS"])
+    record = environ.get("WL_RECORD") or "sizing/fc1k_q4_1u.tcl"
+    return Path(record).with_suffix(".predict.tsv")
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         celsius = float(os.environ["SIGNOFF_TEMP"])
         values = read_values((folder / "run.log").read_text())
-        for name, value in figures(values, celsius).items():
+        found = figures(values, celsius)
+        row = prediction.from_environment(predictions_path())
+        if "lpf1_f3db_hz" not in row:
+            raise BenchError(f"{predictions_path()} has no lpf1_f3db_hz column")
+        found.update(predicted(values["f3db_hz"], row))
+        for name, value in found.items():
             print(f"{name} = {value:.6g}")
     except KeyError as missing:
         print(f"lpf1_post: {missing.args[0]} is not set", file=sys.stderr)
         return 1
-    except (OSError, ValueError, BenchError) as error:
+    except (OSError, ValueError, BenchError, prediction.PredictionError) as error:
         print(f"lpf1_post: {error}", file=sys.stderr)
         return 1
     return 0

@@ -251,27 +251,33 @@ def node_figures(nodes, capacitors, devices, wells, record, densities, well_dens
             elif second == name and first not in quiet:
                 coupling[first] = coupling.get(first, 0.0) + value
         routing = sum(coupling.values())
-        gate = 0.0
+        gate_area = {"p": 0.0, "n": 0.0}
         for device in devices:
-            plate = device["area_um2"] * densities[device["type"]]
             if device["gate"] == name and device["bulk"] not in quiet:
-                gate += plate
+                gate_area[device["type"]] += device["area_um2"]
             elif device["bulk"] == name and device["gate"] not in quiet:
-                gate += plate
+                gate_area[device["type"]] += device["area_um2"]
+        gate = sum(area * densities[kind] for kind, area in gate_area.items())
+
+        # Extraction names either diffusion the drain, so the junction away from the node is the one that leaks.
+        drain_area = 0.0
+        for device in devices:
+            away = {device["drain"], device["source"]} - {name}
+            if device["bulk"] == name and away and device["type"] == "p":
+                drain_area += device["area_um2"]
+        plate = sum(value for (first, second, value) in capacitors
+                    if {first, second} == {name, node.get("plate", "")})
         area, edge = wells.get(name, (0.0, 0.0))
         well = area * well_density[0] + edge * well_density[1]
         current = current_of(str(node["current"]), record, where)
         total = routing + gate + well
         leak = None
         if node.get("capacitor") and leakage is not None:
-            leak = area * leakage["area"] + edge * leakage["edge"]
-            # Extraction names either diffusion the drain, so the junction away from the node is the one that leaks.
-            for device in devices:
-                away = {device["drain"], device["source"]} - {name}
-                if device["bulk"] == name and away and device["type"] == "p":
-                    leak += device["area_um2"] * leakage["drain"]
+            leak = area * leakage["area"] + edge * leakage["edge"] + drain_area * leakage["drain"]
         rows.append({"node": name, "current_a": current, "routing_f": routing, "gate_f": gate,
-                     "routing_max_f": node.get("routing_max_f"),
+                     "routing_max_f": node.get("routing_max_f"), "current": str(node["current"]),
+                     "capacitor": bool(node.get("capacitor")), "plate_f": plate, "gate_p_um2": gate_area["p"],
+                     "gate_n_um2": gate_area["n"], "drain_p_um2": drain_area if node.get("capacitor") else 0.0,
                      "well_f": well, "well_um2": area, "well_um": edge, "total_f": total,
                      "phi": (total / c) * (ib / current), "coupling": coupling, "leak_a": leak})
     return rows
@@ -324,6 +330,28 @@ def failures(rows, nodes):
     return found
 
 
+# The geometry of each node, free of any corner, for the sizing to weigh at every corner
+TABLE_COLUMNS = ("node", "current", "capacitor", "routing_f", "plate_f", "well_um2", "well_um",
+                 "gate_p_um2", "gate_n_um2", "drain_p_um2")
+
+
+def write_table(rows, path, command):
+    lines = [f"# written by {command}", "\t".join(TABLE_COLUMNS)]
+    for row in rows:
+        cells = []
+        for column in TABLE_COLUMNS:
+            value = row[column]
+            if isinstance(value, bool):
+                cells.append("1" if value else "0")
+            elif isinstance(value, float):
+                cells.append(f"{value:.6g}")
+            else:
+                cells.append(str(value))
+        lines.append("\t".join(cells))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def corner_key(name, limits, crossings):
     for path in (limits, crossings):
         table = tomllib.loads(Path(path).read_text())
@@ -346,6 +374,7 @@ def main(arguments=None):
     parser.add_argument("--limits", default="signoff/channel.limits.toml")
     parser.add_argument("--crossings", default="char/crossings.toml")
     parser.add_argument("--enforce", action="store_true", help="exit 1 when a node is over its limit")
+    parser.add_argument("--table", help="write each node's geometry here, for the sizing")
     options = parser.parse_args(arguments)
     try:
         netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -377,6 +406,8 @@ def main(arguments=None):
         print(f"loop_phase: {error}", file=sys.stderr)
         return 2
 
+    if options.table:
+        write_table(rows, options.table, f"rules/loop_phase.py --cell {options.cell} --nodes {options.nodes}")
     report(rows)
     for line in figures(rows):
         print(line)

@@ -1,17 +1,23 @@
 namespace eval weakloop::predict {
-    variable columns {corner process temp_c vdd_v res cap fc_hz q gain_db supply_ua}
+    variable columns {corner process temp_c vdd_v res cap fc_hz q gain_db supply_ua lpf1_f3db_hz}
 }
 
-# Figures of the channel at one corner from the record, that corner's characterisation and the
-# sizing equations alone. The tree scales every current by Vt / R, so fc moves as
-# 1 / (R n C); each section's 1/Q moves by the change in its loop phase.
-proc weakloop::predict::corner {record figures reference} {
+# Figures of the channel at one corner from the record, that corner's characterisation, the drawn
+# integrator's loop nodes and the sizing equations alone. The tree scales every current by Vt / R,
+# so fc moves as 1 / (R n C); each section's 1/Q moves by the change in its loop phase.
+proc weakloop::predict::corner {record figures reference nodes} {
     set scale [weakloop::size::tree_scale $figures $reference]
     set ib [expr {[dict get $record ib] * $scale}]
-    set fc [expr {$ib / (2.0 * acos(-1) * [dict get $figures n] * [dict get $figures vt] * [dict get $figures c])}]
-    set phi [weakloop::size::loop_phase [dict get $figures cgg] [dict get $figures well_c_area] \
-        [dict get $figures well_c_edge] [dict get $figures c] [dict get $record routing_estimate] \
-        [dict get $record well_area] [dict get $record well_edge]]
+    set c [expr {[dict get $figures c] + [dict get $record plate_f]}]
+    set vt [dict get $figures vt]
+    set fc [expr {$ib / (2.0 * acos(-1) * [weakloop::size::n_at $figures $ib] * $vt * $c)}]
+
+    # The weights Ib / I do not move with the tree, so the record's currents serve at every corner.
+    set currents [dict create ib [dict get $record ib] iin [dict get $record iin_state]]
+    set loop_area [expr {[dict get $record loop_w] * [dict get $record loop_l]}]
+    set integrator [weakloop::size::integrator_weight $nodes $figures $currents]
+    set feedback [weakloop::size::feedback_weight $nodes $figures $loop_area [dict get $record routing_estimate]]
+    set phi [expr {(2.0 * $integrator + $feedback) / [dict get $figures c]}]
     set sections {}
     foreach index {1 2} {
         set inverse [expr {[dict get $record iq$index] / [dict get $record ib] - 1.0 - $phi}]
@@ -24,26 +30,38 @@ proc weakloop::predict::corner {record figures reference} {
     set q [weakloop::size::channel_q $q1 $q2]
     set gain [expr {20.0 * log10($q1 * [dict get $record ratio] * $q2)}]
     set supply [weakloop::size::supply $record $scale]
-    return [list $fc $q $gain [expr {$supply * 1e6}]]
+
+    # The first-order cell on its bench, with its bias currents fixed: each node's lag adds to
+    # its time constant, so the -3 dB frequency falls by 1 + the sum of phi.
+    set lpf1_ib [dict get $record ib]
+    set lpf1_currents [dict create ib $lpf1_ib iin [dict get $record iin]]
+    set lpf1_phi [expr {[weakloop::size::integrator_weight $nodes $figures $lpf1_currents] / [dict get $figures c]}]
+    set lpf1 [expr {[dict get $record a] * $lpf1_ib / (2.0 * acos(-1) * [weakloop::size::n_at $figures $lpf1_ib] \
+        * $vt * $c) / (1.0 + $lpf1_phi)}]
+    return [list $fc $q $gain [expr {$supply * 1e6}] $lpf1]
 }
 
 proc weakloop::predict::predict {args} {
     variable columns
     lassign [weakloop::arguments predict [dict create -limits signoff/channel.limits.toml \
-        -crossings char/crossings.toml -char char -out {}] $args] options paths
+        -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $weakloop::size::nodes \
+        -out {}] $args] options paths
     if {[llength $paths] != 1} {
         weakloop::usage_error "predict: give exactly one sizing record"
     }
     set path [lindex $paths 0]
     dict with options {}
     set record [weakloop::record::load $path]
+    set nodes [weakloop::size::read_nodes ${-nodes}]
 
     lassign [weakloop::corners ${-limits} ${-crossings}] kit corners
-    set reference [weakloop::size::corner_figures ${-char} [lindex $corners 0]]
+    set reference [weakloop::size::corner_figures ${-char} [lindex $corners 0] ${-devices}]
     set rows {}
     foreach corner $corners {
-        set figures [weakloop::size::corner_figures ${-char} $corner]
-        if {[catch {corner $record $figures $reference} found]} {
+        if {[catch {
+            set figures [weakloop::size::corner_figures ${-char} $corner ${-devices}]
+            corner $record $figures $reference $nodes
+        } found]} {
             error "predict: at corner [dict get $corner name] ([weakloop::describe $corner]): $found"
         }
         lappend rows [concat [list [dict get $corner name] [dict get $corner process] [dict get $corner temp] \

@@ -4,10 +4,10 @@ namespace eval weakloop::record {
     # Every input number a record must give, and the least value each may take. The derived
     # values are checked against their derivation from these.
     variable needed {
-        fc 0 q 0 budget 0 temp -273.15 n 1 c 0 cgg 0 well_c_area 0 well_c_edge 0 ref_r 0
-        c_bcs 0 cgg_bcs 0 well_c_area_bcs 0 well_c_edge_bcs 0 least_scale 0 greatest_scale 0
+        fc 0 q 0 budget 0 temp -273.15 n 1 c 0 plate_f -1e-9 ref_r 0 c_bcs 0
+        integrator_f 0 feedback_f 0 iin_state 0 integrator_bcs_f 0 feedback_bcs_f 0 least_scale 0 greatest_scale 0
         q2_most 0 input_peak 0 margin 0 routing_estimate 0 phase_budget 0 ref_k 1 startup_limit 0
-        copies_per_section 0 reference_branches 0 well_area 0 well_edge 0
+        copies_per_section 0 reference_branches 0
         loop_w 0 loop_l 0 loop_units 0 loop_fingers 0 loop_unit_w 0
         rail_w 0 rail_l 0 rail_fingers 0 rail_units 0
         pmirror_w 0 pmirror_l 0 pmirror_fingers 0 pmirror_units 0

@@ -17,9 +17,8 @@ namespace eval weakloop::size {
         reference_branches 2.5
     }
 
-    # Wells of one loop device, two units of wl_quad (7.32 x 10.72 um each)
-    variable well_area 156.9      ;# um2
-    variable well_edge 72.2       ;# um
+    # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1
+    variable nodes layout/wl_lpf1.nodes.tsv
 
     # Characterised geometry that each role of the channel uses, by its name in char/devices.txt
     variable geometries {
@@ -43,12 +42,12 @@ namespace eval weakloop::size {
     variable tolerance 1e-6
     variable derived {
         vt            {V "k T / q at temp"}
-        ib            {A "2 pi fc n Vt C"}
-        f_unity       {Hz "Ib / (2 pi C n Vt)"}
+        ib            {A "2 pi fc n Vt (C + plate)"}
+        f_unity       {Hz "Ib / (2 pi (C + plate) n Vt)"}
         q2            {{} "the lesser of q2_most and q / 2"}
         q1            {{} "the section 1 Q that gives the channel q"}
-        phi           {{} "the loop-phase sum at tt"}
-        phi_bcs       {{} "the loop-phase sum at the bcs capacitor"}
+        phi           {{} "(2 integrator_f + feedback_f) / C"}
+        phi_bcs       {{} "(2 integrator_bcs_f + feedback_bcs_f) / c_bcs"}
         phase_product {{} "q phi_bcs"}
         iq1           {A "(1 + 1/q1 + phi) Ib"}
         iq2           {A "(1 + 1/q2 + phi) Ib"}
@@ -193,25 +192,51 @@ proc weakloop::size::geometry {devices_path} {
 }
 
 # CHARACTERISATION
-# Figures of one corner: n and gate capacitance of the loop device at 1 nA, n-well capacitance,
-# the reference resistor and the integrating capacitor
-proc weakloop::size::corner_figures {char corner} {
+# Figures of one corner: n of the loop device at the Ib and IDC levels, gate capacitance per um2,
+# n-well capacitance, the reference resistor and the integrating capacitor
+proc weakloop::size::corner_figures {char corner {devices char/devices.txt}} {
     variable geometries
+    set geometry [dict create]
+    foreach device [weakloop::read_devices $devices] {
+        foreach {role name} $geometries {
+            if {[dict get $device name] eq $name} {
+                dict set geometry $role $device
+            }
+        }
+    }
+    foreach role {loop ncascode} {
+        if {![dict exists $geometry $role]} {
+            error "size: $devices has no geometry [dict get $geometries $role] for the $role"
+        }
+    }
     set found [dict create]
-    foreach role {loop nwell ref cap} {
+    foreach role {loop nwell ref cap ncascode} {
         set path [file join $char [dict get $geometries $role].tsv]
         set row [weakloop::row_at [weakloop::read_table $path] $corner $path]
         dict set found $role [list $row $path]
     }
     set figures [dict create vt [weakloop::thermal_voltage [dict get $corner temp]]]
     foreach {key role column} {
-        n loop n_ib  cgg loop cgg_ib_f  well_c_area nwell c_area_f_um2  well_c_edge nwell c_edge_f_um
-        r ref r_ohm  c cap c_f
+        n_ib loop n_ib  n_idc loop n_idc  cgg loop cgg_ib_f  well_c_area nwell c_area_f_um2
+        well_c_edge nwell c_edge_f_um  r ref r_ohm  c cap c_f  cgg_n ncascode cgg_ib_f
     } {
         lassign [dict get $found $role] row path
         dict set figures $key [weakloop::figure $row $column $path]
     }
+
+    # Gate capacitance per um2 at the Ib level, from the loop device and the NMOS cascode
+    set loop_area [expr {[dict get $geometry loop w] * [dict get $geometry loop m] * [dict get $geometry loop l]}]
+    set cascode_area [expr {[dict get $geometry ncascode w] * [dict get $geometry ncascode m] * [dict get $geometry ncascode l]}]
+    dict set figures gate_p [expr {[dict get $figures cgg] / $loop_area}]
+    dict set figures gate_n [expr {[dict get $figures cgg_n] / $cascode_area}]
     return $figures
+}
+
+# The loop device's slope factor at its own current, between the Ib and the IDC levels in ln I
+proc weakloop::size::n_at {figures current} {
+    set position [expr {log10($current / 1e-9) / 2.0}]
+    set position [expr {min(1.0, max(0.0, $position))}]
+    return [expr {[dict get $figures n_ib] + $position * ([dict get $figures n_idc] - [dict get $figures n_ib])}]
 }
 
 # EQUATIONS
@@ -283,14 +308,71 @@ proc weakloop::size::section_1_q {q q2} {
 }
 
 # LOOP PHASE
-# Nodes inside one section's two-integrator loop, each at current Ib: the level shifters of the
-# lossy and the lossless integrator (two loop gates each), and the inner nodes of the two
-# feedback loops (two loop gates and one source well each). phi = (Cp / C)(Ib / I).
-proc weakloop::size::loop_phase {cgg well_c_area well_c_edge c routing well_area well_edge} {
-    set well [expr {$well_area * $well_c_area + $well_edge * $well_c_edge}]
-    set shifter [expr {2.0 * $cgg + $routing}]
-    set inner [expr {2.0 * $cgg + $well + $routing}]
-    return [expr {2.0 * ($shifter + $inner) / $c}]
+# A node carrying current I adds phi = (Cp / C)(Ib / I), where Cp counts its capacitance to nets
+# that do not follow it. The integrators' nodes come from the drawn first-order cell; the two
+# inner nodes of a section's feedback loops are not drawn yet, so each is taken as two loop
+# gates, one loop device's wells and the routing estimate.
+proc weakloop::size::read_nodes {path} {
+    set rows [weakloop::read_table $path]
+    if {[llength $rows] == 0} {
+        error "size: $path lists no node"
+    }
+    foreach row $rows {
+        foreach key {routing_f plate_f well_um2 well_um gate_p_um2 gate_n_um2 drain_p_um2} {
+            weakloop::figure [dict merge $row {corner {}}] $key $path
+        }
+    }
+    return $rows
+}
+
+# A node's current from its expression in the node table, such as ib or 2 * iin
+proc weakloop::size::node_current {expression currents} {
+    if {![regexp {^[a-z_0-9.*/+ ()-]+$} $expression]} {
+        error "size: a node's current '$expression' is not a sum or product of currents"
+    }
+    set text [regsub -all {[a-z_]+} $expression {[dict get $currents &]}]
+    if {[catch {expr [subst $text]} value]} {
+        error "size: a node's current '$expression' cannot be worked out: $value"
+    }
+    return $value
+}
+
+proc weakloop::size::node_capacitance {row figures} {
+    dict with row {}
+    return [expr {$routing_f + $well_um2 * [dict get $figures well_c_area] + $well_um * [dict get $figures well_c_edge] \
+        + $gate_p_um2 * [dict get $figures gate_p] + $gate_n_um2 * [dict get $figures gate_n]}]
+}
+
+# Sum of Cp (Ib / I) over one integrator's nodes, in farads
+proc weakloop::size::integrator_weight {nodes figures currents} {
+    set sum 0.0
+    foreach row $nodes {
+        set current [node_current [dict get $row current] $currents]
+        set sum [expr {$sum + [node_capacitance $row $figures] * [dict get $currents ib] / $current}]
+    }
+    return $sum
+}
+
+# The same for the two inner feedback nodes of a section
+proc weakloop::size::feedback_weight {nodes figures loop_area routing} {
+    foreach row $nodes {
+        if {[dict get $row capacitor]} {
+            set wells [dict create well_um2 [dict get $row well_um2] well_um [dict get $row well_um]]
+        }
+    }
+    set gates [expr {2.0 * $loop_area * [dict get $figures gate_p]}]
+    set well [expr {([dict get $wells well_um2] * [dict get $figures well_c_area] \
+        + [dict get $wells well_um] * [dict get $figures well_c_edge]) / 2.0}]
+    return [expr {2.0 * ($gates + $well + $routing)}]
+}
+
+# Wiring from the capacitor node to the capacitor's other plate, which adds to C
+proc weakloop::size::plate {nodes} {
+    set sum 0.0
+    foreach row $nodes {
+        set sum [expr {$sum + [dict get $row plate_f]}]
+    }
+    return $sum
 }
 
 # BIAS TREE
@@ -407,15 +489,15 @@ proc weakloop::size::derive {inputs} {
     set record $inputs
     dict with inputs {}
     set vt [weakloop::thermal_voltage $temp]
-    set ib [bias_current $fc $n $temp $c]
+    set ib [bias_current $fc $n $temp [expr {$c + $plate_f}]]
     set q2 [section_2_q $q $q2_most]
     set q1 [section_1_q $q $q2]
-    set phi [loop_phase $cgg $well_c_area $well_c_edge $c $routing_estimate $well_area $well_edge]
-    set phi_bcs [loop_phase $cgg_bcs $well_c_area_bcs $well_c_edge_bcs $c_bcs $routing_estimate $well_area $well_edge]
+    set phi [expr {(2.0 * $integrator_f + $feedback_f) / $c}]
+    set phi_bcs [expr {(2.0 * $integrator_bcs_f + $feedback_bcs_f) / $c_bcs}]
     set biases [biases $q1 $q2 $least_scale $input_peak $margin]
     dict set record vt $vt
     dict set record ib $ib
-    dict set record f_unity [unity_frequency $ib $c $n $temp]
+    dict set record f_unity [unity_frequency $ib [expr {$c + $plate_f}] $n $temp]
     dict set record q2 $q2
     dict set record q1 $q1
     dict set record phi $phi
@@ -465,10 +547,9 @@ proc weakloop::size::name {request} {
 proc weakloop::size::size {args} {
     variable choices
     variable lpf1
-    variable well_area
-    variable well_edge
+    variable nodes
     lassign [weakloop::arguments size [dict create -limits signoff/channel.limits.toml \
-        -crossings char/crossings.toml -char char -devices char/devices.txt -out sizing -list {}] $args] options words
+        -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $nodes -out sizing -list {}] $args] options words
     dict with options {}
     set -list [split ${-list} ,]
     set request [request $words]
@@ -479,7 +560,7 @@ proc weakloop::size::size {args} {
     foreach corner $corners {
         set name [dict get $corner name]
         lappend names $name
-        set figures($name) [corner_figures ${-char} $corner]
+        set figures($name) [corner_figures ${-char} $corner ${-devices}]
         set kind($name) [dict get $corner kind]
     }
     foreach name ${-list} {
@@ -508,27 +589,55 @@ proc weakloop::size::size {args} {
         if {$kind($name) eq "spec"} {
             lappend spec_scales $name $scale
         }
-        if {[dict get $corner cap] eq "bcs"} {
-            set found $figures($name)
-            lappend bcs $name [loop_phase [dict get $found cgg] [dict get $found well_c_area] \
-                [dict get $found well_c_edge] [dict get $found c] [dict get $choices routing_estimate] \
-                $well_area $well_edge]
-        }
     }
     lassign [smallest $spec_scales] least_name least_scale
     lassign [largest $spec_scales] greatest_name greatest_scale
+    set geometry [geometry ${-devices}]
+    set node_rows [read_nodes ${-nodes}]
+    set loop_area [expr {[dict get $geometry loop_w] * [dict get $geometry loop_l]}]
+    set routing [dict get $choices routing_estimate]
+
+    # n at the integrators' own Ib, which depends on n, so a few rounds settle it
+    set c_eff [expr {[dict get $reference c] + [plate $node_rows]}]
+    set n [dict get $reference n_ib]
+    for {set round 0} {$round < 8} {incr round} {
+        set n [n_at $reference [bias_current [dict get $request fc] $n [dict get [lindex $corners 0] temp] $c_eff]]
+    }
+    set ib [bias_current [dict get $request fc] $n [dict get [lindex $corners 0] temp] $c_eff]
+
+    # An integrator's input node carries a state current of its section; the smallest DC state
+    # of the class A sizing weighs it.
+    set q2 [section_2_q [dict get $request q] [dict get $choices q2_most]]
+    set q1 [section_1_q [dict get $request q] $q2]
+    set biases [biases $q1 $q2 $least_scale [dict get $choices input_peak] [dict get $choices margin]]
+    set least_state {}
+    foreach {state dc swing} [states $biases 1.0] {
+        lappend least_state $state $dc
+    }
+    set iin_state [lindex [smallest $least_state] 1]
+    set currents [dict create ib $ib iin $iin_state]
+    set weights {}
+    foreach name $names {
+        set found $figures($name)
+        dict set weights $name [list [integrator_weight $node_rows $found $currents] \
+            [feedback_weight $node_rows $found $loop_area $routing]]
+        if {[dict get [lindex $corners [lsearch $names $name]] cap] eq "bcs"} {
+            lassign [dict get $weights $name] integrator feedback
+            lappend bcs $name [expr {(2.0 * $integrator + $feedback) / [dict get $found c]}]
+        }
+    }
     lassign [largest $bcs] bcs_name
     set bcs_figures $figures($bcs_name)
+    lassign [dict get $weights tt] integrator_f feedback_f
+    lassign [dict get $weights $bcs_name] integrator_bcs_f feedback_bcs_f
 
     # INPUTS
-    set inputs [dict merge $choices $lpf1 [geometry ${-devices}] [dict create \
+    set inputs [dict merge $choices $lpf1 $geometry [dict create \
         fc [dict get $request fc] q [dict get $request q] budget [dict get $request budget] \
-        temp [dict get [lindex $corners 0] temp] n [dict get $reference n] c [dict get $reference c] \
-        cgg [dict get $reference cgg] well_c_area [dict get $reference well_c_area] \
-        well_c_edge [dict get $reference well_c_edge] ref_r [dict get $reference r] \
-        c_bcs [dict get $bcs_figures c] cgg_bcs [dict get $bcs_figures cgg] \
-        well_c_area_bcs [dict get $bcs_figures well_c_area] well_c_edge_bcs [dict get $bcs_figures well_c_edge] \
-        well_area $well_area well_edge $well_edge \
+        temp [dict get [lindex $corners 0] temp] n $n c [dict get $reference c] \
+        plate_f [plate $node_rows] ref_r [dict get $reference r] c_bcs [dict get $bcs_figures c] \
+        integrator_f $integrator_f feedback_f $feedback_f iin_state $iin_state \
+        integrator_bcs_f $integrator_bcs_f feedback_bcs_f $feedback_bcs_f \
         least_scale $least_scale greatest_scale $greatest_scale]]
     set record [derive $inputs]
 

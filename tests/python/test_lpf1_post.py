@@ -93,10 +93,17 @@ def test_unreadable_value_fails(printed, replaced, message):
         lpf1_post.read_values(text)
 
 
-def run_main(monkeypatch, tmp_path, log=None, temp="27"):
+TT = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ"}
+PREDICTIONS = ROOT / "tests/cases/lpf1_predictions.tsv"
+
+
+def run_main(monkeypatch, tmp_path, log=None, temp="27", predictions=PREDICTIONS, process="tt"):
     if log is not None:
         (tmp_path / "run.log").write_text(log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name, value in dict(TT, SIGNOFF_PROCESS=process).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("WL_PREDICTIONS", str(predictions))
     if temp is None:
         monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     else:
@@ -104,10 +111,35 @@ def run_main(monkeypatch, tmp_path, log=None, temp="27"):
     return lpf1_post.main()
 
 
+# The case predicts 940 Hz at tt, so the fixture's 947.304 Hz is +0.777 % from it.
 def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     assert run_main(monkeypatch, tmp_path, FIXTURE.read_text()) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert math.isclose(float(printed["f3db_error_pct"]), -5.25, abs_tol=0.01)
+    assert math.isclose(float(printed["f3db_prediction_error_pct"]), 0.777, abs_tol=0.001)
+
+
+def test_main_without_a_prediction_for_the_corner_fails(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, FIXTURE.read_text(), process="ff") == 1
+    assert "no prediction for ff" in capsys.readouterr().err
+
+
+def test_main_without_the_lpf1_column_fails(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, FIXTURE.read_text(),
+                    predictions=ROOT / "tests/cases/predict_two_corners.tsv") == 1
+    assert "no lpf1_f3db_hz column" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_prediction_error_just_inside_and_outside(ratio, expected):
+    error = lpf1_post.predicted(940.0 * ratio, {"lpf1_f3db_hz": 940.0})["f3db_prediction_error_pct"]
+    assert inside(error, row("lpf1_f3db_prediction")) == expected
+
+
+def test_predictions_follow_the_record(monkeypatch):
+    monkeypatch.delenv("WL_PREDICTIONS", raising=False)
+    monkeypatch.setenv("WL_RECORD", "sizing/fc2k_q4_1u.tcl")
+    assert lpf1_post.predictions_path() == lpf1_post.Path("sizing/fc2k_q4_1u.predict.tsv")
 
 
 def test_main_without_log_fails(monkeypatch, tmp_path):

@@ -27,9 +27,10 @@ def read_record(path):
 
 # Each section is a lossy integrator 1/(A_lossy + tau s) and a lossless one 1/(A_lossless + tau s)
 # in a loop, so H = (A_lossless + tau s) / ((A_lossy + tau s)(A_lossless + tau s) + 1).
-# A = Ia/Ib - 1, and the loop phase takes phi off the lossy integrator's damping.
+# A = Ia/Ib - 1, and the loop phase takes phi off the lossy integrator's damping. The integrating
+# capacitance is the capacitor and the wiring across it.
 def channel(record, tau_factor=1.0, swap_section_1=False):
-    tau = record["n"] * record["vt"] * record["c"] / record["ib"] * tau_factor
+    tau = record["n"] * record["vt"] * (record["c"] + record["plate_f"]) / record["ib"] * tau_factor
     numerator, denominator = np.array([1.0]), np.array([1.0])
     for index in (1, 2):
         lossy, lossless = record[f"iq{index}"], record["ilossless"]

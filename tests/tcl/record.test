@@ -64,17 +64,32 @@ test record-infinite {a value that is not finite is refused} -body {
 } -returnCodes error -match glob -result {*budget in * is Inf, not a finite number}
 
 # DERIVED VALUES
-test record-ib {ib changed from 1.26e-9 to 1.36e-9 is refused, naming the key, both values and the file} -body {
-    weakloop::record::load [variant ib {^set ib (\s+)1\.26} {set ib \11.36}]
-} -returnCodes error -match glob -result {sizing record: ib in */ib.tcl is 1.3619e-09 A, but 2 pi fc n Vt C gives 1.2619e-09 A}
+proc kept {name} {
+    regexp -line "^set $name\\s+(\\S+)$" $::record_text - value
+    return $value
+}
+
+proc shown {value unit} {
+    return "[format %.5g $value] $unit"
+}
+
+test record-ib {ib raised by 0.1 nA, as 1.26e-9 to 1.36e-9, is refused, naming the key, both values and the file} -body {
+    set ib [kept ib]
+    set raised [expr {$ib + 0.1e-9}]
+    set message [catch {weakloop::record::load [variant ib {^set ib .*$} "set ib $raised"]} found]
+    list $message [string equal $found \
+        "sizing record: ib in [file join $::scratch ib.tcl] is [shown $raised A], but 2 pi fc n Vt (C + plate) gives [shown $ib A]"]
+} -result {1 1}
 
 test record-iq1 {iq1 with its exponent raised by one is refused} -body {
-    weakloop::record::load [variant iq1 {^(set iq1 .*)e-09$} {\1e-08}]
-} -returnCodes error -match glob -result {sizing record: iq1 in * is 1.8418e-08 A, but (1 + 1/q1 + phi) Ib gives 1.8418e-09 A}
+    set iq1 [kept iq1]
+    catch {weakloop::record::load [variant iq1 {^(set iq1 .*)e-09$} {\1e-08}]} found
+    string equal $found "sizing record: iq1 in [file join $::scratch iq1.tcl] is [shown [expr {$iq1 * 10}] A], but (1 + 1/q1 + phi) Ib gives [shown $iq1 A]"
+} -result 1
 
 test record-iin1 {iin1 with its exponent raised by one is refused} -body {
     weakloop::record::load [variant iin1 {^(set iin1 .*)e-07$} {\1e-06}]
-} -returnCodes error -match glob -result {sizing record: iin1 in * is 2.0666e-06 A, *}
+} -returnCodes error -match glob -result {sizing record: iin1 in * is 2.*e-06 A, but the class A sizing at the least tree scale gives 2.*e-07 A}
 
 # The values are written to eight figures, so the tolerance of one part in a million is
 # what a hand edit of the sixth figure breaks.
@@ -90,11 +105,11 @@ test record-tolerance-inside {ib off by half the tolerance is accepted} -body {
 
 test record-tolerance-outside {ib off by twice the tolerance is refused} -body {
     weakloop::record::load [variant outside {^set ib .*$} [scaled_ib 1.000002]]
-} -returnCodes error -match glob -result {*ib in * but 2 pi fc n Vt C gives*}
+} -returnCodes error -match glob -result {*ib in * but 2 pi fc n Vt (C + plate) gives*}
 
 test record-input-moves-derived {an input changed alone leaves its derived values behind} -body {
     weakloop::record::load [variant input {^set n .*$} {set n 1.6}]
-} -returnCodes error -match glob -result {*ib in * but 2 pi fc n Vt C gives*}
+} -returnCodes error -match glob -result {*ib in * but 2 pi fc n Vt (C + plate) gives*}
 
 test record-count {a unit count must be whole} -body {
     weakloop::record::load [variant count {^set cap_units .*$} {set cap_units 4.5}]
@@ -122,7 +137,7 @@ test record-build {write_record.tcl exits 1, names the number and writes nothing
 
 test record-spice {the SPICE parameters carry Ib and the capacitor side} -body {
     set text [weakloop::record::spice $record_file]
-    list [regexp {\.param rec_ib=1\.26[0-9]*e-09} $text] [regexp {\.csparam rec_cap_side=28\.81} $text]
+    list [string match "*.param rec_ib=[format %.6g [kept ib]]\n*" $text] [regexp {\.csparam rec_cap_side=28\.81} $text]
 } -result {1 1}
 
 cleanupTests

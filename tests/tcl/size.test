@@ -276,23 +276,39 @@ test size-predict-tt {the prediction at tt is the request} -body {
     list [within [dict get $row fc_hz] 1000 0.001] [within [dict get $row q] 4 0.001]
 } -result {1 1}
 
-# Hand sums from the committed record, in nA:
-# signal 206.66 + 163.63 + 0.29221 x 163.63 + 43.03 + 43.03 = 504.16
-# copies 1.842 + 2.912 + 14 x 1.2619 = 22.42, generator 2.5 x 51.658 = 129.15, start-up 5
-# supply at tt 504.16 + 22.42 + 129.15 + 5 = 660.7 nA
+# The supply at tt is the sum of the record's branches, written out here apart from the tool:
+# the signal path iin1 + idc1 + ratio idc1 + iin2 + idc2, the Q currents and 14 Ib copies, the
+# generator's 2.5 Iref, and the 5 nA start-up branch.
 test size-hand-supply {the predicted supply at tt is the hand sum of the record's branches} -body {
+    set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
+    dict with r {}
+    set hand [expr {$iin1 + $idc1 + $ratio * $idc1 + $iin2 + $idc2 + $iq1 + $iq2 + 14 * $ib + 2.5 * $i_ref + 5e-9}]
     set row [weakloop::row_at [weakloop::read_table sizing/fc1k_q4_1u.predict.tsv] \
         {process tt temp 27 vdd 3.3 res typ cap typ} predictions]
-    within [dict get $row supply_ua] 0.6607 0.001
-} -result 1
+    list [within [dict get $row supply_ua] [expr {$hand * 1e6}] 0.001] [within [dict get $row supply_ua] [expr {$hand * 2e6}] 0.1]
+} -result {1 0}
 
-# fc moves as 1 / (R n C) from tt, with R, n at 1 nA and C from the tables:
-# 1000 Hz x (1.04116 / 1.15808) x (1.55341 / 1.63593) x (4.99853 / 5.49773) = 776.2 Hz at slow
+# fc at the slow corner, worked out here from the tables: the tree scales Ib by (Vt / R) against
+# tt, n is read between the 1 nA and 100 nA columns at that Ib in log current, and C is the
+# corner's capacitor with the record's wiring across it. At the first writing this gave 777.5 Hz.
 test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling from tt} -body {
-    set row [weakloop::row_at [weakloop::read_table sizing/fc1k_q4_1u.predict.tsv] \
-        {process ss temp 85 vdd 3.3 res wcs cap wcs} predictions]
-    within [dict get $row fc_hz] 776.2 0.001
-} -result 1
+    set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
+    set slow {process ss temp 85 vdd 3.3 res wcs cap wcs}
+    set tt {process tt temp 27 vdd 3.3 res typ cap typ}
+    foreach {name key} {r ref_rppd.tsv c integ_cmim.tsv} {
+        foreach corner {tt slow} {
+            set table($name,$corner) [weakloop::row_at [weakloop::read_table char/$key] [set $corner] $key]
+        }
+    }
+    set loop [weakloop::row_at [weakloop::read_table char/loop_p16x2m2.tsv] $slow loop]
+    set vt_slow [expr {8.617333262e-5 * (85 + 273.15)}]
+    set vt_tt [expr {8.617333262e-5 * (27 + 273.15)}]
+    set ib [expr {[dict get $r ib] * ($vt_slow / $vt_tt) * [dict get $table(r,tt) r_ohm] / [dict get $table(r,slow) r_ohm]}]
+    set n [expr {[dict get $loop n_ib] + ([dict get $loop n_idc] - [dict get $loop n_ib]) * log10($ib / 1e-9) / 2}]
+    set hand [expr {$ib / (2 * acos(-1) * $n * $vt_slow * ([dict get $table(c,slow) c_f] + [dict get $r plate_f]))}]
+    set row [weakloop::row_at [weakloop::read_table sizing/fc1k_q4_1u.predict.tsv] $slow predictions]
+    list [within [dict get $row fc_hz] $hand 0.001] [within [dict get $row fc_hz] 776.2 0.01]
+} -result {1 1}
 
 test size-predict-uncharacterised {a crossing that was not characterised fails and is named} -body {
     set crossings [makeFile "\[\[crossing\]\]\nname = \"slow_zero\"\nprocess = \"ss\"\nvdd = 3.3\ntemp = 0\ncap = \"wcs\"\nres = \"wcs\"\n" crossings_zero.toml $::scratch]
