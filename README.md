@@ -93,12 +93,26 @@ The loop phase does not meet the plan's budget. Q times the sum of phi at the bc
 | xschem | schematics and netlists |
 | Magic | layouts, drawn with the kit's device generators |
 | ngspice | benches |
-| Python 3.11 with pytest and scipy | bench post scripts, the prediction reader and their tests, and the scipy.signal cross-check of the sizing |
+| Python 3.11 with pytest, scipy and klayout | bench post scripts, the prediction reader, the loop-phase check and their tests, and the scipy.signal cross-check of the sizing |
 | IHP SG13G2 PDK | under $PDK_ROOT, with PDK=ihp-sg13g2 |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
 
 Every tool and package that the request names is served on this machine, so none is replaced.
+
+## Working on the project
+
+The Python packages that the tests and post scripts import are installed with
+
+    python3 -m pip install pytest==9.2.0 scipy==1.17.1
+
+and xschem needs a `~/.xschem` folder. `make lock` copies the locked specification from the shared lock folder beside the checkout (the path is in the Makefile's lock target) into signoff/; CI never runs it.
+
+- One test file runs alone with `tclsh tests/tcl/size.test` or `python3 -m pytest tests/python/test_loop_phase.py`. Each file scratches in its own folder under build/, and `make test` fails if a run leaves anything changed outside build/.
+- A new cell gets a schematic and symbol in xschem/, a generator in layout/ that draws it with the kit's device generators and labels its ports on metal, an entry in CELLS in the Makefile and in `cells` of signoff/channel.toml, and its plan:cell row comes out of signoff/pending.
+- A new bench is a plain ngspice deck in benches/ with a title line, printing `name = value` lines, and a [[bench]] entry in signoff/channel.toml, with a post script in Python where a figure needs more than ngspice's measures. A row is a [[spec]] entry naming the bench's figure. A row that cannot be met yet is listed in signoff/pending with its figure and the reason.
+- After a geometry changes, `make char size predict` characterises it again and remakes the sizing record and the predictions, which are committed. After a layout change, `make test` (or `signoff run signoff/channel.toml --only drc,lvs,pex`) extracts it, and `make nodes size predict` remakes the loop-node table that the sizing reads.
+- A bench's figures land in build/signoff/channel/spec/table.md and values.csv. While working on one bench, `signoff run signoff/channel.toml --only spec` runs the benches alone, and `signoff sim signoff/channel.toml BENCH --corner tt` prints everything that one run prints.
 
 ## Layout of the repository
 
@@ -107,8 +121,9 @@ Every tool and package that the request names is served on this machine, so none
 | bin/, tcl/ | the weakloop tool and its package |
 | char/ | the characteriser's input list, crossings and tables |
 | sizing/ | sizing records and their predictions |
+| rules/ | the project's own layout checks in Python with KLayout (the loop-phase check) |
 | xschem/ | schematics, symbols and xschemrc |
-| layout/ | Magic Tcl, one cell per file |
+| layout/ | Magic Tcl, one cell per file, with each cell's loop nodes (.loop.toml) and the node table the check writes from it (.nodes.tsv) |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | channel.toml, the copied limits and the pending list |
 | doc/ | design review table |
