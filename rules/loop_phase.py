@@ -74,7 +74,7 @@ def read_record(path):
     except OSError as error:
         raise CheckError(f"cannot read the sizing record {path} ({error.strerror})") from None
     for line in text.splitlines():
-        match = re.match(r"set (\w+)\s+(\S+)$", line)
+        match = re.match(r"set (\w+)\s+(\S+)(\s*;#.*)?$", line)
         if match:
             try:
                 values[match[1]] = float(match[2])

@@ -12,7 +12,7 @@ namespace eval weakloop::char {
     variable probe_frequency 1e3  ;# Hz
     variable end_marker "characterise: end"
     variable columns {
-        mos {corner process temp_c vdd_v res cap i0_a n n_ib n_idc i_low_a i_high_a i_zero_a
+        mos {corner process temp_c vdd_v res cap i0_a n n_ib n_idc i_low_a i_high_a i_wi_a i_zero_a
              i_junction_a cgg_ib_f vds_op_v}
         rppd {corner process temp_c vdd_v res cap r_ohm v_v}
         nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um i_area_a_um2 i_edge_a_um
@@ -368,6 +368,39 @@ proc weakloop::char::level_n {vgs id vt level fitted_n} {
     return $local
 }
 
+# The current where weak inversion ends by the same measure, found by scanning up from the Ib
+# level in twentieths of a decade and then bisecting in ln I
+proc weakloop::char::weak_limit {vgs id vt fitted_n} {
+    variable ib_level
+    variable inversion_margin
+    set bound [expr {(1.0 + $inversion_margin) * $fitted_n}]
+    set top [expr {[lindex $id end] / 2.0}]
+    set inside $ib_level
+    if {[local_n $vgs $id $vt $inside] > $bound} {
+        error "the device is out of weak inversion already at [format %.3g $ib_level] A"
+    }
+    set outside ""
+    for {set level [expr {$ib_level * pow(10.0, 0.05)}]} {$level < $top} {set level [expr {$level * pow(10.0, 0.05)}]} {
+        if {[local_n $vgs $id $vt $level] > $bound} {
+            set outside $level
+            break
+        }
+        set inside $level
+    }
+    if {$outside eq ""} {
+        error "the sweep ends in weak inversion, at [format %.3g [lindex $id end]] A"
+    }
+    for {set k 0} {$k < 30} {incr k} {
+        set middle [expr {sqrt($inside * $outside)}]
+        if {[local_n $vgs $id $vt $middle] > $bound} {
+            set outside $middle
+        } else {
+            set inside $middle
+        }
+    }
+    return [expr {sqrt($inside * $outside)}]
+}
+
 # ROWS
 proc weakloop::char::mos_row {values vgs id corner device} {
     variable ib_level
@@ -385,10 +418,11 @@ proc weakloop::char::mos_row {values vgs id corner device} {
         lassign [departures $vgs $id $vt $fitted] low high
         set n_ib [level_n $vgs $id $vt $ib_level [dict get $fitted n]]
         set n_idc [level_n $vgs $id $vt $idc_level [dict get $fitted n]]
+        set i_wi [weak_limit $vgs $id $vt [dict get $fitted n]]
     } message]} {
         error "characterise: at corner $name ([dict get $device name]) $message"
     }
-    return [list [dict get $fitted i0] [dict get $fitted n] $n_ib $n_idc $low $high \
+    return [list [dict get $fitted i0] [dict get $fitted n] $n_ib $n_idc $low $high $i_wi \
         [dict get $fitted zero] [value $values i_junction_a $name] [value $values cgg_ib_f $name]]
 }
 

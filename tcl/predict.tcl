@@ -53,13 +53,19 @@ proc weakloop::predict::predict {args} {
     dict with options {}
     set record [weakloop::record::load $path]
     set nodes [weakloop::size::read_nodes ${-nodes}]
+    set listed [weakloop::size::listed ${-devices}]
+    set chosen [dict create]
+    foreach key [dict keys $record geometry_*] {
+        dict set chosen [string range $key 9 end] [dict get $record $key]
+    }
+    array unset weakloop::size::tables
 
     lassign [weakloop::corners ${-limits} ${-crossings}] kit corners
-    set reference [weakloop::size::corner_figures ${-char} [lindex $corners 0] ${-devices}]
+    set reference [weakloop::size::corner_figures ${-char} [lindex $corners 0] $listed $chosen]
     set rows {}
     foreach corner $corners {
         if {[catch {
-            set figures [weakloop::size::corner_figures ${-char} $corner ${-devices}]
+            set figures [weakloop::size::corner_figures ${-char} $corner $listed $chosen]
             corner $record $figures $reference $nodes
         } found]} {
             error "predict: at corner [dict get $corner name] ([weakloop::describe $corner]): $found"

@@ -14,17 +14,23 @@ namespace eval weakloop::record {
         pcascode_w 0 pcascode_l 0 pcascode_fingers 0 pcascode_units 0
         nmirror_w 0 nmirror_l 0 nmirror_fingers 0 nmirror_units 0
         ncascode_w 0 ncascode_l 0 ncascode_fingers 0 ncascode_units 0
-        qpath_p_w 0 qpath_p_l 0 qpath_p_fingers 0 qpath_p_units 0
-        qpath_n_w 0 qpath_n_l 0 qpath_n_fingers 0 qpath_n_units 0
+        fcascode_w 0 fcascode_l 0 fcascode_fingers 0 fcascode_units 0
+        lift_w 0 lift_l 0 lift_fingers 0 lift_units 0
         ref_w 0 ref_l 0 cap_side 0 cap_units 0
         a 0 iin 0 vout 0
+        n_n 1 avt_n 0 avt_p 0 abeta_n 0 abeta_p 0 wi_margin 1 dr_at_5p 0 dr_least 0 c_most 0
+        loop_share 0 mirror_share 0 q_spread_most 0 fc_spread_most 0 ref_pair_area 0 tune_pair_area 0 cascode_vt 0
     }
     variable counts {
         loop_units loop_fingers rail_fingers rail_units pmirror_fingers pmirror_units
         pcascode_fingers pcascode_units nmirror_fingers nmirror_units ncascode_fingers ncascode_units
-        qpath_p_fingers qpath_p_units qpath_n_fingers qpath_n_units cap_units
+        fcascode_fingers fcascode_units lift_fingers lift_units cap_units
     }
-    variable names {least_corner greatest_corner bcs_corner listed}
+    variable names {
+        least_corner greatest_corner bcs_corner listed
+        geometry_loop geometry_cap geometry_pmirror geometry_nmirror geometry_pcascode geometry_ncascode
+        geometry_rail geometry_ref geometry_nwell
+    }
 }
 
 # The record named by WL_RECORD, or the default request's

@@ -5,6 +5,11 @@ namespace eval weakloop::size {
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
 
     # DESIGN CHOICES
+    # Margins and shares of the sizing: the end of weak inversion over the largest loop current,
+    # the plan's low estimate of the dynamic range at 5 pF (dB) against the binding row, the
+    # plan's largest integrating capacitor (F), the loop devices' and the Ib sinks' shares of
+    # sigma(fc)/fc against the binding row, sigma(Q)/Q of the stretch row, the reference and
+    # tuning pairs' gate areas (um2) until wl_bias is drawn, and the mirror devices' Vds in Vt.
     variable choices {
         q2_most            0.9
         input_peak         30e-9
@@ -15,24 +20,45 @@ namespace eval weakloop::size {
         startup_limit      5e-9
         copies_per_section 7
         reference_branches 2.5
+        wi_margin          1.2
+        dr_at_5p           35
+        dr_least           30
+        c_most             10.5e-12
+        loop_share         0.02
+        mirror_share       0.02
+        fc_spread_most     0.05
+        q_spread_most      0.10
+        ref_pair_area      100
+        tune_pair_area     100
+        cascode_vt         4
     }
 
     # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1
     variable nodes layout/wl_lpf1.nodes.tsv
 
-    # Characterised geometry that each role of the channel uses, by its name in char/devices.txt
-    variable geometries {
-        loop     loop_p16x2m2
+    # Characterised geometry of the roles that the sizing does not choose, by name in char/devices.txt
+    variable fixed {
         rail     rail_p20x1
-        pmirror  pmirror_p2x8
-        pcascode pcascode_p16x4
-        nmirror  nmirror_n2x8
-        ncascode ncascode_n16x4
-        qpath_p  qpath_p20x20
-        qpath_n  qpath_n22x25
         ref      ref_rppd
-        cap      integ_cmim
         nwell    nwell
+    }
+
+    # The follower's cascode and the diodes that lift its drain, as the follower study chose them.
+    # They are not characterised: the 0.5 um cascode carries nanoamps at Vgs = 0 when hot, so it
+    # has no weak-inversion fit at the Ib level, and neither sets a figure that the sizing reads.
+    variable drawn {
+        fcascode {kind sg13_hv_pmos w 128 l 0.5 ng 16 m 1}
+        lift     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
+    }
+
+    # Roles the sizing chooses, each among the characterised geometries whose names start so
+    variable candidates {
+        loop     {loop_p}
+        cap      {integ_cmim}
+        pmirror  {pmirror_p qpath_p}
+        nmirror  {nmirror_n qpath_n}
+        pcascode {pcascode_p}
+        ncascode {ncascode_n}
     }
 
     # FIRST-ORDER TEST CELL
@@ -63,6 +89,9 @@ namespace eval weakloop::size {
         supply_worst  {A "the sum of the record's branches at the greatest tree scale"}
         pcascode_vds  {V "Vt ln(1 + S_cascode / S_mirror)"}
         ncascode_vds  {V "Vt ln(1 + S_cascode / S_mirror)"}
+        sigma_fc      {{} "the mismatch of the loop devices, the Ib sinks and the common pairs"}
+        sigma_q       {{} "q1 sqrt 2 times the error of a capacitor node's source against its sink"}
+        lpf1_sigma_f3db {{} "the mismatch of the first-order cell's Ia against its Ib"}
     }
 }
 
@@ -152,17 +181,47 @@ proc weakloop::size::request {words} {
 }
 
 # GEOMETRY
-# Each role's sizes as the record names them: total width, length, fingers and units
-proc weakloop::size::geometry {devices_path} {
-    variable geometries
-    set listed [dict create]
+proc weakloop::size::listed {devices_path} {
+    set found [dict create]
     foreach device [weakloop::read_devices $devices_path] {
-        dict set listed [dict get $device name] $device
+        dict set found [dict get $device name] $device
     }
+    return $found
+}
+
+# The characterised geometries of a role, smallest gate area first
+proc weakloop::size::role_candidates {listed role} {
+    variable candidates
+    set found {}
+    dict for {name device} $listed {
+        foreach prefix [dict get $candidates $role] {
+            if {[string match $prefix* $name]} {
+                lappend found [list [device_area $device] $name]
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "size: no characterised geometry for the $role ([join [dict get $candidates $role] {, }]...)"
+    }
+    return [lmap entry [lsort -real -index 0 $found] {lindex $entry 1}]
+}
+
+proc weakloop::size::device_area {device} {
+    dict with device {}
+    return [expr {$w * $l * $m}]
+}
+
+# Each role's sizes as the record names them: total width, length, fingers and units
+proc weakloop::size::geometry {listed chosen} {
+    variable drawn
     set sizes [dict create]
-    foreach {role name} $geometries {
+    dict for {role device} $drawn {
+        dict set listed $role [dict merge $device [dict create name $role]]
+        dict set chosen $role $role
+    }
+    dict for {role name} $chosen {
         if {![dict exists $listed $name]} {
-            error "size: $devices_path has no geometry $name for the $role"
+            error "size: the characterised devices hold no geometry $name for the $role"
         }
         set device [dict get $listed $name]
         dict with device {}
@@ -191,44 +250,96 @@ proc weakloop::size::geometry {devices_path} {
     return $sizes
 }
 
-# CHARACTERISATION
-# Figures of one corner: n of the loop device at the Ib and IDC levels, gate capacitance per um2,
-# n-well capacitance, the reference resistor and the integrating capacitor
-proc weakloop::size::corner_figures {char corner {devices char/devices.txt}} {
-    variable geometries
-    set geometry [dict create]
-    foreach device [weakloop::read_devices $devices] {
-        foreach {role name} $geometries {
-            if {[dict get $device name] eq $name} {
-                dict set geometry $role $device
-            }
-        }
+# MISMATCH
+# The kit's threshold and current-factor mismatch per square root of gate area, read from its
+# mismatch library
+proc weakloop::size::kit_mismatch {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "size: PDK_ROOT is not set, so the kit's mismatch library cannot be read"
     }
-    foreach role {loop ncascode} {
-        if {![dict exists $geometry $role]} {
-            error "size: $devices has no geometry [dict get $geometries $role] for the $role"
-        }
-    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moshv_mismatch.lib]
+    set text [weakloop::read_text $path]
     set found [dict create]
-    foreach role {loop nwell ref cap ncascode} {
-        set path [file join $char [dict get $geometries $role].tsv]
-        set row [weakloop::row_at [weakloop::read_table $path] $corner $path]
-        dict set found $role [list $row $path]
+    foreach {type name} {n nmos p pmos} {
+        foreach {key parameter} {avt delvto abeta factuo} {
+            if {![regexp -line "^\\.param\\s+sg13g2_hv_${name}_${parameter}_mm\\s*=\\s*(\\S+)" $text - value]
+                || ![string is double -strict $value]} {
+                error "size: $path gives no sg13g2_hv_${name}_${parameter}_mm"
+            }
+            dict set found ${key}_$type $value
+        }
     }
+    return $found
+}
+
+# Relative sigma of one device's current in weak inversion, the threshold term over n Vt and the
+# current factor, for a gate area in um2
+proc weakloop::size::sigma_device {avt abeta area n vt} {
+    return [expr {sqrt(($avt / ($n * $vt)) ** 2 + $abeta ** 2) / sqrt($area)}]
+}
+
+# sigma(fc)/fc of the channel. Each integrator's rate moves with its four loop devices (gain) and
+# with its Ib sink pair; fc follows the square root of a section's two rates; the reference pair
+# (Vt ln K / R, so a threshold error over Vt ln K) and the tuning pair move every Ib together.
+proc weakloop::size::sigma_fc {record} {
+    dict with record {}
+    set loop [expr {sqrt(2.0) * [sigma_device $avt_p $abeta_p [expr {$loop_w * $loop_l}] $n $vt]}]
+    set sink [sigma_device $avt_n $abeta_n [expr {$nmirror_w * $nmirror_l}] $n_n $vt]
+    set reference [expr {sqrt(2.0) * $avt_n / sqrt($ref_pair_area) / ($vt * log($ref_k))}]
+    set tune [expr {sqrt(2.0) * [sigma_device $avt_p $abeta_p $tune_pair_area $n $vt]}]
+    return [list $loop $sink [expr {hypot($reference, $tune)}]]
+}
+
+# sigma(Q)/Q of section 1: the source into each of its two capacitor nodes, (1 + 1/Q1) Ib, against
+# the sink drawn from it, Ib, both from mirror pairs; an error e in units of Ib moves 1/Q by e.
+proc weakloop::size::sigma_q {record} {
+    dict with record {}
+    set source [expr {sqrt(2.0) * [sigma_device $avt_p $abeta_p [expr {$pmirror_w * $pmirror_l}] $n $vt]}]
+    set sink [expr {sqrt(2.0) * [sigma_device $avt_n $abeta_n [expr {$nmirror_w * $nmirror_l}] $n_n $vt]}]
+    set node [expr {hypot((1.0 + 1.0 / $q1) * $source, $sink)}]
+    return [expr {$q1 * sqrt(2.0) * $node}]
+}
+
+# sigma of the first-order cell's -3 dB frequency, which moves with Ia - Ib = A Ib
+proc weakloop::size::sigma_lpf1 {record} {
+    dict with record {}
+    set source [expr {sqrt(2.0) * [sigma_device $avt_p $abeta_p [expr {$pmirror_w * $pmirror_l}] $n $vt]}]
+    set sink [expr {sqrt(2.0) * [sigma_device $avt_n $abeta_n [expr {$nmirror_w * $nmirror_l}] $n_n $vt]}]
+    return [expr {hypot((1.0 + $a) / $a * $source, $sink / $a)}]
+}
+
+# CHARACTERISATION
+# Tables are read once a sizing
+proc weakloop::size::table_row {char name corner} {
+    variable tables
+    set path [file join $char $name.tsv]
+    if {![info exists tables($path)]} {
+        set tables($path) [weakloop::read_table $path]
+    }
+    return [list [weakloop::row_at $tables($path) $corner $path] $path]
+}
+
+proc weakloop::size::char_figure {char name corner column} {
+    lassign [table_row $char $name $corner] row path
+    return [weakloop::figure $row $column $path]
+}
+
+# Figures of one corner for the chosen geometries: n of the loop device at the Ib and IDC levels,
+# gate capacitance per um2, n-well capacitance, the reference resistor, the integrating capacitor
+# and n of the Ib sink
+proc weakloop::size::corner_figures {char corner listed chosen} {
     set figures [dict create vt [weakloop::thermal_voltage [dict get $corner temp]]]
     foreach {key role column} {
-        n_ib loop n_ib  n_idc loop n_idc  cgg loop cgg_ib_f  well_c_area nwell c_area_f_um2
-        well_c_edge nwell c_edge_f_um  r ref r_ohm  c cap c_f  cgg_n ncascode cgg_ib_f
+        n_ib loop n_ib  n_idc loop n_idc  i_wi loop i_wi_a  cgg loop cgg_ib_f
+        well_c_area nwell c_area_f_um2  well_c_edge nwell c_edge_f_um  r ref r_ohm  c cap c_f
+        cgg_n ncascode cgg_ib_f  n_n nmirror n_ib
     } {
-        lassign [dict get $found $role] row path
-        dict set figures $key [weakloop::figure $row $column $path]
+        dict set figures $key [char_figure $char [dict get $chosen $role] $corner $column]
     }
 
     # Gate capacitance per um2 at the Ib level, from the loop device and the NMOS cascode
-    set loop_area [expr {[dict get $geometry loop w] * [dict get $geometry loop m] * [dict get $geometry loop l]}]
-    set cascode_area [expr {[dict get $geometry ncascode w] * [dict get $geometry ncascode m] * [dict get $geometry ncascode l]}]
-    dict set figures gate_p [expr {[dict get $figures cgg] / $loop_area}]
-    dict set figures gate_n [expr {[dict get $figures cgg_n] / $cascode_area}]
+    dict set figures gate_p [expr {[dict get $figures cgg] / [device_area [dict get $listed [dict get $chosen loop]]]}]
+    dict set figures gate_n [expr {[dict get $figures cgg_n] / [device_area [dict get $listed [dict get $chosen ncascode]]]}]
     return $figures
 }
 
@@ -515,6 +626,10 @@ proc weakloop::size::derive {inputs} {
     dict set record supply_worst [supply $record $greatest_scale]
     dict set record pcascode_vds [cascode_vds $record p]
     dict set record ncascode_vds [cascode_vds $record n]
+    lassign [sigma_fc $record] loop sink common
+    dict set record sigma_fc [expr {sqrt($loop ** 2 + $sink ** 2 + $common ** 2)}]
+    dict set record sigma_q [sigma_q $record]
+    dict set record lpf1_sigma_f3db [sigma_lpf1 $record]
     return $record
 }
 
@@ -544,15 +659,163 @@ proc weakloop::size::name {request} {
     return "fc${fc}_q${q}_${budget}"
 }
 
+# CHOICES
+# Each chooser returns the chosen name and the condition that bound it, or fails naming the
+# condition that no candidate meets.
+
+# Loop devices: the smallest gate area whose end of weak inversion lies wi_margin above the
+# largest loop current at every corner and crossing, and whose sigma share of fc is in budget
+proc weakloop::size::choose_loop {char listed corners scales biases reference mismatch} {
+    variable choices
+    set margin [dict get $choices wi_margin]
+    set share [dict get $choices loop_share]
+    set peaks {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set peak 0.0
+        foreach {state dc swing} [states $biases [dict get $scales $name]] {
+            set peak [expr {max($peak, $dc + $swing)}]
+        }
+        lappend peaks $name $peak
+    }
+    set misses {}
+    foreach candidate [role_candidates $listed loop] {
+        set device [dict get $listed $candidate]
+        set area [device_area $device]
+        set sigma [expr {sqrt(2.0) * [sigma_device [dict get $mismatch avt_p] [dict get $mismatch abeta_p] $area \
+            [dict get $reference n_ib] [dict get $reference vt]]}]
+        set least {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            lappend least $name [expr {[char_figure $char $candidate $corner i_wi_a] / [dict get $peaks $name]}]
+        }
+        lassign [smallest $least] where room
+        if {$room < $margin} {
+            lappend misses [format "%s ends weak inversion %.2f times above the largest loop current at %s" $candidate $room $where]
+            continue
+        }
+        if {$sigma > $share} {
+            lappend misses [format "%s gives %.2f%% of sigma(fc)/fc" $candidate [expr {$sigma * 100}]]
+            continue
+        }
+        dict with device {}
+        return [list $candidate [format "W/L %.3g: weak inversion ends %.2f times above the largest loop current, %.0f nA at %s; %.3g um2: %.2f%% of sigma(fc)/fc" \
+            [expr {$w * $m / $l}] $room [expr {[dict get $peaks $where] * 1e9}] $where $area [expr {$sigma * 100}]]]
+    }
+    error "size: no characterised loop device keeps weak inversion [format %.2f $margin] times above the largest loop current with at most [format %.1f [expr {$share * 100}]]% of sigma(fc)/fc: [join $misses {; }]"
+}
+
+# Ib sinks and Ia sources: the smallest sink within its share of sigma(fc)/fc, then the
+# smallest source that, with it, keeps sigma(Q)/Q within the stretch row. sigma(Q)/Q binds
+# nothing, so where no pair meets it the pair with the least is taken and the record says so.
+proc weakloop::size::choose_mirrors {char listed tt record} {
+    variable choices
+    set misses {}
+    set best {}
+    foreach sink [role_candidates $listed nmirror] {
+        set device [dict get $listed $sink]
+        set n_n [char_figure $char $sink $tt n_ib]
+        set sink_sigma [sigma_device [dict get $record avt_n] [dict get $record abeta_n] [device_area $device] $n_n [dict get $record vt]]
+        if {$sink_sigma > [dict get $choices mirror_share]} {
+            lappend misses [format "%s gives %.2f%% of sigma(fc)/fc" $sink [expr {$sink_sigma * 100}]]
+            continue
+        }
+        foreach source [role_candidates $listed pmirror] {
+            set trial [dict merge $record [dict create n_n $n_n \
+                nmirror_w [expr {[dict get $device w] * [dict get $device m]}] nmirror_l [dict get $device l] \
+                pmirror_w [expr {[dict get $listed $source w] * [dict get $listed $source m]}] \
+                pmirror_l [dict get $listed $source l]]]
+            set spread [sigma_q $trial]
+            if {$best eq "" || $spread < [lindex $best 0]} {
+                set best [list $spread $sink $sink_sigma $source]
+            }
+            if {$spread <= [dict get $choices q_spread_most]} {
+                return [list $sink [format "%.3g um2: %.2f%% of sigma(fc)/fc, within %.1f%%" [device_area $device] \
+                    [expr {$sink_sigma * 100}] [expr {[dict get $choices mirror_share] * 100}]] \
+                    $source [format "%.3g um2: with the sink, sigma(Q)/Q %.1f%%, within %.0f%%" \
+                    [device_area [dict get $listed $source]] [expr {$spread * 100}] [expr {[dict get $choices q_spread_most] * 100}]]]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "size: no characterised Ib sink keeps its share of sigma(fc)/fc: [join $misses {; }]"
+    }
+    lassign $best spread sink sink_sigma source
+    return [list $sink [format "%.3g um2: %.2f%% of sigma(fc)/fc, within %.1f%%; the largest characterised pair for sigma(Q)/Q" \
+        [device_area [dict get $listed $sink]] [expr {$sink_sigma * 100}] [expr {[dict get $choices mirror_share] * 100}]] \
+        $source [format "%.3g um2: with the sink, sigma(Q)/Q %.1f%%, not within the stretch row's %.0f%% with any characterised pair" \
+        [device_area [dict get $listed $source]] [expr {$spread * 100}] [expr {[dict get $choices q_spread_most] * 100}]]]
+}
+
+# Self-cascodes: the smallest whose W/L against the mirror device's leaves the latter at least
+# cascode_vt in Vds, while that Vds and the cascode's own cascode_vt stay within the headroom
+# rule of 8 Vt + 100 mV at the hottest corner
+proc weakloop::size::choose_cascode {listed type mirror corners} {
+    variable choices
+    set least [dict get $choices cascode_vt]
+    set hottest [lindex [largest [concat {*}[lmap corner $corners {list [dict get $corner name] [dict get $corner temp]}]]] 1]
+    set vt [weakloop::thermal_voltage $hottest]
+    set most [expr {8.0 - $least + 0.1 / $vt}]
+    set device [dict get $listed $mirror]
+    set ratio [expr {double([dict get $device w]) * [dict get $device m] / [dict get $device l]}]
+    set misses {}
+    foreach candidate [role_candidates $listed ${type}cascode] {
+        set cascode [dict get $listed $candidate]
+        set size [expr {[dict get $cascode w] * [dict get $cascode m] / double([dict get $cascode l])}]
+        set vds [expr {log(1.0 + $size / $ratio)}]
+        if {$vds < $least || $vds > $most} {
+            lappend misses [format "%s leaves %.2f Vt" $candidate $vds]
+            continue
+        }
+        return [list $candidate [format "W/L %.3g: the mirror device keeps %.2f Vt of Vds, at least %g Vt and at most %.2f Vt at %g C" \
+            $size $vds $least $most $hottest]]
+    }
+    error "size: no characterised ${type}cascode leaves the mirror $mirror between $least Vt and [format %.2f $most] Vt of Vds: [join $misses {; }]"
+}
+
+# The integrating capacitor: the smallest that meets the dynamic range (the plan's estimate at
+# 5 pF, as the square root of C) and the loop-phase budget within the plan's largest; where none
+# meets the loop phase, the largest that the plan allows
+proc weakloop::size::choose_cap {char listed corners phase_at} {
+    variable choices
+    set fitting {}
+    foreach candidate [role_candidates $listed cap] {
+        set c [char_figure $char $candidate [lindex $corners 0] c_f]
+        if {$c > [dict get $choices c_most]} {
+            continue
+        }
+        set range [expr {[dict get $choices dr_at_5p] + 10.0 * log10($c / 5e-12)}]
+        if {$range < [dict get $choices dr_least]} {
+            continue
+        }
+        set product [{*}$phase_at $candidate]
+        lappend fitting $candidate $c $range $product
+        if {$product <= [dict get $choices phase_budget]} {
+            return [list $candidate [format "%.3g pF: the loop phase, Q times the sum of phi %.3f within %g, and a dynamic range near %.0f dB" \
+                [expr {$c * 1e12}] $product [dict get $choices phase_budget] $range]]
+        }
+    }
+    if {[llength $fitting] == 0} {
+        error "size: no characterised capacitor up to [format %.3g [expr {[dict get $choices c_most] * 1e12}]] pF meets the dynamic range of [dict get $choices dr_least] dB"
+    }
+    lassign [lrange $fitting end-3 end] candidate c range product
+    return [list $candidate [format "%.3g pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi %.3f against %g; dynamic range near %.0f dB" \
+        [expr {$c * 1e12}] $product [dict get $choices phase_budget] $range]]
+}
+
 proc weakloop::size::size {args} {
     variable choices
     variable lpf1
     variable nodes
+    variable fixed
+    variable tables
+    array unset tables
     lassign [weakloop::arguments size [dict create -limits signoff/channel.limits.toml \
         -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $nodes -out sizing -list {}] $args] options words
     dict with options {}
     set -list [split ${-list} ,]
     set request [request $words]
+    set fc [dict get $request fc]
 
     # CORNERS
     lassign [weakloop::corners ${-limits} ${-crossings}] kit corners
@@ -560,8 +823,8 @@ proc weakloop::size::size {args} {
     foreach corner $corners {
         set name [dict get $corner name]
         lappend names $name
-        set figures($name) [corner_figures ${-char} $corner ${-devices}]
         set kind($name) [dict get $corner kind]
+        set at($name) $corner
     }
     foreach name ${-list} {
         if {$name ni $names} {
@@ -571,85 +834,94 @@ proc weakloop::size::size {args} {
             error "size: -list names $name, a corner of the specification; only a crossing may be listed"
         }
     }
-    set tt [lindex $names 0]
-    if {$tt ne "tt"} {
-        error "size: the first corner of ${-limits} is $tt, not tt"
+    if {[lindex $names 0] ne "tt"} {
+        error "size: the first corner of ${-limits} is [lindex $names 0], not tt"
     }
-    set reference $figures(tt)
+    set tt $at(tt)
+    set temp [dict get $tt temp]
+    set listed [listed ${-devices}]
+    set mismatch [kit_mismatch]
+    set node_rows [read_nodes ${-nodes}]
 
+    # TREE
     # The biases are set for class A at the lowest tree scale of the specification's corners,
     # and the record's worst supply is the highest of them. Both are then held at the crossings.
+    set reference_r [char_figure ${-char} [dict get $fixed ref] $tt r_ohm]
     set scales {}
     set spec_scales {}
-    set bcs {}
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set scale [tree_scale $figures($name) $reference]
-        lappend scales $name $scale
+    foreach name $names {
+        set scale [expr {[weakloop::thermal_voltage [dict get $at($name) temp]] / [weakloop::thermal_voltage $temp] \
+            * $reference_r / [char_figure ${-char} [dict get $fixed ref] $at($name) r_ohm]}]
+        dict set scales $name $scale
         if {$kind($name) eq "spec"} {
             lappend spec_scales $name $scale
         }
     }
     lassign [smallest $spec_scales] least_name least_scale
     lassign [largest $spec_scales] greatest_name greatest_scale
-    set geometry [geometry ${-devices}]
-    set node_rows [read_nodes ${-nodes}]
-    set loop_area [expr {[dict get $geometry loop_w] * [dict get $geometry loop_l]}]
-    set routing [dict get $choices routing_estimate]
-
-    # n at the integrators' own Ib, which depends on n, so a few rounds settle it
-    set c_eff [expr {[dict get $reference c] + [plate $node_rows]}]
-    set n [dict get $reference n_ib]
-    for {set round 0} {$round < 8} {incr round} {
-        set n [n_at $reference [bias_current [dict get $request fc] $n [dict get [lindex $corners 0] temp] $c_eff]]
-    }
-    set ib [bias_current [dict get $request fc] $n [dict get [lindex $corners 0] temp] $c_eff]
-
-    # An integrator's input node carries a state current of its section; the smallest DC state
-    # of the class A sizing weighs it.
     set q2 [section_2_q [dict get $request q] [dict get $choices q2_most]]
     set q1 [section_1_q [dict get $request q] $q2]
     set biases [biases $q1 $q2 $least_scale [dict get $choices input_peak] [dict get $choices margin]]
-    set least_state {}
-    foreach {state dc swing} [states $biases 1.0] {
-        lappend least_state $state $dc
+
+    # GEOMETRY
+    set reasons [dict create]
+    set chosen $fixed
+    set loop_reference [dict create vt [weakloop::thermal_voltage $temp] \
+        n_ib [char_figure ${-char} [lindex [role_candidates $listed loop] 0] $tt n_ib]]
+    lassign [choose_loop ${-char} $listed $corners $scales $biases $loop_reference $mismatch] loop reason
+    dict set chosen loop $loop
+    dict set reasons loop_w $reason
+
+    set trial [dict merge $mismatch [dict create vt [weakloop::thermal_voltage $temp] q1 $q1 \
+        n [char_figure ${-char} $loop $tt n_ib]]]
+    lassign [choose_mirrors ${-char} $listed $tt $trial] sink sink_reason source source_reason
+    dict set chosen nmirror $sink
+    dict set chosen pmirror $source
+    dict set reasons nmirror_w $sink_reason
+    dict set reasons pmirror_w $source_reason
+    foreach type {p n} {
+        lassign [choose_cascode $listed $type [dict get $chosen ${type}mirror] $corners] cascode reason
+        dict set chosen ${type}cascode $cascode
+        dict set reasons ${type}cascode_w $reason
     }
-    set iin_state [lindex [smallest $least_state] 1]
-    set currents [dict create ib $ib iin $iin_state]
-    set weights {}
-    foreach name $names {
-        set found $figures($name)
-        dict set weights $name [list [integrator_weight $node_rows $found $currents] \
-            [feedback_weight $node_rows $found $loop_area $routing]]
-        if {[dict get [lindex $corners [lsearch $names $name]] cap] eq "bcs"} {
-            lassign [dict get $weights $name] integrator feedback
-            lappend bcs $name [expr {(2.0 * $integrator + $feedback) / [dict get $found c]}]
-        }
-    }
-    lassign [largest $bcs] bcs_name
-    set bcs_figures $figures($bcs_name)
-    lassign [dict get $weights tt] integrator_f feedback_f
-    lassign [dict get $weights $bcs_name] integrator_bcs_f feedback_bcs_f
+
+    # The capacitor's loop phase is weighed at each candidate, at the bcs corner where it is largest.
+    set context [dict create char ${-char} listed $listed chosen $chosen corners $corners \
+        nodes $node_rows fc $fc q [dict get $request q] temp $temp biases $biases]
+    lassign [choose_cap ${-char} $listed $corners [list weakloop::size::phase_of $context]] cap reason
+    dict set chosen cap $cap
+    dict set reasons cap_side $reason
+
+    # WEIGHTS AT THE CHOSEN GEOMETRY
+    lassign [weights $context $cap] n ib iin_state integrator_f feedback_f bcs_name integrator_bcs_f feedback_bcs_f
+    set reference [corner_figures ${-char} $tt $listed $chosen]
+    set bcs_figures [corner_figures ${-char} $at($bcs_name) $listed $chosen]
 
     # INPUTS
-    set inputs [dict merge $choices $lpf1 $geometry [dict create \
-        fc [dict get $request fc] q [dict get $request q] budget [dict get $request budget] \
-        temp [dict get [lindex $corners 0] temp] n $n c [dict get $reference c] \
+    set geometry [geometry $listed $chosen]
+    set inputs [dict merge $choices $lpf1 $geometry $mismatch [dict create \
+        fc $fc q [dict get $request q] budget [dict get $request budget] \
+        temp $temp n $n n_n [dict get $reference n_n] c [dict get $reference c] \
         plate_f [plate $node_rows] ref_r [dict get $reference r] c_bcs [dict get $bcs_figures c] \
         integrator_f $integrator_f feedback_f $feedback_f iin_state $iin_state \
         integrator_bcs_f $integrator_bcs_f feedback_bcs_f $feedback_bcs_f \
         least_scale $least_scale greatest_scale $greatest_scale]]
+    dict for {role name} $chosen {
+        dict set inputs geometry_$role $name
+    }
     set record [derive $inputs]
 
     # CHECKS
     if {abs([dict get $record f_unity] / [dict get $record fc] - 1.0) > 0.001} {
         error "size: the lossless integrator's unity-gain frequency [format %.6g [dict get $record f_unity]] Hz differs from fc [format %.6g [dict get $record fc]] Hz by more than 0.1%"
     }
+    if {[dict get $record sigma_fc] > [dict get $choices fc_spread_most]} {
+        error [format "size: sigma(fc)/fc comes to %.2f%%, over the %.0f%% of the fc_spread row" \
+            [expr {[dict get $record sigma_fc] * 100}] [expr {[dict get $choices fc_spread_most] * 100}]]
+    }
     set failures [class_a_failures $record $scales]
-    set supplies {}
     foreach {name scale} $scales {
         set supply [supply $record $scale]
-        lappend supplies $name $supply
         if {$supply > [dict get $record budget]} {
             lappend failures $name [format "the channel needs %.3f uA at %s, over the budget of %s" \
                 [expr {$supply * 1e6}] $name [dict get $request budget_text]]
@@ -659,10 +931,10 @@ proc weakloop::size::size {args} {
     # A failure at a corner of the specification refuses the sizing; at a crossing, only where
     # the request lists that crossing.
     set refused {}
-    set listed {}
+    set listed_reasons {}
     foreach {name reason} $failures {
         if {$name in ${-list}} {
-            dict lappend listed $name $reason
+            dict lappend listed_reasons $name $reason
         } else {
             lappend refused [expr {$kind($name) eq "crossing" ? "at crossing $name: $reason" : $reason}]
         }
@@ -671,7 +943,7 @@ proc weakloop::size::size {args} {
         error "size: [join $refused {; }]"
     }
     foreach name ${-list} {
-        if {![dict exists $listed $name]} {
+        if {![dict exists $listed_reasons $name]} {
             error "size: -list names $name, where every condition holds"
         }
     }
@@ -684,13 +956,59 @@ proc weakloop::size::size {args} {
     dict set record least_corner $least_name
     dict set record greatest_corner $greatest_name
     dict set record bcs_corner $bcs_name
-    dict set record listed $listed
-    write_record $path $command $record
+    dict set record listed $listed_reasons
+    write_record $path $command $record $reasons
     return $path
 }
 
+# The integrators' n and Ib at a capacitor, and the loop-phase weights at tt and at the bcs corner
+# where the loop phase is largest
+proc weakloop::size::weights {context cap} {
+    variable choices
+    dict with context {}
+    dict set chosen cap $cap
+    set tt [lindex $corners 0]
+    set reference [corner_figures $char $tt $listed $chosen]
+    set loop_area [device_area [dict get $listed [dict get $chosen loop]]]
+    set routing [dict get $choices routing_estimate]
+
+    # n at the integrators' own Ib, which depends on n, so a few rounds settle it
+    set c_eff [expr {[dict get $reference c] + [plate $nodes]}]
+    set n [dict get $reference n_ib]
+    for {set round 0} {$round < 8} {incr round} {
+        set n [n_at $reference [bias_current $fc $n $temp $c_eff]]
+    }
+    set ib [bias_current $fc $n $temp $c_eff]
+
+    # An integrator's input node carries a state current of its section; the smallest DC state
+    # of the class A sizing weighs it.
+    set least_state {}
+    foreach {state dc swing} [states $biases 1.0] {
+        lappend least_state $state $dc
+    }
+    set iin_state [lindex [smallest $least_state] 1]
+    set currents [dict create ib $ib iin $iin_state]
+    set bcs {}
+    foreach corner $corners {
+        set figures [corner_figures $char $corner $listed $chosen]
+        set weight([dict get $corner name]) [list [integrator_weight $nodes $figures $currents] \
+            [feedback_weight $nodes $figures $loop_area $routing]]
+        if {[dict get $corner cap] eq "bcs"} {
+            lassign $weight([dict get $corner name]) integrator feedback
+            lappend bcs [dict get $corner name] [expr {(2.0 * $integrator + $feedback) / [dict get $figures c]}]
+        }
+    }
+    lassign [largest $bcs] bcs_name bcs_phi
+    return [concat [list $n $ib $iin_state] $weight([dict get $tt name]) [list $bcs_name] $weight($bcs_name) [list $bcs_phi]]
+}
+
+proc weakloop::size::phase_of {context cap} {
+    set found [weights $context $cap]
+    return [expr {[dict get $context q] * [lindex $found end]}]
+}
+
 # Each value on a line of its own, as Tcl that the record loader, xschem and Magic read
-proc weakloop::size::write_record {path command record} {
+proc weakloop::size::write_record {path command record {reasons {}}} {
     variable derived
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -710,7 +1028,11 @@ proc weakloop::size::write_record {path command record} {
             } elseif {![string is double -strict $value]} {
                 set value [list $value]
             }
-            puts $channel [format "set %-18s %s" $key $value]
+            set line [format "set %-18s %s" $key $value]
+            if {[dict exists $reasons $key]} {
+                append line " ;# [dict get $reasons $key]"
+            }
+            puts $channel $line
         }
     }
     close $channel

@@ -12,15 +12,15 @@ RECORD = ROOT / "sizing/fc1k_q4_1u.tcl"
 PREDICTIONS = ROOT / "sizing/fc1k_q4_1u.predict.tsv"
 
 
-# The record's numbers; its few names (corners and listed crossings) are left out.
+# The record's numbers; its names (corners, listed crossings, chosen geometries) are left out.
 NAMES = ("least_corner", "greatest_corner", "bcs_corner", "listed")
 
 
 def read_record(path):
     values = {}
     for line in path.read_text().splitlines():
-        match = re.match(r"set (\w+)\s+(\S+)$", line)
-        if match and match[1] not in NAMES:
+        match = re.match(r"set (\w+)\s+(\S+)(\s*;#.*)?$", line)
+        if match and match[1] not in NAMES and not match[1].startswith("geometry_"):
             values[match[1]] = float(match[2])
     return values
 
@@ -98,4 +98,5 @@ def test_record_reader_reads_every_line():
     text = RECORD.read_text().splitlines()
     assert text[0] == "# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs"
     settings = [line for line in text if line.startswith("set ")]
-    assert len(read_record(RECORD)) == len(settings) - len(NAMES)
+    geometries = [line for line in settings if line.startswith("set geometry_")]
+    assert geometries and len(read_record(RECORD)) == len(settings) - len(NAMES) - len(geometries)

@@ -65,7 +65,7 @@ test record-infinite {a value that is not finite is refused} -body {
 
 # DERIVED VALUES
 proc kept {name} {
-    regexp -line "^set $name\\s+(\\S+)$" $::record_text - value
+    regexp -line "^set $name\\s+(\\S+)(?:\\s*;#.*)?$" $::record_text - value
     return $value
 }
 
@@ -137,7 +137,7 @@ test record-build {write_record.tcl exits 1, names the number and writes nothing
 
 test record-spice {the SPICE parameters carry Ib and the capacitor side} -body {
     set text [weakloop::record::spice $record_file]
-    list [string match "*.param rec_ib=[format %.6g [kept ib]]\n*" $text] [regexp {\.csparam rec_cap_side=28\.81} $text]
+    list [string match "*.param rec_ib=[format %.6g [kept ib]]\n*" $text] [string match "*.csparam rec_cap_side=[format %.6g [kept cap_side]]\n*" $text]
 } -result {1 1}
 
 cleanupTests

@@ -96,9 +96,9 @@ test size-fc-low-outside {fc = 49.9 is refused and nothing is written} -body {
     list $code [string match {*fc = 49.9 is 49.9 Hz, which lies outside 50 Hz to 20000 Hz*} $message] $files
 } -result {1 1 {}}
 
-test size-fc-high-inside {fc = 20k is sized, with a budget of 2 uA} -body {
-    lindex [size_listed fc20k fc=20k q=4 budget=2u] 0
-} -result 0
+test size-fc-high-inside {fc = 20k passes the request's range} -body {
+    dict get [weakloop::size::request {fc=20k q=4 budget=1u}] fc
+} -result 20000.0
 
 test size-fc-high-outside {fc = 20.1k is refused} -body {
     lrange [size_listed fc20k1 fc=20.1k q=4 budget=2u] 0 0
@@ -113,9 +113,9 @@ test size-q-low-outside {Q = 0.49 is refused} -body {
     list $code [string match {*q = 0.49 lies outside 0.5 to 10*} $message] $files
 } -result {1 1 {}}
 
-test size-q-high-inside {Q = 10 is sized, with a budget of 2 uA} -body {
-    lindex [size_listed q10 fc=1k q=10 budget=2u] 0
-} -result 0
+test size-q-high-inside {Q = 10 passes the request's range} -body {
+    dict get [weakloop::size::request {fc=1k q=10 budget=1u}] q
+} -result 10.0
 
 test size-q-high-outside {Q = 10.1 is refused} -body {
     lrange [size_listed q101 fc=1k q=10.1 budget=2u] 0 0
@@ -255,6 +255,133 @@ test size-option-value {an option without its value is refused} -body {
     lrange [size_into novalue fc=1k q=4 budget=1u -char] 0 0
 } -result 1
 
+# GEOMETRY
+# Each rule is moved just past the figure that the default request reaches under it, and just
+# short of it; the choice must change in the first case only.
+proc sized_with {name key value} {
+    set kept [dict get $weakloop::size::choices $key]
+    dict set weakloop::size::choices $key $value
+    try {
+        lassign [size_listed $name fc=1k q=4 budget=1u] code path
+    } finally {
+        dict set weakloop::size::choices $key $kept
+    }
+    if {$code} {
+        return [list error $path]
+    }
+    return [weakloop::record::load $path]
+}
+
+proc reason_figure {key pattern} {
+    regexp -line "^set $key\\s+\\S+ ;# (.*)$" [weakloop::read_text sizing/fc1k_q4_1u.tcl] - reason
+    regexp $pattern $reason - figure
+    return $figure
+}
+
+set default_record [weakloop::record::load sizing/fc1k_q4_1u.tcl]
+
+test size-record-reasons {the default record names the condition that set each chosen size} -body {
+    set text [weakloop::read_text sizing/fc1k_q4_1u.tcl]
+    lmap key {loop_w cap_side nmirror_w pmirror_w pcascode_w ncascode_w} {
+        regexp -line "^set $key\\s+\\S+ ;# \\S" $text
+    }
+} -result {1 1 1 1 1 1}
+
+test size-loop-inversion {the loop device's weak-inversion margin, just short of and just past its figure} -body {
+    set room [reason_figure loop_w {weak inversion ends ([0-9.]+) times}]
+    set inside [sized_with loop_in wi_margin [expr {$room * 0.995}]]
+    set outside [sized_with loop_out wi_margin [expr {$room * 1.005}]]
+    list [dict get $inside geometry_loop] [expr {[lindex $outside 0] eq "error" || [dict get $outside geometry_loop] ne [dict get $default_record geometry_loop]}]
+} -result [list [dict get $default_record geometry_loop] 1]
+
+test size-loop-mismatch {the loop devices' share of sigma(fc)/fc, just short of and just past their figure} -body {
+    set sigma [expr {[reason_figure loop_w {([0-9.]+)% of sigma}] / 100.0}]
+    set inside [sized_with loop_sigma_in loop_share [expr {$sigma * 1.01}]]
+    set outside [sized_with loop_sigma_out loop_share [expr {$sigma * 0.99}]]
+    list [dict get $inside geometry_loop] [expr {[lindex $outside 0] eq "error" || [dict get $outside geometry_loop] ne [dict get $default_record geometry_loop]}]
+} -result [list [dict get $default_record geometry_loop] 1]
+
+test size-sink-share {the Ib sink's share of sigma(fc)/fc, just short of and just past its figure} -body {
+    set sigma [expr {[reason_figure nmirror_w {([0-9.]+)% of sigma}] / 100.0}]
+    set inside [sized_with sink_in mirror_share [expr {$sigma * 1.01}]]
+    set outside [sized_with sink_out mirror_share [expr {$sigma * 0.99}]]
+    list [dict get $inside geometry_nmirror] [expr {[lindex $outside 0] eq "error" || [dict get $outside geometry_nmirror] ne [dict get $default_record geometry_nmirror]}]
+} -result [list [dict get $default_record geometry_nmirror] 1]
+
+test size-q-spread {sigma(Q)/Q of the stretch row, just short of and just past the pair's figure} -body {
+    set spread [expr {[reason_figure pmirror_w {sigma\(Q\)/Q ([0-9.]+)%}] / 100.0}]
+    set inside [sized_with q_in q_spread_most [expr {$spread * 1.01}]]
+    set outside [sized_with q_out q_spread_most [expr {$spread * 0.99}]]
+    list [dict get $inside geometry_pmirror] \
+        [expr {[dict get $outside geometry_pmirror] ne [dict get $default_record geometry_pmirror]
+               || [dict get $outside geometry_nmirror] ne [dict get $default_record geometry_nmirror]
+               || [string match "*not within*" [weakloop::read_text [file join $::scratch size_q_out fc1k_q4_1u.tcl]]]}]
+} -result [list [dict get $default_record geometry_pmirror] 1]
+
+test size-cascode {the mirror device's Vds in Vt, just short of and just past what the cascode leaves it} -body {
+    set vds [reason_figure pcascode_w {keeps ([0-9.]+) Vt}]
+    set inside [sized_with cascode_in cascode_vt [expr {$vds * 0.995}]]
+    set outside [sized_with cascode_out cascode_vt [expr {$vds * 1.005}]]
+    list [dict get $inside geometry_pcascode] [expr {[lindex $outside 0] eq "error" || [dict get $outside geometry_pcascode] ne [dict get $default_record geometry_pcascode]}]
+} -result [list [dict get $default_record geometry_pcascode] 1]
+
+# The loop phase binds unmet at the largest capacitor; a budget just above the product that a
+# smaller capacitor reaches takes that capacitor instead.
+test size-cap-phase {the capacitor follows the loop-phase budget, just short of and just past a candidate's product} -body {
+    set product [reason_figure cap_side {sum of phi ([0-9.]+)}]
+    set met [sized_with cap_met phase_budget [expr {$product * 1.01}]]
+    set unmet [sized_with cap_unmet phase_budget [expr {$product * 0.99}]]
+    list [dict get $met geometry_cap] [dict get $unmet geometry_cap] \
+        [string match "*within*" [lindex [regexp -inline -line {^set cap_side.*$} [weakloop::read_text [file join $::scratch size_cap_met fc1k_q4_1u.tcl]]] 0]]
+} -result [list [dict get $default_record geometry_cap] [dict get $default_record geometry_cap] 1]
+
+test size-cap-range {a dynamic range that no capacitor up to the plan's largest reaches refuses the sizing} -body {
+    set outcome [sized_with cap_range dr_least 45]
+    list [lindex $outcome 0] [string match "*no characterised capacitor up to * meets the dynamic range of 45 dB*" [lindex $outcome 1]]
+} -result {error 1}
+
+# The loop device is chosen at the corner with the least room, whichever order the corners come in.
+test size-loop-both-orders {the loop device's worst corner is the same with the corners reversed} -body {
+    set corners [lindex [weakloop::corners signoff/channel.limits.toml char/crossings.toml] 1]
+    set devices [weakloop::size::listed char/devices.txt]
+    set scales {}
+    foreach corner $corners {
+        dict set scales [dict get $corner name] 1.0
+    }
+    set biases [weakloop::size::biases 3.8 0.9 0.87 30e-9 0.2]
+    set reference {vt 0.025865 n_ib 1.55}
+    set mismatch [weakloop::size::kit_mismatch]
+    list [weakloop::size::choose_loop char $devices $corners $scales $biases $reference $mismatch] \
+        [weakloop::size::choose_loop char $devices [lreverse $corners] $scales $biases $reference $mismatch]
+} -match glob -result {{loop_p32x2m2 {*at slow_cold*}} {loop_p32x2m2 {*at slow_cold*}}}
+
+test size-kit-mismatch {the kit's mismatch figures are read from its library} -body {
+    set found [weakloop::size::kit_mismatch]
+    list [dict get $found avt_p] [dict get $found avt_n] [dict get $found abeta_p] [dict get $found abeta_n]
+} -result {0.0045 0.007 0.004 0.005}
+
+# One PMOS of 100 um2 at n 1.55 and 27 C: sqrt((4.5 mV / 40.09 mV)^2 + 0.004^2) / 10 = 1.123%.
+test size-sigma-device {a device's current sigma by hand, the threshold term over n Vt} -body {
+    set sigma [weakloop::size::sigma_device 0.0045 0.004 100 1.55 0.025865]
+    list [within $sigma 0.01123 0.001] [within $sigma 0.02246 0.1]
+} -result {1 0}
+
+# REQUESTS ACROSS THE BAND
+test size-band-200 {fc 200 Hz is sized with every condition met} -body {
+    lassign [size_listed band200 fc=200 q=4 budget=1u] code path files
+    list $code [llength $files]
+} -result {0 1}
+
+test size-band-8k {fc 8 kHz is refused, naming the supply at a corner, and nothing is written} -body {
+    lassign [size_listed band8k fc=8k q=4 budget=1u] code message files
+    list $code [string match {size: the channel needs * uA at tt, over the budget of 1u*} $message] $files
+} -result {1 1 {}}
+
+test size-band-2k5-q6 {fc 2.5 kHz at Q 6 is refused at the hot crossings' supply, and nothing is written} -body {
+    lassign [size_listed band2k5 fc=2.5k q=6 budget=1u] code message files
+    list $code [string match {size: at crossing fast_hot_3v0: the channel needs * uA*} $message] $files
+} -result {1 1 {}}
+
 # COMMITTED FILES
 test size-record-fresh {the committed record is what the request gives now} -body {
     lassign [size_listed fresh fc=1k q=4 budget=1u] code path
@@ -295,12 +422,12 @@ test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling 
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
     set slow {process ss temp 85 vdd 3.3 res wcs cap wcs}
     set tt {process tt temp 27 vdd 3.3 res typ cap typ}
-    foreach {name key} {r ref_rppd.tsv c integ_cmim.tsv} {
+    foreach {name key} [list r [dict get $r geometry_ref].tsv c [dict get $r geometry_cap].tsv] {
         foreach corner {tt slow} {
             set table($name,$corner) [weakloop::row_at [weakloop::read_table char/$key] [set $corner] $key]
         }
     }
-    set loop [weakloop::row_at [weakloop::read_table char/loop_p16x2m2.tsv] $slow loop]
+    set loop [weakloop::row_at [weakloop::read_table char/[dict get $r geometry_loop].tsv] $slow loop]
     set vt_slow [expr {8.617333262e-5 * (85 + 273.15)}]
     set vt_tt [expr {8.617333262e-5 * (27 + 273.15)}]
     set ib [expr {[dict get $r ib] * ($vt_slow / $vt_tt) * [dict get $table(r,tt) r_ohm] / [dict get $table(r,slow) r_ohm]}]
