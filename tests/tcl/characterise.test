@@ -113,6 +113,45 @@ test char-local-n {the local slope factor of a clean exponential} -body {
     within [weakloop::char::local_n $vgs $id $vt27 1e-9] 1.5 0.005
 } -result 1
 
+# END OF WEAK INVERSION
+# On an EKV curve, I = Is ln^2(1 + exp(Vgs / (2 n Vt))), Vgs at a current is
+# 2 n Vt ln(exp(sqrt(I / Is)) - 1). The slope over I / 2 to 2 I, as the characteriser takes it,
+# reaches 1.15 times the fitted n (1.5119 for n = 1.5, the window sitting a little above weak
+# inversion's floor) at I = 0.0879 Is, worked out by bisection outside the tool.
+proc ekv {is n} {
+    set vgs {}
+    set id {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set v [expr {-0.6 + $k * 0.0025}]
+        lappend vgs [expr {$k * 0.0025}]
+        lappend id [expr {$is * log(1.0 + exp($v / (2.0 * $n * $::vt27))) ** 2}]
+    }
+    return [list $vgs $id]
+}
+
+test char-weak-limit {weak inversion ends at 0.0879 Is on an EKV curve} -body {
+    lassign [ekv 1e-6 1.5] vgs id
+    set fitted [weakloop::char::fit $vgs $id $vt27]
+    set limit [weakloop::char::weak_limit $vgs $id $vt27 [dict get $fitted n]]
+    list [within $limit 0.0879e-6 0.01] [within $limit 0.1758e-6 0.3]
+} -result {1 0}
+
+test char-weak-limit-scales {the end of weak inversion moves with Is} -body {
+    lassign [ekv 4e-6 1.5] vgs id
+    set fitted [weakloop::char::fit $vgs $id $vt27]
+    within [weakloop::char::weak_limit $vgs $id $vt27 [dict get $fitted n]] 0.3515e-6 0.01
+} -result 1
+
+test char-weak-limit-none {a sweep that ends in weak inversion has no limit to report} -body {
+    set vgs {}
+    set id {}
+    for {set k 0} {$k <= 600} {incr k} {
+        lappend vgs [expr {$k * 0.0025}]
+        lappend id [expr {1e-18 * exp($k * 0.0025 / (1.5 * $vt27))}]
+    }
+    weakloop::char::weak_limit $vgs $id $vt27 1.5
+} -returnCodes error -match glob -result {*the sweep ends in weak inversion*}
+
 # WEAK INVERSION
 # Exponential up to the knee, then the square law that continues its value and slope there:
 # I = knee (1 + (Vgs - Vknee) / (2 n Vt))^2
