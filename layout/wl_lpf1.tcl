@@ -1,134 +1,40 @@
 lappend auto_path [file normalize tcl]
 package require weakloop
-weakloop::record::publish [weakloop::record::path]
 
-set output build/mag/wl_lpf1.mag
-file delete -force $output
-addpath build/mag
+namespace eval wl_lpf1 {
+    namespace import ::weakloop::draw::*
 
-# LAYOUT RULES
-set wire         0.30   ;# metal2 and metal3 width, metal1 bars
-set stub         0.50   ;# metal1 from the rail diode's upper source to the ring
-set via_cut      0.20   ;# Magic via area, one 0.19 cut
-set pad_length   0.50   ;# metal2 landing, above the Mn.d area
-set strap_width  0.16   ;# generator's gate strap
-set ring_diff    0.40   ;# a 0.30 ring fails TGO.f on one side
-set ring_space   0.60   ;# device diffusion or poly to ring diffusion
-set well_over    0.62   ;# n-well beyond the ntap ring
-set column_space 1.50   ;# diffusion to diffusion in a matched pair
-set row_space    0.50   ;# gate strap of the mirror row to the source bar above it
-set bar_drop     0.40   ;# cascode diffusion to its source bar
-set drain_drop   0.60   ;# drain via below the top of its strip
-set rail_space   1.50   ;# cascode row to the rail diode
-set quad_space   1.00   ;# n-well to the edge of the loop
-set cap_space    2.00   ;# loop to capacitor, holds the plate routes
-set bar_step     0.80   ;# pitch of the join bars under the loop
-set stage        1000.0
-
-# GEOMETRY HELPERS
-namespace import weakloop::draw::*
-
-# Wires run centre to centre and overhang each end by half their width.
-proc vertical {layer x y1 y2} {
-    global wire
-    rect $layer [expr {$x - $wire / 2.0}] [expr {min($y1, $y2) - $wire / 2.0}] \
-        [expr {$x + $wire / 2.0}] [expr {max($y1, $y2) + $wire / 2.0}]
-}
-
-proc horizontal {layer y x1 x2} {
-    global wire
-    rect $layer [expr {min($x1, $x2) - $wire / 2.0}] [expr {$y - $wire / 2.0}] \
-        [expr {max($x1, $x2) + $wire / 2.0}] [expr {$y + $wire / 2.0}]
-}
-
-proc via {x y from to} {
-    global wire via_cut pad_length
-    for {set level $from} {$level < $to} {incr level} {
-        if {$level == 1} {
-            centred m1 $x $y $wire [expr {$via_cut + 0.01}]
-        }
-        centred via$level $x $y $via_cut $via_cut
-        centred m[expr {$level + 1}] $x $y $wire $pad_length
-    }
-}
-
-# Centres of the labelled ports of a saved cell, in um from its origin
-proc ports_of {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set scale 0.01
-    if {[regexp -line {^magscale (\d+) (\d+)} $text - numerator denominator]} {
-        set scale [expr {0.01 * $numerator / $denominator}]
-    }
-    set ports [dict create]
-    foreach {- x1 y1 x2 y2 name} [regexp -all -line -inline \
-            {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $text] {
-        dict set ports $name [list [expr {($x1 + $x2) * $scale / 2.0}] \
-            [expr {($y1 + $y2) * $scale / 2.0}]]
-    }
-    return $ports
+    # LAYOUT RULES
+    variable stub         0.50   ;# metal1 from the rail diode's upper source to the ring
+    variable strap_width  0.16   ;# generator's gate strap
+    variable ring_space   0.60   ;# device diffusion or poly to ring diffusion
+    variable well_over    0.62   ;# n-well beyond the ntap ring
+    variable column_space 1.50   ;# diffusion to diffusion in a matched pair
+    variable row_space    0.50   ;# gate strap of the mirror row to the source bar above it
+    variable bar_drop     0.40   ;# cascode diffusion to its source bar
+    variable drain_drop   0.60   ;# drain via below the top of its strip
+    variable rail_space   1.50   ;# cascode row to the rail diode
+    variable quad_space   1.00   ;# n-well to the edge of the loop
+    variable cap_space    2.00   ;# loop to capacitor, holds the plate routes
+    variable bar_step     0.80   ;# pitch of the join bars under the loop
 }
 
 # DEVICES
-proc device {kind w l fingers args} {
+proc wl_lpf1::device {kind w l fingers args} {
     return [dict merge [sg13g2::${kind}_defaults] [dict create \
         w $w l $l nf $fingers m 1 guard 0 conn_gates 1 \
         viasrc 0 viadrn 0 viagate 0 doports 0] [dict create {*}$args]]
-}
-
-# One device is drawn at the origin to read its diffusion and poly extents, strip centres,
-# strip top and top gate strap, then erased.
-proc probe {kind parameters} {
-    set contact [dict get $sg13g2::ruleset contact_size]
-    set type [expr {[string match *pmos $kind] ? "p" : "n"}]
-    box values 0 0 0 0
-    sg13g2::${kind}_draw $parameters
-    set diff [bbox_of hv${type}diff 100]
-    set poly [bbox_of poly 100]
-    lassign [bbox_of hv${type}dc 100] left - right top
-    lassign [bbox_of pc 100] - - - gate_top
-    set fingers [dict get $parameters nf]
-    set step [expr {($right - $left - $contact) / $fingers}]
-    set strips {}
-    for {set j 0} {$j <= $fingers} {incr j} {
-        lappend strips [on_grid [expr {$left + $contact / 2.0 + $j * $step}]]
-    }
-    box values -100um -100um 100um 100um
-    erase *
-    select clear
-    return [dict create diff $diff poly $poly strips $strips strip_top $top \
-        strap [expr {$gate_top - $contact / 2.0}]]
-}
-
-# The generator draws only at the origin, so each device is drawn there and moved out to
-# (x, y) in a staging area, and all of them are moved back once placed.
-proc place {kind parameters x y {turn 0}} {
-    global stage
-    box values 0 0 0 0
-    sg13g2::${kind}_draw $parameters
-    box values -100um -100um 100um 100um
-    select area
-    set cx 0.0
-    set cy 0.0
-    if {$turn} {
-        lassign [select bbox] bx1 by1 bx2 by2
-        clockwise 90
-        lassign [select bbox] ax1 ay1 ax2 ay2
-        set cx [expr {$ax1 - $by1}]
-        set cy [expr {$ay1 + $bx2}]
-    }
-    move e [um [expr {$stage + $x - $cx}]]
-    move n [um [expr {$stage + $y - $cy}]]
-    select clear
 }
 
 # MIRROR PAIR
 # Two self-cascode mirrors side by side, cascodes above and every gate strapped on top.
 # The diode column ties its cascode drain to the gates and takes the gate line down to the
 # pin. The output column takes its cascode drain up on metal2 to out_top.
-proc mirror_pair {upper lower diode output ya yb out_top pin_y ring_y} {
-    global wire strap_width bar_drop drain_drop strip_half
+proc wl_lpf1::mirror_pair {upper lower diode output ya yb out_top pin_y ring_y} {
+    variable strap_width
+    variable bar_drop
+    variable drain_drop
+    set wire $weakloop::draw::wire
     set upper_strips [dict get $upper strips]
     set lower_strips [dict get $lower strips]
     set upper_reach [dict get $upper strip_top]
@@ -137,7 +43,7 @@ proc mirror_pair {upper lower diode output ya yb out_top pin_y ring_y} {
     set upper_strap [expr {$ya + [dict get $upper strap]}]
     set lower_strap [expr {$yb + [dict get $lower strap]}]
     set drain_via [expr {$ya + $upper_reach - $drain_drop}]
-    set half $strip_half
+    set half [dict get $upper strip_half]
     set first [lindex $upper_strips 0]
     set middle [lindex $upper_strips 1]
     set last [lindex $upper_strips end]
@@ -156,15 +62,15 @@ proc mirror_pair {upper lower diode output ya yb out_top pin_y ring_y} {
         set s [expr {$x + [lindex $lower_strips 0]}]
         rect m1 [expr {$s - $half}] $ring_y [expr {$s + $half}] [expr {$yb - $lower_reach}]
         set d [expr {$x + [lindex $lower_strips end]}]
-        via $d $yb 1 2
-        via $d $source_bar 1 2
+        via_ladder $d $yb 1 2
+        via_ladder $d $source_bar 1 2
         vertical m2 $d $yb $source_bar
 
         # gate line
-        via [expr {$x + $gate_x}] $upper_strap 1 2
-        via [expr {$x + $gate_x}] $lower_strap 1 2
+        via_ladder [expr {$x + $gate_x}] $upper_strap 1 2
+        via_ladder [expr {$x + $gate_x}] $lower_strap 1 2
         vertical m2 [expr {$x + $gate_x}] $upper_strap $lower_strap
-        via [expr {$x + $middle}] $drain_via 1 2
+        via_ladder [expr {$x + $middle}] $drain_via 1 2
     }
 
     # gate straps across the pair
@@ -181,26 +87,14 @@ proc mirror_pair {upper lower diode output ya yb out_top pin_y ring_y} {
     vertical m2 [expr {$diode + $gate_x}] $lower_strap $pin_y
 }
 
-# Ring on a centreline box. The kit's procedure draws the contacts on a 0.30 diffusion,
-# which is widened here.
-proc ring {x1 y1 x2 y2 diffusion} {
-    global ring_diff
-    set half [expr {$ring_diff / 2.0}]
-    rect $diffusion [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
-    rect $diffusion [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-    rect $diffusion [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
-    rect $diffusion [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    if {$diffusion eq "hvnsd"} {
-        sg13g2::hvnwell_draw
-    } else {
-        sg13g2::hvsubconn_guard_draw
-    }
-}
-
-proc build {} {
-    global wl wire stub via_cut ring_diff ring_space well_over column_space row_space
-    global bar_drop rail_space quad_space cap_space bar_step stage output strip_half
+proc wl_lpf1::build {} {
+    global wl
+    namespace upvar [namespace current] stub stub ring_space ring_space well_over well_over \
+        column_space column_space row_space row_space bar_drop bar_drop rail_space rail_space \
+        quad_space quad_space cap_space cap_space bar_step bar_step
+    set wire $weakloop::draw::wire
+    set via_cut $weakloop::draw::via_cut
+    set ring_diff $weakloop::draw::ring_diff
 
     # RECORD CHECKS
     # Each cascode and the rail diode must have exactly one drain strip, in the middle.
@@ -209,12 +103,6 @@ proc build {} {
             error "wl_lpf1: the layout draws two fingers for $key, not $wl($key)"
         }
     }
-
-    drc off
-    units microns
-    load wl_lpf1
-    set strip_half [expr {[dict get $sg13g2::ruleset contact_size] / 2.0 \
-        + [dict get $sg13g2::ruleset metal_surround]}]
 
     # DEVICE PROBES
     set pcascode [device sg13_hv_pmos [expr {double($wl(pcascode_w)) / $wl(pcascode_fingers)}] \
@@ -289,6 +177,7 @@ proc build {} {
     # surroundings. Its drain strip must reach under the loop's sa riser.
     set xr [expr {($p_diode + $p_output) / 2.0}]
     set rail_reach [dict get $rail_probe strip_top]
+    set strip_half [dict get $rail_probe strip_half]
     if {abs($q(sa) - $xr) > $rail_reach - $wire / 2.0} {
         error "wl_lpf1: the rail diode's drain does not reach under sa"
     }
@@ -309,17 +198,12 @@ proc build {} {
     place sg13_hv_nmos $nmirror $n_output $yb
     place sg13_hv_nmos $nmirror $n_diode $yb
     place sg13_hv_pmos $rail $xr $ym 1
-    box values [um [expr {$stage - 10}]] [um [expr {$stage - 10}]] \
-        [um [expr {$stage + 200}]] [um [expr {$stage + 200}]]
-    select area
-    move w [um $stage]
-    move s [um $stage]
-    select clear
+    unstage
 
     # RINGS
-    ring $p_ring_left $ring_bottom $p_ring_right $p_ring_top hvnsd
+    guard_ring $p_ring_left $ring_bottom $p_ring_right $p_ring_top hvnsd
     rect nwell $well_left 0 $well_right $well_top
-    ring $n_ring_left $ring_bottom $n_ring_right $n_ring_top hvpsd
+    guard_ring $n_ring_left $ring_bottom $n_ring_right $n_ring_top hvpsd
 
     # MIRRORS
     set edge [expr {$wire / 2.0}]
@@ -337,11 +221,11 @@ proc build {} {
         set x [expr {$xr + $side * $rail_reach / 2.0}]
         rect m1 [expr {$x - $stub / 2.0}] [expr {$ym + $rail_source - $strip_half}] \
             [expr {$x + $stub / 2.0}] $p_ring_top
-        via $x [expr {$ym - $rail_source}] 1 2
-        via $x [expr {$ym + $rail_source}] 1 2
+        via_ladder $x [expr {$ym - $rail_source}] 1 2
+        via_ladder $x [expr {$ym + $rail_source}] 1 2
         vertical m2 $x [expr {$ym - $rail_source}] [expr {$ym + $rail_source}]
     }
-    via $q(sa) $ym 1 2
+    via_ladder $q(sa) $ym 1 2
     vertical m2 $q(sa) $ym $loop_y
 
     # JOINS UNDER THE LOOP
@@ -351,20 +235,20 @@ proc build {} {
         vertical m2 $x $g3_bar $loop_y
     }
     foreach x [list $q(gc) $q(gd) $q(dc)] {
-        via $x $g3_bar 2 3
+        via_ladder $x $g3_bar 2 3
     }
     horizontal m3 $g3_bar $q(gc) $q(dc)
     foreach x [list $q(gb) $q(da)] {
         vertical m2 $x $iin_bar $loop_y
     }
     foreach x [list $q(ga) $q(gb) $q(da)] {
-        via $x $iin_bar 2 3
+        via_ladder $x $iin_bar 2 3
     }
     horizontal m3 $iin_bar $q(ga) $q(da)
     vertical m2 $q(ga) $edge $loop_y
     vertical m2 $q(dd) $edge $loop_y
     vertical m2 $q(db) $n_ring_top $loop_y
-    via $q(db) $n_ring_top 1 2
+    via_ladder $q(db) $n_ring_top 1 2
 
     # LOOP
     box values 0um [um $loop_y] 0um [um $loop_y]
@@ -391,7 +275,7 @@ proc build {} {
         vertical m2 $x $loop_top $z_bar
     }
     horizontal m2 $z_bar $q(sb) $q(sc)
-    via $q(sc) $z_bar 2 3
+    via_ladder $q(sc) $z_bar 2 3
     horizontal m3 $z_bar $q(sc) $z_x
     vertical m3 $z_x $z_bar $port_y
     foreach x [list $q(sa) $q(sd)] {
@@ -399,16 +283,16 @@ proc build {} {
     }
     horizontal m2 $r_bar $q(sa) $r_x
     vertical m2 $r_x $r_bar $port_y
-    via $r_x $port_y 2 3
+    via_ladder $r_x $port_y 2 3
 
     # SUPPLIES
     # vdd and vss drop on metal3 over the loop's outer dummy columns, which carry no metal3.
     set tap_y [expr {$loop_top + 0.30}]
     foreach {x ring_y} [list $q(vdd) $p_ring_top $q(vss) $n_ring_top] {
         vertical m2 $x $loop_top $tap_y
-        via $x $tap_y 2 3
+        via_ladder $x $tap_y 2 3
         vertical m3 $x $ring_y $tap_y
-        via $x $ring_y 1 3
+        via_ladder $x $ring_y 1 3
     }
 
     # PINS
@@ -417,18 +301,13 @@ proc build {} {
     set vdd_pin [expr {$p_diode - $gate_x}]
     set vss_pin [expr {$n_diode - $gate_x}]
     foreach x [list $vdd_pin $vss_pin] {
-        via $x $ring_bottom 1 2
+        via_ladder $x $ring_bottom 1 2
         vertical m2 $x $edge $ring_bottom
     }
     set index 0
     foreach {name x} [list iin $q(ga) ia [expr {$p_diode + $gate_x}] \
             ib [expr {$n_diode + $gate_x}] iout $q(dd) vdd $vdd_pin vss $vss_pin] {
-        box values [um [expr {$x - $wire / 2.0}]] 0um [um [expr {$x + $wire / 2.0}]] [um $wire]
-        label $name c m2
-        select clear
-        select area label
-        port make [incr index]
-        select clear
+        port_label [incr index] $name m2 [expr {$x - $wire / 2.0}] 0 [expr {$x + $wire / 2.0}] $wire
     }
 
     # PROBE LABELS
@@ -440,15 +319,8 @@ proc build {} {
     select clear
 
     set width [expr {max($cap_x2, $loop_x2)}]
-    box values 0um 0um [um $width] [um $cap_y2]
-    units internal
-    property FIXED_BBOX [box values]
-    units microns
+    fixed_bbox $width $cap_y2
     puts "wl_lpf1: [format %.2f $width] x [format %.2f $cap_y2] um"
-    save $output
 }
 
-if {[catch build message]} {
-    puts stderr $message
-}
-quit -noprompt
+weakloop::draw::generate wl_lpf1 wl_lpf1::build

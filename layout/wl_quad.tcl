@@ -1,42 +1,39 @@
 lappend auto_path [file normalize tcl]
 package require weakloop
-weakloop::record::publish [weakloop::record::path]
 
-set output build/mag/wl_quad.mag
-file delete -force $output
+namespace eval wl_quad {
+    namespace import ::weakloop::draw::*
 
-# LAYOUT RULES
-set well_space   1.8    ;# NW.b1, wells on different nets
-set guard_space  1.0    ;# n-well to p+ guard ring (NW.f1 is 0.62)
-set guard_diff   0.40   ;# the kit's 0.30 ring fails TGO.f on one side
-set halo         0.30   ;# covers the ThickGateOx grown around the guard ring
-set wire         0.30   ;# metal2 and metal3 width
-set track_pitch  0.65
-set riser_pitch  0.90
-set via_cut      0.20   ;# Magic via area, one 0.19 cut
-set pad_length   0.50   ;# metal2 landing, above the Mn.d area
+    # LAYOUT RULES
+    variable well_space   1.8    ;# NW.b1, wells on different nets
+    variable guard_space  1.0    ;# n-well to p+ guard ring (NW.f1 is 0.62)
+    variable halo         0.30   ;# covers the ThickGateOx grown around the guard ring
+    variable track_pitch  0.65
+    variable riser_pitch  0.90
 
-set devices {a b c d}
-set rows {{a b c d} {d c b a}}
-set columns 6
-set array_rows 4
-
-# GEOMETRY HELPERS
-namespace import weakloop::draw::*
-
-proc draw_unit {} {
-    global wl
-    set finger_w [expr {double($wl(loop_unit_w)) / $wl(loop_fingers)}]
-    set parameters [dict merge [sg13g2::sg13_hv_pmos_defaults] [dict create \
-        w $finger_w l $wl(loop_l) nf $wl(loop_fingers) m 1 \
-        guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0]]
-    box values 0um 0um 0um 0um
-    sg13g2::sg13_hv_pmos_draw $parameters
+    variable devices {a b c d}
+    variable rows {{a b c d} {d c b a}}
+    variable columns 6
+    variable array_rows 4
 }
 
-proc build {} {
-    global wl well_space guard_space guard_diff halo wire track_pitch riser_pitch
-    global via_cut pad_length devices rows columns array_rows output
+proc wl_quad::unit {} {
+    global wl
+    set finger_w [expr {double($wl(loop_unit_w)) / $wl(loop_fingers)}]
+    return [dict merge [sg13g2::sg13_hv_pmos_defaults] [dict create \
+        w $finger_w l $wl(loop_l) nf $wl(loop_fingers) m 1 \
+        guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0]]
+}
+
+proc wl_quad::build {} {
+    global wl
+    namespace upvar [namespace current] well_space well_space guard_space guard_space halo halo \
+        track_pitch track_pitch riser_pitch riser_pitch devices devices rows rows \
+        columns columns array_rows array_rows
+    set wire $weakloop::draw::wire
+    set via_cut $weakloop::draw::via_cut
+    set pad_length $weakloop::draw::pad_length
+    set guard_diff $weakloop::draw::ring_diff
 
     # RECORD CHECKS
     # The array is a two-row common centroid, and the outer diffusion strips must both be sources.
@@ -47,34 +44,22 @@ proc build {} {
         error "wl_quad: loop_fingers must be even so that both outer strips are sources, not $wl(loop_fingers)"
     }
 
-    drc off
-    units microns
     set contact [dict get $sg13g2::ruleset contact_size]
-    set strip_half [expr {$contact / 2.0 + [dict get $sg13g2::ruleset metal_surround]}]
     set fingers [expr {int($wl(loop_fingers))}]
 
     # UNIT PROBE
-    # One unit is drawn at the origin to read the generator's geometry, then erased.
-    load wl_quad
-    draw_unit
-    lassign [bbox_of * 1000] unit_x1 unit_y1 unit_x2 unit_y2
-    lassign [bbox_of nwell 1000] - - well_x well_y
-    lassign [bbox_of hvpdc 1000] strip_left - strip_right strip_top
-    lassign [bbox_of pc 1000] - - - gate_top
-    lassign [bbox_of hvnsc 1000] - - ring_x ring_y
-    set strip_step [expr {($strip_right - $strip_left - $contact) / $fingers}]
-    set strips {}
-    for {set j 0} {$j <= $fingers} {incr j} {
-        lappend strips [on_grid [expr {$strip_left + $contact / 2.0 + $j * $strip_step}]]
-    }
-    set strap_y [expr {$gate_top - $contact / 2.0}]
+    set unit [unit]
+    set probe [probe sg13_hv_pmos $unit]
+    lassign [dict get $probe well] - - well_x well_y
+    lassign [dict get $probe ring] - - ring_x ring_y
+    set strips [dict get $probe strips]
+    set strip_top [dict get $probe strip_top]
+    set strip_half [dict get $probe strip_half]
+    set strap_y [dict get $probe strap]
     set ring_inner_x [expr {$ring_x - $contact}]
     set ring_inner_y [expr {$ring_y - $contact}]
     set ring_mid_y [expr {$ring_y - $contact / 2.0}]
-
-    box values -1000um -1000um 1000um 1000um
-    erase *
-    select clear
+    set strip_step [dict get $probe step]
 
     # PLACEMENT
     set pitch_x [expr {ceil((2.0 * $well_x + $well_space) * 100.0 - 1e-6) / 100.0}]
@@ -99,27 +84,12 @@ proc build {} {
     for {set row 0} {$row < $array_rows} {incr row} {
         set y($row) [on_grid [expr {$origin_y + $row * $pitch_y}]]
     }
-
-    # UNIT PLACEMENT
-    # The generator draws only at the origin, so every unit is drawn there and moved out to a
-    # staging area clear of the origin, and the finished array is moved back at the end.
-    set stage 1000.0
     for {set row 0} {$row < $array_rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            draw_unit
-            box values [um $unit_x1] [um $unit_y1] [um $unit_x2] [um $unit_y2]
-            select clear
-            select area
-            move e [um [expr {$stage + $x($column)}]]
-            move n [um [expr {$stage + $y($row)}]]
-            select clear
+            place sg13_hv_pmos $unit $x($column) $y($row)
         }
     }
-    box values [um $stage] [um $stage] [um [expr {$stage + $width}]] [um [expr {$stage + $height}]]
-    select area
-    move w [um $stage]
-    move s [um $stage]
-    select clear
+    unstage
 
     # TRACK PLAN
     # Each active row carries all twelve nets on metal3. The lower row takes them in
@@ -225,13 +195,7 @@ proc build {} {
     set guard_y1 [expr {$y(0) - $well_y - $guard_mid}]
     set guard_x2 [expr {$x($last_column) + $well_x + $guard_mid}]
     set guard_y2 [expr {$y($top_row) + $well_y + $guard_mid}]
-    set half [expr {$guard_diff / 2.0}]
-    rect hvpsd [expr {$guard_x1 - $half}] [expr {$guard_y1 - $half}] [expr {$guard_x2 + $half}] [expr {$guard_y1 + $half}]
-    rect hvpsd [expr {$guard_x1 - $half}] [expr {$guard_y2 - $half}] [expr {$guard_x2 + $half}] [expr {$guard_y2 + $half}]
-    rect hvpsd [expr {$guard_x1 - $half}] [expr {$guard_y1 - $half}] [expr {$guard_x1 + $half}] [expr {$guard_y2 + $half}]
-    rect hvpsd [expr {$guard_x2 - $half}] [expr {$guard_y1 - $half}] [expr {$guard_x2 + $half}] [expr {$guard_y2 + $half}]
-    box values [um $guard_x1] [um $guard_y1] [um $guard_x2] [um $guard_y2]
-    sg13g2::hvsubconn_guard_draw
+    guard_ring $guard_x1 $guard_y1 $guard_x2 $guard_y2 hvpsd
 
     # RISERS
     # Sources, gates and drains climb in the three inner gaps, and run the full height.
@@ -273,24 +237,12 @@ proc build {} {
     set index 0
     foreach net {sa ga da sb gb db sc gc dc sd gd dd vdd vss} {
         set px [dict get $ports $net]
-        box values [um [expr {$px - $wire / 2.0}]] [um [expr {$height - $wire}]] \
-            [um [expr {$px + $wire / 2.0}]] [um $height]
-        label $net c m2
-        select clear
-        select area label
-        port make [incr index]
-        select clear
+        port_label [incr index] $net m2 [expr {$px - $wire / 2.0}] [expr {$height - $wire}] \
+            [expr {$px + $wire / 2.0}] $height
     }
 
-    box values 0um 0um [um $width] [um $height]
-    units internal
-    property FIXED_BBOX [box values]
-    units microns
+    fixed_bbox $width $height
     puts "wl_quad: [format %.2f $width] x [format %.2f $height] um, pitch $pitch_x x $pitch_y um"
-    save $output
 }
 
-if {[catch build message]} {
-    puts stderr $message
-}
-quit -noprompt
+weakloop::draw::generate wl_quad wl_quad::build
