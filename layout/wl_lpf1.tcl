@@ -16,7 +16,27 @@ namespace eval wl_lpf1 {
     variable rail_space   1.50   ;# cascode row to the rail diode
     variable quad_space   1.00   ;# n-well to the edge of the loop
     variable cap_space    2.00   ;# loop to capacitor, holds the plate routes
-    variable bar_step     0.80   ;# pitch of the join bars under the loop
+    variable tie_rise     0.45   ;# fd to vss tie above the loop
+}
+
+# Where the labels of a port of a saved subcell meet one of its edges: x for bottom and top,
+# y for west and east. Only labels within a wire of that edge count.
+proc wl_lpf1::edge_pins {ports width height name edge} {
+    set reach $weakloop::draw::wire
+    set found {}
+    foreach place [dict get $ports $name] {
+        lassign $place x y
+        switch $edge {
+            bottom {if {$y <= $reach} {lappend found $x}}
+            top {if {$y >= $height - $reach} {lappend found $x}}
+            west {if {$x <= $reach} {lappend found $y}}
+            east {if {$x >= $width - $reach} {lappend found $y}}
+        }
+    }
+    if {$found eq ""} {
+        error "wl_lpf1: the loop has no $name port on its $edge edge"
+    }
+    return $found
 }
 
 # DEVICES
@@ -91,7 +111,7 @@ proc wl_lpf1::build {} {
     global wl
     namespace upvar [namespace current] stub stub ring_space ring_space well_over well_over \
         column_space column_space row_space row_space bar_drop bar_drop rail_space rail_space \
-        quad_space quad_space cap_space cap_space bar_step bar_step
+        quad_space quad_space cap_space cap_space tie_rise tie_rise
     set wire $weakloop::draw::wire
     set via_cut $weakloop::draw::via_cut
     set ring_diff $weakloop::draw::ring_diff
@@ -123,9 +143,16 @@ proc wl_lpf1::build {} {
     # SUBCELL PORTS
     set quad [ports_of build/mag/wl_quad.mag]
     set cap [ports_of build/mag/wl_cap.mag]
-    foreach name {sa sb sc sd ga gb gc gd da db dc dd vdd vss} {
-        set q($name) [lindex [dict get $quad $name] 0]
+    lassign [size_of build/mag/wl_quad.mag] quad_width quad_height
+    foreach name {r z g3 vdd vss} {
+        set below($name) [lindex [edge_pins $quad $quad_width $quad_height $name bottom] 0]
     }
+    foreach name {z fd vss} {
+        set above($name) [lindex [edge_pins $quad $quad_width $quad_height $name top] 0]
+    }
+    set r_tops [edge_pins $quad $quad_width $quad_height r top]
+    set iin_y [lindex [edge_pins $quad $quad_width $quad_height iin west] 0]
+    set iout_y [lindex [edge_pins $quad $quad_width $quad_height iout east] 0]
 
     # ROWS
     # The two types share the rows, each set by the larger of its two devices.
@@ -150,7 +177,7 @@ proc wl_lpf1::build {} {
     set loop_y [on_grid [expr {$well_top + $quad_space}]]
 
     # COLUMNS
-    # Each output drain sits under its loop riser, z under sc and g3 under dc.
+    # Each output drain sits under the loop's riser for its net.
     set pitch 0.0
     foreach device [list $upper_p $lower_p $upper_n $lower_n] {
         lassign [dict get $device diff] x1 - x2 -
@@ -162,9 +189,9 @@ proc wl_lpf1::build {} {
         set ring_from($type) [expr {min($upper_left, $lower_left) - $ring_space - $half_ring}]
         set ring_to($type) [expr {max($upper_right, $lower_right) + $ring_space + $half_ring}]
     }
-    set p_output $q(sc)
+    set p_output $below(z)
     set p_diode [expr {$p_output - $pitch}]
-    set n_output $q(dc)
+    set n_output $below(g3)
     set n_diode [expr {$n_output + $pitch}]
     set p_ring_left [expr {$p_diode + $ring_from(p)}]
     set p_ring_right [expr {$p_output + $ring_to(p)}]
@@ -174,12 +201,13 @@ proc wl_lpf1::build {} {
     set well_right [expr {$p_ring_right + $half_ring + $well_over}]
 
     # The rail diode is centred over the cascode pair to give both cascodes the same
-    # surroundings. Its drain strip must reach under the loop's sa riser.
+    # surroundings. r leaves its drain strip at the point nearest the loop's r riser.
     set xr [expr {($p_diode + $p_output) / 2.0}]
     set rail_reach [dict get $rail_probe strip_top]
     set strip_half [dict get $rail_probe strip_half]
-    if {abs($q(sa) - $xr) > $rail_reach - $wire / 2.0} {
-        error "wl_lpf1: the rail diode's drain does not reach under sa"
+    set rail_tap [expr {max($xr - $rail_reach + $wire, min($xr + $rail_reach - $wire, $below(r)))}]
+    if {$n_ring_left - $half_ring - $well_right < $well_over} {
+        error "wl_lpf1: the loop's z and g3 risers are too close for the two mirror pairs"
     }
     if {$xr - $rail_half_length < $p_ring_left + $half_ring + $ring_space} {
         error "wl_lpf1: the rail diode is longer than the cascode pair"
@@ -225,30 +253,11 @@ proc wl_lpf1::build {} {
         via_ladder $x [expr {$ym + $rail_source}] 1 2
         vertical m2 $x [expr {$ym - $rail_source}] [expr {$ym + $rail_source}]
     }
-    via_ladder $q(sa) $ym 1 2
-    vertical m2 $q(sa) $ym $loop_y
-
-    # JOINS UNDER THE LOOP
-    set g3_bar [expr {$loop_y - $bar_step}]
-    set iin_bar [expr {$loop_y - 2.0 * $bar_step}]
-    foreach x [list $q(gc) $q(gd)] {
-        vertical m2 $x $g3_bar $loop_y
-    }
-    foreach x [list $q(gc) $q(gd) $q(dc)] {
-        via_ladder $x $g3_bar 2 3
-    }
-    horizontal m3 $g3_bar $q(gc) $q(dc)
-    foreach x [list $q(gb) $q(da)] {
-        vertical m2 $x $iin_bar $loop_y
-    }
-    foreach x [list $q(ga) $q(gb) $q(da)] {
-        via_ladder $x $iin_bar 2 3
-    }
-    horizontal m3 $iin_bar $q(ga) $q(da)
-    vertical m2 $q(ga) $edge $loop_y
-    vertical m2 $q(dd) $edge $loop_y
-    vertical m2 $q(db) $n_ring_top $loop_y
-    via_ladder $q(db) $n_ring_top 1 2
+    via_ladder $rail_tap $ym 1 2
+    set jog_y [expr {($well_top + $loop_y) / 2.0}]
+    vertical m2 $rail_tap $ym $jog_y
+    horizontal m2 $jog_y $rail_tap $below(r)
+    vertical m2 $below(r) $jog_y $loop_y
 
     # LOOP
     box values 0um [um $loop_y] 0um [um $loop_y]
@@ -261,38 +270,37 @@ proc wl_lpf1::build {} {
     box values 0um [um $cap_y] 0um [um $cap_y]
     getcell wl_cap 270
     lassign [box values] - - cap_x2 cap_y2
-    lassign [dict get $cap top] - cap_z
-    lassign [dict get $cap bot] cap_edge cap_r
+    lassign [lindex [dict get $cap top] 0] cap_edge cap_z
+    lassign [lindex [dict get $cap bot] 0] - cap_r
     set z_x [expr {$cap_x2 - $cap_z}]
     set r_x [expr {$cap_x2 - $cap_r}]
+    set above(r) [lindex $r_tops 0]
+    foreach x $r_tops {
+        if {abs($x - $r_x) < abs($above(r) - $r_x)} {
+            set above(r) $x
+        }
+    }
     set port_y [expr {$cap_y + $cap_edge}]
 
     # JOINS OVER THE LOOP
-    # z takes metal3 under the r bar, which stays on metal2.
-    set z_bar [expr {$loop_top + 0.60}]
-    set r_bar [expr {$loop_top + 1.50}]
-    foreach x [list $q(sb) $q(sc)] {
-        vertical m2 $x $loop_top $z_bar
+    # z and r climb straight from their risers to the capacitor's ports and step across on
+    # metal3 under the port.
+    foreach net {z r} port_x [list $z_x $r_x] {
+        vertical m2 $above($net) $loop_top $port_y
+        via_ladder $above($net) $port_y 2 3
+        horizontal m3 $port_y $above($net) $port_x
     }
-    horizontal m2 $z_bar $q(sb) $q(sc)
-    via_ladder $q(sc) $z_bar 2 3
-    horizontal m3 $z_bar $q(sc) $z_x
-    vertical m3 $z_x $z_bar $port_y
-    foreach x [list $q(sa) $q(sd)] {
-        vertical m2 $x $loop_top $r_bar
-    }
-    horizontal m2 $r_bar $q(sa) $r_x
-    vertical m2 $r_x $r_bar $port_y
-    via_ladder $r_x $port_y 2 3
+
+    # fd is tied to vss until the follower is cascoded.
+    set tie_y [expr {$loop_top + $tie_rise}]
+    vertical m2 $above(fd) $loop_top $tie_y
+    vertical m2 $above(vss) $loop_top $tie_y
+    horizontal m2 $tie_y $above(fd) $above(vss)
 
     # SUPPLIES
-    # vdd and vss drop on metal3 over the loop's outer dummy columns, which carry no metal3.
-    set tap_y [expr {$loop_top + 0.30}]
-    foreach {x ring_y} [list $q(vdd) $p_ring_top $q(vss) $n_ring_top] {
-        vertical m2 $x $loop_top $tap_y
-        via_ladder $x $tap_y 2 3
-        vertical m3 $x $ring_y $tap_y
-        via_ladder $x $ring_y 1 3
+    foreach {x ring_y} [list $below(vdd) $p_ring_top $below(vss) $n_ring_top] {
+        via_ladder $x $ring_y 1 2
+        vertical m2 $x $ring_y $loop_y
     }
 
     # PINS
@@ -304,21 +312,30 @@ proc wl_lpf1::build {} {
         via_ladder $x $ring_bottom 1 2
         vertical m2 $x $edge $ring_bottom
     }
-    set index 0
-    foreach {name x} [list iin $q(ga) ia [expr {$p_diode + $gate_x}] \
-            ib [expr {$n_diode + $gate_x}] iout $q(dd) vdd $vdd_pin vss $vss_pin] {
+    # iin meets the loop's track at the west edge; iout runs out to the east edge.
+    set width [expr {max($cap_x2, $loop_x2)}]
+    set iin_y [expr {$loop_y + $iin_y}]
+    set iout_y [expr {$loop_y + $iout_y}]
+    rect m3 $loop_x2 [expr {$iout_y - $wire / 2.0}] $width [expr {$iout_y + $wire / 2.0}]
+    port_label 1 iin m3 0 [expr {$iin_y - $wire / 2.0}] $wire [expr {$iin_y + $wire / 2.0}]
+    set index 1
+    foreach {name x} [list ia [expr {$p_diode + $gate_x}] ib [expr {$n_diode + $gate_x}]] {
+        port_label [incr index] $name m2 [expr {$x - $wire / 2.0}] 0 [expr {$x + $wire / 2.0}] $wire
+    }
+    port_label [incr index] iout m3 [expr {$width - $wire}] [expr {$iout_y - $wire / 2.0}] \
+        $width [expr {$iout_y + $wire / 2.0}]
+    foreach {name x} [list vdd $vdd_pin vss $vss_pin] {
         port_label [incr index] $name m2 [expr {$x - $wire / 2.0}] 0 [expr {$x + $wire / 2.0}] $wire
     }
 
     # PROBE LABELS
-    foreach {name x y} [list z $q(sc) $well_top r $q(sa) $well_top g3 $q(dc) $n_ring_top] {
-        set y [expr {$y + 0.5}]
+    foreach {name x y} [list z $below(z) $well_top r $below(r) $loop_y g3 $below(g3) $n_ring_top] {
+        set y [expr {$y - $wire / 2.0}]
         box values [um [expr {$x - $wire / 2.0}]] [um $y] [um [expr {$x + $wire / 2.0}]] [um [expr {$y + $wire}]]
         label $name c m2
     }
     select clear
 
-    set width [expr {max($cap_x2, $loop_x2)}]
     fixed_bbox $width $cap_y2
     puts "wl_lpf1: [format %.2f $width] x [format %.2f $cap_y2] um"
 }

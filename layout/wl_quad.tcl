@@ -8,15 +8,31 @@ namespace eval wl_quad {
     variable well_space   1.8    ;# NW.b1, wells on different nets
     variable guard_space  1.0    ;# n-well to p+ guard ring (NW.f1 is 0.62)
     variable halo         0.30   ;# covers the ThickGateOx grown around the guard ring
-    variable track_pitch  0.65
-    variable riser_pitch  0.90
+    variable track_pitch  1.00   ;# metal3 tracks between the two active rows
+    variable gate_clear   0.20   ;# poly end to the nearest track edge
+    variable gate_reach   1.80   ;# gate stub from the unit centre, over the outer half of a finger
+    variable drain_jog    0.60   ;# drain stub beside the middle strip
 
-    variable devices {a b c d}
-    variable rows {{a b c d} {d c b a}}
-    variable columns 6
-    variable array_rows 4
+    # LOOP
+    # Rows 1 and 2 of columns 1 to 4 hold the loop, half-turn symmetric about the array
+    # centre; the rest of the 6 x 4 array is dummies on vdd.
+    variable rows {{} {d c b a} {a b c d} {}}
+    variable source {a r b z c z d r}
+    variable gate {a iin b iin c g3 d g3}
+    variable drain {a iin b fd c g3 d iout}
+
+    # One metal2 riser in every column gap, so that each unit has a riser on both sides.
+    # Each runs the height of the active rows and on to the edge or edges it is named for.
+    # Risers of one net meet on a metal3 bar between the upper dummy row and the guard ring.
+    variable risers {{fd top} {r both} {z both} {r top} {g3 bottom}}
+
+    # Metal3 tracks from the upper row down; iin leaves at the west edge, iout at the east.
+    variable tracks {iin iout fd g3}
+    variable exits {iin west iout east}
 }
 
+# Gate contacts stay on both ends: with one row the kit draws its well ring inside the p+
+# implant's 0.40 reach past the bare gate end, and pSD.i1 fails.
 proc wl_quad::unit {} {
     global wl
     set finger_w [expr {double($wl(loop_unit_w)) / $wl(loop_fingers)}]
@@ -28,154 +44,202 @@ proc wl_quad::unit {} {
 proc wl_quad::build {} {
     global wl
     namespace upvar [namespace current] well_space well_space guard_space guard_space halo halo \
-        track_pitch track_pitch riser_pitch riser_pitch devices devices rows rows \
-        columns columns array_rows array_rows
+        track_pitch track_pitch gate_clear gate_clear gate_reach gate_reach drain_jog drain_jog rows rows \
+        source source gate gate drain drain risers risers tracks tracks exits exits
     set wire $weakloop::draw::wire
-    set via_cut $weakloop::draw::via_cut
-    set pad_length $weakloop::draw::pad_length
     set guard_diff $weakloop::draw::ring_diff
 
     # RECORD CHECKS
-    # The array is a two-row common centroid, and the outer diffusion strips must both be sources.
+    # Each unit is one drain strip between two source strips, gated from the side facing the tracks.
     if {$wl(loop_units) != 2} {
         error "wl_quad: the array holds two units per device, but loop_units is $wl(loop_units)"
     }
-    if {$wl(loop_fingers) % 2 != 0} {
-        error "wl_quad: loop_fingers must be even so that both outer strips are sources, not $wl(loop_fingers)"
+    if {$wl(loop_fingers) != 2} {
+        error "wl_quad: each unit is drawn with two fingers, not $wl(loop_fingers)"
     }
 
-    set contact [dict get $sg13g2::ruleset contact_size]
-    set fingers [expr {int($wl(loop_fingers))}]
-
     # UNIT PROBE
+    # Units below the tracks take their gate from the upper strap, units above from the lower.
+    set contact [dict get $sg13g2::ruleset contact_size]
     set unit [unit]
     set probe [probe sg13_hv_pmos $unit]
     lassign [dict get $probe well] - - well_x well_y
     lassign [dict get $probe ring] - - ring_x ring_y
+    lassign [dict get $probe poly] - - - poly_top
+    lassign [dict get $probe contacts] - strip_low - strip_high
     set strips [dict get $probe strips]
-    set strip_top [dict get $probe strip_top]
     set strip_half [dict get $probe strip_half]
-    set strap_y [dict get $probe strap]
+    set strap [dict get $probe strap]
+    set ring_mid_x [expr {$ring_x - $contact / 2.0}]
     set ring_inner_x [expr {$ring_x - $contact}]
     set ring_inner_y [expr {$ring_y - $contact}]
     set ring_mid_y [expr {$ring_y - $contact / 2.0}]
-    set strip_step [dict get $probe step]
 
     # PLACEMENT
+    # The pitch between the active rows is set by the tracks, which stay clear of every gate.
+    set count [llength $tracks]
+    set track_reach [expr {($count - 1) / 2.0 * $track_pitch + $weakloop::draw::pad_length / 2.0}]
     set pitch_x [expr {ceil((2.0 * $well_x + $well_space) * 100.0 - 1e-6) / 100.0}]
     set pitch_y [expr {ceil((2.0 * $well_y + $well_space) * 100.0 - 1e-6) / 100.0}]
-    set metal_space [dict get $sg13g2::ruleset mmetal_spacing]
-    if {$strip_step / 2.0 - $wire < $metal_space} {
-        error "wl_quad: a gate stub does not fit between two strips [format %.2f $strip_step] um apart"
-    }
-    set riser_room [expr {$pitch_x / 2.0 - [lindex $strips end] - $wire / 2.0 - $metal_space}]
-    if {1.5 * $riser_pitch + $wire / 2.0 > $riser_room} {
-        error "wl_quad: four risers do not fit in a [format %.2f $pitch_x] um column pitch"
+    set pitch_c [expr {ceil(2.0 * ($poly_top + $gate_clear + $track_reach) * 100.0 - 1e-6) / 100.0}]
+    if {$pitch_c < $pitch_y} {
+        set pitch_c $pitch_y
     }
     set guard_mid [expr {$guard_space + $guard_diff / 2.0}]
     set margin [expr {$halo + $guard_diff + $guard_space}]
-    set origin_x [expr {$margin + $well_x}]
-    set origin_y [expr {$margin + $well_y}]
+    set columns 6
     set width [expr {2.0 * $margin + 2.0 * $well_x + ($columns - 1) * $pitch_x}]
-    set height [expr {2.0 * $margin + 2.0 * $well_y + ($array_rows - 1) * $pitch_y}]
+    set height [expr {2.0 * $margin + 2.0 * $well_y + 2.0 * $pitch_y + $pitch_c}]
     for {set column 0} {$column < $columns} {incr column} {
-        set x($column) [on_grid [expr {$origin_x + $column * $pitch_x}]]
+        set x($column) [on_grid [expr {$margin + $well_x + $column * $pitch_x}]]
     }
-    for {set row 0} {$row < $array_rows} {incr row} {
-        set y($row) [on_grid [expr {$origin_y + $row * $pitch_y}]]
-    }
-    for {set row 0} {$row < $array_rows} {incr row} {
+    set y(0) [on_grid [expr {$margin + $well_y}]]
+    set y(1) [on_grid [expr {$y(0) + $pitch_y}]]
+    set y(2) [on_grid [expr {$y(1) + $pitch_c}]]
+    set y(3) [on_grid [expr {$y(2) + $pitch_y}]]
+    set centre_y [expr {($y(1) + $y(2)) / 2.0}]
+    for {set row 0} {$row < 4} {incr row} {
+        set side($row) [expr {$row < 2 ? 1 : -1}]
         for {set column 0} {$column < $columns} {incr column} {
             place sg13_hv_pmos $unit $x($column) $y($row)
         }
     }
     unstage
 
+    # WELLS
+    # The two units of a column share a source net and one well.
+    for {set column 0} {$column < $columns} {incr column} {
+        rect nwell [expr {$x($column) - $well_x}] [expr {$y(1) + $well_y}] \
+            [expr {$x($column) + $well_x}] [expr {$y(2) - $well_y}]
+    }
+
     # TRACK PLAN
-    # Each active row carries all twelve nets on metal3. The lower row takes them in
-    # reverse order, so the array is symmetric under a half turn about its centre.
-    set nets {}
-    foreach device $devices {
-        lappend nets s$device g$device d$device
-    }
-    set count [llength $nets]
-    set reach [expr {$strip_top - $via_cut / 2.0 - 0.05}]
-    set pitch [expr {min($track_pitch, 2.0 * $reach / ($count - 1))}]
-    if {$pitch < $wire + 0.25} {
-        error "wl_quad: $count tracks do not fit over a [format %.2f [expr {2.0 * $strip_top}]] um strip"
-    }
-    set upper_row 2
-    set lower_row 1
     for {set k 0} {$k < $count} {incr k} {
-        set offset [on_grid [expr {($k - ($count - 1) / 2.0) * $pitch}]]
-        set net [lindex $nets $k]
-        set track($upper_row,$net) [expr {$y($upper_row) + $offset}]
-        set track($lower_row,[lindex $nets end-$k]) [expr {$y($lower_row) + $offset}]
+        set net [lindex $tracks $k]
+        set track($net) [on_grid [expr {$centre_y + (($count - 1) / 2.0 - $k) * $track_pitch}]]
+        set reach($net) {}
     }
-    set track_x1 [expr {$x(1) - $ring_x}]
-    set track_x2 [expr {$x([llength $devices]) + $ring_x}]
-    foreach row [list $upper_row $lower_row] {
-        foreach net $nets {
-            centred m3 [expr {($track_x1 + $track_x2) / 2.0}] $track($row,$net) \
-                [expr {$track_x2 - $track_x1}] $wire
+    for {set gap 0} {$gap < $columns - 1} {incr gap} {
+        set riser_x($gap) [on_grid [expr {($x($gap) + $x([expr {$gap + 1}])) / 2.0}]]
+        lassign [lindex $risers $gap] net -
+        if {[info exists track($net)]} {
+            lappend reach($net) $riser_x($gap)
         }
     }
 
     # UNITS
+    # Every active unit has the same gate stub, drain stub and source stub; only the track
+    # or riser each lands on differs.
     set vias {}
-    for {set row 0} {$row < $array_rows} {incr row} {
+    for {set row 0} {$row < 4} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set cx $x($column)
             set cy $y($row)
+            set s $side($row)
+            set low [expr {$cy + $s * $strip_low}]
+            set high [expr {$cy + $s * $strip_high}]
 
-            # outer strips and well ring make the source
-            rect m1 [expr {$cx - $ring_inner_x}] [expr {$cy - $strip_top}] \
-                [expr {$cx + [lindex $strips 0] - $strip_half}] [expr {$cy + $strip_top}]
-            rect m1 [expr {$cx + [lindex $strips end] + $strip_half}] [expr {$cy - $strip_top}] \
-                [expr {$cx + $ring_inner_x}] [expr {$cy + $strip_top}]
+            # outer strips to the well ring
+            rect m1 [expr {$cx - $ring_inner_x}] $low [expr {$cx + [lindex $strips 0] - $strip_half}] $high
+            rect m1 [expr {$cx + [lindex $strips end] + $strip_half}] $low [expr {$cx + $ring_inner_x}] $high
 
-            set active [expr {$row == $upper_row || $row == $lower_row}]
-            if {$active && $column >= 1 && $column <= [llength $devices]} {
-                set device [lindex $rows [expr {$row == $upper_row ? 0 : 1}] [expr {$column - 1}]]
-                for {set j 0} {$j <= $fingers} {incr j} {
-                    set net [expr {$j % 2 == 0 ? "s$device" : "d$device"}]
-                    set sx [expr {$cx + [lindex $strips $j]}]
-                    centred m2 $sx $track($row,$net) $wire $pad_length
-                    lappend vias $sx $track($row,$net) 3
-                }
-
-                # gate stubs, top strap on the first finger and bottom strap on the last
-                set gate_y $track($row,g$device)
-                foreach j [list 0 [expr {$fingers - 1}]] side {1 -1} {
+            set device [lindex $rows $row [expr {$column - 1}]]
+            if {$device eq ""} {
+                # dummy, drain and gate on the ring
+                rect m1 [expr {$cx - $strip_half}] [expr {$cy - $ring_inner_y}] \
+                    [expr {$cx + $strip_half}] [expr {$cy + $ring_inner_y}]
+                foreach j {0 1} {
                     set gx [expr {$cx + ([lindex $strips $j] + [lindex $strips $j+1]) / 2.0}]
-                    set sy [expr {$cy + $side * $strap_y}]
-                    centred m1 $gx $sy $wire [expr {$via_cut + 0.01}]
-                    rect m2 [expr {$gx - $wire / 2.0}] [expr {min($sy, $gate_y) - 0.15}] \
-                        [expr {$gx + $wire / 2.0}] [expr {max($sy, $gate_y) + 0.15}]
-                    lappend vias $gx $sy 1 $gx $gate_y 2
+                    rect m1 [expr {$gx - $wire / 2.0}] [expr {$cy + $s * $strap}] \
+                        [expr {$gx + $wire / 2.0}] [expr {$cy + $s * $ring_inner_y}]
                 }
-            } else {
-                # dummy, every terminal on the well ring
-                for {set j 1} {$j <= $fingers} {incr j 2} {
-                    set sx [expr {$cx + [lindex $strips $j]}]
-                    foreach side {1 -1} {
-                        rect m1 [expr {$sx - $strip_half}] [expr {$cy + $side * $strip_top}] \
-                            [expr {$sx + $strip_half}] [expr {$cy + $side * $strap_y}]
-                    }
-                }
-                for {set j 0} {$j < $fingers} {incr j} {
-                    set gx [expr {$cx + ([lindex $strips $j] + [lindex $strips $j+1]) / 2.0}]
-                    foreach side {1 -1} {
-                        rect m1 [expr {$gx - $wire / 2.0}] [expr {$cy + $side * $strap_y}] \
-                            [expr {$gx + $wire / 2.0}] [expr {$cy + $side * $ring_inner_y}]
-                    }
+                continue
+            }
+
+            # gate stub from the strap, drain stub from the strip end beside it
+            set gate_x [expr {$cx + $s * $gate_reach}]
+            set gate_y [expr {$cy + $s * $strap}]
+            set net [dict get $gate $device]
+            lappend vias $gate_x $gate_y 1 2 $gate_x $track($net) 2 3
+            vertical m2 $gate_x $gate_y $track($net)
+            lappend reach($net) $gate_x
+
+            set end_y [expr {$cy + $s * ($strip_high - ($weakloop::draw::via_cut + 0.01) / 2.0)}]
+            set drain_x [expr {$cx - $s * $drain_jog}]
+            set net [dict get $drain $device]
+            lappend vias $cx $end_y 1 2 $drain_x $track($net) 2 3
+            horizontal m2 $end_y $cx $drain_x
+            vertical m2 $drain_x $end_y $track($net)
+            lappend reach($net) $drain_x
+
+            # source stub to the riser of its own net beside the unit
+            set net [dict get $source $device]
+            foreach gap [list [expr {$column - 1}] $column] direction {-1 1} {
+                if {[lindex $risers $gap 0] eq $net} {
+                    horizontal m1 $cy [expr {$cx + $direction * $ring_mid_x}] $riser_x($gap)
+                    lappend vias $riser_x($gap) $cy 1 2
                 }
             }
         }
     }
 
+    # TRACKS
+    foreach net $tracks {
+        set x1 [expr {[tcl::mathfunc::min {*}$reach($net)] - $wire / 2.0}]
+        set x2 [expr {[tcl::mathfunc::max {*}$reach($net)] + $wire / 2.0}]
+        if {[dict exists $exits $net]} {
+            if {[dict get $exits $net] eq "west"} {
+                set x1 0.0
+            } else {
+                set x2 $width
+            }
+        }
+        rect m3 $x1 [expr {$track($net) - $wire / 2.0}] $x2 [expr {$track($net) + $wire / 2.0}]
+    }
+
+    # RISERS
+    set active_low [expr {$y(1) - $well_y}]
+    set active_high [expr {$y(2) + $well_y}]
+    set ports {}
+    for {set gap 0} {$gap < $columns - 1} {incr gap} {
+        lassign [lindex $risers $gap] net edge
+        set rx $riser_x($gap)
+        set y1 [expr {$edge eq "top" ? $active_low : 0.0}]
+        set y2 [expr {$edge eq "bottom" ? $active_high : $height}]
+        rect m2 [expr {$rx - $wire / 2.0}] $y1 [expr {$rx + $wire / 2.0}] $y2
+        if {[info exists track($net)]} {
+            lappend vias $rx $track($net) 2 3
+        }
+        if {$edge ne "bottom"} {
+            dict lappend ports $net [list $rx [expr {$height - $wire / 2.0}] m2]
+        }
+        if {$edge ne "top"} {
+            dict lappend ports $net [list $rx [expr {$wire / 2.0}] m2]
+        }
+    }
+    foreach {net edge} $exits {
+        dict lappend ports $net [list [expr {$edge eq "west" ? $wire / 2.0 : $width - $wire / 2.0}] $track($net) m3]
+    }
+
+    # RISER BARS
+    set bar_y [expr {$y(3) + $well_y + $guard_space / 2.0}]
+    foreach net [lsort -unique [lmap riser $risers {lindex $riser 0}]] {
+        set xs {}
+        for {set gap 0} {$gap < $columns - 1} {incr gap} {
+            if {[lindex $risers $gap 0] eq $net} {
+                lappend xs $riser_x($gap)
+            }
+        }
+        if {[llength $xs] > 1} {
+            horizontal m3 $bar_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            foreach rx $xs {
+                lappend vias $rx $bar_y 2 3
+            }
+        }
+    }
+
     # DUMMY RING
-    set top_row [expr {$array_rows - 1}]
+    set top_row 3
     set last_column [expr {$columns - 1}]
     foreach row [list 0 $top_row] {
         for {set column 0} {$column < $last_column} {incr column} {
@@ -197,52 +261,44 @@ proc wl_quad::build {} {
     set guard_y2 [expr {$y($top_row) + $well_y + $guard_mid}]
     guard_ring $guard_x1 $guard_y1 $guard_x2 $guard_y2 hvpsd
 
-    # RISERS
-    # Sources, gates and drains climb in the three inner gaps, and run the full height.
-    set ports {}
-    foreach gap {1 2 3} kind {s g d} {
-        set centre [expr {($x($gap) + $x([expr {$gap + 1}])) / 2.0}]
-        foreach device $devices index {0 1 2 3} {
-            set net $kind$device
-            set rx [on_grid [expr {$centre + ($index - 1.5) * $riser_pitch}]]
-            rect m2 [expr {$rx - $wire / 2.0}] 0 [expr {$rx + $wire / 2.0}] $height
-            foreach row [list $upper_row $lower_row] {
-                lappend vias $rx $track($row,$net) 2
-            }
-            dict set ports $net $rx
-        }
-    }
-
     # SUPPLY TAPS
-    set vdd_x $x(0)
-    set vdd_y [expr {$y($top_row) + $ring_mid_y}]
-    centred m1 $vdd_x $vdd_y $wire [expr {$via_cut + 0.01}]
-    rect m2 [expr {$vdd_x - $wire / 2.0}] [expr {$vdd_y - 0.15}] [expr {$vdd_x + $wire / 2.0}] $height
-    lappend vias $vdd_x $vdd_y 1
-    dict set ports vdd $vdd_x
+    # vdd leaves from the dummy ring under column 2 and vss from the guard ring under column 5,
+    # clear of the risers that reach the lower edge.
+    set vdd_x $x(2)
+    set vdd_y [expr {$y(0) - $ring_mid_y}]
+    lappend vias $vdd_x $vdd_y 1 2
+    vertical m2 $vdd_x 0 $vdd_y
+    dict lappend ports vdd [list $vdd_x [expr {$wire / 2.0}] m2]
 
     set vss_x $x($last_column)
-    centred m1 $vss_x $guard_y2 $wire [expr {$via_cut + 0.01}]
-    rect m2 [expr {$vss_x - $wire / 2.0}] [expr {$guard_y2 - 0.15}] [expr {$vss_x + $wire / 2.0}] $height
-    lappend vias $vss_x $guard_y2 1
-    dict set ports vss $vss_x
+    lappend vias $vss_x $guard_y1 1 2
+    vertical m2 $vss_x 0 $guard_y1
+    dict lappend ports vss [list $vss_x [expr {$wire / 2.0}] m2]
+
+    # a second vss tap on the upper side, beside fd
+    lappend vias $x(0) $guard_y2 1 2
+    vertical m2 $x(0) $guard_y2 $height
+    dict lappend ports vss [list $x(0) [expr {$height - $wire / 2.0}] m2]
 
     # VIAS
-    foreach {vx vy levels} $vias {
-        if {$levels & 1} {centred via1 $vx $vy $via_cut $via_cut}
-        if {$levels & 2} {centred via2 $vx $vy $via_cut $via_cut}
+    foreach {vx vy from to} $vias {
+        via_ladder $vx $vy $from $to
     }
 
     # PORTS
     set index 0
-    foreach net {sa ga da sb gb db sc gc dc sd gd dd vdd vss} {
-        set px [dict get $ports $net]
-        port_label [incr index] $net m2 [expr {$px - $wire / 2.0}] [expr {$height - $wire}] \
-            [expr {$px + $wire / 2.0}] $height
+    foreach net {r iin z g3 fd iout vdd vss} {
+        incr index
+        foreach place [dict get $ports $net] {
+            lassign $place px py layer
+            port_label $index $net $layer [expr {$px - $wire / 2.0}] [expr {$py - $wire / 2.0}] \
+                [expr {$px + $wire / 2.0}] [expr {$py + $wire / 2.0}]
+        }
     }
 
     fixed_bbox $width $height
-    puts "wl_quad: [format %.2f $width] x [format %.2f $height] um, pitch $pitch_x x $pitch_y um"
+    puts "wl_quad: [format %.2f $width] x [format %.2f $height] um,\
+        pitch $pitch_x x $pitch_y um, $pitch_c um across the tracks"
 }
 
 weakloop::draw::generate wl_quad wl_quad::build

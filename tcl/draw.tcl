@@ -1,7 +1,7 @@
 # Drawing helpers for the Magic layout generators, in um on the 5 nm grid
 namespace eval weakloop::draw {
     namespace export on_grid um rect centred bbox_of vertical horizontal via_ladder \
-        probe place unstage guard_ring port_label fixed_bbox ports_of
+        probe place unstage guard_ring port_label fixed_bbox ports_of size_of
 
     variable wire 0.30          ;# routing width on every metal
     variable via_cut 0.20       ;# Magic via area, one 0.19 cut
@@ -106,7 +106,7 @@ proc weakloop::draw::via_ladder {x y from to} {
 
 # DEVICES
 # One device drawn at the origin gives its extents, strip centres, strip top and the
-# centre line of its upper gate strap, and is erased again.
+# centre line of its upper gate strap (its only one when topc is 0), and is erased again.
 proc weakloop::draw::probe {kind parameters} {
     set contact [dict get $sg13g2::ruleset contact_size]
     set type [expr {[string match *pmos $kind] ? "p" : "n"}]
@@ -122,7 +122,7 @@ proc weakloop::draw::probe {kind parameters} {
     if {[dict get $parameters guard]} {
         dict set found ring [bbox_of hv${ring_type}sc 100]
     }
-    lassign [bbox_of hv${type}dc 100] left - right top
+    lassign [bbox_of hv${type}dc 100] left bottom right top
     lassign [bbox_of pc 100] - - - gate_top
     set fingers [dict get $parameters nf]
     set step [expr {($right - $left - $contact) / $fingers}]
@@ -132,6 +132,7 @@ proc weakloop::draw::probe {kind parameters} {
     }
     dict set found strips $strips
     dict set found step $step
+    dict set found contacts [list $left $bottom $right $top]
     dict set found strip_top $top
     dict set found strap [expr {$gate_top - $contact / 2.0}]
     dict set found strip_half [expr {$contact / 2.0 + [dict get $sg13g2::ruleset metal_surround]}]
@@ -215,8 +216,8 @@ proc weakloop::draw::fixed_bbox {width height} {
     units microns
 }
 
-# Centres of the labelled ports of a saved cell, in um from its origin
-proc weakloop::draw::ports_of {path} {
+# Text of a saved cell and the um of one of its units
+proc weakloop::draw::mag_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -224,11 +225,26 @@ proc weakloop::draw::ports_of {path} {
     if {[regexp -line {^magscale (\d+) (\d+)} $text - numerator denominator]} {
         set scale [expr {0.01 * $numerator / $denominator}]
     }
+    return [list $text $scale]
+}
+
+# Centres of the port labels of a saved cell by name, in um from its origin, one pair a label
+proc weakloop::draw::ports_of {path} {
+    lassign [mag_text $path] text scale
     set ports [dict create]
     foreach {- x1 y1 x2 y2 name} [regexp -all -line -inline \
             {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $text] {
-        dict set ports $name [list [expr {($x1 + $x2) * $scale / 2.0}] \
+        dict lappend ports $name [list [expr {($x1 + $x2) * $scale / 2.0}] \
             [expr {($y1 + $y2) * $scale / 2.0}]]
     }
     return $ports
+}
+
+# Width and height of a saved cell from its fixed bounding box, in um
+proc weakloop::draw::size_of {path} {
+    lassign [mag_text $path] text scale
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text - x1 y1 x2 y2]} {
+        error "$path has no fixed bounding box"
+    }
+    return [list [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
 }

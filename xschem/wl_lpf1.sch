@@ -13,16 +13,10 @@ C {iopin.sym} -300 -150 0 0 {name=p6 lab=vss}
 C {wl_quad.sym} 200 0 0 0 {name=xloop}
 C {devices/lab_pin.sym} 110 -50 0 0 {name=l1 lab=r}
 C {devices/lab_pin.sym} 110 -30 0 0 {name=l2 lab=iin}
-C {devices/lab_pin.sym} 110 -10 0 0 {name=l3 lab=iin}
-C {devices/lab_pin.sym} 110 10 0 0 {name=l4 lab=z}
-C {devices/lab_pin.sym} 110 30 0 0 {name=l5 lab=iin}
-C {devices/lab_pin.sym} 110 50 0 0 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 290 -50 0 0 {name=l7 lab=z}
-C {devices/lab_pin.sym} 290 -30 0 0 {name=l8 lab=g3}
-C {devices/lab_pin.sym} 290 -10 0 0 {name=l9 lab=g3}
-C {devices/lab_pin.sym} 290 10 0 0 {name=l10 lab=r}
-C {devices/lab_pin.sym} 290 30 0 0 {name=l11 lab=g3}
-C {devices/lab_pin.sym} 290 50 0 0 {name=l12 lab=iout}
+C {devices/lab_pin.sym} 110 -10 0 0 {name=l3 lab=z}
+C {devices/lab_pin.sym} 110 10 0 0 {name=l4 lab=g3}
+C {devices/lab_pin.sym} 290 -50 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 290 -30 0 0 {name=l8 lab=iout}
 C {devices/lab_pin.sym} 170 -90 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 170 90 0 0 {name=l14 lab=vss}
 C {wl_cap.sym} 200 250 0 0 {name=xcap}

@@ -4,20 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -240 -200 0 0 {name=p1 lab=sa}
-C {devices/iopin.sym} -240 -180 0 0 {name=p2 lab=ga}
-C {devices/iopin.sym} -240 -160 0 0 {name=p3 lab=da}
-C {devices/iopin.sym} -240 -140 0 0 {name=p4 lab=sb}
-C {devices/iopin.sym} -240 -120 0 0 {name=p5 lab=gb}
-C {devices/iopin.sym} -240 -100 0 0 {name=p6 lab=db}
-C {devices/iopin.sym} -240 -80 0 0 {name=p7 lab=sc}
-C {devices/iopin.sym} -240 -60 0 0 {name=p8 lab=gc}
-C {devices/iopin.sym} -240 -40 0 0 {name=p9 lab=dc}
-C {devices/iopin.sym} -240 -20 0 0 {name=p10 lab=sd}
-C {devices/iopin.sym} -240 0 0 0 {name=p11 lab=gd}
-C {devices/iopin.sym} -240 20 0 0 {name=p12 lab=dd}
-C {devices/iopin.sym} -240 40 0 0 {name=p13 lab=vdd}
-C {devices/iopin.sym} -240 60 0 0 {name=p14 lab=vss}
+C {devices/iopin.sym} -240 -200 0 0 {name=p1 lab=r}
+C {devices/iopin.sym} -240 -180 0 0 {name=p2 lab=iin}
+C {devices/iopin.sym} -240 -160 0 0 {name=p3 lab=z}
+C {devices/iopin.sym} -240 -140 0 0 {name=p4 lab=g3}
+C {devices/iopin.sym} -240 -120 0 0 {name=p5 lab=fd}
+C {devices/iopin.sym} -240 -100 0 0 {name=p6 lab=iout}
+C {devices/iopin.sym} -240 -80 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -240 -60 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MA
 l="tcleval($::wl(loop_l)u)"
 w="tcleval($::wl(loop_unit_w)u)"
@@ -26,10 +20,10 @@ m="tcleval($::wl(loop_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 3 0 {name=las lab=sa}
-C {devices/lab_pin.sym} 20 0 2 0 {name=lab lab=sa}
-C {devices/lab_pin.sym} -20 0 0 0 {name=lag lab=ga}
-C {devices/lab_pin.sym} 20 30 1 0 {name=lad lab=da}
+C {devices/lab_pin.sym} 20 -30 3 0 {name=las lab=r}
+C {devices/lab_pin.sym} 20 0 2 0 {name=lab lab=r}
+C {devices/lab_pin.sym} -20 0 0 0 {name=lag lab=iin}
+C {devices/lab_pin.sym} 20 30 1 0 {name=lad lab=iin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 0 0 0 {name=MB
 l="tcleval($::wl(loop_l)u)"
 w="tcleval($::wl(loop_unit_w)u)"
@@ -38,10 +32,10 @@ m="tcleval($::wl(loop_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -30 3 0 {name=lbs lab=sb}
-C {devices/lab_pin.sym} 180 0 2 0 {name=lbb lab=sb}
-C {devices/lab_pin.sym} 140 0 0 0 {name=lbg lab=gb}
-C {devices/lab_pin.sym} 180 30 1 0 {name=lbd lab=db}
+C {devices/lab_pin.sym} 180 -30 3 0 {name=lbs lab=z}
+C {devices/lab_pin.sym} 180 0 2 0 {name=lbb lab=z}
+C {devices/lab_pin.sym} 140 0 0 0 {name=lbg lab=iin}
+C {devices/lab_pin.sym} 180 30 1 0 {name=lbd lab=fd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 0 0 0 {name=MC
 l="tcleval($::wl(loop_l)u)"
 w="tcleval($::wl(loop_unit_w)u)"
@@ -50,10 +44,10 @@ m="tcleval($::wl(loop_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 -30 3 0 {name=lcs lab=sc}
-C {devices/lab_pin.sym} 340 0 2 0 {name=lcb lab=sc}
-C {devices/lab_pin.sym} 300 0 0 0 {name=lcg lab=gc}
-C {devices/lab_pin.sym} 340 30 1 0 {name=lcd lab=dc}
+C {devices/lab_pin.sym} 340 -30 3 0 {name=lcs lab=z}
+C {devices/lab_pin.sym} 340 0 2 0 {name=lcb lab=z}
+C {devices/lab_pin.sym} 300 0 0 0 {name=lcg lab=g3}
+C {devices/lab_pin.sym} 340 30 1 0 {name=lcd lab=g3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=MD
 l="tcleval($::wl(loop_l)u)"
 w="tcleval($::wl(loop_unit_w)u)"
@@ -62,7 +56,7 @@ m="tcleval($::wl(loop_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 -30 3 0 {name=lds lab=sd}
-C {devices/lab_pin.sym} 500 0 2 0 {name=ldb lab=sd}
-C {devices/lab_pin.sym} 460 0 0 0 {name=ldg lab=gd}
-C {devices/lab_pin.sym} 500 30 1 0 {name=ldd lab=dd}
+C {devices/lab_pin.sym} 500 -30 3 0 {name=lds lab=r}
+C {devices/lab_pin.sym} 500 0 2 0 {name=ldb lab=r}
+C {devices/lab_pin.sym} 460 0 0 0 {name=ldg lab=g3}
+C {devices/lab_pin.sym} 500 30 1 0 {name=ldd lab=iout}

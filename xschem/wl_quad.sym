@@ -11,42 +11,24 @@ L 4 -70 -70 70 -70 {}
 L 4 70 -70 70 70 {}
 L 4 70 70 -70 70 {}
 L 4 -70 70 -70 -70 {}
-B 5 -92.5 -52.5 -87.5 -47.5 {name=sa dir=inout}
+B 5 -92.5 -52.5 -87.5 -47.5 {name=r dir=inout}
 L 7 -90 -50 -70 -50 {}
-T {sa} -65 -56 0 0 0.2 0.2 {}
-B 5 -92.5 -32.5 -87.5 -27.5 {name=ga dir=inout}
+T {r} -65 -56 0 0 0.2 0.2 {}
+B 5 -92.5 -32.5 -87.5 -27.5 {name=iin dir=inout}
 L 7 -90 -30 -70 -30 {}
-T {ga} -65 -36 0 0 0.2 0.2 {}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=da dir=inout}
+T {iin} -65 -36 0 0 0.2 0.2 {}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=z dir=inout}
 L 7 -90 -10 -70 -10 {}
-T {da} -65 -16 0 0 0.2 0.2 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=sb dir=inout}
+T {z} -65 -16 0 0 0.2 0.2 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=g3 dir=inout}
 L 7 -90 10 -70 10 {}
-T {sb} -65 4 0 0 0.2 0.2 {}
-B 5 -92.5 27.5 -87.5 32.5 {name=gb dir=inout}
-L 7 -90 30 -70 30 {}
-T {gb} -65 24 0 0 0.2 0.2 {}
-B 5 -92.5 47.5 -87.5 52.5 {name=db dir=inout}
-L 7 -90 50 -70 50 {}
-T {db} -65 44 0 0 0.2 0.2 {}
-B 5 87.5 -52.5 92.5 -47.5 {name=sc dir=inout}
+T {g3} -65 4 0 0 0.2 0.2 {}
+B 5 87.5 -52.5 92.5 -47.5 {name=fd dir=inout}
 L 7 90 -50 70 -50 {}
-T {sc} 65 -56 0 1 0.2 0.2 {}
-B 5 87.5 -32.5 92.5 -27.5 {name=gc dir=inout}
+T {fd} 65 -56 0 1 0.2 0.2 {}
+B 5 87.5 -32.5 92.5 -27.5 {name=iout dir=inout}
 L 7 90 -30 70 -30 {}
-T {gc} 65 -36 0 1 0.2 0.2 {}
-B 5 87.5 -12.5 92.5 -7.5 {name=dc dir=inout}
-L 7 90 -10 70 -10 {}
-T {dc} 65 -16 0 1 0.2 0.2 {}
-B 5 87.5 7.5 92.5 12.5 {name=sd dir=inout}
-L 7 90 10 70 10 {}
-T {sd} 65 4 0 1 0.2 0.2 {}
-B 5 87.5 27.5 92.5 32.5 {name=gd dir=inout}
-L 7 90 30 70 30 {}
-T {gd} 65 24 0 1 0.2 0.2 {}
-B 5 87.5 47.5 92.5 52.5 {name=dd dir=inout}
-L 7 90 50 70 50 {}
-T {dd} 65 44 0 1 0.2 0.2 {}
+T {iout} 65 -36 0 1 0.2 0.2 {}
 B 5 -32.5 -92.5 -27.5 -87.5 {name=vdd dir=inout}
 L 7 -30 -90 -30 -70 {}
 T {vdd} -38 -66 0 0 0.2 0.2 {}
