@@ -312,11 +312,12 @@ proc wl_lpf1::build {} {
         via_ladder $x $ring_bottom 1 2
         vertical m2 $x $edge $ring_bottom
     }
-    # iin meets the loop's track at the west edge; iout runs out to the east edge.
+
+    # iin meets the loop's track at the west edge; iout runs on to the east edge.
     set width [expr {max($cap_x2, $loop_x2)}]
     set iin_y [expr {$loop_y + $iin_y}]
     set iout_y [expr {$loop_y + $iout_y}]
-    rect m3 $loop_x2 [expr {$iout_y - $wire / 2.0}] $width [expr {$iout_y + $wire / 2.0}]
+    rect m3 [expr {$loop_x2 - $wire}] [expr {$iout_y - $wire / 2.0}] $width [expr {$iout_y + $wire / 2.0}]
     port_label 1 iin m3 0 [expr {$iin_y - $wire / 2.0}] $wire [expr {$iin_y + $wire / 2.0}]
     set index 1
     foreach {name x} [list ia [expr {$p_diode + $gate_x}] ib [expr {$n_diode + $gate_x}]] {

@@ -21,9 +21,9 @@ namespace eval wl_quad {
     variable gate {a iin b iin c g3 d g3}
     variable drain {a iin b fd c g3 d iout}
 
-    # One metal2 riser in every column gap, so that each unit has a riser on both sides.
-    # Each runs the height of the active rows and on to the edge or edges it is named for.
-    # Risers of one net meet on a metal3 bar between the upper dummy row and the guard ring.
+    # One metal2 riser in every column gap gives each unit a riser on both sides. Each spans
+    # the active rows and runs on to the edge it names; risers of one net join on a metal3 bar
+    # above the upper dummy row.
     variable risers {{fd top} {r both} {z both} {r top} {g3 bottom}}
 
     # Metal3 tracks from the upper row down; iin leaves at the west edge, iout at the east.
@@ -50,7 +50,6 @@ proc wl_quad::build {} {
     set guard_diff $weakloop::draw::ring_diff
 
     # RECORD CHECKS
-    # Each unit is one drain strip between two source strips, gated from the side facing the tracks.
     if {$wl(loop_units) != 2} {
         error "wl_quad: the array holds two units per device, but loop_units is $wl(loop_units)"
     }
@@ -59,7 +58,6 @@ proc wl_quad::build {} {
     }
 
     # UNIT PROBE
-    # Units below the tracks take their gate from the upper strap, units above from the lower.
     set contact [dict get $sg13g2::ruleset contact_size]
     set unit [unit]
     set probe [probe sg13_hv_pmos $unit]
@@ -82,9 +80,6 @@ proc wl_quad::build {} {
     set pitch_x [expr {ceil((2.0 * $well_x + $well_space) * 100.0 - 1e-6) / 100.0}]
     set pitch_y [expr {ceil((2.0 * $well_y + $well_space) * 100.0 - 1e-6) / 100.0}]
     set pitch_c [expr {ceil(2.0 * ($poly_top + $gate_clear + $track_reach) * 100.0 - 1e-6) / 100.0}]
-    if {$pitch_c < $pitch_y} {
-        set pitch_c $pitch_y
-    }
     set guard_mid [expr {$guard_space + $guard_diff / 2.0}]
     set margin [expr {$halo + $guard_diff + $guard_space}]
     set columns 6
@@ -99,7 +94,7 @@ proc wl_quad::build {} {
     set y(3) [on_grid [expr {$y(2) + $pitch_y}]]
     set centre_y [expr {($y(1) + $y(2)) / 2.0}]
     for {set row 0} {$row < 4} {incr row} {
-        set side($row) [expr {$row < 2 ? 1 : -1}]
+        set side($row) [expr {$row < 2 ? 1 : -1}]   ;# which strap faces the tracks
         for {set column 0} {$column < $columns} {incr column} {
             place sg13_hv_pmos $unit $x($column) $y($row)
         }
@@ -156,7 +151,7 @@ proc wl_quad::build {} {
                 continue
             }
 
-            # gate stub from the strap, drain stub from the strip end beside it
+            # gate and drain stubs
             set gate_x [expr {$cx + $s * $gate_reach}]
             set gate_y [expr {$cy + $s * $strap}]
             set net [dict get $gate $device]
@@ -172,7 +167,7 @@ proc wl_quad::build {} {
             vertical m2 $drain_x $end_y $track($net)
             lappend reach($net) $drain_x
 
-            # source stub to the riser of its own net beside the unit
+            # source stub to its riser
             set net [dict get $source $device]
             foreach gap [list [expr {$column - 1}] $column] direction {-1 1} {
                 if {[lindex $risers $gap 0] eq $net} {
@@ -225,12 +220,18 @@ proc wl_quad::build {} {
     set bar_y [expr {$y(3) + $well_y + $guard_space / 2.0}]
     foreach net [lsort -unique [lmap riser $risers {lindex $riser 0}]] {
         set xs {}
+        set edges {}
         for {set gap 0} {$gap < $columns - 1} {incr gap} {
-            if {[lindex $risers $gap 0] eq $net} {
+            lassign [lindex $risers $gap] name edge
+            if {$name eq $net} {
                 lappend xs $riser_x($gap)
+                lappend edges $edge
             }
         }
         if {[llength $xs] > 1} {
+            if {"bottom" in $edges} {
+                error "wl_quad: every riser of $net must reach the upper edge to meet the bar"
+            }
             horizontal m3 $bar_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
             foreach rx $xs {
                 lappend vias $rx $bar_y 2 3
@@ -262,22 +263,21 @@ proc wl_quad::build {} {
     guard_ring $guard_x1 $guard_y1 $guard_x2 $guard_y2 hvpsd
 
     # SUPPLY TAPS
-    # vdd leaves from the dummy ring under column 2 and vss from the guard ring under column 5,
-    # clear of the risers that reach the lower edge.
+    # vdd and vss leave the lower edge under columns 2 and 5, clear of the risers.
     set vdd_x $x(2)
     set vdd_y [expr {$y(0) - $ring_mid_y}]
     lappend vias $vdd_x $vdd_y 1 2
-    vertical m2 $vdd_x 0 $vdd_y
+    rect m2 [expr {$vdd_x - $wire / 2.0}] 0 [expr {$vdd_x + $wire / 2.0}] $vdd_y
     dict lappend ports vdd [list $vdd_x [expr {$wire / 2.0}] m2]
 
     set vss_x $x($last_column)
     lappend vias $vss_x $guard_y1 1 2
-    vertical m2 $vss_x 0 $guard_y1
+    rect m2 [expr {$vss_x - $wire / 2.0}] 0 [expr {$vss_x + $wire / 2.0}] $guard_y1
     dict lappend ports vss [list $vss_x [expr {$wire / 2.0}] m2]
 
-    # a second vss tap on the upper side, beside fd
+    # second vss tap, beside fd
     lappend vias $x(0) $guard_y2 1 2
-    vertical m2 $x(0) $guard_y2 $height
+    rect m2 [expr {$x(0) - $wire / 2.0}] $guard_y2 [expr {$x(0) + $wire / 2.0}] $height
     dict lappend ports vss [list $x(0) [expr {$height - $wire / 2.0}] m2]
 
     # VIAS

@@ -2,6 +2,9 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+
+package require weakloop
 
 # SCRATCH
 # The folder exists before tcltest looks at its parent, so nothing in it counts as left behind.
@@ -11,6 +14,39 @@ file mkdir $scratch
 configure -tmpdir [file dirname $scratch]
 cd $root
 
+# SAVED CELLS
+# A cell saved at half-grid scale, with one port in two labels and one in a single label
+set saved [makeFile {magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< metal2 >>
+rect 0 0 60 2000
+<< labels >>
+rlabel metal2 0 0 60 60 0 r
+port 1 nsew
+rlabel metal2 0 1940 60 2000 0 r
+port 1 nsew
+rlabel metal3 3000 1000 3060 1060 0 iout
+port 2 nsew
+<< properties >>
+string FIXED_BBOX 0 0 4000 2000
+<< end >>} saved.mag $scratch]
+
+test draw-ports-of {each label of a port gives its centre in um} -body {
+    set ports [weakloop::draw::ports_of $saved]
+    list [dict get $ports r] [dict get $ports iout]
+} -result {{{0.15 0.15} {0.15 9.85}} {{15.15 5.15}}}
+
+test draw-size-of {the fixed bounding box gives width and height in um} -body {
+    weakloop::draw::size_of $saved
+} -result {20.0 10.0}
+
+test draw-size-of-missing {a cell with no fixed bounding box is refused} -body {
+    weakloop::draw::size_of [makeFile "magic\ntech ihp-sg13g2\n<< end >>" bare.mag $scratch]
+} -returnCodes error -match glob -result {*has no fixed bounding box}
+
+# GENERATORS IN MAGIC
 testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)] && [info exists env(PDK)]}]
 if {[testConstraint magic]} {
     set magicrc [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
