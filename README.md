@@ -6,7 +6,7 @@ The first central cells are built so far:
 
 | cell | contents |
 |---|---|
-| wl_quad | the four loop devices of one translinear loop, 32/2 um sg13_hv_pmos each, in common centroid with a dummy ring and a guard ring |
+| wl_quad | the four loop devices of one translinear loop, 32/2 um sg13_hv_pmos each, in common centroid with a dummy ring and a guard ring; its pins are the loop's nets r, iin, z, g3, fd and iout, and each source column has one well |
 | wl_cap | the 5 pF cap_cmim integrating capacitor, four units in common centroid |
 | wl_lpf1 | the first-order log-domain cell, loop and capacitor referred to an internal rail below vdd, with cascoded bias sources |
 
@@ -18,11 +18,11 @@ wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi 
 
 | row | limit | least | greatest |
 |---|---|---|---|
-| lpf1_gain | -1 to 1 dB | 0.177 dB (fs) | 0.221 dB (slow) |
-| lpf1_f3db_error | -15 to 15 % | -8.6 % (fast) | -7.1 % (slow) |
+| lpf1_gain | -1 to 1 dB | 0.179 dB (fs) | 0.224 dB (slow) |
+| lpf1_f3db_error | -15 to 15 % | -6.7 % (fast) | -5.6 % (slow) |
 | lpf1_headroom | at least 0 V | 0.393 V (slow) | 0.475 V (fast) |
 
-The corner sits low because gate and wiring capacitance add to C. On the schematic the error is about -5 %, mostly the output device's gate capacitance that the diode-connected level shifter charges from the capacitor node. The extracted wiring adds about 2.5 points, most of it inside wl_quad. Magic's IHP extraction carries no n-well capacitance, so the two source wells on node z (about 157 um2) are missing from these figures.
+The corner sits low because gate and wiring capacitance add to C. On the schematic the error is about -5 %, mostly the output device's gate capacitance that the diode-connected level shifter charges from the capacitor node. The extracted layout adds about 0.9 points at tt. Inside wl_quad each unit is strapped to four metal3 tracks between the active rows and to one riser in every column gap, so z, g3 and iin each carry under 9 fF of wiring to nets that do not follow them, and r about 10 fF. The rest of their coupling is the capacitor's own plates and the loop devices' own gate to source, about 12.5 fF a device in Magic's extraction, nearly half of it from the gate area over the n-well, which the kit's extraction rules count as poly to well. Magic carries no n-well capacitance, so z's two wells (342 um2 and 123 um of edge, about 47 fF at tt from char/nwell.tsv) are missing from these figures.
 
 ## Characterisation
 
