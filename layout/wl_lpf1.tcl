@@ -318,6 +318,7 @@ proc wl_lpf1::build {} {
     set iin_y [expr {$loop_y + $iin_y}]
     set iout_y [expr {$loop_y + $iout_y}]
     rect m3 [expr {$loop_x2 - $wire}] [expr {$iout_y - $wire / 2.0}] $width [expr {$iout_y + $wire / 2.0}]
+    rect m3 0 [expr {$iin_y - $wire / 2.0}] $wire [expr {$iin_y + $wire / 2.0}]
     port_label 1 iin m3 0 [expr {$iin_y - $wire / 2.0}] $wire [expr {$iin_y + $wire / 2.0}]
     set index 1
     foreach {name x} [list ia [expr {$p_diode + $gate_x}] ib [expr {$n_diode + $gate_x}]] {

@@ -12,6 +12,7 @@ namespace eval wl_quad {
     variable gate_clear   0.20   ;# poly end to the nearest track edge
     variable gate_reach   1.80   ;# gate stub from the unit centre, over the outer half of a finger
     variable drain_jog    0.60   ;# drain stub beside the middle strip
+    variable line_width   0.20   ;# risers and tracks at the metal2 and metal3 minimum
 
     # LOOP
     # Rows 1 and 2 of columns 1 to 4 hold the loop, half-turn symmetric about the array
@@ -44,7 +45,8 @@ proc wl_quad::unit {} {
 proc wl_quad::build {} {
     global wl
     namespace upvar [namespace current] well_space well_space guard_space guard_space halo halo \
-        track_pitch track_pitch gate_clear gate_clear gate_reach gate_reach drain_jog drain_jog rows rows \
+        track_pitch track_pitch gate_clear gate_clear gate_reach gate_reach drain_jog drain_jog \
+        line_width line_width rows rows \
         source source gate gate drain drain risers risers tracks tracks exits exits
     set wire $weakloop::draw::wire
     set guard_diff $weakloop::draw::ring_diff
@@ -123,8 +125,8 @@ proc wl_quad::build {} {
     }
 
     # UNITS
-    # Every active unit has the same gate stub, drain stub and source stub; only the track
-    # or riser each lands on differs.
+    # Every unit of the active rows has the same stubs, dummies included; only the track or
+    # riser each is joined to differs.
     set vias {}
     for {set row 0} {$row < 4} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
@@ -138,7 +140,26 @@ proc wl_quad::build {} {
             rect m1 [expr {$cx - $ring_inner_x}] $low [expr {$cx + [lindex $strips 0] - $strip_half}] $high
             rect m1 [expr {$cx + [lindex $strips end] + $strip_half}] $low [expr {$cx + $ring_inner_x}] $high
 
+            # side stubs toward the risers either side
+            # A stub crosses the gap only to the riser that carries the unit's source; the other
+            # stops at the edge of its own well.
             set device [lindex $rows $row [expr {$column - 1}]]
+            if {$row == 1 || $row == 2} {
+                set net [expr {$device eq "" ? "" : [dict get $source $device]}]
+                foreach gap [list [expr {$column - 1}] $column] direction {-1 1} {
+                    if {$gap < 0 || $gap >= $columns - 1} {
+                        continue
+                    }
+                    set end $riser_x($gap)
+                    if {[lindex $risers $gap 0] eq $net} {
+                        lappend vias $end $cy 1 2
+                    } else {
+                        set end [expr {$cx + $direction * ($well_x - $wire / 2.0)}]
+                    }
+                    horizontal m1 $cy [expr {$cx + $direction * $ring_mid_x}] $end
+                }
+            }
+
             if {$device eq ""} {
                 # dummy, drain and gate on the ring
                 rect m1 [expr {$cx - $strip_half}] [expr {$cy - $ring_inner_y}] \
@@ -166,22 +187,13 @@ proc wl_quad::build {} {
             horizontal m2 $end_y $cx $drain_x
             vertical m2 $drain_x $end_y $track($net)
             lappend reach($net) $drain_x
-
-            # source stub to its riser
-            set net [dict get $source $device]
-            foreach gap [list [expr {$column - 1}] $column] direction {-1 1} {
-                if {[lindex $risers $gap 0] eq $net} {
-                    horizontal m1 $cy [expr {$cx + $direction * $ring_mid_x}] $riser_x($gap)
-                    lappend vias $riser_x($gap) $cy 1 2
-                }
-            }
         }
     }
 
     # TRACKS
     foreach net $tracks {
-        set x1 [expr {[tcl::mathfunc::min {*}$reach($net)] - $wire / 2.0}]
-        set x2 [expr {[tcl::mathfunc::max {*}$reach($net)] + $wire / 2.0}]
+        set x1 [expr {[tcl::mathfunc::min {*}$reach($net)] - $line_width / 2.0}]
+        set x2 [expr {[tcl::mathfunc::max {*}$reach($net)] + $line_width / 2.0}]
         if {[dict exists $exits $net]} {
             if {[dict get $exits $net] eq "west"} {
                 set x1 0.0
@@ -189,7 +201,7 @@ proc wl_quad::build {} {
                 set x2 $width
             }
         }
-        rect m3 $x1 [expr {$track($net) - $wire / 2.0}] $x2 [expr {$track($net) + $wire / 2.0}]
+        rect m3 $x1 [expr {$track($net) - $line_width / 2.0}] $x2 [expr {$track($net) + $line_width / 2.0}]
     }
 
     # RISERS
@@ -201,19 +213,20 @@ proc wl_quad::build {} {
         set rx $riser_x($gap)
         set y1 [expr {$edge eq "top" ? $active_low : 0.0}]
         set y2 [expr {$edge eq "bottom" ? $active_high : $height}]
-        rect m2 [expr {$rx - $wire / 2.0}] $y1 [expr {$rx + $wire / 2.0}] $y2
+        rect m2 [expr {$rx - $line_width / 2.0}] $y1 [expr {$rx + $line_width / 2.0}] $y2
         if {[info exists track($net)]} {
             lappend vias $rx $track($net) 2 3
         }
         if {$edge ne "bottom"} {
-            dict lappend ports $net [list $rx [expr {$height - $wire / 2.0}] m2]
+            dict lappend ports $net [list $rx [expr {$height - $line_width / 2.0}] m2 $line_width]
         }
         if {$edge ne "top"} {
-            dict lappend ports $net [list $rx [expr {$wire / 2.0}] m2]
+            dict lappend ports $net [list $rx [expr {$line_width / 2.0}] m2 $line_width]
         }
     }
     foreach {net edge} $exits {
-        dict lappend ports $net [list [expr {$edge eq "west" ? $wire / 2.0 : $width - $wire / 2.0}] $track($net) m3]
+        set px [expr {$edge eq "west" ? $line_width / 2.0 : $width - $line_width / 2.0}]
+        dict lappend ports $net [list $px $track($net) m3 $line_width]
     }
 
     # RISER BARS
@@ -268,17 +281,17 @@ proc wl_quad::build {} {
     set vdd_y [expr {$y(0) - $ring_mid_y}]
     lappend vias $vdd_x $vdd_y 1 2
     rect m2 [expr {$vdd_x - $wire / 2.0}] 0 [expr {$vdd_x + $wire / 2.0}] $vdd_y
-    dict lappend ports vdd [list $vdd_x [expr {$wire / 2.0}] m2]
+    dict lappend ports vdd [list $vdd_x [expr {$wire / 2.0}] m2 $wire]
 
     set vss_x $x($last_column)
     lappend vias $vss_x $guard_y1 1 2
     rect m2 [expr {$vss_x - $wire / 2.0}] 0 [expr {$vss_x + $wire / 2.0}] $guard_y1
-    dict lappend ports vss [list $vss_x [expr {$wire / 2.0}] m2]
+    dict lappend ports vss [list $vss_x [expr {$wire / 2.0}] m2 $wire]
 
     # second vss tap, beside fd
     lappend vias $x(0) $guard_y2 1 2
     rect m2 [expr {$x(0) - $wire / 2.0}] $guard_y2 [expr {$x(0) + $wire / 2.0}] $height
-    dict lappend ports vss [list $x(0) [expr {$height - $wire / 2.0}] m2]
+    dict lappend ports vss [list $x(0) [expr {$height - $wire / 2.0}] m2 $wire]
 
     # VIAS
     foreach {vx vy from to} $vias {
@@ -290,9 +303,9 @@ proc wl_quad::build {} {
     foreach net {r iin z g3 fd iout vdd vss} {
         incr index
         foreach place [dict get $ports $net] {
-            lassign $place px py layer
-            port_label $index $net $layer [expr {$px - $wire / 2.0}] [expr {$py - $wire / 2.0}] \
-                [expr {$px + $wire / 2.0}] [expr {$py + $wire / 2.0}]
+            lassign $place px py layer size
+            port_label $index $net $layer [expr {$px - $size / 2.0}] [expr {$py - $size / 2.0}] \
+                [expr {$px + $size / 2.0}] [expr {$py + $size / 2.0}]
         }
     }
 

@@ -105,7 +105,7 @@ proc weakloop::draw::via_ladder {x y from to} {
 }
 
 # DEVICES
-# One device drawn at the origin gives its extents, strip centres, strip top and the
+# One device drawn at the origin gives its extents, strip centres, contact extent and the
 # centre line of its upper gate strap (its only one when topc is 0), and is erased again.
 proc weakloop::draw::probe {kind parameters} {
     set contact [dict get $sg13g2::ruleset contact_size]
@@ -145,7 +145,8 @@ proc weakloop::draw::probe {kind parameters} {
 
 # The kit's generators draw only at the origin, so a device is drawn there, moved out to
 # (x, y) beyond the staging offset, and unstage brings everything back once all are placed.
-# A quarter turn keeps the device's lower left corner where it was.
+# Magic turns a selection about its lower left corner, so a turned device is shifted back
+# to centre it on (x, y).
 proc weakloop::draw::place {kind parameters x y {turn 0}} {
     variable stage
     box values 0um 0um 0um 0um

@@ -18,11 +18,11 @@ wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi 
 
 | row | limit | least | greatest |
 |---|---|---|---|
-| lpf1_gain | -1 to 1 dB | 0.179 dB (fs) | 0.224 dB (slow) |
+| lpf1_gain | -1 to 1 dB | 0.179 dB (fs) | 0.223 dB (slow) |
 | lpf1_f3db_error | -15 to 15 % | -6.7 % (fast) | -5.6 % (slow) |
 | lpf1_headroom | at least 0 V | 0.393 V (slow) | 0.475 V (fast) |
 
-The corner sits low because gate and wiring capacitance add to C. On the schematic the error is about -5 %, mostly the output device's gate capacitance that the diode-connected level shifter charges from the capacitor node. The extracted layout adds about 0.9 points at tt. Inside wl_quad each unit is strapped to four metal3 tracks between the active rows and to one riser in every column gap, so z, g3 and iin each carry under 9 fF of wiring to nets that do not follow them, and r about 10 fF. The rest of their coupling is the capacitor's own plates and the loop devices' own gate to source, about 12.5 fF a device in Magic's extraction, nearly half of it from the gate area over the n-well, which the kit's extraction rules count as poly to well. Magic carries no n-well capacitance, so z's two wells (342 um2 and 123 um of edge, about 47 fF at tt from char/nwell.tsv) are missing from these figures.
+The corner sits low because gate and wiring capacitance add to C. On the schematic the error is about -5 %, mostly the output device's gate capacitance that the diode-connected level shifter charges from the capacitor node. The extracted layout adds about 0.9 points at tt. Inside wl_quad each unit is strapped to four metal3 tracks between the active rows and to one riser in every column gap, so each of z, g3, iin and r carries 10 fF or less of wiring to nets that do not follow it, r the most at about 9.7 fF. The rest of their coupling is the capacitor's own plates and the loop devices' own gate to source, about 12.5 fF a device in Magic's extraction, nearly half of it from the gate area over the n-well, which the kit's extraction rules count as poly to well. Magic carries no n-well capacitance, so z's two wells (342 um2 and 123 um of edge, about 47 fF at tt from char/nwell.tsv) are missing from these figures.
 
 ## Characterisation
 
