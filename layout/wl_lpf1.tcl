@@ -15,7 +15,7 @@ namespace eval wl_lpf1 {
     variable drain_drop   0.60   ;# drain via below the top of its strip
     variable rail_space   1.50   ;# cascode row to the rail diode
     variable quad_space   1.00   ;# n-well to the edge of the loop
-    variable cap_space    2.00   ;# loop to capacitor, holds the plate routes
+    variable cap_space    2.00   ;# loop to capacitor, holds the port routes and the fd tie
     variable tie_rise     0.45   ;# fd to vss tie above the loop
 }
 

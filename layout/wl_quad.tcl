@@ -125,8 +125,8 @@ proc wl_quad::build {} {
     }
 
     # UNITS
-    # Every unit of the active rows has the same stubs, dummies included; only the track or
-    # riser each is joined to differs.
+    # Every active unit has the same gate, drain and side stubs, and the dummies beside them
+    # the same side stubs; only the track or riser each is joined to differs.
     set vias {}
     for {set row 0} {$row < 4} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
