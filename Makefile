@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout record char size predict signoff loop-phase nodes test unit lock clean
+.PHONY: all netlist layout record char size predict signoff loop-phase nodes areas test unit lock clean
 
 all: signoff
 
@@ -67,6 +67,10 @@ loop-phase:
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner slow
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner fast_hot_bcs
 
+# The drawn cells' areas that the sizing reads
+areas: $(GDS)
+	python3 rules/areas.py --out layout/areas.tsv $(CELLS)
+
 # The node table that the sizing reads, from the last signoff run's extraction
 nodes:
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner tt --table layout/wl_lpf1.nodes.tsv > /dev/null
@@ -81,6 +85,8 @@ test:
 	@mkdir -p build
 	bash tests/tree/state.sh > build/tree_before.txt
 	$(MAKE) unit
+	python3 rules/areas.py --out build/areas.tsv $(CELLS)
+	@diff build/areas.tsv layout/areas.tsv || { echo "layout/areas.tsv is stale: run make areas size predict"; exit 1; }
 	$(MAKE) signoff
 	$(MAKE) loop-phase
 	bash tests/tree/state.sh > build/tree_after.txt

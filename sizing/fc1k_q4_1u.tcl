@@ -54,6 +54,7 @@ set loop_share         0.02
 set loop_unit_w        32
 set loop_units         2
 set loop_w             64 ;# W/L 32: weak inversion ends 2.38 times above the largest loop current, 257 nA at fast; 128 um2: 1.40% of sigma(fc)/fc
+set lpf1_area          8840
 set margin             0.2
 set mirror_share       0.02
 set n                  1.5603218
@@ -79,6 +80,7 @@ set pmirror_w          20 ;# 400 um2: with the sink, sigma(Q)/Q 9.2%, within 10%
 set q                  4
 set q2_most            0.9
 set q_spread_most      0.1
+set quad_area          2910.6
 set rail_fingers       2
 set rail_l             1
 set rail_units         1
@@ -97,6 +99,7 @@ set vout               1.65
 set wi_margin          1.2
 
 # DERIVED
+set channel_area       47002.4
 set f_unity            1000
 set i_ref              5.1658344e-08
 set ia                 5.0839591e-09

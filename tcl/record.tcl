@@ -20,6 +20,7 @@ namespace eval weakloop::record {
         a 0 iin 0 vout 0
         n_n 1 avt_n 0 avt_p 0 abeta_n 0 abeta_p 0 wi_margin 1 dr_at_5p 0 dr_least 0 c_most 0
         loop_share 0 mirror_share 0 q_spread_most 0 fc_spread_most 0 ref_pair_area 0 tune_pair_area 0 cascode_vt 0
+        lpf1_area 0 quad_area 0
     }
     variable counts {
         loop_units loop_fingers rail_fingers rail_units pmirror_fingers pmirror_units

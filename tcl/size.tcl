@@ -33,8 +33,10 @@ namespace eval weakloop::size {
         cascode_vt         4
     }
 
-    # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1
+    # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1,
+    # and the drawn cells' areas
     variable nodes layout/wl_lpf1.nodes.tsv
+    variable areas layout/areas.tsv
 
     # Characterised geometry of the roles that the sizing does not choose, by name in char/devices.txt
     variable fixed {
@@ -92,6 +94,7 @@ namespace eval weakloop::size {
         sigma_fc      {{} "the mismatch of the loop devices, the Ib sinks and the common pairs"}
         sigma_q       {{} "q1 sqrt 2 times the error of a capacitor node's source against its sink"}
         lpf1_sigma_f3db {{} "the mismatch of the first-order cell's Ia against its Ib"}
+        channel_area  {um2 "four first-order cells and four loops as drawn"}
     }
 }
 
@@ -248,6 +251,21 @@ proc weakloop::size::geometry {listed chosen} {
     }
     dict set sizes loop_unit_w [expr {[dict get $sizes loop_w] / [dict get $sizes loop_units]}]
     return $sizes
+}
+
+# The drawn cells' areas from the table that rules/areas.py writes
+proc weakloop::size::drawn_areas {path} {
+    set found [dict create]
+    foreach row [weakloop::read_table $path] {
+        dict set found [dict get $row cell] [weakloop::figure [dict merge $row [list corner [dict get $row cell]]] area_um2 $path]
+    }
+    foreach {key cell} {lpf1_area wl_lpf1 quad_area wl_quad} {
+        if {![dict exists $found $cell]} {
+            error "size: $path gives no area for $cell"
+        }
+        dict set areas $key [dict get $found $cell]
+    }
+    return $areas
 }
 
 # MISMATCH
@@ -630,6 +648,10 @@ proc weakloop::size::derive {inputs} {
     dict set record sigma_fc [expr {sqrt($loop ** 2 + $sink ** 2 + $common ** 2)}]
     dict set record sigma_q [sigma_q $record]
     dict set record lpf1_sigma_f3db [sigma_lpf1 $record]
+
+    # Each section holds two integrators like the first-order cell, with their capacitors,
+    # sources and rails, and two feedback loops like wl_quad; an estimate until wl_channel is drawn.
+    dict set record channel_area [expr {4.0 * $lpf1_area + 4.0 * $quad_area}]
     return $record
 }
 
@@ -809,9 +831,11 @@ proc weakloop::size::size {args} {
     variable nodes
     variable fixed
     variable tables
+    variable areas
     array unset tables
     lassign [weakloop::arguments size [dict create -limits signoff/channel.limits.toml \
-        -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $nodes -out sizing -list {}] $args] options words
+        -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $nodes -areas $areas \
+        -out sizing -list {}] $args] options words
     dict with options {}
     set -list [split ${-list} ,]
     set request [request $words]
@@ -905,7 +929,7 @@ proc weakloop::size::size {args} {
         plate_f [plate $node_rows] ref_r [dict get $reference r] c_bcs [dict get $bcs_figures c] \
         integrator_f $integrator_f feedback_f $feedback_f iin_state $iin_state \
         integrator_bcs_f $integrator_bcs_f feedback_bcs_f $feedback_bcs_f \
-        least_scale $least_scale greatest_scale $greatest_scale]]
+        least_scale $least_scale greatest_scale $greatest_scale] [drawn_areas ${-areas}]]
     dict for {role name} $chosen {
         dict set inputs geometry_$role $name
     }
