@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan's design review found the faults below before design work began, and each of them changed the plan. This table carries every finding into the project and names the test or run that holds it. Most of those tests belong to parts that are not built yet, and each such part has its row in signoff/pending.
+The plan's design review found R1 to R10 before design work began, and a second review of the first cells, the characteriser and the sizing tool found R11 to R17. Each changed the plan. This table carries every finding into the project and names the test or run that holds it. Tests that belong to parts not built yet are said to be so, and each such part has its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan's design review found the faults below before design work began, and ea
      - With the first plan's biases (150 nA input, 100 nA IDC a section) section 2's lossless state sits at 0 nA at tt and 27 C, and section 1 clips near 10 nA of input.
      - high
      - The class A conditions are part of the sizing, which refuses a sizing that breaks them. Each section gets its own input DC bias, and the supply budget was rebuilt at about 650 nA.
-     - The sizing test that refuses the first plan's biases and names the state that goes negative (tests/tcl/size.test). Not written yet: the bench that prints the smallest state current at 1.2 times the 1% THD amplitude at every corner.
+     - The sizing test that refuses the first plan's biases and names the state that goes negative (tests/tcl/size.test). The sizing also holds class A at the crossings, and lists where it cannot (R15). Not written yet: the bench that prints the smallest state current at 1.2 times the 1% THD amplitude at every corner.
    * - R2
      - A pole inside a two-integrator loop removes damping. One node at C/20 in each integrator gives a channel Q of 6.3, and Magic's IHP extraction leaves out every n-well capacitance.
      - high
@@ -62,3 +62,61 @@ The plan's design review found the faults below before design work began, and ea
      - high
      - The loop and its capacitor are referred to an internal rail about 0.5 V below vdd, and every current source into a capacitor node keeps at least 8 Vt plus 100 mV of headroom.
      - wl_lpf1 is built this way. Its lpf1_ac bench prints the Ia source's headroom, and the row lpf1_headroom holds it above 8 Vt plus 100 mV at the five corners after extraction. Not written yet: the operating-point bench for every current source of the channel, and its runs at the crossings.
+   * - R11
+     - wl_quad ran all twelve device pins on metal3 over every unit, so the extracted wl_lpf1 carried 65 fF on g3 and 82 fF on z of coupling to nets that do not follow them, against about 10 fF.
+     - high
+     - The quad's pins are the loop's six nets. Each unit is strapped locally, one riser runs in every column gap so every unit sees the same metal, and no wire crosses another device's gate.
+     - The loop-phase check (rules/loop_phase.py) as bench lpf1_loop at the five corners, with the row lpf1_loop_routing holding each node at the Ib level to 10 fF; `make loop-phase` prints every node's table after the signoff run.
+   * - R12
+     - The sizing counted two loop gates on each level-shifter node where only the output device's lags, counted two of the four wells on z, and took routing as a fixed 10 fF.
+     - high
+     - phi counts only capacitance to nets that do not follow a node, which each cell states beside its layout (layout/wl_lpf1.loop.toml), every drawn well on the node, and the routing read from the extraction. The sizing reads the check's node table (layout/wl_lpf1.nodes.tsv) and weighs each node at its own current.
+     - The check's tests (tests/python/test_loop_phase.py), a simulation of 100 fF added from g3 to r against the check's count (tests/python/test_loop_phase_sim.py), and the row lpf1_f3db_prediction, which holds the extracted cell's -3 dB frequency within 5% of the tool's prediction that counts these nodes.
+   * - R13
+     - The follower's drain sat on vss, 2.56 V from its well on z, and its junction leaked 6.4 pA at the slow corner and 53 pA at ff and 85 C into the capacitor node, against 3 pA.
+     - high
+     - The follower's drain is cascoded by a 128/0.5 um PMOS with its gate on iin and its well on its own source, its drain lifted by two NMOS diodes, which holds the follower's Vsd near 0.15 V. The characteriser tables the junction at that Vsd and the n-well leakage to the substrate.
+     - char/follower_p16x2m2.tsv and char/nwell.tsv, with a hand check of the n-well leakage against the kit's diode card (tests/tcl/characterise.test); the row lpf1_leakage holds the leakage into z at 3 pA at the five corners.
+   * - R14
+     - A sizing record with ib changed from 1.26 to 1.36 nA, or an exponent raised by one, was accepted and written to the benches.
+     - medium
+     - Loading a record derives every computed value again from its inputs and refuses a departure beyond one part in a million, naming the key, both values and the file.
+     - tests/tcl/record.test: ib raised by 0.1 nA, iq1 and iin1 with their exponents raised, and ib off by half and by twice the tolerance.
+   * - R15
+     - At the slow-cold and fast-wcs crossings the tree scale is 0.713 against the 0.871 that the biases were set at, so the states keep 2.2% of their DC value instead of 20%, and nothing was said.
+     - medium
+     - Class A and the budget are held at every corner and crossing. A sizing that breaks one at a crossing is refused naming it, unless the request lists that crossing, which then stands in the record and in signoff/pending.
+     - tests/tcl/size.test: the default request refused without its list, one crossing listed of two, a listed crossing in the record, and a request (fc 2.5 kHz, Q 6) that fails at the hot crossings only. The rows plan:crossing:slow_cold and plan:crossing:fast_wcs.
+   * - R16
+     - Raising the loop nodes' currents to cut phi multiplies the source and sink error at the capacitor nodes and breaks the supply at the top of the tuning range.
+     - medium
+     - Capacitance comes down before any current goes up. No node current is raised in the first-order cell; the loop phase is weighed at each node's own current.
+     - The loop-phase check and the sizing's loop-phase product in the record. Not done yet: the loop phase at span_lo and span_hi, which waits for the tuning span.
+   * - R17
+     - The first-order cell's own self-cascode mirrors, 2/8 um lower devices of 16 um2, gave its corner 8.5% sigma over 40 mismatch samples, against 5% for the whole channel.
+     - high
+     - The sizing chooses the Ib sinks from their share of sigma(fc)/fc and the Ia sources with them from sigma(Q)/Q, using the kit's mismatch library, and predicts each sigma.
+     - tests/tcl/size.test: each share just inside and just past its figure, and the kit's figures read from its library. The record's lpf1_sigma_f3db against a 40-sample run of the lpf1_ac bench (README).
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second review of the plan raised three cases by reading, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - case
+     - finding
+     - test or run
+   * - 1
+     - The supply row can pass at the sized fc while the block draws over 1 uA at the top of its tuning range, because the Ib and Q copies follow the tuning input.
+     - The supply bench measures at span_lo, the sized fc and span_hi, and a row of the project's own holds the largest (bias generator work, with its row in signoff/pending until then).
+   * - 2
+     - A user's divider across span_lo and span_hi loads a span of megohms and loses the top of the range, while a bench on ideal sources passes.
+     - The datasheet states the lowest divider resistance, the span is sized with it, and every bench that uses tune drives it through that divider (bias generator work).
+   * - 3
+     - The n-wells on a capacitor node leak to the substrate, and nothing counted it. The kit's ddnwpsub card gives 10 fA per um2 and 56 fA per um of edge at 85 C, so the wells on z of the first-order cell leak about 11 pA against 3 pA.
+     - char/nwell.tsv with its hand check, and the row lpf1_leakage, which stands in signoff/pending with its figure.
+

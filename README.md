@@ -58,7 +58,7 @@ At 85 C the four wells alone leak almost four times the 3 pA that the plan allow
 
 The sizing takes n and the gate capacitance of the loop device at 1 nA, the integrating capacitor and the reference resistor from the characterisation at tt, and works as follows.
 
-- Each integrator's Ib is 2 pi fc n Vt C. The thesis chapter's (3.38), fc = 2 pi omega = 1/tau, is not used, because it would put fc off by 2 pi.
+- Each integrator's Ib is 2 pi fc n Vt C. The thesis chapter's (3.38) (Current-Mode Filterbank Frontend, section 3.8), fc = 2 pi omega = 1/tau, is not used, because it would put fc off by 2 pi.
 - Section 2's Q is 0.9, or half the request below Q = 1.8, and section 1's Q is solved so that the product of the two sections has the requested Q. For Q = 4, section 1's Q is 3.80.
 - Section 1's input weight is one, so its gain at fc is its Q. The mirror between the sections scales by 1/(Q1 Q2) for unity gain at fc, and each section gets its own input DC bias.
 - Every state keeps 20% of its DC value at a 30 nA peak input, at the corner where the PTAT tree (Vt ln K / R) runs lowest. A sizing that cannot is refused, naming the state.
