@@ -1,7 +1,7 @@
 # Drawing helpers for the Magic layout generators, in um on the 5 nm grid
 namespace eval weakloop::draw {
     namespace export on_grid um rect centred bbox_of vertical horizontal via_ladder \
-        probe place unstage guard_ring port_label fixed_bbox ports_of size_of
+        probe place unstage guard_ring tap_strip port_label fixed_bbox ports_of size_of
 
     variable wire 0.30          ;# routing width on every metal
     variable via_cut 0.20       ;# Magic via area, one 0.19 cut
@@ -194,6 +194,18 @@ proc weakloop::draw::guard_ring {x1 y1 x2 y2 diffusion} {
     } else {
         sg13g2::hvsubconn_guard_draw
     }
+}
+
+# A straight tap on the centre line x from y1 to y2, as wide as a ring side, its contacts
+# stopping 0.3 um short of both ends as on the kit's rings
+proc weakloop::draw::tap_strip {x y1 y2 diffusion} {
+    variable ring_diff
+    set contact [dict get {hvnsd hvnsc hvpsd hvpsc} $diffusion]
+    set half [expr {$ring_diff / 2.0}]
+    set metal 0.08
+    rect $diffusion [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+    rect $contact [expr {$x - $metal}] [expr {$y1 + 0.3}] [expr {$x + $metal}] [expr {$y2 - 0.3}]
+    rect m1 [expr {$x - $metal}] $y1 [expr {$x + $metal}] $y2
 }
 
 # PORTS
