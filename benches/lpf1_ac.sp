@@ -26,7 +26,8 @@ XCrep cr 0 cap_cmim w={rec_cap_side * 1e-6} l={rec_cap_side * 1e-6} m={rec_cap_u
 op
 let ia_headroom_v = v(vdd) - v(xdut.z)
 let rail_drop_v = v(vdd) - v(xdut.r)
-print ia_headroom_v rail_drop_v
+let follower_vsd_v = v(xdut.z) - v(xdut.yf)
+print ia_headroom_v rail_drop_v follower_vsd_v
 
 dc Vrg 0.1 0.9 0.001
 let ird = -i(vrs)

@@ -7,10 +7,11 @@ from pathlib import Path
 import prediction
 
 BOLTZMANN_PER_CHARGE = 8.617333262e-5
-NEEDED = ("f3db_hz", "vsg_span_v", "c_hand_f", "rec_ib", "rec_a", "ia_headroom_v")
+NEEDED = ("f3db_hz", "vsg_span_v", "c_hand_f", "rec_ib", "rec_a", "ia_headroom_v", "follower_vsd_v")
 CURRENT_SPAN = 4.0  # the deck reads Vsg at a Ib / 2 and 2 a Ib
 HEADROOM_VT = 8
 HEADROOM_EXTRA_V = 0.1
+FOLLOWER_VSD_VT = 4  # the follower stays saturated behind its cascode
 
 
 class BenchError(Exception):
@@ -60,8 +61,11 @@ def figures(values, celsius):
     n = slope_factor(values["vsg_span_v"], vt)
     hand = hand_corner_hz(values["rec_a"], values["rec_ib"], n, vt, values["c_hand_f"])
     need = HEADROOM_VT * vt + HEADROOM_EXTRA_V
+    follower_need = FOLLOWER_VSD_VT * vt
     return {"n_ib": n, "f3db_hand_hz": hand, "f3db_error_pct": error_pct(values["f3db_hz"], hand),
-            "ia_headroom_need_v": need, "ia_headroom_margin_v": values["ia_headroom_v"] - need}
+            "ia_headroom_need_v": need, "ia_headroom_margin_v": values["ia_headroom_v"] - need,
+            "follower_vsd_v": values["follower_vsd_v"], "follower_vsd_need_v": follower_need,
+            "follower_vsd_margin_v": values["follower_vsd_v"] - follower_need}
 
 
 # The tool's prediction for the run's process, temperature, supply and passives

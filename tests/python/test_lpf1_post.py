@@ -23,23 +23,31 @@ def inside_min(value, spec):
 
 
 # HAND CALCULATION
-# From the fixture: Vsg span 55.7093 mV over a 4:1 current step, 27 C.
-# Vt = 25.8649 mV, n = 55.7093 / (25.8649 x ln 4) = 1.5537,
-# f = 1.26188 nA / (2 pi x 1.5537 x 25.8649 mV x 4.99853 pF) = 999.8 Hz,
-# error = 947.304 / 999.8 - 1 = -5.25 %.
+# From the fixture: Vsg span 55.6668 mV over a 4:1 current step, 27 C.
+# Vt = 25.8649 mV, n = 55.6668 / (25.8649 x ln 4) = 1.5525,
+# f = 2.54198 nA / (2 pi x 1.5525 x 25.8649 mV x 9.99925 pF) = 1007.6 Hz,
+# error = 938.056 / 1007.6 - 1 = -6.90 %.
 def test_figures_match_hand_calculation():
     values = lpf1_post.read_values(FIXTURE.read_text())
     found = lpf1_post.figures(values, 27.0)
-    assert found["n_ib"] == pytest.approx(1.5537, abs=2e-4)
-    assert found["f3db_hand_hz"] == pytest.approx(999.8, abs=0.2)
-    assert found["f3db_error_pct"] == pytest.approx(-5.25, abs=0.01)
+    assert found["n_ib"] == pytest.approx(1.5525, abs=2e-4)
+    assert found["f3db_hand_hz"] == pytest.approx(1007.6, abs=0.2)
+    assert found["f3db_error_pct"] == pytest.approx(-6.90, abs=0.01)
 
 
-# Vdd - V(z) = 739.30 mV; 8 x 25.8649 mV + 100 mV = 306.92 mV; margin 432.38 mV
+# Vdd - V(z) = 710.48 mV; 8 x 25.8649 mV + 100 mV = 306.92 mV; margin 403.56 mV
 def test_headroom_matches_hand_calculation():
     found = lpf1_post.figures(lpf1_post.read_values(FIXTURE.read_text()), 27.0)
     assert found["ia_headroom_need_v"] == pytest.approx(0.30692, abs=1e-5)
-    assert found["ia_headroom_margin_v"] == pytest.approx(0.43238, abs=1e-4)
+    assert found["ia_headroom_margin_v"] == pytest.approx(0.40356, abs=1e-4)
+
+
+# V(z) - V(yf) = 123.29 mV; 4 x 25.8649 mV = 103.46 mV; margin 19.83 mV
+def test_follower_vsd_matches_hand_calculation():
+    found = lpf1_post.figures(lpf1_post.read_values(FIXTURE.read_text()), 27.0)
+    assert found["follower_vsd_v"] == pytest.approx(0.12329, abs=1e-5)
+    assert found["follower_vsd_need_v"] == pytest.approx(0.10346, abs=1e-5)
+    assert found["follower_vsd_margin_v"] == pytest.approx(0.01983, abs=1e-5)
 
 
 @pytest.mark.parametrize("excess, expected", [(0.001, True), (-0.001, False)])
@@ -48,6 +56,24 @@ def test_headroom_just_inside_and_outside(excess, expected):
     values["ia_headroom_v"] = 8 * lpf1_post.thermal_voltage(85.0) + 0.1 + excess
     margin = lpf1_post.figures(values, 85.0)["ia_headroom_margin_v"]
     assert inside_min(margin, row("lpf1_headroom")) is expected
+
+
+# 4 Vt is 123.45 mV at 85 C and 80.37 mV at -40 C.
+@pytest.mark.parametrize("celsius, vsd, expected", [
+    (85.0, 0.12445, True), (85.0, 0.12245, False), (-40.0, 0.08137, True), (-40.0, 0.07937, False),
+])
+def test_follower_saturation_just_inside_and_outside(celsius, vsd, expected):
+    values = lpf1_post.read_values(FIXTURE.read_text())
+    values["follower_vsd_v"] = vsd
+    margin = lpf1_post.figures(values, celsius)["follower_vsd_margin_v"]
+    assert inside_min(margin, row("lpf1_follower_saturation")) is expected
+
+
+@pytest.mark.parametrize("vsd, expected", [(0.499, True), (0.501, False)])
+def test_follower_vsd_just_inside_and_outside(vsd, expected):
+    text = FIXTURE.read_text().replace("follower_vsd_v = 1.2328876773e-01", f"follower_vsd_v = {vsd:.10e}")
+    found = lpf1_post.figures(lpf1_post.read_values(text), 27.0)
+    assert (found["follower_vsd_v"] <= row("lpf1_follower_vsd")["max"]) is expected
 
 
 def test_temperature_sense():
@@ -83,9 +109,10 @@ def test_missing_value_fails():
 
 
 @pytest.mark.parametrize("printed, replaced, message", [
-    ("9.473035e+02", "9.47x035e+02", "not a number"),
-    ("9.473035e+02", "failed", "f3db_hz = failed"),
-    ("4.9985347343e-12", "nan", "not finite"),
+    ("9.380558e+02", "9.38x558e+02", "not a number"),
+    ("9.380558e+02", "failed", "f3db_hz = failed"),
+    ("9.9992498913e-12", "nan", "not finite"),
+    ("1.2328876773e-01", "nan", "not finite"),
 ])
 def test_unreadable_value_fails(printed, replaced, message):
     text = FIXTURE.read_text().replace(printed, replaced)
@@ -111,12 +138,13 @@ def run_main(monkeypatch, tmp_path, log=None, temp="27", predictions=PREDICTIONS
     return lpf1_post.main()
 
 
-# The case predicts 940 Hz at tt, so the fixture's 947.304 Hz is +0.777 % from it.
+# The case predicts 940 Hz at tt, so the fixture's 938.056 Hz is -0.207 % from it.
 def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     assert run_main(monkeypatch, tmp_path, FIXTURE.read_text()) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert math.isclose(float(printed["f3db_error_pct"]), -5.25, abs_tol=0.01)
-    assert math.isclose(float(printed["f3db_prediction_error_pct"]), 0.777, abs_tol=0.001)
+    assert math.isclose(float(printed["f3db_error_pct"]), -6.90, abs_tol=0.01)
+    assert math.isclose(float(printed["f3db_prediction_error_pct"]), -0.207, abs_tol=0.001)
+    assert math.isclose(float(printed["follower_vsd_margin_v"]), 0.01983, abs_tol=1e-5)
 
 
 def test_main_without_a_prediction_for_the_corner_fails(monkeypatch, tmp_path, capsys):
