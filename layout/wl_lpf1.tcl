@@ -10,6 +10,7 @@ namespace eval wl_lpf1 {
     variable ring_space   0.60   ;# device diffusion or poly to ring diffusion
     variable well_over    0.62   ;# n-well beyond the ntap ring
     variable well_gap     1.00   ;# n-well to a p+ ring outside it (NW.f1 is 0.62)
+    variable halo         0.30   ;# covers the ThickGateOx grown around a p+ ring
     variable column_space 1.50   ;# diffusion to diffusion in a matched pair
     variable row_space    0.50   ;# gate strap of the mirror row to the source bar above it
     variable bar_drop     0.40   ;# cascode diffusion to its source bar
@@ -141,7 +142,7 @@ proc wl_lpf1::mirror_pair {upper lower diode output ya yb out_top pin_y ring_y t
 proc wl_lpf1::build {} {
     global wl
     namespace upvar [namespace current] stub stub ring_space ring_space well_over well_over \
-        well_gap well_gap column_space column_space row_space row_space bar_drop bar_drop \
+        well_gap well_gap halo halo column_space column_space row_space row_space bar_drop bar_drop \
         drain_drop drain_drop rail_space rail_space level_pitch level_pitch \
         track_space track_space cap_space cap_space tie_rise tie_rise
     set wire $weakloop::draw::wire
@@ -462,19 +463,15 @@ proc wl_lpf1::build {} {
 
     # CAPACITOR
     # Turned a quarter turn to bring its west edge, which holds both ports, to face the loop,
-    # then slid along x to put its z port over the loop's z riser.
-    box values 0um [um $cap_y] 0um [um $cap_y]
-    getcell wl_cap 270
-    lassign [box values] - - cap_x2 cap_y2
+    # and put with its z port over the loop's z riser where the cell's west edge allows.
+    lassign [extent_of build/mag/wl_cap.mag] - - cap_width cap_height
     lassign [lindex [dict get $cap top] 0] cap_edge cap_z
     lassign [lindex [dict get $cap bot] 0] - cap_r
-    set shift [on_grid [expr {max(0.0, $above(z) - ($cap_x2 - $cap_z))}]]
-    if {$shift > 0} {
-        select area
-        move e [um $shift]
-        select clear
-        set cap_x2 [expr {$cap_x2 + $shift}]
-    }
+    set cap_x [on_grid [expr {max(0.0, $above(z) - ($cap_height - $cap_z))}]]
+    set cap_x2 [expr {$cap_x + $cap_height}]
+    set cap_y2 [expr {$cap_y + $cap_width}]
+    box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
+    getcell wl_cap 270
     set z_x [expr {$cap_x2 - $cap_z}]
     set r_x [expr {$cap_x2 - $cap_r}]
     set above(r) [lindex $r_tops 0]
@@ -512,7 +509,7 @@ proc wl_lpf1::build {} {
 
     # iin runs from the west edge over the follower cascode's gate to the loop's track;
     # iout runs from the loop's track on to the east edge.
-    set width [expr {max($cap_x2, $loop_x2, $n_ring_right + $half_ring)}]
+    set width [expr {max($cap_x2, $loop_x2, $n_ring_right + $half_ring + $halo)}]
     set iout_y [expr {$loop_y + $iout_y}]
     rect m3 [expr {$loop_x2 - $wire}] [expr {$iout_y - $wire / 2.0}] $width [expr {$iout_y + $wire / 2.0}]
     rect m3 0 [expr {$iin_abs - $wire / 2.0}] [expr {$loop_x + $wire}] [expr {$iin_abs + $wire / 2.0}]

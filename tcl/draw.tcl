@@ -1,7 +1,7 @@
 # Drawing helpers for the Magic layout generators, in um on the 5 nm grid
 namespace eval weakloop::draw {
     namespace export on_grid um rect centred bbox_of vertical horizontal via_ladder \
-        probe place unstage guard_ring tap_strip port_label fixed_bbox ports_of size_of
+        probe place unstage guard_ring tap_strip port_label fixed_bbox ports_of size_of extent_of
 
     variable wire 0.30          ;# routing width on every metal
     variable via_cut 0.20       ;# Magic via area, one 0.19 cut
@@ -251,6 +251,23 @@ proc weakloop::draw::ports_of {path} {
             [expr {($y1 + $y2) * $scale / 2.0}]]
     }
     return $ports
+}
+
+# Extent of the paint of a saved flat cell, in um from its origin: x1 y1 x2 y2
+proc weakloop::draw::extent_of {path} {
+    lassign [mag_text $path] text scale
+    set rects [regexp -all -line -inline {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text]
+    if {$rects eq ""} {
+        error "$path holds no paint"
+    }
+    set xs {}
+    set ys {}
+    foreach {- x1 y1 x2 y2} $rects {
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    return [lmap value [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {expr {$value * $scale}}]
 }
 
 # Width and height of a saved cell from its fixed bounding box, in um
