@@ -11,7 +11,7 @@ set budget             1e-06
 set c                  9.99925e-12
 set c_bcs              9.00387e-12
 set c_most             1.05e-11
-set cap_side           40.77 ;# 10 pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi 0.854 against 0.1; dynamic range near 38 dB
+set cap_side           40.77 ;# 10 pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi 1.079 against 0.1; dynamic range near 38 dB
 set cap_units          4
 set cascode_vt         4
 set copies_per_section 7
@@ -23,8 +23,8 @@ set fcascode_fingers   16
 set fcascode_l         0.5
 set fcascode_units     1
 set fcascode_w         128
-set feedback_bcs_f     1.0300263e-12
-set feedback_f         9.6504028e-13
+set feedback_bcs_f     1.0500542e-12
+set feedback_f         9.8557146e-13
 set geometry_cap       integ_cmim_10
 set geometry_loop      loop_p32x2m2
 set geometry_ncascode  ncascode_n64x1
@@ -39,8 +39,8 @@ set greatest_scale     1.0727673
 set iin                1e-07
 set iin_state          4.3032772e-08
 set input_peak         3e-08
-set integrator_bcs_f   4.4563336e-13
-set integrator_f       4.2812493e-13
+set integrator_bcs_f   6.8981978e-13
+set integrator_f       6.5457154e-13
 set least_corner       fast
 set least_scale        0.87142886
 set lift_fingers       1
@@ -54,10 +54,10 @@ set loop_share         0.02
 set loop_unit_w        32
 set loop_units         2
 set loop_w             64 ;# W/L 32: weak inversion ends 2.38 times above the largest loop current, 257 nA at fast; 128 um2: 1.40% of sigma(fc)/fc
-set lpf1_area          8840
+set lpf1_area          24462.8
 set margin             0.2
 set mirror_share       0.02
-set n                  1.5603218
+set n                  1.5603212
 set n_n                1.37715
 set ncascode_fingers   2
 set ncascode_l         1
@@ -72,7 +72,7 @@ set pcascode_l         1
 set pcascode_units     1
 set pcascode_w         64 ;# W/L 64: the mirror device keeps 4.17 Vt of Vds, at least 4 Vt and at most 7.24 Vt at 85 C
 set phase_budget       0.1
-set plate_f            2.53437e-14
+set plate_f            2.15382e-14
 set pmirror_fingers    1
 set pmirror_l          20
 set pmirror_units      1
@@ -80,7 +80,7 @@ set pmirror_w          20 ;# 400 um2: with the sink, sigma(Q)/Q 9.2%, within 10%
 set q                  4
 set q2_most            0.9
 set q_spread_most      0.1
-set quad_area          2910.6
+set quad_area          4719.62
 set rail_fingers       2
 set rail_l             1
 set rail_units         1
@@ -99,29 +99,29 @@ set vout               1.65
 set wi_margin          1.2
 
 # DERIVED
-set channel_area       47002.4
+set channel_area       116729.68
 set f_unity            1000
 set i_ref              5.1658344e-08
-set ia                 5.0839591e-09
-set ib                 2.5419795e-09
+set ia                 5.0820273e-09
+set ib                 2.5410136e-09
 set idc1               1.6362677e-07
 set idc2               4.3032772e-08
 set iin1               2.0665954e-07
 set iin2               4.3032772e-08
-set ilossless          2.5419795e-09
-set iq1                3.6735065e-09
-set iq2                5.8294042e-09
-set lpf1_sigma_f3db    0.021028635
+set ilossless          2.5410136e-09
+set iq1                3.7924175e-09
+set iq2                5.947496e-09
+set lpf1_sigma_f3db    0.02102864
 set ncascode_vds       0.11936975
 set pcascode_vds       0.10797022
-set phase_product      0.85354098
-set phi                0.18214267
-set phi_bcs            0.21338524
+set phase_product      1.0793997
+set phi                0.22948867
+set phi_bcs            0.26984994
 set q1                 3.8023757
 set q2                 0.9
 set ratio              0.29221498
-set sigma_fc           0.029645914
-set sigma_q            0.091969456
-set supply_tt          6.8340253e-07
-set supply_worst       7.3276804e-07
+set sigma_fc           0.029645919
+set sigma_q            0.091969467
+set supply_tt          6.8362601e-07
+set supply_worst       7.3300778e-07
 set vt                 0.025864926
