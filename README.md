@@ -8,21 +8,32 @@ The first central cells are built so far:
 |---|---|
 | wl_quad | the four loop devices of one translinear loop, 32/2 um sg13_hv_pmos each, in common centroid with a dummy ring and a guard ring; its pins are the loop's nets r, iin, z, g3, fd and iout, and each source column has one well |
 | wl_cap | the 5 pF cap_cmim integrating capacitor, four units in common centroid |
-| wl_lpf1 | the first-order log-domain cell, loop and capacitor referred to an internal rail below vdd, with cascoded bias sources |
+| wl_lpf1 | the first-order log-domain cell, loop and capacitor referred to an internal rail below vdd, with self-cascoded bias sources and a cascode under the follower's drain |
 
 The cells read their sizes from the sizing record sizing/fc1k_q4_1u.tcl. The plan's other cells, benches, faults and views are listed in signoff/pending.
 
 ## First-order cell
 
-wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi fc n Vt C = 1.26 nA and Ia = 2 Ib. The lpf1_ac bench drives the extracted cell with ideal bias currents and a 100 nA input bias, and compares its -3 dB frequency with A Ib / (2 pi n Vt C), where n comes from a replica loop device swept in the same deck and C from a replica capacitor at the same corner. These figures come from `signoff run signoff/channel.toml` on 2026-12-20, over the five corners on the extracted netlists:
+wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi fc n Vt C = 2.54 nA and Ia = 2 Ib. The lpf1_ac bench drives the extracted cell with ideal bias currents and a 100 nA input bias, and compares its -3 dB frequency with A Ib / (2 pi n Vt C), where n comes from a replica loop device swept in the same deck and C from a replica capacitor at the same corner.
+
+The follower loop device (source z, gate iin) drains into a cascode (design review R13): a 128/0.5 um sg13_hv_pmos in 16 fingers with its gate on iin and its well on its own source yf, whose drain two diode-connected 1/10 um sg13_hv_nmos lift clear of vss. The follower's Vsd is then the difference of two weak-inversion Vsg at one current, so yf follows z, no bias branch is added and the drain junction on z's well sits at about 0.12 V instead of 2.5 V. The bench prints V(z) - V(yf), and two rows hold it between 4 Vt at the corner's temperature and 0.5 V. The Vsd stays between 119 and 128 mV over the corners, so in units of Vt it falls as the corner warms: 4.77 Vt at tt, 4.07 Vt at slow (85 C), 2 mV above that row's limit.
+
+These figures come from `make test` on 2026-12-20, over the five corners on the extracted netlists:
 
 | row | limit | least | greatest |
 |---|---|---|---|
-| lpf1_gain | -1 to 1 dB | 0.179 dB (fs) | 0.223 dB (slow) |
-| lpf1_f3db_error | -15 to 15 % | -6.7 % (fast) | -5.6 % (slow) |
-| lpf1_headroom | at least 0 V | 0.393 V (slow) | 0.475 V (fast) |
+| lpf1_gain | -1 to 1 dB | 0.161 dB (slow) | 0.386 dB (fast) |
+| lpf1_f3db_error | -15 to 15 % | -8.5 % (fast) | -5.9 % (slow) |
+| lpf1_f3db_prediction | -5 to 5 % | -1.46 % (fast) | 0.27 % (slow) |
+| lpf1_headroom | at least 0 V | 0.356 V (slow) | 0.453 V (fast) |
+| lpf1_follower_vsd | at most 0.5 V | 0.119 V (fs) | 0.128 V (sf) |
+| lpf1_follower_saturation | at least 0 V | 0.002 V (slow) | 0.042 V (fast) |
 
-The corner sits low because gate and wiring capacitance add to C. On the schematic the error is about -5 %, mostly the output device's gate capacitance that the diode-connected level shifter charges from the capacitor node. The extracted layout adds about 0.9 points at tt. Inside wl_quad each unit is strapped to four metal3 tracks between the active rows and to one riser in every column gap, so each of z, g3, iin and r carries 10 fF or less of wiring to nets that do not follow it, r the most at about 9.7 fF. The rest of their coupling is the capacitor's own plates and the loop devices' own gate to source, about 12.5 fF a device in Magic's extraction, nearly half of it from the gate area over the n-well, which the kit's extraction rules count as poly to well. Magic carries no n-well capacitance, so z's two wells (342 um2 and 123 um of edge, about 47 fF at tt from char/nwell.tsv) are missing from these figures.
+Over 40 mismatch samples at tt on the extracted cell (`signoff sim signoff/channel.toml lpf1_ac --corner tt --samples 40`) the -3 dB frequency has a mean of 938 Hz and a sigma of 18.7 Hz, 1.99 %, against the record's lpf1_sigma_f3db of 2.10 %.
+
+The corner sits low because gate and wiring capacitance add to C; the tool's prediction counts the drawn loop nodes and lands within 1.5 %. The cell is 102.5 x 238.8 um. The bias devices stand in two rings below the loop, the Ia pair on the left and the Ib pair on the right, each a diode column and an output column with the cascode above the mirror. A tap between the two mirrors of each pair keeps the 20/20 Ia sources within the latch-up rule's 20 um of a tie and gives both mirrors of a pair the same surroundings. The rail diode lies over the Ia cascodes and the lifts over the Ib cascodes. The follower cascode stands turned in its own ringed well west of the loop, its middle finger's gate contact on the loop's iin track, and yf runs over the loop to its fd riser. The loop stands with its g3 riser straight over the Ib output column, and z, r and y2 step across on metal3 under it.
+
+The loop-phase check counts 43.6 fF on z and 35.1 fF on g3 to nets that do not follow them. Of z's, 19.9 fF is the follower's own gate over its well, which the kit's extraction rules count as poly to well, 14.8 fF the capacitor's top plate to the substrate and 4.4 fF the Ia output cascode's own strips to its gate and source. Of g3's, 20.7 fF is the output device's gate over its well and 4.4 fF the Ib output cascode's own strips. That leaves 4.5 fF of wiring on z and 9.9 fF on g3, 9.1 fF of the latter inside wl_quad. Magic carries no n-well capacitance, so z's wells (576 um2 and 187 um of edge, about 73 fF at tt from char/nwell.tsv) are missing from the extracted figures; the check adds them.
 
 ## Characterisation
 
@@ -42,7 +53,7 @@ The loop device (32/2 um in two units, Vsd 1 V for the sweep, 2.5 V for the leak
 
 At ff and 85 C the drain leakage at 2.5 V is far above the 3 pA that the plan allows into a capacitor node, so the channel's loop devices must run at a much lower Vsd there. At -40 C the slope factor changes enough between 0.1 pA and 1 nA that the fit departs by 10% at 0.8 nA, so the sizing takes n at the current where a device runs.
 
-Two leakages reach the capacitor node z: the drain junction of the follower loop device, which its cascode will hold near Vsd 0.3 V (char/follower_p16x2m2.tsv, a placeholder until the cascode is sized), and the n-well to substrate junction of every source well on z (char/nwell.tsv). The kit's ddnwpsub card has no process corner, so the well leakage follows temperature alone:
+Two leakages reach the capacitor node z: the drain junction of the follower loop device, which its cascode now holds near Vsd 0.12 V (the check still reads char/follower_p16x2m2.tsv, a placeholder at 0.3 V), and the n-well to substrate junction of every source well on z (char/nwell.tsv). The kit's ddnwpsub card has no process corner, so the well leakage follows temperature alone:
 
 | corner | follower at 0.3 V | n-well per um2 | n-well per um of edge | four unit wells (7.32 x 10.72 um) |
 |---|---|---|---|---|
