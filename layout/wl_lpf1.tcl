@@ -11,7 +11,7 @@ namespace eval wl_lpf1 {
     variable well_over    0.62   ;# n-well beyond the ntap ring
     variable well_gap     1.00   ;# n-well to a p+ ring outside it (NW.f1 is 0.62)
     variable halo         0.30   ;# covers the ThickGateOx grown around a p+ ring
-    variable column_space 1.50   ;# diffusion to diffusion in a matched pair
+    variable column_space 1.50   ;# diffusion to diffusion of the two lifts
     variable row_space    0.50   ;# gate strap of the mirror row to the source bar above it
     variable bar_drop     0.40   ;# cascode diffusion to its source bar
     variable drain_drop   0.60   ;# drain via inside the end of its strip
@@ -295,16 +295,16 @@ proc wl_lpf1::build {} {
     set follower_ring_right [expr {$xf + $follower_reach + $ring_space + $half_ring}]
     set follower_well [expr {$follower_ring_right + $half_ring + $well_over}]
 
-    # The loop stands as far west as the follower cascode allows, and no further west than
-    # puts its g3 riser over the Ib output column.
+    # The loop stands with its g3 riser over the Ib output column, or further east where the
+    # follower cascode needs the room.
     set loop_x [on_grid [expr {max($follower_well + $well_gap, $n_output + $middle_x(n) - $below(g3))}]]
 
     # CHANNEL
     # Every net that rises into the loop leaves the bias rows on metal2 and steps across to
     # its riser on its own metal3 level. y2 comes down from the follower cascode the same way.
     set rail_reach [dict get $rail_probe strip_top]
-    set rail_tap [expr {[clamp [expr {$loop_x + $below(r)}] [expr {$xr - $rail_reach + $wire}] \
-        [expr {$xr + $rail_reach - $wire}]]}]
+    set rail_tap [clamp [expr {$loop_x + $below(r)}] [expr {$xr - $rail_reach + $wire}] \
+        [expr {$xr + $rail_reach - $wire}]]
     set low(r) $rail_tap
     set low(z) [expr {$p_output + $middle_x(p)}]
     set low(g3) [expr {$n_output + $middle_x(n)}]
@@ -317,6 +317,7 @@ proc wl_lpf1::build {} {
         set high($net) [expr {$loop_x + $below($net)}]
     }
     set high(y2) [expr {$xf + $follower_strip_end + $drain_drop}]
+    # z takes the lowest level, as its line from the Ia output rises close beside r's riser.
     set count 0
     foreach net {z r g3 vdd vss y2} {
         set level($net) ""

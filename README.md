@@ -16,7 +16,7 @@ The cells read their sizes from the sizing record sizing/fc1k_q4_1u.tcl. The pla
 
 wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi fc n Vt C = 2.54 nA and Ia = 2 Ib. The lpf1_ac bench drives the extracted cell with ideal bias currents and a 100 nA input bias, and compares its -3 dB frequency with A Ib / (2 pi n Vt C), where n comes from a replica loop device swept in the same deck and C from a replica capacitor at the same corner.
 
-The follower loop device (source z, gate iin) drains into a cascode (design review R13): a 128/0.5 um sg13_hv_pmos in 16 fingers with its gate on iin and its well on its own source yf, whose drain two diode-connected 1/10 um sg13_hv_nmos lift clear of vss. The follower's Vsd is then the difference of two weak-inversion Vsg at one current, so yf follows z, no bias branch is added and the drain junction on z's well sits at about 0.12 V instead of 2.5 V. The bench prints V(z) - V(yf), and two rows hold it between 4 Vt at the corner's temperature and 0.5 V. The Vsd stays between 119 and 128 mV over the corners, so in units of Vt it falls as the corner warms: 4.77 Vt at tt, 4.07 Vt at slow (85 C), 2 mV above that row's limit.
+The follower loop device (source z, gate iin) drains into a cascode (design review R13): a 128/0.5 um sg13_hv_pmos in 16 fingers with its gate on iin and its well on its own source yf, whose drain two diode-connected 1/10 um sg13_hv_nmos lift clear of vss. The follower's Vsd is then the difference of two weak-inversion Vsg at one current, so yf follows z, no bias branch is added and the drain junction on z's well sits at about 0.12 V instead of 2.5 V. The bench prints V(z) - V(yf), and two rows hold it between 4 Vt at the corner's temperature and 0.5 V. The Vsd stays between 119 and 128 mV over the corners, so in units of Vt it falls as the corner warms: 4.77 Vt at tt, 4.06 Vt at slow (85 C), 2 mV above that row's limit.
 
 These figures come from `make test` on 2026-12-20, over the five corners on the extracted netlists:
 
