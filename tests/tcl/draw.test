@@ -46,6 +46,25 @@ test draw-size-of-missing {a cell with no fixed bounding box is refused} -body {
     weakloop::draw::size_of [makeFile "magic\ntech ihp-sg13g2\n<< end >>" bare.mag $scratch]
 } -returnCodes error -match glob -result {*has no fixed bounding box}
 
+# Two rectangles on two layers at half-grid scale, x from -200 to 3000 units and y from -40
+# to 2000, 0.005 um each; the label beyond them is no paint
+test draw-extent-of {the paint of a flat cell spans its rectangles in um} -body {
+    weakloop::draw::extent_of [makeFile {magic
+tech ihp-sg13g2
+magscale 1 2
+<< metal2 >>
+rect -200 0 60 2000
+<< metal3 >>
+rect 100 -40 3000 500
+<< labels >>
+rlabel metal3 9000 9000 9060 9060 0 far
+<< end >>} paint.mag $scratch]
+} -result {-1.0 -0.2 15.0 10.0}
+
+test draw-extent-of-empty {a cell with no paint is refused} -body {
+    weakloop::draw::extent_of [makeFile "magic\ntech ihp-sg13g2\n<< end >>" empty.mag $scratch]
+} -returnCodes error -match glob -result {*holds no paint}
+
 # GENERATORS IN MAGIC
 testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)] && [info exists env(PDK)]}]
 if {[testConstraint magic]} {
