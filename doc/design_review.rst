@@ -76,7 +76,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - The follower's drain sat on vss, 2.56 V from its well on z, and its junction leaked 6.4 pA at the slow corner and 53 pA at ff and 85 C into the capacitor node, against 3 pA.
      - high
      - The follower's drain is cascoded by a 128/0.5 um PMOS with its gate on iin and its well on its own source, its drain lifted by two NMOS diodes, which holds the follower's Vsd near 0.15 V. The characteriser tables the junction at that Vsd and the n-well leakage to the substrate.
-     - char/follower_p16x2m2.tsv and char/nwell.tsv, with a hand check of the n-well leakage against the kit's diode card (tests/tcl/characterise.test); the row lpf1_leakage holds the leakage into z at 3 pA at the five corners.
+     - char/follower_p32x2m2.tsv and char/nwell.tsv, with a hand check of the n-well leakage against the kit's diode card (tests/tcl/characterise.test); the row lpf1_leakage holds the leakage into z at 3 pA at the five corners.
    * - R14
      - A sizing record with ib changed from 1.26 to 1.36 nA, or an exponent raised by one, was accepted and written to the benches.
      - medium

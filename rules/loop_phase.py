@@ -22,7 +22,6 @@ TEXTS = {(8, 0): (8, 25), (10, 0): (10, 25), (30, 0): (30, 25), (50, 0): (50, 25
 
 DEVICE_MODELS = {"sg13_hv_pmos": "p", "sg13_hv_nmos": "n"}
 CHAR_KEYS = ("corner", "process", "temp_c", "vdd_v", "res", "cap")
-DRAIN_GEOMETRY_UM2 = 32 * 2  # gate area of the characterised loop device whose drain leakage is read
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
@@ -68,19 +67,41 @@ def current_of(expression, record, where):
 
 # INPUTS
 def read_record(path):
-    values = {}
+    """The record's numbers, and its chosen geometries by role under 'geometry'."""
+    values = {"geometry": {}}
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise CheckError(f"cannot read the sizing record {path} ({error.strerror})") from None
     for line in text.splitlines():
         match = re.match(r"set (\w+)\s+(\S+)(\s*;#.*)?$", line)
-        if match:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                pass
+        if not match:
+            continue
+        if match[1].startswith("geometry_"):
+            values["geometry"][match[1][len("geometry_"):]] = match[2]
+            continue
+        try:
+            values[match[1]] = float(match[2])
+        except ValueError:
+            pass
     return values
+
+
+def device_area(devices, name):
+    """Gate area in um2 of a characterised geometry, from the characteriser's device list."""
+    try:
+        lines = Path(devices).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read the device list {devices} ({error.strerror})") from None
+    for line in lines:
+        words = line.split()
+        if words and words[0] == name:
+            try:
+                width, length, units = float(words[2]), float(words[3]), float(words[5])
+            except (IndexError, ValueError):
+                raise CheckError(f"{devices}: the line of {name} cannot be read") from None
+            return width * length * units
+    raise CheckError(f"{devices} has no geometry {name}")
 
 
 def read_nodes(path):
@@ -221,11 +242,15 @@ def figure(row, column, name):
 
 
 # CHECK
-def gate_density(char, key):
-    """Gate capacitance per um2 at the Ib level, by channel type, from the characterised devices."""
+def gate_density(char, key, geometry, devices):
+    """Gate capacitance per um2 at the Ib level, by channel type, from the record's loop device
+    and NMOS cascode."""
     densities = {}
-    for kind, name, area in (("p", "loop_p16x2m2", 32 * 2), ("n", "ncascode_n16x4", 16 * 4)):
-        densities[kind] = figure(char_row(char, name, key), "cgg_ib_f", name) / area
+    for kind, role in (("p", "loop"), ("n", "ncascode")):
+        if role not in geometry:
+            raise CheckError(f"the sizing record names no geometry_{role}")
+        name = geometry[role]
+        densities[kind] = figure(char_row(char, name, key), "cgg_ib_f", name) / device_area(devices, name)
     return densities
 
 
@@ -370,6 +395,7 @@ def main(arguments=None):
     parser.add_argument("--netlist", help="extracted netlist; default $SIGNOFF_NETLIST")
     parser.add_argument("--record", default="sizing/fc1k_q4_1u.tcl")
     parser.add_argument("--char", default="char")
+    parser.add_argument("--devices", default="char/devices.txt")
     parser.add_argument("--corner", help="a corner's name; default the run's keys from signoff")
     parser.add_argument("--limits", default="signoff/channel.limits.toml")
     parser.add_argument("--crossings", default="char/crossings.toml")
@@ -400,8 +426,9 @@ def main(arguments=None):
             name = nodes.get("drain_leakage", "")
             drain_row = char_row(options.char, name, key)
             leakage = {"area": figure(well_row, "i_area_a_um2", "nwell"), "edge": figure(well_row, "i_edge_a_um", "nwell"),
-                       "drain": figure(drain_row, "i_junction_a", name) / DRAIN_GEOMETRY_UM2}
-        rows = node_figures(nodes, capacitors, devices, wells, record, gate_density(options.char, key), well_density, leakage)
+                       "drain": figure(drain_row, "i_junction_a", name) / device_area(options.devices, name)}
+        densities = gate_density(options.char, key, record["geometry"], options.devices)
+        rows = node_figures(nodes, capacitors, devices, wells, record, densities, well_density, leakage)
     except (CheckError, prediction.PredictionError, tomllib.TOMLDecodeError, OSError) as error:
         print(f"loop_phase: {error}", file=sys.stderr)
         return 2

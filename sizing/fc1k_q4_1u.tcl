@@ -11,7 +11,7 @@ set budget             1e-06
 set c                  9.99925e-12
 set c_bcs              9.00387e-12
 set c_most             1.05e-11
-set cap_side           40.77 ;# 10 pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi 1.079 against 0.1; dynamic range near 38 dB
+set cap_side           40.77 ;# 10 pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi 1.086 against 0.1; dynamic range near 38 dB
 set cap_units          4
 set cascode_vt         4
 set copies_per_section 7
@@ -19,10 +19,10 @@ set dr_at_5p           35
 set dr_least           30
 set fc                 1000
 set fc_spread_most     0.05
-set fcascode_fingers   16
+set fcascode_fingers   32
 set fcascode_l         0.5
 set fcascode_units     1
-set fcascode_w         128
+set fcascode_w         256 ;# W/L 512, 16 times the loop device's W/L of 32, for the follower's Vsd
 set feedback_bcs_f     1.0500542e-12
 set feedback_f         9.8557146e-13
 set geometry_cap       integ_cmim_10
@@ -39,8 +39,8 @@ set greatest_scale     1.0727673
 set iin                1e-07
 set iin_state          4.3032772e-08
 set input_peak         3e-08
-set integrator_bcs_f   6.8981978e-13
-set integrator_f       6.5457154e-13
+set integrator_bcs_f   6.9773867e-13
+set integrator_f       6.620083e-13
 set least_corner       fast
 set least_scale        0.87142886
 set lift_fingers       1
@@ -109,19 +109,19 @@ set idc2               4.3032772e-08
 set iin1               2.0665954e-07
 set iin2               4.3032772e-08
 set ilossless          2.5410136e-09
-set iq1                3.7924175e-09
-set iq2                5.947496e-09
+set iq1                3.7961972e-09
+set iq2                5.9512756e-09
 set lpf1_sigma_f3db    0.02102864
 set ncascode_vds       0.11936975
 set pcascode_vds       0.10797022
-set phase_product      1.0793997
-set phi                0.22948867
-set phi_bcs            0.26984994
+set phase_product      1.0864357
+set phi                0.23097613
+set phi_bcs            0.27160893
 set q1                 3.8023757
 set q2                 0.9
 set ratio              0.29221498
 set sigma_fc           0.029645919
 set sigma_q            0.091969467
-set supply_tt          6.8362601e-07
-set supply_worst       7.3300778e-07
+set supply_tt          6.8363357e-07
+set supply_worst       7.3301589e-07
 set vt                 0.025864926

@@ -45,13 +45,18 @@ namespace eval weakloop::size {
         nwell    nwell
     }
 
-    # The follower's cascode and the diodes that lift its drain, as the follower study chose them.
-    # They are not characterised: the 0.5 um cascode carries nanoamps at Vgs = 0 when hot, so it
-    # has no weak-inversion fit at the Ib level, and neither sets a figure that the sizing reads.
+    # The diodes that lift the follower cascode's drain, as the follower study chose them. Like the
+    # cascode itself they are not characterised: the 0.5 um cascode carries nanoamps at Vgs = 0
+    # when hot, so it has no weak-inversion fit at the Ib level, and neither sets a figure that
+    # the sizing reads.
     variable drawn {
-        fcascode {kind sg13_hv_pmos w 128 l 0.5 ng 16 m 1}
         lift     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
     }
+
+    # The follower cascode, gate on iin: its W/L over the loop device's sets the follower's Vsd,
+    # n Vt ln(ratio) and the threshold difference, which the study put at 0.12 to 0.2 V with a
+    # ratio of 16. Its fingers are 8 um wide, in an even count.
+    variable follower_cascode {ratio 16 l 0.5 finger 8}
 
     # Roles the sizing chooses, each among the characterised geometries whose names start so
     variable candidates {
@@ -832,6 +837,7 @@ proc weakloop::size::size {args} {
     variable fixed
     variable tables
     variable areas
+    variable follower_cascode
     array unset tables
     lassign [weakloop::arguments size [dict create -limits signoff/channel.limits.toml \
         -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $nodes -areas $areas \
@@ -923,6 +929,16 @@ proc weakloop::size::size {args} {
 
     # INPUTS
     set geometry [geometry $listed $chosen]
+    dict with follower_cascode {
+        set loop_ratio [expr {[dict get $geometry loop_w] / double([dict get $geometry loop_l])}]
+        set fingers [expr {2 * int(ceil($ratio * $loop_ratio * $l / $finger / 2.0))}]
+        dict set geometry fcascode_w [expr {$fingers * $finger}]
+        dict set geometry fcascode_l $l
+        dict set geometry fcascode_fingers $fingers
+        dict set geometry fcascode_units 1
+        dict set reasons fcascode_w [format "W/L %.3g, %g times the loop device's W/L of %.3g, for the follower's Vsd" \
+            [expr {$fingers * $finger / $l}] $ratio $loop_ratio]
+    }
     set inputs [dict merge $choices $lpf1 $geometry $mismatch [dict create \
         fc $fc q [dict get $request q] budget [dict get $request budget] \
         temp $temp n $n n_n [dict get $reference n_n] c [dict get $reference c] \

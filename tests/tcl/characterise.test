@@ -481,14 +481,14 @@ test char-hand-nwell-leakage-sense {the 85 C leakage is told from half or twice 
     list [within [dict get $row i_area_a_um2] 5.002e-15 0.01] [within [dict get $row i_edge_a_um] 112.15e-15 0.01]
 } -result {0 0}
 
-test char-follower {the follower's drain leakage at 0.3 V is tabled at every corner and crossing} -body {
-    set rows [weakloop::read_table [file join $root char follower_p16x2m2.tsv]]
+test char-follower {the follower's drain leakage at its 0.15 V is tabled at every corner and crossing} -body {
+    set rows [weakloop::read_table [file join $root char follower_p32x2m2.tsv]]
     lassign [weakloop::corners [file join $root signoff channel.limits.toml] [file join $root char crossings.toml]] - corners
     set found {}
     foreach corner $corners {
-        set row [weakloop::row_at $rows $corner follower_p16x2m2.tsv]
-        lappend found [expr {[dict get $row vds_op_v] == 0.3
-            && [weakloop::figure $row i_junction_a follower_p16x2m2.tsv] >= 0}]
+        set row [weakloop::row_at $rows $corner follower_p32x2m2.tsv]
+        lappend found [expr {[dict get $row vds_op_v] == 0.15
+            && [weakloop::figure $row i_junction_a follower_p32x2m2.tsv] >= 0}]
     }
     list [llength $found] [lsort -unique $found]
 } -result {10 1}
