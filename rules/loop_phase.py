@@ -419,8 +419,10 @@ def main(arguments=None):
                 raise CheckError(f"the sizing record {options.record} has no {needed}")
         well_row = char_row(options.char, "nwell", key)
         well_density = (figure(well_row, "c_area_f_um2", "nwell"), figure(well_row, "c_edge_f_um", "nwell"))
-        cap_row = char_row(options.char, "integ_cmim", key)
-        record = dict(record, c=figure(cap_row, "c_f", "integ_cmim"))
+        if "cap" not in record["geometry"]:
+            raise CheckError(f"the sizing record {options.record} names no geometry_cap")
+        cap = record["geometry"]["cap"]
+        record = dict(record, c=figure(char_row(options.char, cap, key), "c_f", cap))
         leakage = None
         if any(node.get("capacitor") for node in nodes["node"]):
             name = nodes.get("drain_leakage", "")

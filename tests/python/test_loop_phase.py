@@ -181,3 +181,28 @@ def test_a_device_with_both_diffusions_on_the_node_does_not_leak():
     rows = loop_phase.node_figures(nodes, [], [device], {}, RECORD, DENSITY, (0.0, 0.0),
                                    {"area": 0.0, "edge": 0.0, "drain": 1e-14})
     assert rows[0]["leak_a"] == 0.0
+
+
+def test_record_numbers_and_geometries():
+    record = loop_phase.read_record(CASES / "record.tcl")
+    assert record["c"] == 5e-12 and record["ib"] == 1e-9
+    assert record["geometry"] == {"cap": "integ_cmim_10", "loop": "loop_p32x2m2"}
+
+
+def test_gate_density_needs_the_record_geometry():
+    with pytest.raises(loop_phase.CheckError, match="names no geometry_ncascode"):
+        loop_phase.gate_density(ROOT / "char", ("tt", 27.0, 3.3, "typ", "typ"), {"loop": "loop_p32x2m2"},
+                                ROOT / "char/devices.txt")
+
+
+# The loop device's density is its table's gate capacitance over its area from the device list.
+def test_gate_density_by_the_device_list():
+    densities = loop_phase.gate_density(ROOT / "char", ("tt", 27.0, 3.3, "typ", "typ"),
+                                        {"loop": "loop_p32x2m2", "ncascode": "ncascode_n64x1"}, ROOT / "char/devices.txt")
+    row = loop_phase.char_row(ROOT / "char", "loop_p32x2m2", ("tt", 27.0, 3.3, "typ", "typ"))
+    assert densities["p"] == pytest.approx(row["cgg_ib_f"] / (32 * 2 * 2))
+
+
+def test_unknown_geometry_fails():
+    with pytest.raises(loop_phase.CheckError, match="has no geometry loop_p99"):
+        loop_phase.device_area(ROOT / "char/devices.txt", "loop_p99")

@@ -6,87 +6,108 @@ The first central cells are built so far:
 
 | cell | contents |
 |---|---|
-| wl_quad | the four loop devices of one translinear loop, 32/2 um sg13_hv_pmos each, in common centroid with a dummy ring and a guard ring; its pins are the loop's nets r, iin, z, g3, fd and iout, and each source column has one well |
-| wl_cap | the 5 pF cap_cmim integrating capacitor, four units in common centroid |
+| wl_quad | the four loop devices of one translinear loop, sg13_hv_pmos of the size the sizing chooses (64/2 um for the default request) in two units each, in common centroid with a dummy ring and a guard ring; its pins are the loop's nets r, iin, z, g3, fd and iout, and each source column has one well |
+| wl_cap | the integrating capacitor (10 pF for the default request), four cap_cmim units in common centroid |
 | wl_lpf1 | the first-order log-domain cell, loop and capacitor referred to an internal rail below vdd, with self-cascoded bias sources and a cascode under the follower's drain |
 
 The cells read their sizes from the sizing record sizing/fc1k_q4_1u.tcl. The plan's other cells, benches, faults and views are listed in signoff/pending.
 
 ## First-order cell
 
-wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi fc n Vt C = 2.54 nA and Ia = 2 Ib. The lpf1_ac bench drives the extracted cell with ideal bias currents and a 100 nA input bias, and compares its -3 dB frequency with A Ib / (2 pi n Vt C), where n comes from a replica loop device swept in the same deck and C from a replica capacitor at the same corner.
+wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi fc n Vt C = 2.54 nA and Ia = 2 Ib. The lpf1_ac bench drives the extracted cell with ideal bias currents and a 100 nA input bias. It compares the -3 dB frequency with the bare equation A Ib / (2 pi n Vt C), where n comes from a replica loop device swept in the same deck and C from a replica capacitor at the same corner, and with the tool's prediction, which also counts the drawn loop nodes.
 
-The follower loop device (source z, gate iin) drains into a cascode (design review R13): a 128/0.5 um sg13_hv_pmos in 16 fingers with its gate on iin and its well on its own source yf, whose drain two diode-connected 1/10 um sg13_hv_nmos lift clear of vss. The follower's Vsd is then the difference of two weak-inversion Vsg at one current, so yf follows z, no bias branch is added and the drain junction on z's well sits at about 0.12 V instead of 2.5 V. The bench prints V(z) - V(yf), and two rows hold it between 4 Vt at the corner's temperature and 0.5 V. The Vsd stays between 119 and 128 mV over the corners, so in units of Vt it falls as the corner warms: 4.77 Vt at tt, 4.06 Vt at slow (85 C), 2 mV above that row's limit.
+The follower loop device (source z, gate iin) drains into a cascode (design review R13), a 0.5 um sg13_hv_pmos with 16 times the loop device's W/L (256/0.5 um in 32 fingers), its gate on iin and its well on its own source yf. Two diode-connected 1/10 um sg13_hv_nmos lift its drain clear of vss. The follower's Vsd is then the difference of two weak-inversion Vsg at one current, so yf follows z and no bias branch is added. The bench prints V(z) - V(yf), and two rows hold it between 4 Vt at the corner's temperature and 0.5 V.
 
 These figures come from `make test` on 2026-12-20, over the five corners on the extracted netlists:
 
 | row | limit | least | greatest |
 |---|---|---|---|
-| lpf1_gain | -1 to 1 dB | 0.161 dB (slow) | 0.386 dB (fast) |
-| lpf1_f3db_error | -15 to 15 % | -8.5 % (fast) | -5.9 % (slow) |
-| lpf1_f3db_prediction | -5 to 5 % | -1.46 % (fast) | 0.27 % (slow) |
-| lpf1_headroom | at least 0 V | 0.356 V (slow) | 0.453 V (fast) |
-| lpf1_follower_vsd | at most 0.5 V | 0.119 V (fs) | 0.128 V (sf) |
-| lpf1_follower_saturation | at least 0 V | 0.002 V (slow) | 0.042 V (fast) |
+| lpf1_gain | -1 to 1 dB | 0.222 dB (slow) | 0.395 dB (fast) |
+| lpf1_f3db_error | -15 to 15 % | -8.50 % (fast) | -5.92 % (slow) |
+| lpf1_f3db_prediction | -5 to 5 % | -1.40 % (fast) | 0.31 % (slow) |
+| lpf1_headroom | at least 0 V | 0.357 V (slow) | 0.453 V (fast) |
+| lpf1_follower_vsd | at most 0.5 V | 0.142 V (fast) | 0.160 V (slow) |
+| lpf1_follower_saturation | at least 0 V | 0.036 V (slow) | 0.062 V (fast) |
+| lpf1_leakage | at most 3 pA | 0.00006 pA (fast) | 18.9 pA (slow), not met |
+| lpf1_loop_routing | at most 10 fF | 43.6 fF (z), not met | |
 
-Over 40 mismatch samples at tt on the extracted cell (`signoff sim signoff/channel.toml lpf1_ac --corner tt --samples 40`) the -3 dB frequency has a mean of 938 Hz and a sigma of 18.7 Hz, 1.99 %, against the record's lpf1_sigma_f3db of 2.10 %.
+The -3 dB frequency sits 6 to 8.5% below the bare equation because each loop node's capacitance to nets that do not follow it adds to the cell's time constant, by Cp / C at a node carrying Ib. `make loop-phase` in the same run gives, at tt:
 
-The corner sits low because gate and wiring capacitance add to C; the tool's prediction counts the drawn loop nodes and lands within 1.5 %. The cell is 102.5 x 238.8 um. The bias devices stand in two rings below the loop, the Ia pair on the left and the Ib pair on the right, each a diode column and an output column with the cascode above the mirror. A tap between the two mirrors of each pair keeps the 20/20 Ia sources within the latch-up rule's 20 um of a tie and gives both mirrors of a pair the same surroundings. The rail diode lies over the Ia cascodes and the lifts over the Ib cascodes. The follower cascode stands turned in its own ringed well west of the loop, its middle finger's gate contact on the loop's iin track, and yf runs over the loop to its fd riser. The loop stands with its g3 riser straight over the Ib output column, and z, r and y2 step across on metal3 under it.
+| node | extracted coupling | gates | wells | phi |
+|---|---|---|---|---|
+| z | 43.6 fF | 223 fF, the follower's gate to iin | 73 fF | 0.034 |
+| g3 | 35.1 fF | 223 fF, the output device's gate to r | none | 0.026 |
+| iin, at 100 nA | 78.8 fF | 670 fF | none | 0.002 |
+| r, at 200 nA | 121 fF | 481 fF | 73 fF | 0.001 |
 
-The loop-phase check counts 43.6 fF on z and 35.1 fF on g3 to nets that do not follow them. Of z's, 19.9 fF is the follower's own gate over its well, which the kit's extraction rules count as poly to well, 14.8 fF the capacitor's top plate to the substrate and 4.4 fF the Ia output cascode's own strips to its gate and source. Of g3's, 20.7 fF is the output device's gate over its well and 4.4 fF the Ib output cascode's own strips. That leaves 4.5 fF of wiring on z and 9.9 fF on g3, 9.1 fF of the latter inside wl_quad. Magic carries no n-well capacitance, so z's wells (576 um2 and 187 um of edge, about 73 fF at tt from char/nwell.tsv) are missing from the extracted figures; the check adds them.
+So the follower's gate and the output device's gate add about equally, together three quarters of the shift. z's wells (576 um2 and 187 um of edge) are missing from the extracted netlist, because Magic's IHP extraction carries no n-well capacitance, and the check adds them from char/nwell.tsv. The tool's prediction counts these nodes and lands within 1.4% of the extracted cell at every corner. The check's count was held once against a simulation: 100 fF added from g3 to r in the schematic moves the -3 dB frequency down by the fraction that the check counts for it (tests/python/test_loop_phase_sim.py).
+
+The extracted coupling on z and g3 is over the 10 fF that the loop nodes are held to. Of z's 43.6 fF, 19.9 fF is the follower's own gate over its well, which the kit's extraction rules count as poly to well on top of the device model's gate capacitance, 14.8 fF the capacitor's top plate to the substrate and 4.4 fF the Ia output cascode's own strips. Of g3's 35.1 fF, 20.7 fF is the output device's gate over its well and 4.4 fF the Ib output cascode's strips. The wiring itself is 4.5 fF on z and 9.9 fF on g3, 9.1 fF of the latter inside wl_quad.
+
+The leakage into z at 85 C is six times the plan's 3 pA. The wells on z leak 16.2 pA to the substrate at ss and ff alike (the kit's ddnwpsub card has no process corner), and the drain junctions of the follower and the level shifter add 1.35 pA each at 0.15 V.
+
+Over 40 mismatch samples at tt on the extracted cell (`signoff sim signoff/channel.toml lpf1_ac --corner tt --samples 40` on 2026-12-20) the -3 dB frequency runs from 887 to 1001 Hz with a sigma of 21.9 Hz, 2.3% of its mean, against the 2.1% that the sizing predicts from the kit's mismatch figures (lpf1_sigma_f3db in the record). The first cell's 2/8 um mirrors gave 8.5% (design review R17).
+
+The cell is 102.5 x 238.8 um. The bias devices stand in two rings below the loop, the Ia pair on the left and the Ib pair on the right, each a diode column and an output column with the cascode above the mirror. A tap between the two mirrors of each pair keeps the 20/20 Ia sources within the latch-up rule's 20 um of a tie and gives both mirrors of a pair the same surroundings. The rail diode lies over the Ia cascodes and the lifts over the Ib cascodes. The follower cascode stands turned in its own ringed well west of the loop, and yf runs over the loop to its fd riser. The loop stands with its g3 riser straight over the Ib output column.
+
+## Loop-phase check
+
+rules/loop_phase.py is the project's own check of the loop nodes. It reads an extracted netlist, the n-wells of each net from the drawn layout (through KLayout's connectivity on build/gds), and the characterised gate and n-well capacitance at the run's corner. For every loop node it prints the capacitance to nets that do not follow it, split into extracted coupling, gates and wells, the node's current, phi = (Cp / C)(Ib / I) and the sum, and for a capacitor node the leakage of its wells and of the drain junctions on them. Which nets follow which is stated beside each cell (layout/wl_lpf1.loop.toml). It runs inside the signoff run as the bench lpf1_loop, with the rows lpf1_loop_routing and lpf1_leakage, and `make loop-phase` prints its table after the run. It also writes the node table layout/wl_lpf1.nodes.tsv that the sizing reads, and `make test` fails when the committed table is stale.
 
 ## Characterisation
 
 `bin/weakloop characterise` sweeps the gate of every geometry in char/devices.txt in ngspice at the five corners of the specification and the five crossings in char/crossings.toml, and writes one table for each geometry in char/. Each device is wired as the channel wires it, with the loop PMOS bulk at its source and mirror devices' bulk on their rail. A row gives I0 and n of I = I0 exp(Vgs/(n Vt)) fitted over two decades from 100 times the current at Vgs = 0, n at 1 nA and at 100 nA, the currents where the fit departs by 10%, the current at Vgs = 0, the junction leakage into the drain at the operating Vds, and the gate capacitance at 1 nA. Where the local slope factor at 1 nA or 100 nA exceeds the fitted n by more than 15%, about an inversion coefficient of 0.17 in the EKV model, the cell reads not_wi instead of a number, so a reader that needs it stops and names it. In the committed tables this marks n at 100 nA of the mirror, cascode PMOS, budget and Q-path geometries at every corner. The reference resistor (rppd, 4100 squares) has a table of its own, and so has the n-well, with its capacitance and its leakage to the substrate per um2 and per um of edge at 2.6 V reverse bias. A log that is cut short, that reports an error, or whose sweep does not hold the rows that it states and the deck asks for is refused, naming its corner. Runs are spread over one worker per core, each in its own folder under build/char.
 
-The loop device (32/2 um in two units, Vsd 1 V for the sweep, 2.5 V for the leakage) gives, from `bin/weakloop characterise` on 2026-12-20:
+The loop device of the default sizing (64/2 um in two units, Vsd 1 V for the sweep) gives, from `bin/weakloop characterise` on 2026-12-20, with its drain junction at the follower's 0.15 V from char/follower_p32x2m2.tsv:
 
-| corner | n fitted | n at 1 nA | n at 100 nA | current at Vgs = 0 | drain leakage |
+| corner | n fitted | n at 1 nA | n at 100 nA | end of weak inversion | drain junction at 0.15 V |
 |---|---|---|---|---|---|
-| tt | 1.575 | 1.553 | 1.605 | 0.14 pA | 0.40 pA |
-| slow (ss, 85 C) | 1.609 | 1.636 | 1.647 | 8.0 pA | 6.4 pA |
-| fast (ff, -40 C) | 1.536 | 1.492 | 1.580 | 0.0014 pA | 3.5 pA |
-| sf | 1.563 | 1.546 | 1.596 | 0.24 pA | 2.4 pA |
-| fs | 1.588 | 1.561 | 1.614 | 0.090 pA | 0.038 pA |
-| ss, -40 C | 1.568 | 1.521 | 1.616 | 0.0010 pA | 0.00003 pA |
-| ff, 85 C (3.0 V and 3.3 V) | 1.587 | 1.608 | 1.613 | 30 pA | 53 pA |
+| tt | 1.574 | 1.559 | 1.566 | 760 nA | 0.003 pA |
+| slow (ss, 85 C) | 1.608 | 1.652 | 1.615 | 831 nA | 1.35 pA |
+| fast (ff, -40 C) | 1.538 | 1.495 | 1.528 | 610 nA | below 0.0001 pA |
+| ff, 85 C, 3.3 V | 1.587 | 1.625 | 1.584 | 917 nA | 1.57 pA |
 
-At ff and 85 C the drain leakage at 2.5 V is far above the 3 pA that the plan allows into a capacitor node, so the channel's loop devices must run at a much lower Vsd there. At -40 C the slope factor changes enough between 0.1 pA and 1 nA that the fit departs by 10% at 0.8 nA, so the sizing takes n at the current where a device runs.
+The end of weak inversion is the current where the local slope factor first exceeds the fitted n by 15%, the same measure as the not_wi mark. At -40 C the slope factor changes enough between 0.1 pA and 1 nA that the fit departs by 10% below 1 nA, so the sizing takes n at the current where a device runs.
 
-Two leakages reach the capacitor node z: the drain junction of the follower loop device, which its cascode now holds near Vsd 0.12 V (the check still reads char/follower_p16x2m2.tsv, a placeholder at 0.3 V), and the n-well to substrate junction of every source well on z (char/nwell.tsv). The kit's ddnwpsub card has no process corner, so the well leakage follows temperature alone:
-
-| corner | follower at 0.3 V | n-well per um2 | n-well per um of edge | four unit wells (7.32 x 10.72 um) |
-|---|---|---|---|---|
-| tt | 0.0028 pA | 0.0041 fA | 0.021 fA | 0.0043 pA |
-| slow (ss, 85 C) | 1.19 pA | 10.0 fA | 56.1 fA | 11.2 pA |
-| ff, 85 C, 3.3 V | 1.38 pA | 10.0 fA | 56.1 fA | 11.2 pA |
-
-At 85 C the four wells alone leak almost four times the 3 pA that the plan allows into a capacitor node, 72% of it at the well edge. Their area term alone is 3.1 pA, so merging them into one well would not bring z within the plan.
+The kit's ddnwpsub card gives the n-well leakage to the substrate 10.0 fA per um2 and 56.1 fA per um of edge at 85 C and 2.6 V, the same at ss and ff, and 0.0041 fA and 0.021 fA at 27 C (char/nwell.tsv, held by a hand check against the card in tests/tcl/characterise.test).
 
 ## Sizing and predictions
 
-`bin/weakloop size fc=1k q=4 budget=1u` writes the sizing record sizing/fc1k_q4_1u.tcl, and `bin/weakloop predict sizing/fc1k_q4_1u.tcl` writes the channel's figures at every corner and crossing beside it, in sizing/fc1k_q4_1u.predict.tsv. Both commands are also procs of the weakloop package in xschem and Magic. The record is Tcl that the schematics, the layout generators and the benches read through the array ::wl, so a size is written in one place only.
+`bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs` writes the sizing record sizing/fc1k_q4_1u.tcl, and `bin/weakloop predict sizing/fc1k_q4_1u.tcl` writes the channel's figures at every corner and crossing beside it, in sizing/fc1k_q4_1u.predict.tsv. Both commands are also procs of the weakloop package in xschem and Magic. The record is Tcl that the schematics, the layout generators and the benches read through the array ::wl, so a size is written in one place only. Its inputs come first: the request, the design choices, the figures taken from the characterisation, the chosen geometry and the drawn cells' node table and areas. The values derived from them follow, and loading a record derives them again and refuses one that departs by more than one part in a million, naming the key, both values and the file.
 
-The sizing takes n and the gate capacitance of the loop device at 1 nA, the integrating capacitor and the reference resistor from the characterisation at tt, and works as follows.
+The currents follow from the equations:
 
-- Each integrator's Ib is 2 pi fc n Vt C. The thesis chapter's (3.38) (Current-Mode Filterbank Frontend, section 3.8), fc = 2 pi omega = 1/tau, is not used, because it would put fc off by 2 pi.
+- Each integrator's Ib is 2 pi fc n Vt C, with n of the loop device at its own Ib and C the capacitor with the wiring across it. The thesis chapter's (3.38) (Current-Mode Filterbank Frontend, section 3.8), fc = 2 pi omega = 1/tau, is not used, because it would put fc off by 2 pi.
 - Section 2's Q is 0.9, or half the request below Q = 1.8, and section 1's Q is solved so that the product of the two sections has the requested Q. For Q = 4, section 1's Q is 3.80.
 - Section 1's input weight is one, so its gain at fc is its Q. The mirror between the sections scales by 1/(Q1 Q2) for unity gain at fc, and each section gets its own input DC bias.
-- Every state keeps 20% of its DC value at a 30 nA peak input, at the corner where the PTAT tree (Vt ln K / R) runs lowest. A sizing that cannot is refused, naming the state.
-- The lossy integrator takes (1 + 1/Q + sum of phi) Ib. The loop phase counts the gate capacitance of two loop devices on each of four nodes a section, the n-well of one loop device on two of them, and 10 fF of routing a node, which is an estimate until the layout exists.
-- The supply is summed from the record's branches and the bias generator and scaled to each corner by Vt / R. A sizing over the budget at any corner of the specification is refused.
+- Every state keeps 20% of its DC value at a 30 nA peak input, at the corner of the specification where the PTAT tree (Vt ln K / R) runs lowest. Class A and the budget are then held at every corner and crossing. A failure at a corner refuses the sizing, naming the state; at a crossing it refuses too, unless the request lists that crossing with -list, and the record and signoff/pending then carry it. The default request lists slow_cold and fast_wcs, where the tree scale is 0.713 against the 0.871 the biases are set at, and the states keep 2.6 and 0.7 nA of their margins.
+- The lossy integrator takes (1 + 1/Q + sum of phi) Ib. The sum counts each integrator's nodes from the drawn first-order cell's node table, each at its own current, and two inner feedback nodes a section, taken until they are drawn as two loop gates, one loop device's wells and 10 fF of routing.
+- The supply is summed from the record's branches and the bias generator and scaled to each corner by Vt / R. A sizing over the budget is refused.
 
-The predictions use only each corner's characterisation, its capacitor and resistor and these equations, and are keyed by process, temperature, supply and passives. benches/prediction.py reads them for bench post scripts. From `bin/weakloop predict sizing/fc1k_q4_1u.tcl` on 2026-12-20:
+The geometry is chosen among the characterised candidates of char/devices.txt, the smallest that meets its conditions. The record writes the condition that bound each size beside it.
 
-| corner | fc (Hz) | Q | gain at fc (dB) | supply (uA) |
-|---|---|---|---|---|
-| tt | 1000 | 4.00 | 0.00 | 0.661 |
-| slow (ss, 85 C) | 776 | 3.81 | -0.56 | 0.708 |
-| fast (ff, -40 C) | 1298 | 4.26 | 0.71 | 0.576 |
-| sf | 1005 | 4.03 | 0.08 | 0.661 |
-| fs | 995 | 3.97 | -0.07 | 0.661 |
+| size | condition | default request |
+|---|---|---|
+| loop devices | weak inversion (local n at most 1.15 times the fitted n) ends at least 1.2 times above the largest loop current at every corner and crossing, and the four loop devices of an integrator give at most 2% of sigma(fc)/fc | 64/2 um: 2.38 times at fast (257 nA), 1.40% |
+| Ib sinks | at most 2% of sigma(fc)/fc from the sink pair | 16/25 um NMOS, 0.98% |
+| Ia sources | with the sink, sigma(Q)/Q of section 1 within the stretch row's 10%; where no characterised pair reaches it, the pair with the least, said so | 20/20 um PMOS, 9.2% |
+| self-cascodes | the mirror device keeps at least 4 Vt of Vds, and with the cascode's own 4 Vt stays within 8 Vt + 100 mV at the hottest corner | 64/1 um both, 4.17 Vt (P) and 4.62 Vt (N) |
+| capacitor | the smallest that meets the dynamic range (the plan's 35 dB estimate at 5 pF, as the square root of C, against 30 dB) and the loop-phase budget within the plan's 10 pF; where none meets the loop phase, the largest | 10 pF, the loop phase binds unmet |
+| follower cascode | 16 times the loop device's W/L at 0.5 um, which holds the follower's Vsd near n Vt ln 16 | 256/0.5 um |
 
-The loop phase does not meet the plan's budget. Q times the sum of phi at the bcs capacitor comes to 0.93 against 0.1, because each level-shifter node carries two 32/2 loop gates of 111 fF at Ib. The Q current centres the design at tt, but Q then moves with the capacitor corner, as the fast corner shows. This stands in signoff/pending.
+Mismatch comes from the kit's library (sg13g2_moshv_mismatch.lib: 7 mV um and 0.5% um for hv NMOS, 4.5 mV um and 0.4% um for hv PMOS), as a current sigma of sqrt((A_VT / n Vt)^2 + A_beta^2) / sqrt(W L) a device. sigma(fc)/fc adds the loop devices, the Ib sinks and the reference and tuning pairs, which are taken at 100 um2 until wl_bias is drawn; it comes to 2.96% against the 5% row, and a sizing over that row is refused. sigma(Q)/Q of section 1 is Q1 sqrt 2 times the error of a capacitor node's source against its sink, 9.2%.
+
+From `bin/weakloop predict sizing/fc1k_q4_1u.tcl` on 2026-12-20:
+
+| corner | fc (Hz) | Q | gain at fc (dB) | supply (uA) | wl_lpf1 -3 dB (Hz) |
+|---|---|---|---|---|---|
+| tt | 1000 | 4.00 | 0.00 | 0.684 | 941 |
+| slow (ss, 85 C) | 776 | 3.78 | -0.66 | 0.733 | 684 |
+| fast (ff, -40 C) | 1296 | 4.29 | 0.81 | 0.596 | 1392 |
+| sf | 1005 | 4.03 | 0.08 | 0.684 | 945 |
+| fs | 995 | 3.97 | -0.08 | 0.684 | 937 |
+
+The loop phase does not meet the plan's budget. Q times the sum of phi at the bcs capacitor comes to 1.09 against 0.1 even at 10 pF, because each integrator's z and g3 carry a loop device's gate (223 fF) to a net that does not follow them, and z its wells. The Q current centres the design at tt, but Q then moves with the capacitor corner, as the fast corner shows. This stands in signoff/pending, and so does the channel area that four first-order cells and four loops as drawn would take, 117,000 um2 against the 30,000 um2 stretch row.
 
 ## Commands
 
