@@ -2,6 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gds  # noqa: E402
+
 
 class AreaError(Exception):
     pass
@@ -9,14 +12,10 @@ class AreaError(Exception):
 
 def cell_area(path):
     """Width, height and area of a GDS's top cell, in um."""
-    import klayout.db as db
-    if not Path(path).is_file():
-        raise AreaError(f"cannot read the layout {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AreaError(f"{path} does not read as GDS ({error})") from None
+        layout = gds.read(path)
+    except gds.LayoutError as error:
+        raise AreaError(str(error)) from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise AreaError(f"{path} has {len(tops)} top cells, not one")

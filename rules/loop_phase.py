@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "rules"))
+import gds  # noqa: E402
 import prediction  # noqa: E402
 
 # IHP SG13G2 GDS layers that join a well to its net: drawing layers, then text layers
@@ -182,13 +184,10 @@ def net_of(piece):
 def read_wells(path):
     """n-well area (um2) and perimeter (um) of every labelled net of a GDS, through its taps and metals."""
     import klayout.db as db
-    if not Path(path).is_file():
-        raise CheckError(f"cannot read the layout {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} does not read as GDS ({error})") from None
+        layout = gds.read(path)
+    except gds.LayoutError as error:
+        raise CheckError(str(error)) from None
     top = layout.top_cell()
     top.flatten(True)
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
