@@ -85,6 +85,7 @@ test:
 	@mkdir -p build
 	bash tests/tree/state.sh > build/tree_before.txt
 	$(MAKE) unit
+	$(MAKE) layout
 	python3 rules/areas.py --out build/areas.tsv $(CELLS)
 	@diff build/areas.tsv layout/areas.tsv || { echo "layout/areas.tsv is stale: run make areas size predict"; exit 1; }
 	$(MAKE) signoff
