@@ -8,6 +8,8 @@ namespace eval weakloop::record {
         integrator_f 0 feedback_f 0 iin_state 0 integrator_bcs_f 0 feedback_bcs_f 0 least_scale 0 greatest_scale 0
         q2_most 0 input_peak 0 margin 0 routing_estimate 0 phase_budget 0 ref_k 1 startup_limit 0
         copies_per_section 0 reference_branches 0
+        tree_units 0 mirror_units 0 master_div 0 tail_div 0 span_div 0
+        span_upper 0 span_lower 0 tap_upper 0 tap_lower 0 divider_min 0
         loop_w 0 loop_l 0 loop_units 0 loop_fingers 0 loop_unit_w 0
         rail_w 0 rail_l 0 rail_fingers 0 rail_units 0
         pmirror_w 0 pmirror_l 0 pmirror_fingers 0 pmirror_units 0
@@ -23,6 +25,7 @@ namespace eval weakloop::record {
         loop_units loop_fingers rail_fingers rail_units pmirror_fingers pmirror_units
         pcascode_fingers pcascode_units nmirror_fingers nmirror_units ncascode_fingers ncascode_units
         qpath_p_fingers qpath_p_units qpath_n_fingers qpath_n_units cap_units
+        tree_units mirror_units master_div tail_div span_div span_upper span_lower tap_upper tap_lower
     }
     variable names {least_corner greatest_corner bcs_corner listed}
 }
@@ -116,7 +119,8 @@ proc weakloop::record::publish {path} {
 # The numbers that benches need, as .param and .csparam lines
 proc weakloop::record::spice {path} {
     set record [load $path]
-    set names {ib ia iin vout a c cap_side cap_units loop_unit_w loop_l loop_units loop_fingers}
+    set names {ib ia iin vout a c cap_side cap_units loop_unit_w loop_l loop_units loop_fingers
+        i_ref ref_k im iq1 iq2 iin1 idc1 iin2 idc2 tap_fraction divider_min span_low_factor span_high_factor span_v}
     set lines [list "* written by tcl/write_record.tcl from $path"]
     foreach kind {param csparam} {
         foreach name $names {

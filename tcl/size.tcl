@@ -15,6 +15,16 @@ namespace eval weakloop::size {
         startup_limit      5e-9
         copies_per_section 7
         reference_branches 2.5
+        tree_units         8
+        mirror_units       4
+        master_div         32
+        tail_div           2
+        span_div           4
+        span_upper         11
+        span_lower         12
+        tap_upper          3
+        tap_lower          3
+        divider_min        200e6
     }
 
     # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1
@@ -63,6 +73,26 @@ namespace eval weakloop::size {
         supply_worst  {A "the sum of the record's branches at the greatest tree scale"}
         pcascode_vds  {V "Vt ln(1 + S_cascode / S_mirror)"}
         ncascode_vds  {V "Vt ln(1 + S_cascode / S_mirror)"}
+        tree_unit     {A "i_ref / tree_units"}
+        im            {A "i_ref / master_div"}
+        tail          {A "i_ref / tail_div"}
+        span_current  {A "i_ref / span_div"}
+        span_ratio    {{} "span_upper span_lower"}
+        tap_ratio     {{} "tap_upper tap_lower"}
+        tap_fraction  {{} "ln(tap_ratio) / ln(span_ratio)"}
+        span_low_factor  {{} "1 / tap_ratio"}
+        span_high_factor {{} "span_ratio / tap_ratio"}
+        span_v        {V "n Vt ln(span_ratio)"}
+        divider_current {A "span_v / divider_min"}
+        master_width  {{} "im / Ib"}
+        iq1_width     {{} "iq1 / Ib"}
+        iq2_width     {{} "iq2 / Ib"}
+        iin1_units    {{} "iin1 / tree_unit"}
+        idc1_units    {{} "idc1 / tree_unit"}
+        iin2_units    {{} "iin2 / tree_unit"}
+        idc2_units    {{} "idc2 / tree_unit"}
+        generator_tt  {A "(2 + 3 / span_div + 1 / tail_div + 1/8) i_ref + Ib, the bias generator's own draw at tt"}
+        supply_high   {A "supply_worst with every Ib and Q copy at span_high_factor"}
     }
 }
 
@@ -515,6 +545,43 @@ proc weakloop::size::derive {inputs} {
     dict set record supply_worst [supply $record $greatest_scale]
     dict set record pcascode_vds [cascode_vds $record p]
     dict set record ncascode_vds [cascode_vds $record n]
+    return [bias_tree $record]
+}
+
+# BIAS GENERATOR
+# The tree's ratios and the span. Each span chain is two stacked bulk-at-source PMOS diodes, and
+# a chain's density ratio to the span_lo chain sets its voltage by n Vt ln(ratio), so the tap of
+# the sized fc sits at a fraction of the span that is free of n and temperature. The two
+# cascode-bias feeds take i_ref / 16 each.
+proc weakloop::size::bias_tree {record} {
+    dict with record {}
+    dict set record tree_unit [expr {$i_ref / $tree_units}]
+    dict set record im [expr {$i_ref / $master_div}]
+    dict set record tail [expr {$i_ref / $tail_div}]
+    dict set record span_current [expr {$i_ref / $span_div}]
+    set span_ratio [expr {$span_upper * $span_lower}]
+    set tap_ratio [expr {$tap_upper * $tap_lower}]
+    if {$tap_ratio <= 1 || $tap_ratio >= $span_ratio} {
+        error "size: the sized fc's tap ratio $tap_ratio lies outside the span's ratio of 1 to $span_ratio"
+    }
+    dict set record span_ratio $span_ratio
+    dict set record tap_ratio $tap_ratio
+    dict set record tap_fraction [expr {log($tap_ratio) / log($span_ratio)}]
+    set span_high_factor [expr {double($span_ratio) / $tap_ratio}]
+    dict set record span_low_factor [expr {1.0 / $tap_ratio}]
+    dict set record span_high_factor $span_high_factor
+    set span_v [expr {$n * $vt * log($span_ratio)}]
+    dict set record span_v $span_v
+    dict set record divider_current [expr {$span_v / $divider_min}]
+    dict set record master_width [expr {$i_ref / $master_div / $ib}]
+    dict set record iq1_width [expr {$iq1 / $ib}]
+    dict set record iq2_width [expr {$iq2 / $ib}]
+    foreach key {iin1 idc1 iin2 idc2} {
+        dict set record ${key}_units [expr {[set $key] * $tree_units / $i_ref}]
+    }
+    dict set record generator_tt [expr {(2.0 + 3.0 / $span_div + 1.0 / $tail_div + 0.125) * $i_ref + $ib}]
+    set copies [expr {$iq1 + $iq2 + 2.0 * $copies_per_section * $ib}]
+    dict set record supply_high [expr {$supply_worst + $greatest_scale * ($span_high_factor - 1.0) * $copies}]
     return $record
 }
 
