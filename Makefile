@@ -6,11 +6,12 @@ REQUEST := fc=1k q=4 budget=1u -list slow_cold,fast_wcs
 export WL_RECORD := sizing/fc1k_q4_1u.tcl
 TOOL := $(wildcard tcl/*.tcl)
 CELLS := wl_quad wl_cap wl_lpf1
+SCHEMATIC_ONLY := wl_bias
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LPF1_LOOP := --cell wl_lpf1 --nodes layout/wl_lpf1.loop.toml --gds build/gds/wl_lpf1.gds --netlist build/signoff/channel/netlists/wl_lpf1.spice
 LOAD_RECORD := lappend auto_path [file normalize tcl]; package require weakloop; weakloop::record::publish $(WL_RECORD)
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_ONLY:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 
