@@ -72,17 +72,17 @@ set reference_branches 2.5
 set routing_estimate   1e-14
 set span_div           4
 set span_lower         12
-set span_upper         11
+set span_upper         12
 set startup_limit      5e-09
 set tail_div           2
-set tap_lower          3
-set tap_upper          3
+set tap_lower          5
+set tap_upper          2
 set temp               27
 set tree_units         8
 set vout               1.65
 
 # DERIVED
-set divider_current    9.8262585e-10
+set divider_current    1.0001362e-09
 set f_unity            1000
 set generator_tt       1.7561739e-07
 set i_ref              5.1658344e-08
@@ -112,15 +112,15 @@ set q1                 3.8023757
 set q2                 0.9
 set ratio              0.29221498
 set span_current       1.2914586e-08
-set span_high_factor   14.666667
-set span_low_factor    0.11111111
-set span_ratio         132
-set span_v             0.19652517
-set supply_high        1.0424294e-06
+set span_high_factor   14.4
+set span_low_factor    0.1
+set span_ratio         144
+set span_v             0.20002724
+set supply_high        1.0359197e-06
 set supply_tt          6.6106739e-07
 set supply_worst       7.0880764e-07
 set tail               2.5829172e-08
-set tap_fraction       0.44999257
-set tap_ratio          9
+set tap_fraction       0.4633142
+set tap_ratio          10
 set tree_unit          6.457293e-09
 set vt                 0.025864926

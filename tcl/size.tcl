@@ -20,10 +20,10 @@ namespace eval weakloop::size {
         master_div         32
         tail_div           2
         span_div           4
-        span_upper         11
+        span_upper         12
         span_lower         12
-        tap_upper          3
-        tap_lower          3
+        tap_upper          2
+        tap_lower          5
         divider_min        200e6
     }
 

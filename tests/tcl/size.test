@@ -310,20 +310,20 @@ test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling 
     list [within [dict get $row fc_hz] $hand 0.001] [within [dict get $row fc_hz] 776.2 0.01]
 } -result {1 1}
 
-# The span chains' density ratios are 11 x 12 = 132 across the span and 3 x 3 = 9 from span_lo to
-# the sized fc's tap, so the tap sits at ln 9 / ln 132 = 0.4500 of the span and Ib moves by 1/9 at
-# span_lo and 132/9 = 14.667 at span_hi. The reference's unit is 51.658 nA / 8 = 6.4573 nA, and
+# The span chains' density ratios are 12 x 12 = 144 across the span and 2 x 5 = 10 from span_lo to
+# the sized fc's tap, so the tap sits at ln 10 / ln 144 = 0.4633 of the span and Ib moves by 1/10 at
+# span_lo and 144/10 = 14.4 at span_hi. The reference's unit is 51.658 nA / 8 = 6.4573 nA, and
 # iin1 = 206.66 nA takes 32.00 of them.
 test size-hand-bias-tree {the tree's ratios and the tap of the sized fc are the hand figures} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
     list [format %.4f [dict get $r tap_fraction]] [format %.4f [dict get $r span_low_factor]] \
         [format %.3f [dict get $r span_high_factor]] [format %.4e [dict get $r tree_unit]] [format %.2f [dict get $r iin1_units]]
-} -result {0.4500 0.1111 14.667 6.4573e-09 32.00}
+} -result {0.4633 0.1000 14.400 6.4573e-09 32.00}
 
 test size-tap-outside {a tap ratio at or beyond the span's ratio is refused} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
-    weakloop::size::derive [dict merge $r {tap_upper 12 tap_lower 11}]
-} -returnCodes error -result {size: the sized fc's tap ratio 132 lies outside the span's ratio of 1 to 132}
+    weakloop::size::derive [dict merge $r {tap_upper 12 tap_lower 12}]
+} -returnCodes error -result {size: the sized fc's tap ratio 144 lies outside the span's ratio of 1 to 144}
 
 test size-predict-uncharacterised {a crossing that was not characterised fails and is named} -body {
     set crossings [makeFile "\[\[crossing\]\]\nname = \"slow_zero\"\nprocess = \"ss\"\nvdd = 3.3\ntemp = 0\ncap = \"wcs\"\nres = \"wcs\"\n" crossings_zero.toml $::scratch]
