@@ -84,7 +84,7 @@ set vout               1.65
 # DERIVED
 set divider_current    1.0001362e-09
 set f_unity            1000
-set generator_tt       1.7561739e-07
+set generator_tt       1.896556e-07
 set i_ref              5.1658344e-08
 set ia                 2.540959e-09
 set ib                 1.2704795e-09

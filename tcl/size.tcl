@@ -91,7 +91,7 @@ namespace eval weakloop::size {
         idc1_units    {{} "idc1 / tree_unit"}
         iin2_units    {{} "iin2 / tree_unit"}
         idc2_units    {{} "idc2 / tree_unit"}
-        generator_tt  {A "(2 + 3 / span_div + 1 / tail_div + 1/8) i_ref + Ib, the bias generator's own draw at tt"}
+        generator_tt  {A "(2 + 3 / span_div + 1 / tail_div + 0.2) i_ref + 9 Ib, the bias generator's own draw at tt"}
         supply_high   {A "supply_worst with every Ib and Q copy at span_high_factor"}
     }
 }
@@ -551,8 +551,9 @@ proc weakloop::size::derive {inputs} {
 # BIAS GENERATOR
 # The tree's ratios and the span. Each span chain is two stacked bulk-at-source PMOS diodes, and
 # a chain's density ratio to the span_lo chain sets its voltage by n Vt ln(ratio), so the tap of
-# the sized fc sits at a fraction of the span that is free of n and temperature. The two
-# cascode-bias feeds take i_ref / 16 each.
+# the sized fc sits at a fraction of the span that is free of n and temperature. The generator's
+# own draw counts the two cascode-bias feeds at about i_ref / 10 each, the eight Ib outputs and the
+# branch that turns the tuned master over to the PMOS bank.
 proc weakloop::size::bias_tree {record} {
     dict with record {}
     dict set record tree_unit [expr {$i_ref / $tree_units}]
@@ -579,7 +580,7 @@ proc weakloop::size::bias_tree {record} {
     foreach key {iin1 idc1 iin2 idc2} {
         dict set record ${key}_units [expr {[set $key] * $tree_units / $i_ref}]
     }
-    dict set record generator_tt [expr {(2.0 + 3.0 / $span_div + 1.0 / $tail_div + 0.125) * $i_ref + $ib}]
+    dict set record generator_tt [expr {(2.0 + 3.0 / $span_div + 1.0 / $tail_div + 0.2) * $i_ref + 9.0 * $ib}]
     set copies [expr {$iq1 + $iq2 + 2.0 * $copies_per_section * $ib}]
     dict set record supply_high [expr {$supply_worst + $greatest_scale * ($span_high_factor - 1.0) * $copies}]
     return $record

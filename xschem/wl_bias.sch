@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 720 100 0 0 {name=l182 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 200 0 0 {name=Mtc l="2u" w="8u" ng="1" m="tcleval([expr int($::wl(mirror_units)/$::wl(tail_div))])" model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l183 lab=tm}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l184 lab=tail}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l185 lab=cp}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l185 lab=gp}
 C {devices/lab_pin.sym} 720 200 0 0 {name=l186 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 320 0 0 {name=MA l="6u" w="24u" ng="2" m="1" model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l187 lab=tail}

@@ -17,14 +17,35 @@ def config():
     return tomllib.loads((ROOT / "signoff/channel.toml").read_text())
 
 
+def schematic_only():
+    return [entry["name"] for entry in config().get("cell", []) if entry.get("layout") == ""]
+
+
+def reasons():
+    lines = (ROOT / "signoff/pending").read_text().splitlines()
+    return {line.split()[0]: line.split(None, 1)[1] for line in lines if line.strip() and not line.startswith("#")}
+
+
+# A cell drawn on its schematic only is built for its benches and stays pending for its layout.
 def test_every_plan_cell_is_built_or_pending():
     built = config()["library"]["cells"]
     for cell in PLAN_CELLS:
         listed = f"plan:cell:{cell}" in pending_keys()
-        assert (cell in built) != listed, cell
+        if cell in schematic_only():
+            assert cell in built and listed, cell
+            assert "layout is not drawn" in reasons()[f"plan:cell:{cell}"], cell
+            assert not (ROOT / f"layout/{cell}.tcl").exists(), cell
+        else:
+            assert (cell in built) != listed, cell
+            if cell in built:
+                assert (ROOT / f"layout/{cell}.tcl").is_file(), cell
         if cell in built:
-            assert (ROOT / f"layout/{cell}.tcl").is_file(), cell
             assert (ROOT / f"xschem/{cell}.sch").is_file(), cell
+            assert (ROOT / f"xschem/{cell}.sym").is_file(), cell
+
+
+def test_schematic_only_cells_are_plan_cells():
+    assert set(schematic_only()) <= set(PLAN_CELLS)
 
 
 def test_every_plan_fault_is_entered_or_pending():
