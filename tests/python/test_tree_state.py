@@ -38,6 +38,13 @@ def test_build_is_left_out(repository):
     assert state(repository) == ""
 
 
+def test_a_repository_inside_build_is_left_out(repository):
+    (repository / "build").mkdir()
+    git(repository / "build", "init", "-q")
+    (repository / "build/kept.txt").write_text("x\n")
+    assert state(repository) == ""
+
+
 @pytest.mark.parametrize("name", ["new.txt", "run.log"])
 def test_untracked_and_ignored_files_are_listed(repository, name):
     (repository / name).write_text("x\n")
