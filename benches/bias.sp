@@ -34,7 +34,7 @@ Vidc2 idc2 0 {vdd - 0.6}
 * so each one is the end of an 80 ms transient from all nodes at zero. The span_lo point needs most of
 * it, because its tuned nodes charge the Q-path gates at a ninth of Ib.
 .control
-optran 0 0 0 50u 80m 0
+optran 0 0 0 20u 80m 0
 
 op
 let iref_na = @n.xdut.xm1.nsg13_hv_nmos[ids] * 1e9
