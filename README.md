@@ -9,6 +9,7 @@ The first central cells are built so far:
 | wl_quad | the four loop devices of one translinear loop, 32/2 um sg13_hv_pmos each, in common centroid with a dummy ring and a guard ring |
 | wl_cap | the 5 pF cap_cmim integrating capacitor, four units in common centroid |
 | wl_lpf1 | the first-order log-domain cell, loop and capacitor referred to an internal rail below vdd, with cascoded bias sources |
+| wl_bias | the bias generator: current reference with its start-up branch, tuning span, exponential tuning source and mirror tree (schematic only) |
 
 The cells read their sizes from the sizing record sizing/fc1k_q4_1u.tcl. The plan's other cells, benches, faults and views are listed in signoff/pending.
 
@@ -76,6 +77,40 @@ The predictions use only each corner's characterisation, its capacitor and resis
 | fs | 995 | 3.97 | -0.07 | 0.661 |
 
 The loop phase does not meet the plan's budget. Q times the sum of phi at the bcs capacitor comes to 0.93 against 0.1, because each level-shifter node carries two 32/2 loop gates of 111 fF at Ib. The Q current centres the design at tt, but Q then moves with the capacitor corner, as the fast corner shows. This stands in signoff/pending.
+
+## Bias generator
+
+wl_bias makes every bias current of the channel from one weak-inversion beta multiplier. Its NMOS pair has the bulks on vss, so the reference runs at Vt ln(8) / R with R the record's 0.5/2050 um rppd. A span of stacked bulk-at-source PMOS diodes gives two pins, span_lo and span_hi, whose difference is n Vt ln(144). The user's tuning input taps that span. A pair of bulk-at-source PMOS devices multiplies the master current by exp((V(tune) - V(tap)) / (n Vt)), where the tap is a third diode chain at 2 x 5 units, and the tuned master feeds the Q-path banks. The cell is drawn on its schematic only, and its sizes come from the record (`tree_units`, `master_div`, `tail_div`, `span_div`, `span_upper`, `span_lower`, `tap_upper`, `tap_lower`, `divider_min` and the values derived from them).
+
+| block | devices | current at tt |
+|---|---|---|
+| reference | NMOS diode 8 x 6/2 um and 64 x 6/2 um with a cascode, rppd 0.5/2050 um, PMOS self-cascode mirror 4 x (8/4 + 8/2) um a side | 2 x 52.4 nA |
+| cascode biases | two stacked NMOS diodes 2/8 um fed from the PMOS gate; two stacked PMOS diodes 4/4 um fed from the NMOS gate | 4.3 and 5.7 nA |
+| start-up | 16 PMOS 0.5/50 um in four diode levels, a 6/2 um NMOS that holds the start node low once the reference runs, two 2/2 um NMOS that pull the gates and the NMOS cascode bias | 1.8 nA |
+| span | three chains of two stacked bulk-at-source PMOS diodes, unit 28/3.5 um: 1 and 1 (span_lo), 12 and 12 (span_hi), 2 and 5 (the sized fc's tap), each sunk by a cascoded copy of the reference | 3 x 13 nA |
+| tuning source | PMOS pair 24/6 um in one well on the tail node, tail i_ref / 2 from the reference's mirror, a 4/4 um NMOS shunt on the tail driven by the tune-side drain, im = i_ref / 32 sunk from that drain by 2 x 6/2 um units eight in series, 0.6 pF cap_cmim on the drain | 26 nA |
+| tuned banks | NMOS 22/25 um unit (record qpath_n) for the master diode, the flip to the PMOS bank and the iq1 and iq2 outputs, each scaled in width; PMOS 20/20 um (record qpath_p) for the eight Ib outputs; 4 um cascodes on every output | Ib = 1.30 nA an output |
+| untuned outputs | NMOS 6/2 um units copied from the reference, scaled in width and count: 32, 25.3, 6.7 and 6.7 units, with cascodes | iin1 211, idc1 167, iin2 and idc2 44 nA |
+
+The outputs are one pin per record current: ib1a to ib1d and ib2a to ib2d (an integrator and its dependent source, four a section) are sourced by the PMOS bank into the channel's NMOS diodes, and iq1, iq2, iin1, idc1, iin2 and idc2 are drawn from the channel's PMOS diodes, as wl_lpf1 takes ib and ia. The pin list will be matched to wl_channel's when that exists.
+
+The sized fc sits at ln(10) / ln(144) = 0.463 of the span, so Ib runs from a tenth to 14.4 times the sized Ib. That covers 780 Hz to 8 kHz at the slow corner and 1300 Hz to 200 Hz at the fast one. A PMOS diode and its chain are a few megohms, so the divider loads the span. **The divider across span_lo and span_hi must be at least 200 Mohm.** It then draws about 1 nA, a thirteenth of the current that each end's chain carries, the span shrinks by 5% and the tap of the sized fc moves by 0.6 mV (Ib 1.4% high). The span is sized with that divider connected, and every bench that uses tune connects it. At 100 Mohm the span shrinks by 10% and fast_hot_bcs loses its margin at span_lo. Dividers up to 2 Gohm were simulated, and above some 10 Gohm the gate leakage of the tune side moves the tap.
+
+ngspice does not find this operating point by Newton iteration with gmin and source stepping at every corner, so the benches take each operating point as the end of an 80 ms transient from all nodes at zero (`optran 0 0 0 20u 80m 0`). The 20 us step holds at every corner and crossing where 50 us and 100 us each failed somewhere. The span_lo point needs most of the 80 ms, because its tuned nodes charge the Q-path gates at a tenth of Ib.
+
+From `signoff run signoff/channel.toml` on the schematic (benches bias and startup; the end frequencies scale the corner's predicted fc by the master current):
+
+| corner | reference (nA) | span_lo, span_hi (V) | Ib at span_lo, span_hi (x sized) | fc at the ends (Hz) | start-up branch (nA) | settle, ramp and zero (ms) |
+|---|---|---|---|---|---|---|
+| tt | 52.4 (+1.4%) | 2.294, 2.480 | 0.115, 12.16 | 118, 12460 | 1.77 | 4.4, 2.7 |
+| slow | 56.2 (+1.4%) | 2.417, 2.647 | 0.125, 11.93 | 101, 9690 | 1.75 | 3.9, 2.3 |
+| fast | 45.7 (+1.5%) | 2.175, 2.316 | 0.112, 12.30 | 147, 16070 | 1.91 | 4.8, 3.4 |
+| sf | 52.4 (+1.4%) | 2.342, 2.528 | 0.115, 12.17 | 119, 12520 | 2.22 | 4.3, 2.7 |
+| fs | 52.4 (+1.4%) | 2.245, 2.433 | 0.115, 12.14 | 118, 12400 | 1.39 | 4.4, 2.7 |
+
+At the crossings, run once by hand with the same decks, fc at the ends comes to 99 and 10310 Hz (slow_cold), 161 and 14970 Hz (fast_hot_3v0), 145 and 14710 Hz (slow_bcs), 102 and 10620 Hz (fast_wcs) and 178 and 14890 Hz (fast_hot_bcs). The start-up branch draws 0.48 to 3.6 nA (fast_hot_bcs), and the cell settles within 6.5 ms (slow_cold). At fast_hot_bcs the low end keeps 11% of margin, because about 50 pA of junction leakage into the tuned master at 85 C lifts Ib at span_lo by a quarter.
+
+The supply at the top of the tuning range does not hold. Every Ib and Q copy follows the tuning input, so at span_hi they run 12 times the sized Ib. The generator itself draws 194 nA at tt and 324 nA at span_hi, and 208 and 348 nA at slow. With the record's channel branches (504 nA of signal path and 22.8 nA of Ib and Q copies at tt) the block comes to about 0.72 uA at the sized fc and 1.0 to 1.1 uA at span_hi at tt, and 0.77 uA and 1.06 to 1.19 uA at slow. The spread is whether the channel's 14 Ib copies include the eight Ib outputs of wl_bias. The own row supply_span_hi holds that figure, and benches/supply.sp prints it once wl_top exists. The supply and tune decks are written for wl_top (wl_bias with wl_channel) and stay out of channel.toml until wl_channel exists. Their wl_top pins are taken in the order of the plan's ports table, iin iout span_lo span_hi tune vdd vss, and must follow wl_top.sym.
 
 ## Commands
 
