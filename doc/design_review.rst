@@ -31,7 +31,7 @@ The plan's design review found the faults below before design work began, and ea
      - A tuning range fixed in volts loses about a third of its decades from -40 C to 85 C, so ff at 85 C with bcs passives stops at 297 Hz. Widening it puts the slow corner where each 32/2 PMOS leaks 4 to 12 pA and 1/Q moves by 2 to 9%.
      - high
      - The tuning input is a fraction of an on-chip span that scales with Vt. Leakage into each capacitor node stays below 3 pA at 85 C, with cascodes holding Vsd low and off branches held off by gate drive. The corner study adds ff at 85 C with bcs passives.
-     - The characteriser's drain leakage column at every corner and crossing (char/). At 2.5 V a 32/2 loop device leaks 6.4 pA at the slow corner and 53 pA at ff and 85 C, so the Vsd of the channel's loop devices must be held low. Not written yet: the tune bench at every corner and the corner study at the crossings.
+     - The characteriser's drain leakage column at every corner and crossing (char/). At 2.5 V a 32/2 loop device leaks 6.4 pA at the slow corner and 53 pA at ff and 85 C, so the Vsd of the channel's loop devices must be held low. The bias bench on the schematic of wl_bias, with the 200 Mohm tuning divider connected, scales each corner's predicted fc by the master current at both ends of the span (rows bias_tune_low and bias_tune_high), and was run once at the crossings, where ff at 85 C with bcs passives reaches 178 Hz. Not written yet: the tune bench on wl_top at every corner (benches/tune.sp waits for wl_channel) and the corner study of the channel at the crossings.
    * - R5
      - At ss and 85 C a fixed 10 pA to 2 nA fit window returns n = 1.76 to 1.81 against a local 1.64, and the prediction sits 7 to 11% low.
      - medium
@@ -41,7 +41,7 @@ The plan's design review found the faults below before design work began, and ea
      - rhigh at 85 C sits 12.6% below its wcs sheet value, so a prediction from sheet values is off by +22% at the slow corner and -18% at the fast one.
      - medium
      - rppd by default, and the prediction takes the resistor from an operating point at the corner's temperature.
-     - The characteriser's resistor table (char/ref_rppd.tsv), compared with a hand calculation from the kit's sheet resistance, tc1 and tc2 at 85 C and -40 C in tests/tcl/characterise.test. Not written yet: fc_error at the slow and fast corners.
+     - The characteriser's resistor table (char/ref_rppd.tsv), compared with a hand calculation from the kit's sheet resistance, tc1 and tc2 at 85 C and -40 C in tests/tcl/characterise.test. The bias bench holds the reference of wl_bias within 5% of Vt ln(8) / R, R from that table at the run's corner (row bias_reference, 1.4% to 1.5% on the schematic). Not written yet: fc_error at the slow and fast corners.
    * - R7
      - A crossing run such as the slow corner at -40 C would read the 85 C prediction.
      - medium
