@@ -32,7 +32,8 @@ Vidc2 idc2 0 {vdd - 0.6}
 * OPERATING POINTS
 * Newton iteration with gmin and source stepping does not find this operating point at every corner,
 * so each one is the end of an 80 ms transient from all nodes at zero. The span_lo point needs most of
-* it, because its tuned nodes charge the Q-path gates at a ninth of Ib.
+* it, because its tuned nodes charge the Q-path gates at a tenth of Ib. The reference and start-up
+* currents are read from device instances of the schematic, which an extracted cell renames.
 .control
 optran 0 0 0 20u 80m 0
 
