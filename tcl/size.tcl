@@ -31,6 +31,16 @@ namespace eval weakloop::size {
         ref_pair_area      100
         tune_pair_area     100
         cascode_vt         4
+        tree_units         8
+        mirror_units       4
+        master_div         32
+        tail_div           2
+        span_div           4
+        span_upper         12
+        span_lower         12
+        tap_upper          2
+        tap_lower          5
+        divider_min        200e6
     }
 
     # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1,
@@ -100,6 +110,26 @@ namespace eval weakloop::size {
         sigma_q       {{} "q1 sqrt 2 times the error of a capacitor node's source against its sink"}
         lpf1_sigma_f3db {{} "the mismatch of the first-order cell's Ia against its Ib"}
         channel_area  {um2 "four first-order cells and four loops as drawn"}
+        tree_unit     {A "i_ref / tree_units"}
+        im            {A "i_ref / master_div"}
+        tail          {A "i_ref / tail_div"}
+        span_current  {A "i_ref / span_div"}
+        span_ratio    {{} "span_upper span_lower"}
+        tap_ratio     {{} "tap_upper tap_lower"}
+        tap_fraction  {{} "ln(tap_ratio) / ln(span_ratio)"}
+        span_low_factor  {{} "1 / tap_ratio"}
+        span_high_factor {{} "span_ratio / tap_ratio"}
+        span_v        {V "n Vt ln(span_ratio)"}
+        divider_current {A "span_v / divider_min"}
+        master_width  {{} "im / Ib"}
+        iq1_width     {{} "iq1 / Ib"}
+        iq2_width     {{} "iq2 / Ib"}
+        iin1_units    {{} "iin1 / tree_unit"}
+        idc1_units    {{} "idc1 / tree_unit"}
+        iin2_units    {{} "iin2 / tree_unit"}
+        idc2_units    {{} "idc2 / tree_unit"}
+        generator_tt  {A "(2 + 3 / span_div + 1 / tail_div + 0.2) i_ref + 9 Ib, the bias generator's own draw at tt"}
+        supply_high   {A "supply_worst with every Ib and Q copy at span_high_factor"}
     }
 }
 
@@ -657,6 +687,44 @@ proc weakloop::size::derive {inputs} {
     # Each section holds two integrators like the first-order cell, with their capacitors,
     # sources and rails, and two feedback loops like wl_quad; an estimate until wl_channel is drawn.
     dict set record channel_area [expr {4.0 * $lpf1_area + 4.0 * $quad_area}]
+    return [bias_tree $record]
+}
+
+# BIAS GENERATOR
+# The tree's ratios and the span. Each span chain is two stacked bulk-at-source PMOS diodes, and
+# a chain's density ratio to the span_lo chain sets its voltage by n Vt ln(ratio), so the tap of
+# the sized fc sits at a fraction of the span that is free of n and temperature. The generator's
+# own draw counts the two cascode-bias feeds at about i_ref / 10 each, the eight Ib outputs and the
+# branch that turns the tuned master over to the PMOS bank.
+proc weakloop::size::bias_tree {record} {
+    dict with record {}
+    dict set record tree_unit [expr {$i_ref / $tree_units}]
+    dict set record im [expr {$i_ref / $master_div}]
+    dict set record tail [expr {$i_ref / $tail_div}]
+    dict set record span_current [expr {$i_ref / $span_div}]
+    set span_ratio [expr {$span_upper * $span_lower}]
+    set tap_ratio [expr {$tap_upper * $tap_lower}]
+    if {$tap_ratio <= 1 || $tap_ratio >= $span_ratio} {
+        error "size: the sized fc's tap ratio $tap_ratio lies outside the span's ratio of 1 to $span_ratio"
+    }
+    dict set record span_ratio $span_ratio
+    dict set record tap_ratio $tap_ratio
+    dict set record tap_fraction [expr {log($tap_ratio) / log($span_ratio)}]
+    set span_high_factor [expr {double($span_ratio) / $tap_ratio}]
+    dict set record span_low_factor [expr {1.0 / $tap_ratio}]
+    dict set record span_high_factor $span_high_factor
+    set span_v [expr {$n * $vt * log($span_ratio)}]
+    dict set record span_v $span_v
+    dict set record divider_current [expr {$span_v / $divider_min}]
+    dict set record master_width [expr {$i_ref / $master_div / $ib}]
+    dict set record iq1_width [expr {$iq1 / $ib}]
+    dict set record iq2_width [expr {$iq2 / $ib}]
+    foreach key {iin1 idc1 iin2 idc2} {
+        dict set record ${key}_units [expr {[set $key] * $tree_units / $i_ref}]
+    }
+    dict set record generator_tt [expr {(2.0 + 3.0 / $span_div + 1.0 / $tail_div + 0.2) * $i_ref + 9.0 * $ib}]
+    set copies [expr {$iq1 + $iq2 + 2.0 * $copies_per_section * $ib}]
+    dict set record supply_high [expr {$supply_worst + $greatest_scale * ($span_high_factor - 1.0) * $copies}]
     return $record
 }
 
