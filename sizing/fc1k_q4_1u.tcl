@@ -42,6 +42,8 @@ set iin_state          4.3032772e-08
 set input_peak         3e-08
 set integrator_bcs_f   6.9773867e-13
 set integrator_f       6.620083e-13
+set integrator_high_f  1.6091636e-12
+set integrator_low_f   6.3652356e-13
 set least_corner       fast
 set least_scale        0.87142886
 set lift_fingers       1
@@ -134,6 +136,8 @@ set lpf1_sigma_f3db    0.02102864
 set master_width       0.6353068
 set ncascode_vds       0.11936975
 set pcascode_vds       0.10797022
+set phase_high         1.896243
+set phase_low          1.0320457
 set phase_product      1.0864357
 set phi                0.23097613
 set phi_bcs            0.27160893

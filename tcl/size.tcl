@@ -92,6 +92,8 @@ namespace eval weakloop::size {
         phi           {{} "(2 integrator_f + feedback_f) / C"}
         phi_bcs       {{} "(2 integrator_bcs_f + feedback_bcs_f) / c_bcs"}
         phase_product {{} "q phi_bcs"}
+        phase_low     {{} "q (2 integrator_low_f + feedback_bcs_f) / c_bcs, at span_lo"}
+        phase_high    {{} "q (2 integrator_high_f + feedback_bcs_f) / c_bcs, at span_hi"}
         iq1           {A "(1 + 1/q1 + phi) Ib"}
         iq2           {A "(1 + 1/q2 + phi) Ib"}
         ilossless     {A "Ib"}
@@ -667,6 +669,8 @@ proc weakloop::size::derive {inputs} {
     dict set record phi $phi
     dict set record phi_bcs $phi_bcs
     dict set record phase_product [expr {$q * $phi_bcs}]
+    dict set record phase_low [expr {$q * (2.0 * $integrator_low_f + $feedback_bcs_f) / $c_bcs}]
+    dict set record phase_high [expr {$q * (2.0 * $integrator_high_f + $feedback_bcs_f) / $c_bcs}]
     dict set record iq1 [expr {(1.0 + 1.0 / $q1 + $phi) * $ib}]
     dict set record iq2 [expr {(1.0 + 1.0 / $q2 + $phi) * $ib}]
     dict set record ilossless $ib
@@ -991,7 +995,8 @@ proc weakloop::size::size {args} {
     dict set reasons cap_side $reason
 
     # WEIGHTS AT THE CHOSEN GEOMETRY
-    lassign [weights $context $cap] n ib iin_state integrator_f feedback_f bcs_name integrator_bcs_f feedback_bcs_f
+    lassign [weights $context $cap] n ib iin_state integrator_f feedback_f bcs_name integrator_bcs_f feedback_bcs_f \
+        integrator_low_f integrator_high_f
     set reference [corner_figures ${-char} $tt $listed $chosen]
     set bcs_figures [corner_figures ${-char} $at($bcs_name) $listed $chosen]
 
@@ -1013,6 +1018,7 @@ proc weakloop::size::size {args} {
         plate_f [plate $node_rows] ref_r [dict get $reference r] c_bcs [dict get $bcs_figures c] \
         integrator_f $integrator_f feedback_f $feedback_f iin_state $iin_state \
         integrator_bcs_f $integrator_bcs_f feedback_bcs_f $feedback_bcs_f \
+        integrator_low_f $integrator_low_f integrator_high_f $integrator_high_f \
         least_scale $least_scale greatest_scale $greatest_scale] [drawn_areas ${-areas}]]
     dict for {role name} $chosen {
         dict set inputs geometry_$role $name
@@ -1107,7 +1113,17 @@ proc weakloop::size::weights {context cap} {
         }
     }
     lassign [largest $bcs] bcs_name bcs_phi
-    return [concat [list $n $ib $iin_state] $weight([dict get $tt name]) [list $bcs_name] $weight($bcs_name) [list $bcs_phi]]
+
+    # At the ends of the tuning span every Ib follows the tuning input and the input states do
+    # not, so the nodes that carry a state weigh more at span_hi and less at span_lo.
+    set tap [expr {[dict get $choices tap_upper] * [dict get $choices tap_lower]}]
+    set span [expr {[dict get $choices span_upper] * [dict get $choices span_lower]}]
+    set figures [corner_figures $char [lindex $corners [lsearch -index 1 $corners $bcs_name]] $listed $chosen]
+    set ends {}
+    foreach factor [list [expr {1.0 / $tap}] [expr {double($span) / $tap}]] {
+        lappend ends [integrator_weight $nodes $figures [dict create ib [expr {$ib * $factor}] iin $iin_state]]
+    }
+    return [concat [list $n $ib $iin_state] $weight([dict get $tt name]) [list $bcs_name] $weight($bcs_name) $ends [list $bcs_phi]]
 }
 
 proc weakloop::size::phase_of {context cap} {

@@ -355,6 +355,13 @@ test size-loop-both-orders {the loop device's worst corner is the same with the 
         [weakloop::size::choose_loop char $devices [lreverse $corners] $scales $biases $reference $mismatch]
 } -match glob -result {{loop_p32x2m2 {*at slow_cold*}} {loop_p32x2m2 {*at slow_cold*}}}
 
+# At span_hi the integrators' input nodes carry the same state current against 14.4 times the Ib,
+# so the loop phase rises there and falls at span_lo.
+test size-phase-tuning-points {the loop phase is weighed at both ends of the tuning span} -body {
+    dict with default_record {}
+    list [expr {$phase_low < $phase_product}] [expr {$phase_high > $phase_product}]
+} -result {1 1}
+
 test size-kit-mismatch {the kit's mismatch figures are read from its library} -body {
     set found [weakloop::size::kit_mismatch]
     list [dict get $found avt_p] [dict get $found avt_n] [dict get $found abeta_p] [dict get $found abeta_n]
