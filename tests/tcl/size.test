@@ -358,8 +358,8 @@ test size-loop-both-orders {the loop device's worst corner is the same with the 
 # At span_hi the integrators' input nodes carry the same state current against 14.4 times the Ib,
 # so the loop phase rises there and falls at span_lo.
 test size-phase-tuning-points {the loop phase is weighed at both ends of the tuning span} -body {
-    dict with default_record {}
-    list [expr {$phase_low < $phase_product}] [expr {$phase_high > $phase_product}]
+    set product [dict get $default_record phase_product]
+    list [expr {[dict get $default_record phase_low] < $product}] [expr {[dict get $default_record phase_high] > $product}]
 } -result {1 1}
 
 test size-kit-mismatch {the kit's mismatch figures are read from its library} -body {
