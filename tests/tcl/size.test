@@ -414,9 +414,10 @@ test size-predict-tt {the prediction at tt is the request} -body {
 # the signal path iin1 + idc1 + ratio idc1 + iin2 + idc2, the Q currents and 14 Ib copies, the
 # generator's 2.5 Iref, and the 5 nA start-up branch.
 test size-hand-supply {the predicted supply at tt is the hand sum of the record's branches} -body {
-    set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
-    dict with r {}
-    set hand [expr {$iin1 + $idc1 + $ratio * $idc1 + $iin2 + $idc2 + $iq1 + $iq2 + 14 * $ib + 2.5 * $i_ref + 5e-9}]
+    set hand [apply {{r} {
+        dict with r {}
+        expr {$iin1 + $idc1 + $ratio * $idc1 + $iin2 + $idc2 + $iq1 + $iq2 + 14 * $ib + 2.5 * $i_ref + 5e-9}
+    }} [weakloop::record::load sizing/fc1k_q4_1u.tcl]]
     set row [weakloop::row_at [weakloop::read_table sizing/fc1k_q4_1u.predict.tsv] \
         {process tt temp 27 vdd 3.3 res typ cap typ} predictions]
     list [within [dict get $row supply_ua] [expr {$hand * 1e6}] 0.001] [within [dict get $row supply_ua] [expr {$hand * 2e6}] 0.1]
