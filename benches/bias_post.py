@@ -1,44 +1,20 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
+import benchlog
+from benchlog import BenchError, thermal_voltage
 import prediction
 
-BOLTZMANN_PER_CHARGE = 8.617333262e-5
 NEEDED = ("iref_na", "startup_na", "master_ref_na", "master_lo_na", "master_hi_na",
           "span_lo_v", "span_hi_v", "tap_v", "rec_ib", "rec_ref_k")
 RESISTOR_COLUMNS = ("corner", "process", "temp_c", "vdd_v", "res", "cap", "r_ohm")
 TYPICAL = ("tt", 27.0, 3.3, "typ", "typ")
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_values(text, names=NEEDED):
-    """The last value printed under each name; a missing or unreadable one is an error."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if match and match[1].lower() in names:
-            found[match[1].lower()] = match[2]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise BenchError(f"{name} is missing from the bench's log")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} = {found[name]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} = {found[name]} is not finite")
-    return values
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN_PER_CHARGE * (celsius + 273.15)
+    return benchlog.read_values(text, names)
 
 
 def positive(values, names):

@@ -1,12 +1,12 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
+import benchlog
+from benchlog import BenchError, thermal_voltage
 import prediction
 
-BOLTZMANN_PER_CHARGE = 8.617333262e-5
 NEEDED = ("f3db_hz", "vsg_span_v", "c_hand_f", "rec_ib", "rec_a", "ia_headroom_v", "follower_vsd_v")
 CURRENT_SPAN = 4.0  # the deck reads Vsg at a Ib / 2 and 2 a Ib
 HEADROOM_VT = 8
@@ -14,32 +14,8 @@ HEADROOM_EXTRA_V = 0.1
 FOLLOWER_VSD_VT = 4  # the follower stays saturated behind its cascode
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_values(text, names=NEEDED):
-    """The last value printed under each name; a missing or unreadable one is an error."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if match and match[1].lower() in names:
-            found[match[1].lower()] = match[2]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise BenchError(f"{name} is missing from the bench's log")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} = {found[name]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} = {found[name]} is not finite")
-    return values
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN_PER_CHARGE * (celsius + 273.15)
+    return benchlog.read_values(text, names)
 
 
 def slope_factor(vsg_span, vt):

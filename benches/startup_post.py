@@ -3,13 +3,11 @@ import os
 import sys
 from pathlib import Path
 
+from benchlog import BenchError
+
 BAND = 0.10
 FILES = {"settle_ms": "startup_ramp.txt", "settle_zero_ms": "startup_zero.txt"}
 SIGNALS = ("ib_na", "idd_na")  # the columns that the deck writes, in order
-
-
-class BenchError(Exception):
-    pass
 
 
 def read_waves(path):

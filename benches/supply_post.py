@@ -1,35 +1,16 @@
-import math
 import os
-import re
 import sys
 from pathlib import Path
+
+import benchlog
+from benchlog import BenchError
 
 POINTS = ("lo", "ref", "hi")  # span_lo, the sized fc's tap, span_hi
 NEEDED = tuple(f"{kind}_{point}_a" for point in POINTS for kind in ("vdd", "out"))
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_values(text, names=NEEDED):
-    """The last value printed under each name; a missing or unreadable one is an error."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if match and match[1].lower() in names:
-            found[match[1].lower()] = match[2]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise BenchError(f"{name} is missing from the bench's log")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} = {found[name]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} = {found[name]} is not finite")
-    return values
+    return benchlog.read_values(text, names)
 
 
 # ngspice gives a source's current flowing into its positive node, so the supply delivers -i(vdd),

@@ -1,0 +1,35 @@
+import math
+import re
+
+BOLTZMANN_PER_CHARGE = 8.617333262e-5
+
+# A value as ngspice prints it: name = value, the name maybe prefixed by its plot (const., ac1.)
+VALUE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_values(text, names):
+    """The last value printed under each name; a missing or unreadable one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match and match[1].lower() in names:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"{name} is missing from the bench's log")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"{name} = {found[name]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{name} = {found[name]} is not finite")
+    return values
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_PER_CHARGE * (celsius + 273.15)
