@@ -116,7 +116,8 @@ proc weakloop::record::publish {path} {
 # The numbers that benches need, as .param and .csparam lines
 proc weakloop::record::spice {path} {
     set record [load $path]
-    set names {ib ia iin vout a c cap_side cap_units loop_unit_w loop_l loop_units loop_fingers}
+    set names {ib ia iin vout a c cap_side cap_units loop_unit_w loop_l loop_units loop_fingers
+        fc q q1 q2 iq1 iq2 iin1 idc1 iin2 idc2 ratio input_peak temp ref_r ref_w ref_l}
     set lines [list "* written by tcl/write_record.tcl from $path"]
     foreach kind {param csparam} {
         foreach name $names {
