@@ -17,14 +17,37 @@ def config():
     return tomllib.loads((ROOT / "signoff/channel.toml").read_text())
 
 
+def pending_reasons():
+    lines = (ROOT / "signoff/pending").read_text().splitlines()
+    return {line.split()[0]: line.split(None, 1)[1] for line in lines if line.strip() and not line.startswith("#")}
+
+
+def schematic_only():
+    """Cells that signoff lists with an empty layout: drawn in xschem, not yet in Magic."""
+    return {cell["name"] for cell in config().get("cell", []) if cell.get("layout") == ""}
+
+
 def test_every_plan_cell_is_built_or_pending():
     built = config()["library"]["cells"]
+    reasons = pending_reasons()
     for cell in PLAN_CELLS:
-        listed = f"plan:cell:{cell}" in pending_keys()
-        assert (cell in built) != listed, cell
+        key = f"plan:cell:{cell}"
+        if cell in schematic_only():
+            assert cell in built, cell
+            assert key in reasons and "layout" in reasons[key], cell
+            assert (ROOT / f"xschem/{cell}.sch").is_file() and (ROOT / f"xschem/{cell}.sym").is_file(), cell
+            assert not (ROOT / f"layout/{cell}.tcl").is_file(), cell
+            continue
+        assert (cell in built) != (key in reasons), cell
         if cell in built:
             assert (ROOT / f"layout/{cell}.tcl").is_file(), cell
             assert (ROOT / f"xschem/{cell}.sch").is_file(), cell
+
+
+def test_schematic_only_cells_are_netlisted():
+    makefile = (ROOT / "Makefile").read_text()
+    for cell in schematic_only():
+        assert cell in makefile, cell
 
 
 def test_every_plan_fault_is_entered_or_pending():
