@@ -32,7 +32,7 @@ Vout iout vss dc {rec_vout}
 .include $ROOT/benches/channel.nodeset
 
 .control
-optran 1 0 0 50u 300m 1m
+optran 1 0 0 10u 300m 1m
 ac dec 100 50 20k
 print rec_fc
 let response = mag(i(vout))

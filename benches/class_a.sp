@@ -30,7 +30,7 @@ Vout iout vss dc {rec_vout}
 .include $ROOT/benches/channel.nodeset
 
 .control
-optran 1 0 0 50u 300m 1m
+optran 1 0 0 10u 300m 1m
 save all @n.xdut.x1.x1.xma.nsg13_hv_pmos[ids] @n.xdut.x1.x1.xmd.nsg13_hv_pmos[ids] @n.xdut.x1.x1.xmc.nsg13_hv_pmos[ids] @n.xdut.x1.x1.xmb2.nsg13_hv_pmos[ids]
 save @n.xdut.x2.x1.xma.nsg13_hv_pmos[ids] @n.xdut.x2.x1.xmd.nsg13_hv_pmos[ids] @n.xdut.x2.x1.xmc.nsg13_hv_pmos[ids] @n.xdut.x2.x1.xmb2.nsg13_hv_pmos[ids]
 
@@ -55,7 +55,7 @@ print peak_hz amplitude_na
 * The input and output states are the input and output devices' currents. The lossless state
 * is Ix = Iout Ib / Iy, from the output device, the level shifter and the lossless follower. The
 * probes name schematic devices, which an extracted netlist renumbers.
-tran 5u 40m 0 20u
+tran 2u 40m 0 5u
 let input_1 = abs(@n.xdut.x1.x1.xma.nsg13_hv_pmos[ids]) * 1e9
 let output_1 = abs(@n.xdut.x1.x1.xmd.nsg13_hv_pmos[ids]) * 1e9
 let lossless_1 = output_1 * abs(@n.xdut.x1.x1.xmc.nsg13_hv_pmos[ids]) / (abs(@n.xdut.x1.x1.xmb2.nsg13_hv_pmos[ids]) + 1e-21)

@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 1580 -410 1 0 {name=l74 lab=z1}
 C {devices/lab_pin.sym} 1540 -440 0 0 {name=l75 lab=z2}
 C {devices/lab_pin.sym} 1580 -440 2 0 {name=l76 lab=e1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MS1
-l=20u
+l=80u
 w=0.5u
 ng=1
 m=1
@@ -348,7 +348,7 @@ C {devices/lab_pin.sym} 2300 -410 1 0 {name=l110 lab=z2}
 C {devices/lab_pin.sym} 2260 -440 0 0 {name=l111 lab=hp}
 C {devices/lab_pin.sym} 2300 -440 2 0 {name=l112 lab=e2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -300 0 0 {name=MS2
-l=20u
+l=80u
 w=0.5u
 ng=1
 m=1

@@ -10,6 +10,15 @@ The first central cells are built so far:
 | wl_cap | the 5 pF cap_cmim integrating capacitor, four units in common centroid |
 | wl_lpf1 | the first-order log-domain cell, loop and capacitor referred to an internal rail below vdd, with cascoded bias sources |
 
+The channel itself is drawn so far as schematics only, with no layout:
+
+| cell | contents |
+|---|---|
+| wl_section | one constant-Q bandpass section: lossy and lossless integrators, both feedback terms, Q current source, Ib sink and its own input DC bias |
+| wl_section_q4, wl_section_q1 | wl_section as section 1 (Q 3.80) and section 2 (Q 0.90); their currents come in on their pins |
+| wl_mirror | the 24:7 cascoded NMOS mirror between the sections, with end dummies |
+| wl_channel | section 1, the mirror and section 2, whose output device drives iout |
+
 The cells read their sizes from the sizing record sizing/fc1k_q4_1u.tcl. The plan's other cells, benches, faults and views are listed in signoff/pending.
 
 ## First-order cell
@@ -23,6 +32,82 @@ wl_lpf1 is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi 
 | lpf1_headroom | at least 0 V | 0.393 V (slow) | 0.475 V (fast) |
 
 The corner sits low because gate and wiring capacitance add to C. On the schematic the error is about -5 %, mostly the output device's gate capacitance that the diode-connected level shifter charges from the capacitor node. The extracted wiring adds about 2.5 points, most of it inside wl_quad. Magic's IHP extraction carries no n-well capacitance, so the two source wells on node z (about 157 um2) are missing from these figures.
+
+## Channel
+
+Each section follows the constant-Q section of the thesis chapter (Current-Mode Filterbank Frontend, section 3.8), built from PMOS first-order cells as wl_lpf1 draws them, with every loop device 32/2 um and its bulk at its own source. We use the chapter's simplification of Figure 3.9. The lossless integrator's follower MB2 takes its gate from the lossy integrator's level-shifter node g1, so Ix never flows as a current. Both feedback terms are written in the lossless follower's current Iy = Iout Ib / Ix, and the lossless cell needs no level shifter and no matched source and sink of its own. Both integrators and their capacitors are referred to the section's rail r.
+
+A negative term at an integrator's input must be injected into its capacitor node, so the injecting device's source has to sit above that node. Each term therefore has a flipped follower: MF carries a fixed current with its gate on the capacitor node, so its source node e follows that node one Vsg higher, and MS, a weak PMOS from vdd, holds MF's current. ME, with its source on e and its drain on the capacitor node, closes the four-transistor loop.
+
+| term | devices | loop | injected current |
+|---|---|---|---|
+| -Ix into z1 | MF1 (Ib), ME1 (gate z2), MS1 | MF1, MC1 against ME1, MB2 | Ib^2 / Iy = Ix Ib / Iout |
+| -IDC into z2 | MH (diode from r, IDC/8), MJ (Ib), MF2 (8 Ib), ME2 (gate hp), MS2 | MH, MF2, MB2 against MJ, ME2, MD | IDC Iy / Iout = IDC Ib / Ix |
+
+Section 1's devices and currents at tt with the record's biases (section 2's in brackets where they differ):
+
+| device | role | nets (source, gate, drain) | current |
+|---|---|---|---|
+| Mrail | internal rail, rail geometry 20/1 | vdd, r, r | 390 nA (140 nA) |
+| MA | input diode | r, iin, iin | iin1 206.7 nA (iin2 + ratio idc1 = 90.8 nA) and signal |
+| MB | lossy follower, behind the follower cascode | z1, iin, fd1 | Iin Ib / Iout, 1.6 nA |
+| MC | level shifter | z1, g1, g1 | Ib 1.27 nA |
+| MD | output device | r, g1, iout | idc1 163.6 nA (idc2 43.0 nA) and signal |
+| MB2 | lossless follower, behind the follower cascode | z2, g1, fd2 | Iy = Iout Ib / Ix, 1.7 nA |
+| MF1, ME1 | flipped follower of the -Ix term | e1, z1, f1 and e1, z2, z1 | Ib and Ib^2 / Iy |
+| MH, MJ | IDC reference | r, h, h and hp, h, vss | idc1 / 8 = 20.5 nA (5.4 nA) and Ib |
+| MF2, ME2 | flipped follower of the -IDC term | e2, z2, f2 and e2, hp, z2 | 8 Ib and IDC Iy / Iout |
+| MQ, MQc | Q current into z1, Q-path PMOS 20/20 under a 16/4 cascode | vdd, iq, z1 | iq1 1.95 nA (iq2 3.02 nA) |
+| MG, MGc | Ib sink at g1, Q-path NMOS 22/25 under a 16/4 cascode | vss, ib, g1 | Ib |
+| MI, MIc | input DC bias at iin, 16 times the ibias pin | vss, ibias, iin | iin1 (iin2) |
+| MS1, MS2 | weak regulators of the flipped followers, 0.5/80 | vdd, f1 or f2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
+| ML1, ML2 | limiters, 32 Ib each under a cascode | vdd, pb, s1 or s2 | off in operation |
+| MSK, MSU, MSP | start-up aid of z2 | see below | off in operation |
+
+Each follower sits behind a 128/0.5 um PMOS cascode with its gate on the follower's gate and its well on the follower's drain, lifted above vss by two diode-connected 1/10 um NMOS. Every source and sink is a self-cascode from the record's geometries. Both capacitors are wl_cap (5 pF) from the capacitor node to r.
+
+| pin of wl_section | meaning |
+|---|---|
+| iin | input, the lossy integrator's input diode; the section adds its own input DC bias here |
+| iout | the output device's drain |
+| ib | Ib, sourced into the pin |
+| iq | the Q current (1 + 1/Q + sum of phi) Ib, sunk from the pin |
+| ibias | a sixteenth of the section's input DC bias, sourced into the pin |
+| idc | an eighth of the section's IDC, sourced into the pin |
+| vdd, vss | supplies |
+
+wl_channel has iin, iout, vdd, vss and the four bias pins of each section, ib1 to idc2. Until wl_bias exists, the benches feed these pins from ideal sources that follow Vt ln K / R, with R a replica of the reference resistor at the corner, so that the currents follow the tree as the tool assumes.
+
+A flipped follower can latch with its source node at vdd, and a lossless state pushed far below r stops, since every current into its capacitor node then vanishes together. The limiters cap each regulator at 32 Ib, and the start-up aid lifts z2 whenever the lossless follower carries less than about Ib / 8: MSK senses the follower's lift diodes and releases MSU, a 1/10 NMOS from vdd to z2, which is held off in operation with its gate at vss. The benches start Newton's method from a tt solution (benches/channel.nodeset) and fall back to a 300 ms pseudo-transient with a ramped supply.
+
+### Results on the schematic
+
+The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak, and compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. From `signoff run signoff/channel.toml` on 2026-12-20, on the schematic:
+
+| corner | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 932.8 | 1000 | -6.7 % | 3.08 | 4.00 | -23 % | -2.1 |
+| slow | 734.1 | 777.5 | -5.6 % | 2.95 | 3.73 | -21 % | -2.8 |
+| fast | 1199.9 | 1297.4 | -7.5 % | 3.28 | 4.37 | -25 % | -1.2 |
+| sf | 936.7 | 1004.7 | -6.8 % | 3.10 | 4.03 | -23 % | -2.0 |
+| fs | 929.1 | 995.3 | -6.7 % | 3.06 | 3.97 | -23 % | -2.2 |
+
+fc_error holds everywhere, and the q row misses at slow. Two terms are missing from the prediction:
+
+- The level-shifter node g1 carries the gates of the output device, the lossless follower and its cascode, about 330 fF, which the level shifter charges from z1, and z2 carries ME1's and MB2's gates. They add about 0.33 pF and 0.2 pF to the two integrators' C, which lowers fc by about 5 %. The first-order cell's prediction divides its corner by 1 + phi for this, the channel's does not.
+- iq1 and iq2 add the loop phase of the extracted wl_lpf1 (phi = 0.268), mostly routing of the first wl_quad that the schematic does not carry. Measured alone at tt, section 1 gives Q = 2.83 and section 2 gives Q = 0.88, which puts the schematic's own phi near 0.18 and 0.24, so both sections are damped more than the prediction assumes.
+
+The crossings of char/crossings.toml come from `python3 benches/by_hand.py ac CROSSING`, which runs a bench's deck and post script on the schematic netlists with the crossing's models, in build/hand/:
+
+| crossing | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 804.5 | 854.8 | -5.9 % | 2.93 | 3.56 | -18 % | -2.8 |
+| fast_hot_3v0 | 1091.8 | 1179.5 | -7.4 % | 3.31 | 4.74 | -30 % | -1.2 |
+| slow_bcs | 1074.6 | 1159.0 | -7.3 % | 3.19 | 4.56 | -30 % | -1.7 |
+| fast_wcs | 821.0 | 871.2 | -5.8 % | 3.03 | 3.63 | -17 % | -2.4 |
+| fast_hot_bcs | 1096.1 | 1179.5 | -7.1 % | 3.39 | 4.74 | -28 % | -0.8 |
+
+The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak and prints the least input, output and lossless state current of each section over the last 20 ms. The lossless state is Ix = Iout Ib / Iy. The least states at the corners are 19.1 and 5.5 nA (tt), 29.5 and 8.3 nA (slow), 7.9 and 2.9 nA (fast), 18.0 and 5.3 nA (sf) and 20.1 and 5.7 nA (fs), from the same signoff run. They stay positive, but well under the 20 % of their DC values that the sizing intends, because the lossy integrator's Ia includes phi. Ix's DC value is then Iin - (1/Q + phi) IDC and not Iin - IDC/Q, 119.8 nA against 163.6 nA in section 1 and 31.5 nA against 43.0 nA in section 2. At the crossings (`python3 benches/by_hand.py class_a CROSSING`) the least states are 3.9 and 1.9 nA (slow_cold), 42.4 and 10.5 nA (fast_hot_3v0), 48.3 and 11.9 nA (slow_bcs), 3.3 and 1.7 nA (fast_wcs) and 36.8 and 9.3 nA (fast_hot_bcs).
 
 ## Characterisation
 
