@@ -37,6 +37,10 @@ set geometry_rail      rail_p20x1
 set geometry_ref       ref_rppd
 set greatest_corner    slow
 set greatest_scale     1.0727673
+set hold_fingers       1
+set hold_l             80
+set hold_units         1
+set hold_w             0.5
 set iin                1e-07
 set iin_state          4.3032772e-08
 set input_peak         3e-08
@@ -44,6 +48,10 @@ set integrator_bcs_f   6.9773867e-13
 set integrator_f       6.620083e-13
 set integrator_high_f  1.6091636e-12
 set integrator_low_f   6.3652356e-13
+set kick_fingers       1
+set kick_l             10
+set kick_units         1
+set kick_w             1
 set least_corner       fast
 set least_scale        0.87142886
 set lift_fingers       1
@@ -56,7 +64,7 @@ set loop_l             2
 set loop_share         0.02
 set loop_unit_w        32
 set loop_units         2
-set loop_w             64 ;# W/L 32: weak inversion ends 2.38 times above the largest loop current, 257 nA at fast; 128 um2: 1.40% of sigma(fc)/fc
+set loop_w             64 ;# W/L 32: weak inversion ends 2.37 times above the largest loop current, 351 nA at slow_bcs; 128 um2: 1.40% of sigma(fc)/fc
 set lpf1_area          24462.8
 set margin             0.2
 set master_div         32
@@ -97,6 +105,11 @@ set ref_r              1041160
 set ref_w              0.5
 set reference_branches 2.5
 set routing_estimate   1e-14
+set section_mirror_units 24
+set sense_fingers      1
+set sense_l            10
+set sense_units        1
+set sense_w            8
 set span_div           4
 set span_lower         12
 set span_upper         12
@@ -122,10 +135,10 @@ set idc1               1.6362677e-07
 set idc1_units         25.339839
 set idc2               4.3032772e-08
 set idc2_units         6.6642125
-set iin1               2.0665954e-07
-set iin1_units         32.004052
-set iin2               4.3032772e-08
-set iin2_units         6.6642125
+set iin1               2.4445342e-07
+set iin1_units         37.85695
+set iin2               5.2972316e-08
+set iin2_units         8.2034865
 set ilossless          2.5410136e-09
 set im                 1.6143232e-09
 set iq1                3.7961972e-09
@@ -151,9 +164,9 @@ set span_high_factor   14.4
 set span_low_factor    0.1
 set span_ratio         144
 set span_v             0.2005697
-set supply_high        1.3845185e-06
-set supply_tt          6.8363357e-07
-set supply_worst       7.3301589e-07
+set supply_high        1.4357254e-06
+set supply_tt          7.3136699e-07
+set supply_worst       7.8422274e-07
 set tail               2.5829172e-08
 set tap_fraction       0.4633142
 set tap_ratio          10

@@ -18,16 +18,19 @@ namespace eval weakloop::record {
         ncascode_w 0 ncascode_l 0 ncascode_fingers 0 ncascode_units 0
         fcascode_w 0 fcascode_l 0 fcascode_fingers 0 fcascode_units 0
         lift_w 0 lift_l 0 lift_fingers 0 lift_units 0
+        hold_w 0 hold_l 0 hold_fingers 0 hold_units 0 sense_w 0 sense_l 0 sense_fingers 0 sense_units 0
+        kick_w 0 kick_l 0 kick_fingers 0 kick_units 0
         ref_w 0 ref_l 0 cap_side 0 cap_units 0
         a 0 iin 0 vout 0
         n_n 1 avt_n 0 avt_p 0 abeta_n 0 abeta_p 0 wi_margin 1 dr_at_5p 0 dr_least 0 c_most 0
         loop_share 0 mirror_share 0 q_spread_most 0 fc_spread_most 0 ref_pair_area 0 tune_pair_area 0 cascode_vt 0
-        lpf1_area 0 quad_area 0
+        lpf1_area 0 quad_area 0 section_mirror_units 0
     }
     variable counts {
         loop_units loop_fingers rail_fingers rail_units pmirror_fingers pmirror_units
         pcascode_fingers pcascode_units nmirror_fingers nmirror_units ncascode_fingers ncascode_units
         fcascode_fingers fcascode_units lift_fingers lift_units cap_units
+        hold_fingers hold_units sense_fingers sense_units kick_fingers kick_units section_mirror_units
         tree_units mirror_units master_div tail_div span_div span_upper span_lower tap_upper tap_lower
     }
     variable names {

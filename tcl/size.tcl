@@ -10,6 +10,9 @@ namespace eval weakloop::size {
     # plan's largest integrating capacitor (F), the loop devices' and the Ib sinks' shares of
     # sigma(fc)/fc against the binding row, sigma(Q)/Q of the stretch row, the reference and
     # tuning pairs' gate areas (um2) until wl_bias is drawn, and the mirror devices' Vds in Vt.
+    # Then the bias generator's tree units and dividers of i_ref, the span's and the tap's diode
+    # densities and the least divider across the span (ohm), and the input units of the mirror
+    # between the sections, whose output units round ratio times that.
     variable choices {
         q2_most            0.9
         input_peak         30e-9
@@ -41,6 +44,7 @@ namespace eval weakloop::size {
         tap_upper          2
         tap_lower          5
         divider_min        200e6
+        section_mirror_units 24
     }
 
     # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1,
@@ -55,12 +59,16 @@ namespace eval weakloop::size {
         nwell    nwell
     }
 
-    # The diodes that lift the follower cascode's drain, as the follower study chose them. Like the
-    # cascode itself they are not characterised: the 0.5 um cascode carries nanoamps at Vgs = 0
-    # when hot, so it has no weak-inversion fit at the Ib level, and neither sets a figure that
-    # the sizing reads.
+    # Devices that set no figure the sizing reads, so they are not characterised: the diodes that
+    # lift the follower cascode's drain, as the follower study chose them, the weak PMOS that
+    # holds each flipped follower's current in wl_section, and its start-up aid's sense and kick
+    # devices. The 0.5 um follower cascode itself carries nanoamps at Vgs = 0 when hot, so it has
+    # no weak-inversion fit at the Ib level either.
     variable drawn {
         lift     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
+        hold     {kind sg13_hv_pmos w 0.5 l 80 ng 1 m 1}
+        sense    {kind sg13_hv_nmos w 8 l 10 ng 1 m 1}
+        kick     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
     }
 
     # The follower cascode, gate on iin: its W/L over the loop device's sets the follower's Vsd,
@@ -550,8 +558,11 @@ proc weakloop::size::tree_scale {figures reference} {
 # CLASS A
 # The states of both sections at the peak of the target input. Section 1's input weight is one,
 # so its gain at fc is q1; the mirror between the sections scales by ratio, and section 2's own
-# input bias is added after it. Returns {name DC swing} triples at the corner's scale.
+# input bias is added after it. The lossy integrator's Ia is (1 + 1/Q + phi) Ib, so its DC gain
+# is 1 / (1/Q + phi) and the lossless state sits at Iin - (1/Q + phi) IDC. Returns {name DC swing}
+# triples at the corner's scale.
 proc weakloop::size::states {biases scale} {
+    set phi 0.0
     dict with biases {}
     set peak $input_peak
     set iin1 [expr {$iin1 * $scale}]
@@ -564,10 +575,10 @@ proc weakloop::size::states {biases scale} {
     return [list \
         "section 1 input" $iin1 $peak \
         "section 1 output IDC" $idc1 $out1 \
-        "section 1 lossless state Ix" [expr {$iin1 - $idc1 / $q1}] $out1 \
+        "section 1 lossless state Ix" [expr {$iin1 - $idc1 * (1.0 / $q1 + $phi)}] $out1 \
         "section 2 input" $in2 [expr {$ratio * $out1}] \
         "section 2 output IDC" $idc2 $out2 \
-        "section 2 lossless state Ix" [expr {$in2 - $idc2 / $q2}] $out2]
+        "section 2 lossless state Ix" [expr {$in2 - $idc2 * (1.0 / $q2 + $phi)}] $out2]
 }
 
 # The failures of class A at each corner given as name scale pairs
@@ -596,12 +607,12 @@ proc weakloop::size::class_a {biases corners} {
 }
 
 # Biases that meet class A with the margin at the lowest tree scale
-proc weakloop::size::biases {q1 q2 least_scale input_peak margin} {
+proc weakloop::size::biases {q1 q2 least_scale input_peak margin {phi 0.0}} {
     set unit [expr {$input_peak / ((1.0 - $margin) * $least_scale)}]
-    return [dict create input_peak $input_peak margin $margin q1 $q1 q2 $q2 \
+    return [dict create input_peak $input_peak margin $margin q1 $q1 q2 $q2 phi $phi \
         ratio [expr {1.0 / ($q1 * $q2)}] \
-        iin1 [expr {$unit * ($q1 + 1.0)}] idc1 [expr {$unit * $q1}] \
-        iin2 $unit idc2 $unit]
+        iin1 [expr {$unit * ($q1 + 1.0 + $q1 * $phi)}] idc1 [expr {$unit * $q1}] \
+        iin2 [expr {$unit * (1.0 + $phi)}] idc2 $unit]
 }
 
 # SUPPLY
@@ -660,7 +671,7 @@ proc weakloop::size::derive {inputs} {
     set q1 [section_1_q $q $q2]
     set phi [expr {(2.0 * $integrator_f + $feedback_f) / $c}]
     set phi_bcs [expr {(2.0 * $integrator_bcs_f + $feedback_bcs_f) / $c_bcs}]
-    set biases [biases $q1 $q2 $least_scale $input_peak $margin]
+    set biases [biases $q1 $q2 $least_scale $input_peak $margin $phi]
     dict set record vt $vt
     dict set record ib $ib
     dict set record f_unity [unity_frequency $ib [expr {$c + $plate_f}] $n $temp]
@@ -963,41 +974,52 @@ proc weakloop::size::size {args} {
     lassign [largest $spec_scales] greatest_name greatest_scale
     set q2 [section_2_q [dict get $request q] [dict get $choices q2_most]]
     set q1 [section_1_q [dict get $request q] $q2]
-    set biases [biases $q1 $q2 $least_scale [dict get $choices input_peak] [dict get $choices margin]]
 
     # GEOMETRY
-    set reasons [dict create]
-    set chosen $fixed
-    set loop_reference [dict create vt [weakloop::thermal_voltage $temp] \
-        n_ib [char_figure ${-char} [lindex [role_candidates $listed loop] 0] $tt n_ib]]
-    lassign [choose_loop ${-char} $listed $corners $scales $biases $loop_reference $mismatch] loop reason
-    dict set chosen loop $loop
-    dict set reasons loop_w $reason
+    # The lossy integrator's Ia carries the loop phase, which lowers its lossless state at DC, so
+    # the biases follow phi; phi follows the geometry, which the largest loop current sets through
+    # the biases. A few rounds settle the three.
+    set phi 0.0
+    for {set round 0} {$round < 4} {incr round} {
+        set biases [biases $q1 $q2 $least_scale [dict get $choices input_peak] [dict get $choices margin] $phi]
+        set reasons [dict create]
+        set chosen $fixed
+        set loop_reference [dict create vt [weakloop::thermal_voltage $temp] \
+            n_ib [char_figure ${-char} [lindex [role_candidates $listed loop] 0] $tt n_ib]]
+        lassign [choose_loop ${-char} $listed $corners $scales $biases $loop_reference $mismatch] loop reason
+        dict set chosen loop $loop
+        dict set reasons loop_w $reason
 
-    set trial [dict merge $mismatch [dict create vt [weakloop::thermal_voltage $temp] q1 $q1 \
-        n [char_figure ${-char} $loop $tt n_ib]]]
-    lassign [choose_mirrors ${-char} $listed $tt $trial] sink sink_reason source source_reason
-    dict set chosen nmirror $sink
-    dict set chosen pmirror $source
-    dict set reasons nmirror_w $sink_reason
-    dict set reasons pmirror_w $source_reason
-    foreach type {p n} {
-        lassign [choose_cascode $listed $type [dict get $chosen ${type}mirror] $corners] cascode reason
-        dict set chosen ${type}cascode $cascode
-        dict set reasons ${type}cascode_w $reason
+        set trial [dict merge $mismatch [dict create vt [weakloop::thermal_voltage $temp] q1 $q1 \
+            n [char_figure ${-char} $loop $tt n_ib]]]
+        lassign [choose_mirrors ${-char} $listed $tt $trial] sink sink_reason source source_reason
+        dict set chosen nmirror $sink
+        dict set chosen pmirror $source
+        dict set reasons nmirror_w $sink_reason
+        dict set reasons pmirror_w $source_reason
+        foreach type {p n} {
+            lassign [choose_cascode $listed $type [dict get $chosen ${type}mirror] $corners] cascode reason
+            dict set chosen ${type}cascode $cascode
+            dict set reasons ${type}cascode_w $reason
+        }
+
+        # The capacitor's loop phase is weighed at each candidate, at the bcs corner where it is largest.
+        set context [dict create char ${-char} listed $listed chosen $chosen corners $corners \
+            nodes $node_rows fc $fc q [dict get $request q] temp $temp biases $biases]
+        lassign [choose_cap ${-char} $listed $corners [list weakloop::size::phase_of $context]] cap reason
+        dict set chosen cap $cap
+        dict set reasons cap_side $reason
+
+        # WEIGHTS AT THE CHOSEN GEOMETRY
+        lassign [weights $context $cap] n ib iin_state integrator_f feedback_f bcs_name integrator_bcs_f feedback_bcs_f \
+            integrator_low_f integrator_high_f
+        set reference [corner_figures ${-char} $tt $listed $chosen]
+        set found [expr {(2.0 * $integrator_f + $feedback_f) / [dict get $reference c]}]
+        if {abs($found - $phi) < 1e-9} {
+            break
+        }
+        set phi $found
     }
-
-    # The capacitor's loop phase is weighed at each candidate, at the bcs corner where it is largest.
-    set context [dict create char ${-char} listed $listed chosen $chosen corners $corners \
-        nodes $node_rows fc $fc q [dict get $request q] temp $temp biases $biases]
-    lassign [choose_cap ${-char} $listed $corners [list weakloop::size::phase_of $context]] cap reason
-    dict set chosen cap $cap
-    dict set reasons cap_side $reason
-
-    # WEIGHTS AT THE CHOSEN GEOMETRY
-    lassign [weights $context $cap] n ib iin_state integrator_f feedback_f bcs_name integrator_bcs_f feedback_bcs_f \
-        integrator_low_f integrator_high_f
-    set reference [corner_figures ${-char} $tt $listed $chosen]
     set bcs_figures [corner_figures ${-char} $at($bcs_name) $listed $chosen]
 
     # INPUTS

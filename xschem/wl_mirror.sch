@@ -35,7 +35,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 160 -440 0 0 {name=MINc
 l="tcleval($::wl(ncascode_l)u)"
 w="tcleval($::wl(ncascode_w)u)"
 ng="tcleval($::wl(ncascode_fingers))"
-m="tcleval([expr 24*$::wl(ncascode_units)])"
+m="tcleval([expr $::wl(section_mirror_units) * $::wl(ncascode_units)])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -47,7 +47,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 160 -320 0 0 {name=MIN
 l="tcleval($::wl(nmirror_l)u)"
 w="tcleval($::wl(nmirror_w)u)"
 ng="tcleval($::wl(nmirror_fingers))"
-m="tcleval([expr 24*$::wl(nmirror_units)])"
+m="tcleval([expr $::wl(section_mirror_units) * $::wl(nmirror_units)])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -59,7 +59,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 320 -440 0 0 {name=MOUTc
 l="tcleval($::wl(ncascode_l)u)"
 w="tcleval($::wl(ncascode_w)u)"
 ng="tcleval($::wl(ncascode_fingers))"
-m="tcleval([expr round(24 * $::wl(ratio))])"
+m="tcleval([expr round($::wl(section_mirror_units) * $::wl(ratio))])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -71,7 +71,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 320 -320 0 0 {name=MOUT
 l="tcleval($::wl(nmirror_l)u)"
 w="tcleval($::wl(nmirror_w)u)"
 ng="tcleval($::wl(nmirror_fingers))"
-m="tcleval([expr round(24 * $::wl(ratio))])"
+m="tcleval([expr round($::wl(section_mirror_units) * $::wl(ratio))])"
 model=sg13_hv_nmos
 spiceprefix=X
 }

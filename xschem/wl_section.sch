@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 660 -410 1 0 {name=l18 lab=iout}
 C {devices/lab_pin.sym} 620 -440 0 0 {name=l19 lab=g1}
 C {devices/lab_pin.sym} 660 -440 2 0 {name=l20 lab=r}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 -300 0 0 {name=MBc
-l=0.5u
-w=128u
-ng=16
-m=1
+l="tcleval($::wl(fcascode_l)u)"
+w="tcleval($::wl(fcascode_w)u)"
+ng="tcleval($::wl(fcascode_fingers))"
+m="tcleval($::wl(fcascode_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -86,10 +86,10 @@ C {devices/lab_pin.sym} 340 -270 1 0 {name=l22 lab=lift1}
 C {devices/lab_pin.sym} 300 -300 0 0 {name=l23 lab=iin}
 C {devices/lab_pin.sym} 340 -300 2 0 {name=l24 lab=fd1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -180 0 0 {name=MBl1
-l=10u
-w=1u
-ng=1
-m=1
+l="tcleval($::wl(lift_l)u)"
+w="tcleval($::wl(lift_w)u)"
+ng="tcleval($::wl(lift_fingers))"
+m="tcleval($::wl(lift_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -98,10 +98,10 @@ C {devices/lab_pin.sym} 340 -150 1 0 {name=l26 lab=lift1b}
 C {devices/lab_pin.sym} 300 -180 0 0 {name=l27 lab=lift1}
 C {devices/lab_pin.sym} 340 -180 2 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -60 0 0 {name=MBl2
-l=10u
-w=1u
-ng=1
-m=1
+l="tcleval($::wl(lift_l)u)"
+w="tcleval($::wl(lift_w)u)"
+ng="tcleval($::wl(lift_fingers))"
+m="tcleval($::wl(lift_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -126,10 +126,10 @@ C {devices/lab_pin.sym} 1020 -410 1 0 {name=l36 lab=fd2}
 C {devices/lab_pin.sym} 980 -440 0 0 {name=l37 lab=g1}
 C {devices/lab_pin.sym} 1020 -440 2 0 {name=l38 lab=z2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=MB2c
-l=0.5u
-w=128u
-ng=16
-m=1
+l="tcleval($::wl(fcascode_l)u)"
+w="tcleval($::wl(fcascode_w)u)"
+ng="tcleval($::wl(fcascode_fingers))"
+m="tcleval($::wl(fcascode_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -138,10 +138,10 @@ C {devices/lab_pin.sym} 1020 -270 1 0 {name=l40 lab=lift2}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l41 lab=g1}
 C {devices/lab_pin.sym} 1020 -300 2 0 {name=l42 lab=fd2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -180 0 0 {name=MB2l1
-l=10u
-w=1u
-ng=1
-m=1
+l="tcleval($::wl(lift_l)u)"
+w="tcleval($::wl(lift_w)u)"
+ng="tcleval($::wl(lift_fingers))"
+m="tcleval($::wl(lift_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -150,10 +150,10 @@ C {devices/lab_pin.sym} 1020 -150 1 0 {name=l44 lab=lift2b}
 C {devices/lab_pin.sym} 980 -180 0 0 {name=l45 lab=lift2}
 C {devices/lab_pin.sym} 1020 -180 2 0 {name=l46 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -60 0 0 {name=MB2l2
-l=10u
-w=1u
-ng=1
-m=1
+l="tcleval($::wl(lift_l)u)"
+w="tcleval($::wl(lift_w)u)"
+ng="tcleval($::wl(lift_fingers))"
+m="tcleval($::wl(lift_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -166,10 +166,10 @@ C {devices/lab_pin.sym} 1100 -440 0 0 {name=l51 lab=z2}
 C {devices/lab_pin.sym} 1220 -440 0 1 {name=l52 lab=r}
 T {START-UP} 1160 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -180 0 0 {name=MSK
-l=10u
-w=8u
-ng=1
-m=1
+l="tcleval($::wl(sense_l)u)"
+w="tcleval($::wl(sense_w)u)"
+ng="tcleval($::wl(sense_fingers))"
+m="tcleval($::wl(sense_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -178,10 +178,10 @@ C {devices/lab_pin.sym} 1180 -150 1 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1140 -180 0 0 {name=l55 lab=lift2b}
 C {devices/lab_pin.sym} 1180 -180 2 0 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -60 0 0 {name=MSU
-l=10u
-w=1u
-ng=1
-m=1
+l="tcleval($::wl(kick_l)u)"
+w="tcleval($::wl(kick_w)u)"
+ng="tcleval($::wl(kick_fingers))"
+m="tcleval($::wl(kick_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -239,10 +239,10 @@ C {devices/lab_pin.sym} 1580 -410 1 0 {name=l74 lab=z1}
 C {devices/lab_pin.sym} 1540 -440 0 0 {name=l75 lab=z2}
 C {devices/lab_pin.sym} 1580 -440 2 0 {name=l76 lab=e1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MS1
-l=80u
-w=0.5u
-ng=1
-m=1
+l="tcleval($::wl(hold_l)u)"
+w="tcleval($::wl(hold_w)u)"
+ng="tcleval($::wl(hold_fingers))"
+m="tcleval($::wl(hold_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -287,10 +287,10 @@ C {devices/lab_pin.sym} 1420 -150 1 0 {name=l90 lab=n1}
 C {devices/lab_pin.sym} 1380 -180 0 0 {name=l91 lab=ib}
 C {devices/lab_pin.sym} 1420 -180 2 0 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -60 0 0 {name=MN1
-l="tcleval($::wl(qpath_n_l)u)"
-w="tcleval($::wl(qpath_n_w)u)"
-ng="tcleval($::wl(qpath_n_fingers))"
-m="tcleval($::wl(qpath_n_units))"
+l="tcleval($::wl(nmirror_l)u)"
+w="tcleval($::wl(nmirror_w)u)"
+ng="tcleval($::wl(nmirror_fingers))"
+m="tcleval($::wl(nmirror_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -348,10 +348,10 @@ C {devices/lab_pin.sym} 2300 -410 1 0 {name=l110 lab=z2}
 C {devices/lab_pin.sym} 2260 -440 0 0 {name=l111 lab=hp}
 C {devices/lab_pin.sym} 2300 -440 2 0 {name=l112 lab=e2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -300 0 0 {name=MS2
-l=80u
-w=0.5u
-ng=1
-m=1
+l="tcleval($::wl(hold_l)u)"
+w="tcleval($::wl(hold_w)u)"
+ng="tcleval($::wl(hold_fingers))"
+m="tcleval($::wl(hold_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -469,10 +469,10 @@ C {devices/lab_pin.sym} 20 230 1 0 {name=l150 lab=nib}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l151 lab=ib}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MBI
-l="tcleval($::wl(qpath_n_l)u)"
-w="tcleval($::wl(qpath_n_w)u)"
-ng="tcleval($::wl(qpath_n_fingers))"
-m="tcleval($::wl(qpath_n_units))"
+l="tcleval($::wl(nmirror_l)u)"
+w="tcleval($::wl(nmirror_w)u)"
+ng="tcleval($::wl(nmirror_fingers))"
+m="tcleval($::wl(nmirror_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -493,10 +493,10 @@ C {devices/lab_pin.sym} 180 230 1 0 {name=l158 lab=ng}
 C {devices/lab_pin.sym} 140 200 0 0 {name=l159 lab=ib}
 C {devices/lab_pin.sym} 180 200 2 0 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 320 0 0 {name=MG
-l="tcleval($::wl(qpath_n_l)u)"
-w="tcleval($::wl(qpath_n_w)u)"
-ng="tcleval($::wl(qpath_n_fingers))"
-m="tcleval($::wl(qpath_n_units))"
+l="tcleval($::wl(nmirror_l)u)"
+w="tcleval($::wl(nmirror_w)u)"
+ng="tcleval($::wl(nmirror_fingers))"
+m="tcleval($::wl(nmirror_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -517,10 +517,10 @@ C {devices/lab_pin.sym} 340 230 1 0 {name=l166 lab=npb}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l167 lab=ib}
 C {devices/lab_pin.sym} 340 200 2 0 {name=l168 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 320 0 0 {name=MPB
-l="tcleval($::wl(qpath_n_l)u)"
-w="tcleval($::wl(qpath_n_w)u)"
-ng="tcleval($::wl(qpath_n_fingers))"
-m="tcleval($::wl(qpath_n_units))"
+l="tcleval($::wl(nmirror_l)u)"
+w="tcleval($::wl(nmirror_w)u)"
+ng="tcleval($::wl(nmirror_fingers))"
+m="tcleval($::wl(nmirror_units))"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -601,10 +601,10 @@ C {devices/lab_pin.sym} 820 350 1 0 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 780 320 0 0 {name=l195 lab=nb2}
 C {devices/lab_pin.sym} 820 320 2 0 {name=l196 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MQR
-l="tcleval($::wl(qpath_p_l)u)"
-w="tcleval($::wl(qpath_p_w)u)"
-ng="tcleval($::wl(qpath_p_fingers))"
-m="tcleval($::wl(qpath_p_units))"
+l="tcleval($::wl(pmirror_l)u)"
+w="tcleval($::wl(pmirror_w)u)"
+ng="tcleval($::wl(pmirror_fingers))"
+m="tcleval($::wl(pmirror_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -625,10 +625,10 @@ C {devices/lab_pin.sym} 980 350 1 0 {name=l202 lab=iq}
 C {devices/lab_pin.sym} 940 320 0 0 {name=l203 lab=iq}
 C {devices/lab_pin.sym} 980 320 2 0 {name=l204 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 200 0 0 {name=MQ
-l="tcleval($::wl(qpath_p_l)u)"
-w="tcleval($::wl(qpath_p_w)u)"
-ng="tcleval($::wl(qpath_p_fingers))"
-m="tcleval($::wl(qpath_p_units))"
+l="tcleval($::wl(pmirror_l)u)"
+w="tcleval($::wl(pmirror_w)u)"
+ng="tcleval($::wl(pmirror_fingers))"
+m="tcleval($::wl(pmirror_units))"
 model=sg13_hv_pmos
 spiceprefix=X
 }

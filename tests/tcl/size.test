@@ -181,9 +181,10 @@ test size-list-unknown {an unknown crossing cannot be listed} -body {
     lrange [size_into list_unknown fc=1k q=4 budget=1u -list slow_cold,nocorner] 0 1
 } -result {1 {size: -list names nocorner, which is not a corner or crossing}}
 
-# fc 2.5 kHz, Q 6 passes every corner of the specification but needs 1.07 uA at the hot bcs crossings.
+# fc 2.5 kHz at Q 4 passes every corner of the specification but needs over 1 uA at the hot
+# crossings, where the tree runs 1.31 times its tt currents.
 test size-crossing-only {a request that fails at a crossing only is refused, naming it} -body {
-    lassign [size_listed fc2k5 fc=2.5k q=6 budget=1u] code message files
+    lassign [size_listed fc2k5 fc=2.5k q=4 budget=1u] code message files
     list $code [regexp {^size: at crossing fast_hot_3v0: the channel needs 1\.\d+ uA at fast_hot_3v0} $message] $files
 } -result {1 1 {}}
 
@@ -384,9 +385,9 @@ test size-band-8k {fc 8 kHz is refused, naming the supply at a corner, and nothi
     list $code [string match {size: the channel needs * uA at tt, over the budget of 1u*} $message] $files
 } -result {1 1 {}}
 
-test size-band-2k5-q6 {fc 2.5 kHz at Q 6 is refused at the hot crossings' supply, and nothing is written} -body {
+test size-band-2k5-q6 {fc 2.5 kHz at Q 6 is refused at a corner's supply, and nothing is written} -body {
     lassign [size_listed band2k5 fc=2.5k q=6 budget=1u] code message files
-    list $code [string match {size: at crossing fast_hot_3v0: the channel needs * uA*} $message] $files
+    list $code [string match {size: the channel needs * uA at tt, over the budget of 1u*} $message] $files
 } -result {1 1 {}}
 
 # COMMITTED FILES
@@ -448,12 +449,12 @@ test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling 
 # The span chains' density ratios are 12 x 12 = 144 across the span and 2 x 5 = 10 from span_lo to
 # the sized fc's tap, so the tap sits at ln 10 / ln 144 = 0.4633 of the span and Ib moves by 1/10 at
 # span_lo and 144/10 = 14.4 at span_hi. The reference's unit is 51.658 nA / 8 = 6.4573 nA, and
-# iin1 = 206.66 nA takes 32.00 of them.
+# iin1 = 244.45 nA, with the loop phase in its lossy integrator, takes 37.86 of them.
 test size-hand-bias-tree {the tree's ratios and the tap of the sized fc are the hand figures} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
     list [format %.4f [dict get $r tap_fraction]] [format %.4f [dict get $r span_low_factor]] \
         [format %.3f [dict get $r span_high_factor]] [format %.4e [dict get $r tree_unit]] [format %.2f [dict get $r iin1_units]]
-} -result {0.4633 0.1000 14.400 6.4573e-09 32.00}
+} -result {0.4633 0.1000 14.400 6.4573e-09 37.86}
 
 test size-tap-outside {a tap ratio at or beyond the span's ratio is refused} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
