@@ -66,7 +66,7 @@ rules/loop_phase.py is the project's own check of the loop nodes. It reads an ex
 
 ## Channel
 
-Each section follows the constant-Q section of the thesis chapter (Current-Mode Filterbank Frontend, section 3.8), built from PMOS first-order cells as wl_lpf1 draws them, with every loop device 32/2 um and its bulk at its own source. We use the chapter's simplification of Figure 3.9. The lossless integrator's follower MB2 takes its gate from the lossy integrator's level-shifter node g1, so Ix never flows as a current. Both feedback terms are written in the lossless follower's current Iy = Iout Ib / Ix, and the lossless cell needs no level shifter and no matched source and sink of its own. Both integrators and their capacitors are referred to the section's rail r.
+Each section follows the constant-Q section of the thesis chapter (Current-Mode Filterbank Frontend, section 3.8), built from PMOS first-order cells as wl_lpf1 draws them, with every loop device of the record's loop geometry (64/2 um for the default request) and its bulk at its own source. We use the chapter's simplification of Figure 3.9. The lossless integrator's follower MB2 takes its gate from the lossy integrator's level-shifter node g1, so Ix never flows as a current. Both feedback terms are written in the lossless follower's current Iy = Iout Ib / Ix, and the lossless cell needs no level shifter and no matched source and sink of its own. Both integrators and their capacitors are referred to the section's rail r.
 
 A negative term at an integrator's input must be injected into its capacitor node, so the injecting device's source has to sit above that node. Each term therefore has a flipped follower: MF carries a fixed current with its gate on the capacitor node, so its source node e follows that node one Vsg higher, and MS, a weak PMOS from vdd, holds MF's current. ME, with its source on e and its drain on the capacitor node, closes the four-transistor loop.
 
@@ -80,22 +80,22 @@ Section 1's devices and currents at tt with the record's biases (section 2's in 
 | device | role | nets (source, gate, drain) | current |
 |---|---|---|---|
 | Mrail | internal rail, rail geometry 20/1 | vdd, r, r | 390 nA (140 nA) |
-| MA | input diode | r, iin, iin | iin1 206.7 nA (iin2 + ratio idc1 = 90.8 nA) and signal |
-| MB | lossy follower, behind the follower cascode | z1, iin, fd1 | Iin Ib / Iout, 1.6 nA |
-| MC | level shifter | z1, g1, g1 | Ib 1.27 nA |
+| MA | input diode | r, iin, iin | iin1 244.5 nA (iin2 + ratio idc1 = 100.8 nA) and signal |
+| MB | lossy follower, behind the follower cascode | z1, iin, fd1 | Iin Ib / Iout |
+| MC | level shifter | z1, g1, g1 | Ib 2.54 nA |
 | MD | output device | r, g1, iout | idc1 163.6 nA (idc2 43.0 nA) and signal |
-| MB2 | lossless follower, behind the follower cascode | z2, g1, fd2 | Iy = Iout Ib / Ix, 1.7 nA |
+| MB2 | lossless follower, behind the follower cascode | z2, g1, fd2 | Iy = Iout Ib / Ix |
 | MF1, ME1 | flipped follower of the -Ix term | e1, z1, f1 and e1, z2, z1 | Ib and Ib^2 / Iy |
 | MH, MJ | IDC reference | r, h, h and hp, h, vss | idc1 / 8 = 20.5 nA (5.4 nA) and Ib |
 | MF2, ME2 | flipped follower of the -IDC term | e2, z2, f2 and e2, hp, z2 | 8 Ib and IDC Iy / Iout |
-| MQ, MQc | Q current into z1, Q-path PMOS 20/20 under a 16/4 cascode | vdd, iq, z1 | iq1 1.95 nA (iq2 3.02 nA) |
-| MG, MGc | Ib sink at g1, Q-path NMOS 22/25 under a 16/4 cascode | vss, ib, g1 | Ib |
+| MQ, MQc | Q current into z1, the record's Ia source (20/20 um) under its self-cascode | vdd, iq, z1 | iq1 3.80 nA (iq2 5.95 nA) |
+| MG, MGc | Ib sink at g1, the record's Ib sink (16/25 um) under its self-cascode | vss, ib, g1 | Ib |
 | MI, MIc | input DC bias at iin, 16 times the ibias pin | vss, ibias, iin | iin1 (iin2) |
-| MS1, MS2 | weak regulators of the flipped followers, 0.5/80 | vdd, f1 or f2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
+| MS1, MS2 | weak regulators of the flipped followers, 0.5/80 um (record hold) | vdd, f1 or f2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
 | ML1, ML2 | limiters, 32 Ib each under a cascode | vdd, pb, s1 or s2 | off in operation |
 | MSK, MSU, MSP | start-up aid of z2 | see below | off in operation |
 
-Each follower sits behind a 128/0.5 um PMOS cascode with its gate on the follower's gate and its well on the follower's drain, lifted above vss by two diode-connected 1/10 um NMOS. Every source and sink is a self-cascode from the record's geometries. Both capacitors are wl_cap (5 pF) from the capacitor node to r.
+Each follower sits behind the record's follower cascode (256/0.5 um) with its gate on the follower's gate and its well on the follower's drain, lifted above vss by two diode-connected 1/10 um NMOS. Every source and sink is a self-cascode from the record's geometries. Both capacitors are wl_cap (10 pF) from the capacitor node to r.
 
 | pin of wl_section | meaning |
 |---|---|
@@ -113,32 +113,34 @@ A flipped follower can latch with its source node at vdd, and a lossless state p
 
 ### Results on the schematic
 
-The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak, and compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. From `signoff run signoff/channel.toml` on 2026-12-20, on the schematic:
+The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak, and compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. From `make test` on 2026-12-20, on the schematic:
 
 | corner | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 932.8 | 1000 | -6.7 % | 3.08 | 4.00 | -23 % | -2.1 |
-| slow | 734.1 | 777.5 | -5.6 % | 2.95 | 3.73 | -21 % | -2.8 |
-| fast | 1199.9 | 1297.4 | -7.5 % | 3.28 | 4.37 | -25 % | -1.2 |
-| sf | 936.7 | 1004.7 | -6.8 % | 3.10 | 4.03 | -23 % | -2.0 |
-| fs | 929.1 | 995.3 | -6.7 % | 3.06 | 3.97 | -23 % | -2.2 |
+| tt | 925.4 | 1000 | -7.5 % | 3.14 | 4.00 | -21 % | -2.3 |
+| slow | 727.3 | 776.0 | -6.3 % | 3.00 | 3.78 | -21 % | -3.0 |
+| fast | 1194.8 | 1295.9 | -7.8 % | 3.37 | 4.29 | -22 % | -1.2 |
+| sf | 929.4 | 1004.7 | -7.5 % | 3.17 | 4.03 | -21 % | -2.2 |
+| fs | 921.6 | 995.3 | -7.4 % | 3.12 | 3.97 | -21 % | -2.4 |
 
-fc_error holds everywhere, and the q row misses at slow. Two terms are missing from the prediction:
+fc_error and q hold at every corner, but the tool misses its own targets against the schematic, fc within 5% and Q within 10%, at every corner. Two terms are missing from the prediction:
 
-- The level-shifter node g1 carries the gates of the output device, the lossless follower and its cascode, about 330 fF, which the level shifter charges from z1, and z2 carries ME1's and MB2's gates. They add about 0.33 pF and 0.2 pF to the two integrators' C, which lowers fc by about 5 %. The first-order cell's prediction divides its corner by 1 + phi for this, the channel's does not.
-- iq1 and iq2 add the loop phase of the extracted wl_lpf1 (phi = 0.268), mostly routing of the first wl_quad that the schematic does not carry. Measured alone at tt, section 1 gives Q = 2.83 and section 2 gives Q = 0.88, which puts the schematic's own phi near 0.18 and 0.24, so both sections are damped more than the prediction assumes.
+- The level-shifter node g1 carries the gates of the output device, the lossless follower and its cascode, which the level shifter charges from z1, and z2 carries ME1's and MB2's gates. They add to the two integrators' C and lower fc. The first-order cell's prediction counts its own nodes this way, and the channel's counts only the capacitor's wiring.
+- iq1 and iq2 add the loop phase of the drawn wl_lpf1, with the routing and the n-wells that the extraction and the check find. The schematic carries neither, so both sections are damped more than the prediction assumes, and Q sits about a fifth low. On the layout this term is what centres Q.
 
-The crossings of char/crossings.toml come from `python3 benches/by_hand.py ac CROSSING`, which runs a bench's deck and post script on the schematic netlists with the crossing's models, in build/hand/:
+The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak and prints the least input, output and lossless state current of each section over the last 20 ms, with the lossless state taken as Ix = Iout Ib / Iy. The sizing now counts the loop phase in the lossy integrator's DC gain, so Ix sits at Iin - (1/Q + phi) IDC. The least states are 64.0 and 19.7 nA (tt), 76.0 and 23.3 nA (slow), 5.2 and 1.5 nA (fast), 62.8 and 19.4 nA (sf) and 62.9 and 19.5 nA (fs), from the same run. They stay positive. At 1.2 times the target the 20% margin that the sizing sets at the fast corner is nearly used up, as it should be, and at the other corners the schematic's lower Q leaves more.
 
-| crossing | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) |
-|---|---|---|---|---|---|---|---|
-| slow_cold | 804.5 | 854.8 | -5.9 % | 2.93 | 3.56 | -18 % | -2.8 |
-| fast_hot_3v0 | 1091.8 | 1179.5 | -7.4 % | 3.31 | 4.74 | -30 % | -1.2 |
-| slow_bcs | 1074.6 | 1159.0 | -7.3 % | 3.19 | 4.56 | -30 % | -1.7 |
-| fast_wcs | 821.0 | 871.2 | -5.8 % | 3.03 | 3.63 | -17 % | -2.4 |
-| fast_hot_bcs | 1096.1 | 1179.5 | -7.1 % | 3.39 | 4.74 | -28 % | -0.8 |
+The crossings come from `python3 benches/by_hand.py ac CROSSING` and `python3 benches/by_hand.py class_a CROSSING`, which run a bench's deck and post script on the schematic netlists with the crossing's models, in build/hand/:
 
-The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak and prints the least input, output and lossless state current of each section over the last 20 ms. The lossless state is Ix = Iout Ib / Iy. The least states at the corners are 19.1 and 5.5 nA (tt), 29.5 and 8.3 nA (slow), 7.9 and 2.9 nA (fast), 18.0 and 5.3 nA (sf) and 20.1 and 5.7 nA (fs), from the same signoff run. They stay positive, but well under the 20 % of their DC values that the sizing intends, because the lossy integrator's Ia includes phi. Ix's DC value is then Iin - (1/Q + phi) IDC and not Iin - IDC/Q, 119.8 nA against 163.6 nA in section 1 and 31.5 nA against 43.0 nA in section 2. At the crossings (`python3 benches/by_hand.py class_a CROSSING`) the least states are 3.9 and 1.9 nA (slow_cold), 42.4 and 10.5 nA (fast_hot_3v0), 48.3 and 11.9 nA (slow_bcs), 3.3 and 1.7 nA (fast_wcs) and 36.8 and 9.3 nA (fast_hot_bcs).
+| crossing | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) | least states (nA) |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 802.7 | 852.7 | -5.9 % | 3.09 | 3.59 | -14 % | -2.4 | 4.4, 1.2 |
+| fast_hot_3v0 | 1078.5 | 1179.3 | -8.6 % | 3.27 | 4.68 | -30 % | -1.8 | 102.2, 30.1 |
+| slow_bcs | 1062.2 | 1159.2 | -8.4 % | 3.18 | 4.50 | -29 % | -2.2 | 110.3, 31.9 |
+| fast_wcs | 819.9 | 869.2 | -5.7 % | 3.18 | 3.66 | -13 % | -2.0 | 4.5, 1.2 |
+| fast_hot_bcs | 1082.7 | 1179.3 | -8.2 % | 3.34 | 4.68 | -29 % | -1.4 | 96.3, 29.0 |
+
+At the two cold crossings with wcs passives the tree runs at 0.713 of tt against the 0.871 the biases are set at, so the states keep the 1 nA or so that the listed crossings in the record foresee. At the hot crossings the prediction raises Q with the loop phase of the bcs capacitor, which the schematic does not carry.
 
 ## Characterisation
 
@@ -166,7 +168,7 @@ The currents follow from the equations:
 - Each integrator's Ib is 2 pi fc n Vt C, with n of the loop device at its own Ib and C the capacitor with the wiring across it. The thesis chapter's (3.38) (Current-Mode Filterbank Frontend, section 3.8), fc = 2 pi omega = 1/tau, is not used, because it would put fc off by 2 pi.
 - Section 2's Q is 0.9, or half the request below Q = 1.8, and section 1's Q is solved so that the product of the two sections has the requested Q. For Q = 4, section 1's Q is 3.80.
 - Section 1's input weight is one, so its gain at fc is its Q. The mirror between the sections scales by 1/(Q1 Q2) for unity gain at fc, and each section gets its own input DC bias.
-- Every state keeps 20% of its DC value at a 30 nA peak input, at the corner of the specification where the PTAT tree (Vt ln K / R) runs lowest. Class A and the budget are then held at every corner and crossing. A failure at a corner refuses the sizing, naming the state; at a crossing it refuses too, unless the request lists that crossing with -list, and the record and signoff/pending then carry it. The default request lists slow_cold and fast_wcs, where the tree scale is 0.713 against the 0.871 the biases are set at, and the states keep 2.6 and 0.7 nA of their margins.
+- Every state keeps 20% of its DC value at a 30 nA peak input, at the corner of the specification where the PTAT tree (Vt ln K / R) runs lowest. The lossy integrator's Ia carries the loop phase, so its DC gain is 1 / (1/Q + phi) and the input biases are raised to keep the lossless state where the margin needs it; phi follows the chosen geometry, which follows the largest loop current, so the sizing goes round until the three agree. Class A and the budget are then held at every corner and crossing. A failure at a corner refuses the sizing, naming the state; at a crossing it refuses too, unless the request lists that crossing with -list, and the record and signoff/pending then carry it. The default request lists slow_cold and fast_wcs, where the tree scale is 0.713 against the 0.871 the biases are set at, and the states keep 2.6 and 0.7 nA of their margins.
 - The lossy integrator takes (1 + 1/Q + sum of phi) Ib. The sum counts each integrator's nodes from the drawn first-order cell's node table, each at its own current, and two inner feedback nodes a section, taken until they are drawn as two loop gates, one loop device's wells and 10 fF of routing.
 - The supply is summed from the record's branches and the bias generator and scaled to each corner by Vt / R. A sizing over the budget is refused.
 
@@ -187,13 +189,13 @@ From `bin/weakloop predict sizing/fc1k_q4_1u.tcl` on 2026-12-20:
 
 | corner | fc (Hz) | Q | gain at fc (dB) | supply (uA) | wl_lpf1 -3 dB (Hz) |
 |---|---|---|---|---|---|
-| tt | 1000 | 4.00 | 0.00 | 0.684 | 941 |
-| slow (ss, 85 C) | 776 | 3.78 | -0.66 | 0.733 | 684 |
-| fast (ff, -40 C) | 1296 | 4.29 | 0.81 | 0.596 | 1392 |
-| sf | 1005 | 4.03 | 0.08 | 0.684 | 945 |
-| fs | 995 | 3.97 | -0.08 | 0.684 | 937 |
+| tt | 1000 | 4.00 | 0.00 | 0.731 | 941 |
+| slow (ss, 85 C) | 776 | 3.78 | -0.66 | 0.784 | 684 |
+| fast (ff, -40 C) | 1296 | 4.29 | 0.81 | 0.638 | 1392 |
+| sf | 1005 | 4.03 | 0.08 | 0.731 | 945 |
+| fs | 995 | 3.97 | -0.08 | 0.731 | 937 |
 
-The loop phase does not meet the plan's budget. Q times the sum of phi at the bcs capacitor comes to 1.09 against 0.1 even at 10 pF, because each integrator's z and g3 carry a loop device's gate (223 fF) to a net that does not follow them, and z its wells. The Q current centres the design at tt, but Q then moves with the capacitor corner, as the fast corner shows. This stands in signoff/pending, and so does the channel area that four first-order cells and four loops as drawn would take, 117,000 um2 against the 30,000 um2 stretch row.
+The loop phase does not meet the plan's budget. Q times the sum of phi at the bcs capacitor comes to 1.09 at the sized fc, 1.03 at span_lo and 1.90 at span_hi against 0.1 even at 10 pF, because each integrator's z and g3 carry a loop device's gate (223 fF) to a net that does not follow them, and z its wells. The Q current centres the design at tt, but Q then moves with the capacitor corner, as the fast corner shows. This stands in signoff/pending, and so does the channel area that four first-order cells and four loops as drawn would take, 117,000 um2 against the 30,000 um2 stretch row.
 
 ## Bias generator
 
