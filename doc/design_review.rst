@@ -16,7 +16,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - With the first plan's biases (150 nA input, 100 nA IDC a section) section 2's lossless state sits at 0 nA at tt and 27 C, and section 1 clips near 10 nA of input.
      - high
      - The class A conditions are part of the sizing, which refuses a sizing that breaks them. Each section gets its own input DC bias, and the supply budget was rebuilt at about 650 nA.
-     - The sizing test that refuses the first plan's biases and names the state that goes negative (tests/tcl/size.test). The sizing also holds class A at the crossings, and lists where it cannot (R15). Not written yet: the bench that prints the smallest state current at 1.2 times the 1% THD amplitude at every corner.
+     - The sizing test that refuses the first plan's biases and names the state that goes negative (tests/tcl/size.test). The sizing also holds class A at the crossings, and lists where it cannot (R15). The class_a bench prints each section's least state current at 1.2 times the 30 nA target peak at every corner, on the schematic of wl_channel, and the rows class_a_section1 and class_a_section2 hold it above zero. Not done yet: the same at 1.2 times the 1% THD amplitude, which waits for the dr bench's search.
    * - R2
      - A pole inside a two-integrator loop removes damping. One node at C/20 in each integrator gives a channel Q of 6.3, and Magic's IHP extraction leaves out every n-well capacitance.
      - high
@@ -56,7 +56,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - With hv NMOS at 2.8% per pair the first plan's Q-path sizes give sigma(Q)/Q of 14.5 to 18.7% against the 10% stretch row.
      - medium
      - At most 1.8% error at each capacitor node, which needs Q-path NMOS near 550 um2 and PMOS near 400 um2. The area budget carries them.
-     - Not written yet: the q_spread row over 40 samples.
+     - The q_spread row over 40 samples runs on the schematic of wl_channel (4.4% at tt), and the sizing chooses the Q-path devices for it and predicts 9.2% (R17). The run on wl_top waits for its layout.
    * - R10
      - In the thesis chapter's first-order cell built in PMOS (Current-Mode Filterbank Frontend, section 3.7) the capacitor node sits 176 mV below the loop's rail, which leaves no room for a cascoded source.
      - high
