@@ -258,7 +258,7 @@ Every tool and package that the request names is served on this machine, so none
 
 The Python packages that the tests and post scripts import are installed with
 
-    python3 -m pip install pytest==9.2.0 scipy==1.17.1
+    python3 -m pip install pytest==9.2.0 scipy==1.17.1 klayout==0.30.12
 
 and xschem needs a `~/.xschem` folder. `make lock` copies the locked specification from the shared lock folder beside the checkout (the path is in the Makefile's lock target) into signoff/; CI never runs it.
 
