@@ -1,44 +1,25 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import prediction
+from benchlog import VALUE, BenchError, read_points
 
 POINT = "ac_point"
 HALF_POWER_DB = 10.0 * math.log10(2.0)
-LEAST_POINTS = 5
 NEEDED = ("rec_fc",)
-
-
-class BenchError(Exception):
-    pass
 
 
 # LOG
 def read_log(text):
     """The response as (frequency, magnitude) pairs, and the last value printed under each name."""
-    points, values = [], {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if words and words[0] == POINT:
-            try:
-                pair = tuple(float(word) for word in words[1:])
-            except ValueError:
-                pair = ()
-            if len(pair) != 2 or not all(math.isfinite(value) for value in pair) or pair[0] <= 0 or pair[1] < 0:
-                raise BenchError(f"line {number} is not a frequency and a magnitude: {line.strip()}")
-            if points and pair[0] <= points[-1][0]:
-                raise BenchError(f"line {number}: the frequency {words[1]} does not rise")
-            points.append(pair)
-            continue
-        match = re.match(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
         if match:
             values[match[1].lower()] = match[2]
-    if len(points) < LEAST_POINTS:
-        raise BenchError(f"the log holds {len(points)} response points, fewer than {LEAST_POINTS}")
-    return points, values
+    return read_points(text, POINT), values
 
 
 def number(values, name):

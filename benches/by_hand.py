@@ -77,10 +77,11 @@ def main(arguments):
         (folder / "run.sp").write_text(lines[0] + "\n" + header(corner, pdk_root) + body + "\n")
 
         # SIMULATION AND POST SCRIPT
+        # ngspice's notes go to stderr; line buffering keeps them off the lines that a post script reads.
         environ = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": pdk_root}
         with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env=environ).returncode
+            status = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=environ).returncode
         text = (folder / "run.log").read_text()
         if status != 0 or re.search(r"^\s*Error", text, re.M):
             raise HandError(f"ngspice failed at {corner_name}; see {folder / 'run.log'}")
