@@ -13,15 +13,15 @@ XRref ref 0 0 rppd w={rec_ref_w * 1e-6} l={rec_ref_l * 1e-6} b=0
 Btree tree 0 V = (temper + 273.15) / ({rec_temp} + 273.15) * {rec_ref_r} * (-i(Vref)) / 0.055
 
 * BIASES AND SIGNAL
-* The input DC bias pins take a sixteenth and the IDC pins an eighth of the record's currents.
+* The input DC bias and IDC pins take the record's currents divided by ibias_div and idc_div.
 Bib1 vdd ib1 I = {rec_ib} * v(tree)
 Biq1 iq1 vss I = {rec_iq1} * v(tree)
-Bibias1 vdd ibias1 I = {rec_iin1 / 16} * v(tree)
-Bidc1 vdd idc1 I = {rec_idc1 / 8} * v(tree)
+Bibias1 vdd ibias1 I = {rec_iin1 / rec_ibias_div} * v(tree)
+Bidc1 vdd idc1 I = {rec_idc1 / rec_idc_div} * v(tree)
 Bib2 vdd ib2 I = {rec_ib} * v(tree)
 Biq2 iq2 vss I = {rec_iq2} * v(tree)
-Bibias2 vdd ibias2 I = {rec_iin2 / 16} * v(tree)
-Bidc2 vdd idc2 I = {rec_idc2 / 8} * v(tree)
+Bibias2 vdd ibias2 I = {rec_iin2 / rec_ibias_div} * v(tree)
+Bidc2 vdd idc2 I = {rec_idc2 / rec_idc_div} * v(tree)
 Iin iin vss dc 0 ac 1
 Vout iout vss dc {rec_vout}
 

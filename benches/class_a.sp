@@ -14,12 +14,12 @@ Btree tree 0 V = (temper + 273.15) / ({rec_temp} + 273.15) * {rec_ref_r} * (-i(V
 * BIASES AND SIGNAL
 Bib1 vdd ib1 I = {rec_ib} * v(tree)
 Biq1 iq1 vss I = {rec_iq1} * v(tree)
-Bibias1 vdd ibias1 I = {rec_iin1 / 16} * v(tree)
-Bidc1 vdd idc1 I = {rec_idc1 / 8} * v(tree)
+Bibias1 vdd ibias1 I = {rec_iin1 / rec_ibias_div} * v(tree)
+Bidc1 vdd idc1 I = {rec_idc1 / rec_idc_div} * v(tree)
 Bib2 vdd ib2 I = {rec_ib} * v(tree)
 Biq2 iq2 vss I = {rec_iq2} * v(tree)
-Bibias2 vdd ibias2 I = {rec_iin2 / 16} * v(tree)
-Bidc2 vdd idc2 I = {rec_idc2 / 8} * v(tree)
+Bibias2 vdd ibias2 I = {rec_iin2 / rec_ibias_div} * v(tree)
+Bidc2 vdd idc2 I = {rec_idc2 / rec_idc_div} * v(tree)
 Iin iin vss dc 0 ac 1 sin(0 {1.2 * rec_input_peak} {rec_fc})
 Vout iout vss dc {rec_vout}
 

@@ -41,6 +41,8 @@ set hold_fingers       1
 set hold_l             80
 set hold_units         1
 set hold_w             0.5
+set ibias_div          16
+set idc_div            8
 set iin                1e-07
 set iin_state          4.3032772e-08
 set input_peak         3e-08
@@ -127,18 +129,18 @@ set wi_margin          1.2
 set channel_area       116729.68
 set divider_current    1.0028485e-09
 set f_unity            1000
-set generator_tt       2.0109041e-07
+set generator_tt       2.3026588e-07
 set i_ref              5.1658344e-08
 set ia                 5.0820273e-09
 set ib                 2.5410136e-09
+set ibias1_units       1.1830297
+set ibias2_units       0.25635895
 set idc1               1.6362677e-07
-set idc1_units         25.339839
+set idc1_units         1.58374
 set idc2               4.3032772e-08
-set idc2_units         6.6642125
+set idc2_units         0.41651328
 set iin1               2.4445342e-07
-set iin1_units         37.85695
 set iin2               5.2972316e-08
-set iin2_units         8.2034865
 set ilossless          2.5410136e-09
 set im                 1.6143232e-09
 set iq1                3.7961972e-09
@@ -159,6 +161,7 @@ set q2                 0.9
 set ratio              0.29221498
 set sigma_fc           0.029645919
 set sigma_q            0.091969467
+set source_unit        1.2914586e-08
 set span_current       1.2914586e-08
 set span_high_factor   14.4
 set span_low_factor    0.1
@@ -170,5 +173,4 @@ set supply_worst       7.8422274e-07
 set tail               2.5829172e-08
 set tap_fraction       0.4633142
 set tap_ratio          10
-set tree_unit          6.457293e-09
 set vt                 0.025864926

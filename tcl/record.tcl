@@ -24,7 +24,7 @@ namespace eval weakloop::record {
         a 0 iin 0 vout 0
         n_n 1 avt_n 0 avt_p 0 abeta_n 0 abeta_p 0 wi_margin 1 dr_at_5p 0 dr_least 0 c_most 0
         loop_share 0 mirror_share 0 q_spread_most 0 fc_spread_most 0 ref_pair_area 0 tune_pair_area 0 cascode_vt 0
-        lpf1_area 0 quad_area 0 section_mirror_units 0
+        lpf1_area 0 quad_area 0 section_mirror_units 0 ibias_div 0 idc_div 0
     }
     variable counts {
         loop_units loop_fingers rail_fingers rail_units pmirror_fingers pmirror_units
@@ -32,6 +32,7 @@ namespace eval weakloop::record {
         fcascode_fingers fcascode_units lift_fingers lift_units cap_units
         hold_fingers hold_units sense_fingers sense_units kick_fingers kick_units section_mirror_units
         tree_units mirror_units master_div tail_div span_div span_upper span_lower tap_upper tap_lower
+        ibias_div idc_div
     }
     variable names {
         least_corner greatest_corner bcs_corner listed
@@ -130,7 +131,7 @@ proc weakloop::record::publish {path} {
 proc weakloop::record::spice {path} {
     set record [load $path]
     set names {ib ia iin vout a c cap_side cap_units loop_unit_w loop_l loop_units loop_fingers
-        i_ref ref_k im iq1 iq2 iin1 idc1 iin2 idc2 tap_fraction divider_min span_low_factor span_high_factor span_v
+        i_ref ref_k im iq1 iq2 iin1 idc1 iin2 idc2 ibias_div idc_div tap_fraction divider_min span_low_factor span_high_factor span_v
         fc q q1 q2 ratio input_peak temp ref_r ref_w ref_l}
     set lines [list "* written by tcl/write_record.tcl from $path"]
     foreach kind {param csparam} {

@@ -12,7 +12,9 @@ namespace eval weakloop::size {
     # tuning pairs' gate areas (um2) until wl_bias is drawn, and the mirror devices' Vds in Vt.
     # Then the bias generator's tree units and dividers of i_ref, the span's and the tap's diode
     # densities and the least divider across the span (ohm), and the input units of the mirror
-    # between the sections, whose output units round ratio times that.
+    # between the sections, whose output units round ratio times that. Each section takes a
+    # fraction of its input DC bias and of its IDC on its pins and multiplies them back inside;
+    # ibias_div also sets its input bias mirror and idc_div its -IDC term's regulator current.
     variable choices {
         q2_most            0.9
         input_peak         30e-9
@@ -45,6 +47,8 @@ namespace eval weakloop::size {
         tap_lower          5
         divider_min        200e6
         section_mirror_units 24
+        ibias_div          16
+        idc_div            8
     }
 
     # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1,
@@ -120,7 +124,7 @@ namespace eval weakloop::size {
         sigma_q       {{} "q1 sqrt 2 times the error of a capacitor node's source against its sink"}
         lpf1_sigma_f3db {{} "the mismatch of the first-order cell's Ia against its Ib"}
         channel_area  {um2 "four first-order cells and four loops as drawn"}
-        tree_unit     {A "i_ref / tree_units"}
+        source_unit   {A "i_ref / mirror_units, one unit of the reference's PMOS mirror"}
         im            {A "i_ref / master_div"}
         tail          {A "i_ref / tail_div"}
         span_current  {A "i_ref / span_div"}
@@ -134,11 +138,11 @@ namespace eval weakloop::size {
         master_width  {{} "im / Ib"}
         iq1_width     {{} "iq1 / Ib"}
         iq2_width     {{} "iq2 / Ib"}
-        iin1_units    {{} "iin1 / tree_unit"}
-        idc1_units    {{} "idc1 / tree_unit"}
-        iin2_units    {{} "iin2 / tree_unit"}
-        idc2_units    {{} "idc2 / tree_unit"}
-        generator_tt  {A "(2 + 3 / span_div + 1 / tail_div + 0.2) i_ref + 9 Ib, the bias generator's own draw at tt"}
+        ibias1_units  {{} "iin1 / (ibias_div source_unit)"}
+        idc1_units    {{} "idc1 / (idc_div source_unit)"}
+        ibias2_units  {{} "iin2 / (ibias_div source_unit)"}
+        idc2_units    {{} "idc2 / (idc_div source_unit)"}
+        generator_tt  {A "(2 + 3 / span_div + 1 / tail_div + 0.2) i_ref + 3 Ib + the four pin biases, the bias generator's own draw at tt"}
         supply_high   {A "supply_worst with every Ib and Q copy at span_high_factor"}
     }
 }
@@ -708,12 +712,15 @@ proc weakloop::size::derive {inputs} {
 # BIAS GENERATOR
 # The tree's ratios and the span. Each span chain is two stacked bulk-at-source PMOS diodes, and
 # a chain's density ratio to the span_lo chain sets its voltage by n Vt ln(ratio), so the tap of
-# the sized fc sits at a fraction of the span that is free of n and temperature. The generator's
-# own draw counts the two cascode-bias feeds at about i_ref / 10 each, the eight Ib outputs and the
-# branch that turns the tuned master over to the PMOS bank.
+# the sized fc sits at a fraction of the span that is free of n and temperature. The sections'
+# input biases and IDCs come from copies of the reference's PMOS mirror at the fractions the
+# sections take on their pins. The generator's own draw counts the two cascode-bias feeds at about
+# i_ref / 10 each, the branch that turns the tuned master over to the PMOS bank, the two Ib outputs
+# and those four pin biases.
 proc weakloop::size::bias_tree {record} {
     dict with record {}
-    dict set record tree_unit [expr {$i_ref / $tree_units}]
+    set source_unit [expr {$i_ref / $mirror_units}]
+    dict set record source_unit $source_unit
     dict set record im [expr {$i_ref / $master_div}]
     dict set record tail [expr {$i_ref / $tail_div}]
     dict set record span_current [expr {$i_ref / $span_div}]
@@ -734,10 +741,14 @@ proc weakloop::size::bias_tree {record} {
     dict set record master_width [expr {$i_ref / $master_div / $ib}]
     dict set record iq1_width [expr {$iq1 / $ib}]
     dict set record iq2_width [expr {$iq2 / $ib}]
-    foreach key {iin1 idc1 iin2 idc2} {
-        dict set record ${key}_units [expr {[set $key] * $tree_units / $i_ref}]
+    set pins [dict create \
+        ibias1 [expr {$iin1 / $ibias_div}] idc1 [expr {$idc1 / $idc_div}] \
+        ibias2 [expr {$iin2 / $ibias_div}] idc2 [expr {$idc2 / $idc_div}]]
+    dict for {pin current} $pins {
+        dict set record ${pin}_units [expr {$current / $source_unit}]
     }
-    dict set record generator_tt [expr {(2.0 + 3.0 / $span_div + 1.0 / $tail_div + 0.2) * $i_ref + 9.0 * $ib}]
+    set pin_sum [tcl::mathop::+ {*}[dict values $pins]]
+    dict set record generator_tt [expr {(2.0 + 3.0 / $span_div + 1.0 / $tail_div + 0.2) * $i_ref + 3.0 * $ib + $pin_sum}]
     set copies [expr {$iq1 + $iq2 + 2.0 * $copies_per_section * $ib}]
     dict set record supply_high [expr {$supply_worst + $greatest_scale * ($span_high_factor - 1.0) * $copies}]
     return $record

@@ -7,22 +7,16 @@ E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=tune}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=span_lo}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=span_hi}
-C {iopin.sym} -400 -510 0 0 {name=p4 lab=ib1a}
-C {iopin.sym} -400 -480 0 0 {name=p5 lab=ib1b}
-C {iopin.sym} -400 -450 0 0 {name=p6 lab=ib1c}
-C {iopin.sym} -400 -420 0 0 {name=p7 lab=ib1d}
-C {iopin.sym} -400 -390 0 0 {name=p8 lab=ib2a}
-C {iopin.sym} -400 -360 0 0 {name=p9 lab=ib2b}
-C {iopin.sym} -400 -330 0 0 {name=p10 lab=ib2c}
-C {iopin.sym} -400 -300 0 0 {name=p11 lab=ib2d}
-C {iopin.sym} -400 -270 0 0 {name=p12 lab=iq1}
-C {iopin.sym} -400 -240 0 0 {name=p13 lab=iq2}
-C {iopin.sym} -400 -210 0 0 {name=p14 lab=iin1}
-C {iopin.sym} -400 -180 0 0 {name=p15 lab=idc1}
-C {iopin.sym} -400 -150 0 0 {name=p16 lab=iin2}
-C {iopin.sym} -400 -120 0 0 {name=p17 lab=idc2}
-C {iopin.sym} -400 -90 0 0 {name=p18 lab=vdd}
-C {iopin.sym} -400 -60 0 0 {name=p19 lab=vss}
+C {iopin.sym} -400 -510 0 0 {name=p4 lab=ib1}
+C {iopin.sym} -400 -480 0 0 {name=p5 lab=iq1}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=ibias1}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=idc1}
+C {iopin.sym} -400 -390 0 0 {name=p8 lab=ib2}
+C {iopin.sym} -400 -360 0 0 {name=p9 lab=iq2}
+C {iopin.sym} -400 -330 0 0 {name=p10 lab=ibias2}
+C {iopin.sym} -400 -300 0 0 {name=p11 lab=idc2}
+C {iopin.sym} -400 -270 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -400 -240 0 0 {name=p13 lab=vss}
 T {REFERENCE} -60 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M3 l="4u" w="8u" ng="1" m="tcleval($::wl(mirror_units))" model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
@@ -367,7 +361,7 @@ C {devices/lab_pin.sym} 180 950 0 0 {name=l267 lab=bank}
 C {devices/lab_pin.sym} 220 950 0 0 {name=l268 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1050 0 0 {name=P1c l="4u" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1020 0 0 {name=l269 lab=pb1}
-C {devices/lab_pin.sym} 220 1080 0 0 {name=l270 lab=ib1a}
+C {devices/lab_pin.sym} 220 1080 0 0 {name=l270 lab=ib1}
 C {devices/lab_pin.sym} 180 1050 0 0 {name=l271 lab=cp}
 C {devices/lab_pin.sym} 220 1050 0 0 {name=l272 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 950 0 0 {name=P2 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
@@ -377,107 +371,47 @@ C {devices/lab_pin.sym} 380 950 0 0 {name=l275 lab=bank}
 C {devices/lab_pin.sym} 420 950 0 0 {name=l276 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1050 0 0 {name=P2c l="4u" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1020 0 0 {name=l277 lab=pb2}
-C {devices/lab_pin.sym} 420 1080 0 0 {name=l278 lab=ib1b}
+C {devices/lab_pin.sym} 420 1080 0 0 {name=l278 lab=ib2}
 C {devices/lab_pin.sym} 380 1050 0 0 {name=l279 lab=cp}
 C {devices/lab_pin.sym} 420 1050 0 0 {name=l280 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 950 0 0 {name=P3 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 920 0 0 {name=l281 lab=vdd}
-C {devices/lab_pin.sym} 620 980 0 0 {name=l282 lab=pb3}
-C {devices/lab_pin.sym} 580 950 0 0 {name=l283 lab=bank}
-C {devices/lab_pin.sym} 620 950 0 0 {name=l284 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1050 0 0 {name=P3c l="4u" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 1020 0 0 {name=l285 lab=pb3}
-C {devices/lab_pin.sym} 620 1080 0 0 {name=l286 lab=ib1c}
-C {devices/lab_pin.sym} 580 1050 0 0 {name=l287 lab=cp}
-C {devices/lab_pin.sym} 620 1050 0 0 {name=l288 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 950 0 0 {name=P4 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 920 0 0 {name=l289 lab=vdd}
-C {devices/lab_pin.sym} 820 980 0 0 {name=l290 lab=pb4}
-C {devices/lab_pin.sym} 780 950 0 0 {name=l291 lab=bank}
-C {devices/lab_pin.sym} 820 950 0 0 {name=l292 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1050 0 0 {name=P4c l="4u" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1020 0 0 {name=l293 lab=pb4}
-C {devices/lab_pin.sym} 820 1080 0 0 {name=l294 lab=ib1d}
-C {devices/lab_pin.sym} 780 1050 0 0 {name=l295 lab=cp}
-C {devices/lab_pin.sym} 820 1050 0 0 {name=l296 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 950 0 0 {name=P5 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 920 0 0 {name=l297 lab=vdd}
-C {devices/lab_pin.sym} 1020 980 0 0 {name=l298 lab=pb5}
-C {devices/lab_pin.sym} 980 950 0 0 {name=l299 lab=bank}
-C {devices/lab_pin.sym} 1020 950 0 0 {name=l300 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1050 0 0 {name=P5c l="4u" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1020 0 0 {name=l301 lab=pb5}
-C {devices/lab_pin.sym} 1020 1080 0 0 {name=l302 lab=ib2a}
-C {devices/lab_pin.sym} 980 1050 0 0 {name=l303 lab=cp}
-C {devices/lab_pin.sym} 1020 1050 0 0 {name=l304 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 950 0 0 {name=P6 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 920 0 0 {name=l305 lab=vdd}
-C {devices/lab_pin.sym} 1220 980 0 0 {name=l306 lab=pb6}
-C {devices/lab_pin.sym} 1180 950 0 0 {name=l307 lab=bank}
-C {devices/lab_pin.sym} 1220 950 0 0 {name=l308 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1050 0 0 {name=P6c l="4u" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1020 0 0 {name=l309 lab=pb6}
-C {devices/lab_pin.sym} 1220 1080 0 0 {name=l310 lab=ib2b}
-C {devices/lab_pin.sym} 1180 1050 0 0 {name=l311 lab=cp}
-C {devices/lab_pin.sym} 1220 1050 0 0 {name=l312 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 950 0 0 {name=P7 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 920 0 0 {name=l313 lab=vdd}
-C {devices/lab_pin.sym} 1420 980 0 0 {name=l314 lab=pb7}
-C {devices/lab_pin.sym} 1380 950 0 0 {name=l315 lab=bank}
-C {devices/lab_pin.sym} 1420 950 0 0 {name=l316 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1050 0 0 {name=P7c l="4u" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1020 0 0 {name=l317 lab=pb7}
-C {devices/lab_pin.sym} 1420 1080 0 0 {name=l318 lab=ib2c}
-C {devices/lab_pin.sym} 1380 1050 0 0 {name=l319 lab=cp}
-C {devices/lab_pin.sym} 1420 1050 0 0 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 950 0 0 {name=P8 l="tcleval($::wl(pmirror_l)u)" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 920 0 0 {name=l321 lab=vdd}
-C {devices/lab_pin.sym} 1620 980 0 0 {name=l322 lab=pb8}
-C {devices/lab_pin.sym} 1580 950 0 0 {name=l323 lab=bank}
-C {devices/lab_pin.sym} 1620 950 0 0 {name=l324 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1050 0 0 {name=P8c l="4u" w="tcleval($::wl(pmirror_w)u)" ng="1" m="1" model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1020 0 0 {name=l325 lab=pb8}
-C {devices/lab_pin.sym} 1620 1080 0 0 {name=l326 lab=ib2d}
-C {devices/lab_pin.sym} 1580 1050 0 0 {name=l327 lab=cp}
-C {devices/lab_pin.sym} 1620 1050 0 0 {name=l328 lab=vdd}
-T {UNTUNED OUTPUTS} -60 1180 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=U1c l="2u" w="tcleval([format %.5g [expr 6.0*$::wl(iin1_units)/max(1,round($::wl(iin1_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(iin1_units)))])" model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 0 0 {name=l329 lab=iin1}
-C {devices/lab_pin.sym} 20 1330 0 0 {name=l330 lab=u1}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l331 lab=cn}
-C {devices/lab_pin.sym} 20 1300 0 0 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=U1 l="2u" w="tcleval([format %.5g [expr 6.0*$::wl(iin1_units)/max(1,round($::wl(iin1_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(iin1_units)))])" model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1370 0 0 {name=l333 lab=u1}
-C {devices/lab_pin.sym} 20 1430 0 0 {name=l334 lab=vss}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l335 lab=gn}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=l336 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1300 0 0 {name=U2c l="2u" w="tcleval([format %.5g [expr 6.0*$::wl(idc1_units)/max(1,round($::wl(idc1_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(idc1_units)))])" model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1270 0 0 {name=l337 lab=idc1}
-C {devices/lab_pin.sym} 220 1330 0 0 {name=l338 lab=u2}
-C {devices/lab_pin.sym} 180 1300 0 0 {name=l339 lab=cn}
-C {devices/lab_pin.sym} 220 1300 0 0 {name=l340 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=U2 l="2u" w="tcleval([format %.5g [expr 6.0*$::wl(idc1_units)/max(1,round($::wl(idc1_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(idc1_units)))])" model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1370 0 0 {name=l341 lab=u2}
-C {devices/lab_pin.sym} 220 1430 0 0 {name=l342 lab=vss}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l343 lab=gn}
-C {devices/lab_pin.sym} 220 1400 0 0 {name=l344 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=U3c l="2u" w="tcleval([format %.5g [expr 6.0*$::wl(iin2_units)/max(1,round($::wl(iin2_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(iin2_units)))])" model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1270 0 0 {name=l345 lab=iin2}
-C {devices/lab_pin.sym} 420 1330 0 0 {name=l346 lab=u3}
-C {devices/lab_pin.sym} 380 1300 0 0 {name=l347 lab=cn}
-C {devices/lab_pin.sym} 420 1300 0 0 {name=l348 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=U3 l="2u" w="tcleval([format %.5g [expr 6.0*$::wl(iin2_units)/max(1,round($::wl(iin2_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(iin2_units)))])" model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l349 lab=u3}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l350 lab=vss}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l351 lab=gn}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l352 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1300 0 0 {name=U4c l="2u" w="tcleval([format %.5g [expr 6.0*$::wl(idc2_units)/max(1,round($::wl(idc2_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(idc2_units)))])" model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 1270 0 0 {name=l353 lab=idc2}
-C {devices/lab_pin.sym} 620 1330 0 0 {name=l354 lab=u4}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l355 lab=cn}
-C {devices/lab_pin.sym} 620 1300 0 0 {name=l356 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=U4 l="2u" w="tcleval([format %.5g [expr 6.0*$::wl(idc2_units)/max(1,round($::wl(idc2_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(idc2_units)))])" model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 1370 0 0 {name=l357 lab=u4}
-C {devices/lab_pin.sym} 620 1430 0 0 {name=l358 lab=vss}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l359 lab=gn}
-C {devices/lab_pin.sym} 620 1400 0 0 {name=l360 lab=vss}
+T {PIN BIASES} -60 1180 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=V1 l="4u" w="tcleval([format %.5g [expr 8.0*$::wl(ibias1_units)/max(1,round($::wl(ibias1_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(ibias1_units)))])" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l329 lab=vdd}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l330 lab=v1}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l331 lab=gp}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l332 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=V1c l="2u" w="tcleval([format %.5g [expr 8.0*$::wl(ibias1_units)/max(1,round($::wl(ibias1_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(ibias1_units)))])" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l333 lab=v1}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l334 lab=ibias1}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l335 lab=gp}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l336 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1300 0 0 {name=V2 l="4u" w="tcleval([format %.5g [expr 8.0*$::wl(idc1_units)/max(1,round($::wl(idc1_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(idc1_units)))])" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1270 0 0 {name=l337 lab=vdd}
+C {devices/lab_pin.sym} 220 1330 0 0 {name=l338 lab=v2}
+C {devices/lab_pin.sym} 180 1300 0 0 {name=l339 lab=gp}
+C {devices/lab_pin.sym} 220 1300 0 0 {name=l340 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=V2c l="2u" w="tcleval([format %.5g [expr 8.0*$::wl(idc1_units)/max(1,round($::wl(idc1_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(idc1_units)))])" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1370 0 0 {name=l341 lab=v2}
+C {devices/lab_pin.sym} 220 1430 0 0 {name=l342 lab=idc1}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l343 lab=gp}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=l344 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=V3 l="4u" w="tcleval([format %.5g [expr 8.0*$::wl(ibias2_units)/max(1,round($::wl(ibias2_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(ibias2_units)))])" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l345 lab=vdd}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l346 lab=v3}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l347 lab=gp}
+C {devices/lab_pin.sym} 420 1300 0 0 {name=l348 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=V3c l="2u" w="tcleval([format %.5g [expr 8.0*$::wl(ibias2_units)/max(1,round($::wl(ibias2_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(ibias2_units)))])" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l349 lab=v3}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l350 lab=ibias2}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l351 lab=gp}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l352 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1300 0 0 {name=V4 l="4u" w="tcleval([format %.5g [expr 8.0*$::wl(idc2_units)/max(1,round($::wl(idc2_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(idc2_units)))])" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1270 0 0 {name=l353 lab=vdd}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l354 lab=v4}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l355 lab=gp}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l356 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=V4c l="2u" w="tcleval([format %.5g [expr 8.0*$::wl(idc2_units)/max(1,round($::wl(idc2_units)))]]u)" ng="1" m="tcleval([expr max(1,round($::wl(idc2_units)))])" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1370 0 0 {name=l357 lab=v4}
+C {devices/lab_pin.sym} 620 1430 0 0 {name=l358 lab=idc2}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l359 lab=gp}
+C {devices/lab_pin.sym} 620 1400 0 0 {name=l360 lab=vdd}

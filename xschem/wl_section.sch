@@ -387,7 +387,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -180 0 0 {name=MN2c
 l="tcleval($::wl(ncascode_l)u)"
 w="tcleval($::wl(ncascode_w)u)"
 ng="tcleval($::wl(ncascode_fingers))"
-m="tcleval([expr 8*$::wl(ncascode_units)])"
+m="tcleval([expr $::wl(idc_div)*$::wl(ncascode_units)])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -399,7 +399,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -60 0 0 {name=MN2
 l="tcleval($::wl(nmirror_l)u)"
 w="tcleval($::wl(nmirror_w)u)"
 ng="tcleval($::wl(nmirror_fingers))"
-m="tcleval([expr 8*$::wl(nmirror_units)])"
+m="tcleval([expr $::wl(idc_div)*$::wl(nmirror_units)])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -676,7 +676,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MIc
 l="tcleval($::wl(ncascode_l)u)"
 w="tcleval($::wl(ncascode_w)u)"
 ng="tcleval($::wl(ncascode_fingers))"
-m="tcleval([expr 16*$::wl(ncascode_units)])"
+m="tcleval([expr $::wl(ibias_div)*$::wl(ncascode_units)])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -688,7 +688,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1440 320 0 0 {name=MI
 l="tcleval($::wl(nmirror_l)u)"
 w="tcleval($::wl(nmirror_w)u)"
 ng="tcleval($::wl(nmirror_fingers))"
-m="tcleval([expr 16*$::wl(nmirror_units)])"
+m="tcleval([expr $::wl(ibias_div)*$::wl(nmirror_units)])"
 model=sg13_hv_nmos
 spiceprefix=X
 }

@@ -448,13 +448,14 @@ test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling 
 
 # The span chains' density ratios are 12 x 12 = 144 across the span and 2 x 5 = 10 from span_lo to
 # the sized fc's tap, so the tap sits at ln 10 / ln 144 = 0.4633 of the span and Ib moves by 1/10 at
-# span_lo and 144/10 = 14.4 at span_hi. The reference's unit is 51.658 nA / 8 = 6.4573 nA, and
-# iin1 = 244.45 nA, with the loop phase in its lossy integrator, takes 37.86 of them.
+# span_lo and 144/10 = 14.4 at span_hi. A unit of the reference's PMOS mirror carries
+# 51.658 nA / 4 = 12.915 nA, and section 1's input bias pin takes iin1 / 16 = 244.45 nA / 16 =
+# 15.278 nA, with the loop phase in its lossy integrator, which is 1.183 of those units.
 test size-hand-bias-tree {the tree's ratios and the tap of the sized fc are the hand figures} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
     list [format %.4f [dict get $r tap_fraction]] [format %.4f [dict get $r span_low_factor]] \
-        [format %.3f [dict get $r span_high_factor]] [format %.4e [dict get $r tree_unit]] [format %.2f [dict get $r iin1_units]]
-} -result {0.4633 0.1000 14.400 6.4573e-09 37.86}
+        [format %.3f [dict get $r span_high_factor]] [format %.4e [dict get $r source_unit]] [format %.3f [dict get $r ibias1_units]]
+} -result {0.4633 0.1000 14.400 1.2915e-08 1.183}
 
 test size-tap-outside {a tap ratio at or beyond the span's ratio is refused} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
