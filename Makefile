@@ -6,7 +6,7 @@ REQUEST := fc=1k q=4 budget=1u -list slow_cold,fast_wcs
 export WL_RECORD := sizing/fc1k_q4_1u.tcl
 TOOL := $(wildcard tcl/*.tcl)
 CELLS := wl_quad wl_cap wl_lpf1
-SCHEMATICS := wl_bias wl_mirror wl_section wl_section_q4 wl_section_q1 wl_channel  # no layout yet
+SCHEMATICS := wl_bias wl_mirror wl_section wl_section_q4 wl_section_q1 wl_channel wl_top  # no layout yet
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LPF1_LOOP := --cell wl_lpf1 --nodes layout/wl_lpf1.loop.toml --gds build/gds/wl_lpf1.gds --netlist build/signoff/channel/netlists/wl_lpf1.spice
 LOAD_RECORD := lappend auto_path [file normalize tcl]; package require weakloop; weakloop::record::publish $(WL_RECORD)
@@ -41,8 +41,10 @@ build/netlist/wl_lpf1.spice: xschem/wl_quad.sym xschem/wl_cap.sym xschem/wl_quad
 SECTION := xschem/wl_section.sch xschem/wl_section.sym xschem/wl_cap.sch xschem/wl_cap.sym
 build/netlist/wl_section.spice: xschem/wl_cap.sch xschem/wl_cap.sym
 build/netlist/wl_section_q4.spice build/netlist/wl_section_q1.spice: $(SECTION)
-build/netlist/wl_channel.spice: $(SECTION) xschem/wl_mirror.sch xschem/wl_mirror.sym \
+CHANNEL := $(SECTION) xschem/wl_mirror.sch xschem/wl_mirror.sym \
 	$(foreach section,wl_section_q4 wl_section_q1,xschem/$(section).sch xschem/$(section).sym)
+build/netlist/wl_channel.spice: $(CHANNEL)
+build/netlist/wl_top.spice: $(CHANNEL) xschem/wl_channel.sch xschem/wl_channel.sym xschem/wl_bias.sch xschem/wl_bias.sym
 
 # LAYOUTS
 build/mag/%.mag: layout/%.tcl $(WL_RECORD) $(TOOL)

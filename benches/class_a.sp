@@ -26,7 +26,7 @@ Vout iout vss dc {rec_vout}
 * OPERATING POINT
 * Newton's method starts from a tt solution. Where it fails, ngspice ramps the supply over a 300 ms
 * pseudo-transient, from which each section's start-up aid brings the lossless state into range.
-.option method=gear
+.option method=gear cshunt=1e-16
 .include $ROOT/benches/channel.nodeset
 
 .control

@@ -1,57 +1,99 @@
-"""usage: python3 benches/nodeset.py, from the project's root: writes benches/channel.nodeset"""
+"""usage: python3 benches/nodeset.py [channel|top], from the project's root: writes benches/channel.nodeset, benches/top.nodeset or both"""
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import by_hand
 
 ROOT = by_hand.ROOT
-OUT = ROOT / "benches/channel.nodeset"
 SKIPPED = {"vdd", "vss", "tree", "ref"}
+TAPS = {0: "span_lo", 1: "the sized fc's tap", 2: "span_hi"}
 
 
-# The ac deck at tt without its nodeset, brought to its operating point by the supply ramp alone,
-# and every node voltage of that point written as a .nodeset for the channel's benches.
-def main():
-    try:
-        entry = by_hand.bench("ac")
-        corner = by_hand.corners()["tt"]
-        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-        folder = ROOT / "build/nodeset"
-        folder.mkdir(parents=True, exist_ok=True)
-        init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-        lines = (ROOT / entry["deck"]).read_text().splitlines()
-        body = "\n".join(line for line in lines[1:] if "channel.nodeset" not in line).replace("$ROOT", str(ROOT))
-        body = re.sub(r"\.control.*\.endc", ".control\noptran 1 0 0 10u 300m 1m\nop\nprint all\n.endc", body, flags=re.S)
-        (folder / "cells.spice").write_text(by_hand.cells(body))
-        (folder / "run.sp").write_text(lines[0] + "\n" + by_hand.header(corner, pdk_root) + body + "\n")
-        environ = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": pdk_root}
-        text = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environ).stdout
-        (folder / "run.log").write_text(text)
-        if re.search(r"^\s*Error", text, re.M):
-            raise by_hand.HandError(f"ngspice failed; see {folder / 'run.log'}")
-        found = {}
-        for name, value in re.findall(r"^([a-z][\w.#]*)\s*=\s*([-+0-9.e]+)\s*$", text, re.M):
-            if "#" in name or name in SKIPPED or name.startswith("rec_"):
-                continue
-            found[name] = float(value)
-        if len(found) < 10:
-            raise by_hand.HandError(f"the operating point printed {len(found)} node voltages; see {folder / 'run.log'}")
-    except (by_hand.HandError, OSError, KeyError) as error:
-        print(f"nodeset: {error}", file=sys.stderr)
-        return 1
+def operating_point(deck, control, folder, replaced=()):
+    """Every node voltage of the deck's operating point at tt, reached by control instead of the deck's own."""
+    corner = by_hand.corners()["tt"]
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    lines = (ROOT / deck).read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if ".nodeset" not in line).replace("$ROOT", str(ROOT))
+    for pattern, replacement in replaced:
+        body = re.sub(pattern, replacement, body, flags=re.M)
+    body = re.sub(r"\.control.*\.endc", f".control\n{control}\nop\nprint all\n.endc", body, flags=re.S)
+    (folder / "cells.spice").write_text(by_hand.cells(body))
+    (folder / "run.sp").write_text(lines[0] + "\n" + by_hand.header(corner, pdk_root) + body + "\n")
+    environ = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": pdk_root}
+    text = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=environ).stdout
+    (folder / "run.log").write_text(text)
+    if re.search(r"^\s*Error", text, re.M):
+        raise by_hand.HandError(f"ngspice failed; see {folder / 'run.log'}")
+    found = {}
+    for name, value in re.findall(r"^([a-z][\w.#]*)\s*=\s*([-+0-9.e]+)\s*$", text, re.M):
+        if "#" in name or name in SKIPPED or name.startswith("rec_"):
+            continue
+        found[name] = float(value)
+    if len(found) < 10:
+        raise by_hand.HandError(f"the operating point printed {len(found)} node voltages; see {folder / 'run.log'}")
+    return found
+
+
+def nodeset_lines(found):
     names = sorted(found)
     rows = [names[k:k + 6] for k in range(0, len(names), 6)]
-    text = "* written by python3 benches/nodeset.py from the ac bench's operating point at tt\n"
-    text += "".join(".nodeset " + " ".join(f"v({name})={found[name]:.4f}" for name in row) + "\n" for row in rows)
-    OUT.write_text(text)
-    print(f"nodeset: wrote {len(names)} node voltages to {OUT.relative_to(ROOT)}")
+    return [".nodeset " + " ".join(f"v({name})={found[name]:.4f}" for name in row) for row in rows]
+
+
+# CHANNEL
+# The ac deck without its nodeset, brought to its operating point by the supply ramp alone
+def channel():
+    found = operating_point("benches/ac.sp", "optran 1 0 0 10u 300m 1m", ROOT / "build/nodeset/channel")
+    lines = ["* written by python3 benches/nodeset.py from the ac bench's operating point at tt"] + nodeset_lines(found)
+    return "benches/channel.nodeset", lines
+
+
+# TOP
+# The supply deck at each tap, at the end of a 250 ms pseudo-transient with a 1 ms supply ramp and
+# 10 us steps. Newton's method is skipped, because from the kit's initial guess it can land on an
+# unstable state in which the lossless followers carry a few percent of Ib and the output a tenth
+# of IDC.
+def top():
+    def at(tap):
+        return operating_point("benches/supply.sp", "optran 0 0 0 10u 250m 1m", ROOT / f"build/nodeset/top_{tap}",
+                               [(r"^\.param tap_point = \d+$", f".param tap_point = {tap}")])
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        points = dict(zip(TAPS, pool.map(at, TAPS)))
+    lines = ["* written by python3 benches/nodeset.py from the supply bench's operating points at tt",
+             "* tap_point 0 is span_lo, 1 the sized fc's tap and 2 span_hi; any other value sets no node"]
+    for tap, found in points.items():
+        lines.append(f".{'if' if tap == 0 else 'elseif'} (tap_point == {tap})")
+        lines += nodeset_lines(found)
+    lines.append(".endif")
+    return "benches/top.nodeset", lines
+
+
+def main(arguments):
+    targets = {"channel": channel, "top": top}
+    chosen = arguments or list(targets)
+    if len(arguments) > 1 or not set(chosen) <= set(targets):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    for name in chosen:
+        try:
+            path, lines = targets[name]()
+        except (by_hand.HandError, OSError, KeyError) as error:
+            print(f"nodeset: {error}", file=sys.stderr)
+            return 1
+        (ROOT / path).write_text("\n".join(lines) + "\n")
+        print(f"nodeset: wrote {sum(line.count('v(') for line in lines)} node voltages to {path}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -3,11 +3,13 @@ import os
 import sys
 from pathlib import Path
 
+import benchlog
 from benchlog import BenchError
 
 BAND = 0.10
 FILES = {"settle_ms": "startup_ramp.txt", "settle_zero_ms": "startup_zero.txt"}
 SIGNALS = ("ib_na", "idd_na")  # the columns that the deck writes, in order
+OPERATING_POINT = tuple(signal.replace("_na", "_dc_na") for signal in SIGNALS)
 
 
 def read_waves(path):
@@ -41,11 +43,15 @@ def read_waves(path):
     return times, waves
 
 
-def settle_time(times, values, band=BAND):
-    """The time of the first sample from which the values stay within band of the last one."""
-    final = values[-1]
+# The final value is the block's operating point, not the run's last sample: on its way up the channel
+# can rest for tens of milliseconds in a state that is nearly flat but is not the operating point.
+def settle_time(times, values, final, what, band=BAND):
+    """The time of the first sample from which the values stay within band of final."""
     if final <= 0:
-        raise BenchError(f"the final value {final:g} must be positive")
+        raise BenchError(f"the final value {final:g} of {what} must be positive")
+    if abs(values[-1] - final) > band * final:
+        raise BenchError(f"{what} ends at {values[-1]:.4g}, {100.0 * (values[-1] / final - 1.0):+.1f}% from its "
+                         f"operating point of {final:.4g}: the run ends before the block settles")
     settled = times[0]
     for index, value in enumerate(values[:-1]):
         if abs(value - final) > band * final:
@@ -59,11 +65,12 @@ def worst(times_by_signal):
     return name, times_by_signal[name]
 
 
-def figures(folder):
+def figures(folder, operating_point):
     found = {}
     for figure, file in FILES.items():
         times, waves = read_waves(Path(folder) / file)
-        settles = {name: settle_time(times, waves[name]) for name in SIGNALS}
+        settles = {signal: settle_time(times, waves[signal], operating_point[name], f"{signal} in {file}")
+                   for signal, name in zip(SIGNALS, OPERATING_POINT)}
         name, value = worst(settles)
         found[figure] = 1e3 * value
         stem = figure.removesuffix("_ms")
@@ -76,7 +83,13 @@ def figures(folder):
 
 def main():
     try:
-        for name, value in figures(os.environ["SIGNOFF_DIR"]).items():
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        try:
+            text = (folder / "run.log").read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {folder / 'run.log'} ({error.strerror})") from None
+        operating_point = benchlog.read_values(text, OPERATING_POINT)
+        for name, value in figures(folder, operating_point).items():
             print(f"{name} = {value:.6g}")
     except KeyError as missing:
         print(f"startup_post: {missing.args[0]} is not set", file=sys.stderr)

@@ -1,6 +1,11 @@
 wl_top centre frequency and Q at both ends of the tuning span, with the lowest tuning divider
 .include $ROOT/build/record/params.spice
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear cshunt=1e-14
+* The 10 fF shunt on every node lets ngspice through the reference's turn-on at the fast corner
+* and at the -40 C crossings, where it otherwise stops with too small a time step; 0.1 and 1 fF
+* each failed at one of them. On a loop node it is 0.1 % of the capacitor and some 4 % of the
+* node's own parasitic capacitance.
+.param tap_point = 0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -11,37 +16,46 @@ Iin iin vss dc 0 ac 1
 Vout iout vss dc {rec_vout}
 
 * TUNING DIVIDER
-* The tap sits at span_lo for the first point and at span_hi for the second.
-Rlow span_lo tune 1
-Rhigh tune span_hi {rec_divider_min}
+* tap_point 0 puts the tap on span_lo and 2 on span_hi.
+Rlow span_lo tune {tap_point == 0 ? 1 : rec_divider_min}
+Rhigh tune span_hi {tap_point == 0 ? rec_divider_min : 1}
 
 * RESPONSES
-* fc is the geometric mean of the two -3 dB points, which the cascade of two sections on one centre
-* keeps symmetric in log frequency, and Q is fc over their distance. Each operating point is the end
-* of a 100 ms transient from all nodes at zero; span_lo needs most of it.
+* Each operating point starts Newton's method from the tt solution at its tap and falls back to a
+* 250 ms pseudo-transient with a ramped supply, as on the supply bench. Each sweep runs from a
+* thousandth to ten times the record's fc scaled by the span, wide enough that a channel which has
+* left its intended state still shows a peak, and the post script finds it and its half-power edges.
+.include $ROOT/benches/top.nodeset
 .control
-optran 0 0 0 20u 100m 0
-op
-ac dec 400 10 100k
-let gain = mag(i(vout))
-meas ac peak_low max gain
-let edge = peak_low / sqrt(2)
-meas ac below_low when gain=edge rise=1
-meas ac above_low when gain=edge fall=1
-let fc_low_hz = sqrt(below_low * above_low)
-let q_low = fc_low_hz / (above_low - below_low)
-print fc_low_hz q_low
-alter rlow = rec_divider_min
-alter rhigh = 1
-op
-ac dec 400 10 100k
-let gain = mag(i(vout))
-meas ac peak_high max gain
-let edge = peak_high / sqrt(2)
-meas ac below_high when gain=edge rise=1
-meas ac above_high when gain=edge fall=1
-let fc_high_hz = sqrt(below_high * above_high)
-let q_high = fc_high_hz / (above_high - below_high)
-print fc_high_hz q_high
+optran 1 0 0 10u 250m 1m
+let centre = rec_fc * rec_span_low_factor
+let start = centre / 1000
+let stop = centre * 10
+ac dec 100 $&start $&stop
+let response = mag(i(vout))
+let point = 0
+while point < length(frequency)
+  let hertz = real(frequency[point])
+  let magnitude = response[point]
+  echo "low_point $&hertz $&magnitude"
+  let point = point + 1
+end
+
+alterparam tap_point = 2
+reset
+optran 1 0 0 10u 250m 1m
+let centre = rec_fc * rec_span_high_factor
+let start = centre / 1000
+let stop = centre * 10
+ac dec 100 $&start $&stop
+let response = mag(i(vout))
+let point = 0
+while point < length(frequency)
+  let hertz = real(frequency[point])
+  let magnitude = response[point]
+  echo "high_point $&hertz $&magnitude"
+  let point = point + 1
+end
+print rec_fc rec_span_low_factor rec_span_high_factor
 .endc
 .end

@@ -91,7 +91,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - Raising the loop nodes' currents to cut phi multiplies the source and sink error at the capacitor nodes and breaks the supply at the top of the tuning range.
      - medium
      - Capacitance comes down before any current goes up. No node current is raised in the first-order cell; the loop phase is weighed at each node's own current.
-     - The loop-phase check and the sizing's loop-phase product in the record. Not done yet: the loop phase at span_lo and span_hi, which waits for the tuning span.
+     - The loop-phase check and the sizing's loop-phase product in the record, with the product at span_lo and span_hi (phase_low, phase_high). The tune bench on wl_top shows Q at both ends (README, Top block).
    * - R17
      - The first-order cell's own self-cascode mirrors, 2/8 um lower devices of 16 um2, gave its corner 8.5% sigma over 40 mismatch samples, against 5% for the whole channel.
      - high
@@ -112,10 +112,10 @@ A second review of the plan raised three cases by reading, without simulation.
      - test or run
    * - 1
      - The supply row can pass at the sized fc while the block draws over 1 uA at the top of its tuning range, because the Ib and Q copies follow the tuning input.
-     - The supply bench measures at span_lo, the sized fc and span_hi, and a row of the project's own holds the largest (bias generator work, with its row in signoff/pending until then).
+     - benches/supply.sp runs wl_top at span_lo, the sized fc's tap and span_hi with the 200 Mohm divider, and the row supply_span_hi of the project's own holds the largest. On the schematic it comes to 1.84 to 2.24 uA, and the row stands in signoff/pending with that figure (README, Top block).
    * - 2
      - A user's divider across span_lo and span_hi loads a span of megohms and loses the top of the range, while a bench on ideal sources passes.
-     - The datasheet states the lowest divider resistance, the span is sized with it, and every bench that uses tune drives it through that divider (bias generator work).
+     - The lowest divider resistance, 200 Mohm, is stated in the README (Bias generator) and is the record's divider_min, the span is sized with it, and the bias, supply, tune and startup benches each drive tune through that divider. The datasheet, which would carry it to a user, is not written yet (plan:view:datasheet).
    * - 3
      - The n-wells on a capacitor node leak to the substrate, and nothing counted it. The kit's ddnwpsub card gives 10 fA per um2 and 56 fA per um of edge at 85 C, so the wells on z of the first-order cell leak about 11 pA against 3 pA.
      - char/nwell.tsv with its hand check, and the row lpf1_leakage, which stands in signoff/pending with its figure.

@@ -38,9 +38,9 @@ set geometry_ref       ref_rppd
 set greatest_corner    slow
 set greatest_scale     1.0727673
 set hold_fingers       1
-set hold_l             80
+set hold_l             10
 set hold_units         1
-set hold_w             0.5
+set hold_w             1
 set ibias_div          16
 set idc_div            8
 set iin                1e-07

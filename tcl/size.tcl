@@ -64,13 +64,17 @@ namespace eval weakloop::size {
     }
 
     # Devices that set no figure the sizing reads, so they are not characterised: the diodes that
-    # lift the follower cascode's drain, as the follower study chose them, the weak PMOS that
-    # holds each flipped follower's current in wl_section, and its start-up aid's sense and kick
+    # lift the follower cascode's drain, as the follower study chose them, the PMOS that holds
+    # each flipped follower's current in wl_section, and its start-up aid's sense and kick
     # devices. The 0.5 um follower cascode itself carries nanoamps at Vgs = 0 when hot, so it has
     # no weak-inversion fit at the Ib level either.
+    # The hold device has some 0.2 V across it at span_hi and must carry 8 Ib + IDC there; the
+    # first 0.5/80 um could not, and the channel left its state at span_hi. Of the four tried on
+    # wl_top's schematic (1/10, 1/20, 2/40, 4/40 um; README, Top block), 1/10 um gave the
+    # highest Q at span_hi.
     variable drawn {
         lift     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
-        hold     {kind sg13_hv_pmos w 0.5 l 80 ng 1 m 1}
+        hold     {kind sg13_hv_pmos w 1 l 10 ng 1 m 1}
         sense    {kind sg13_hv_nmos w 8 l 10 ng 1 m 1}
         kick     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
     }

@@ -91,7 +91,7 @@ Section 1's devices and currents at tt with the record's biases (section 2's in 
 | MQ, MQc | Q current into z1, the record's Ia source (20/20 um) under its self-cascode | vdd, iq, z1 | iq1 3.80 nA (iq2 5.95 nA) |
 | MG, MGc | Ib sink at g1, the record's Ib sink (16/25 um) under its self-cascode | vss, ib, g1 | Ib |
 | MI, MIc | input DC bias at iin, 16 times the ibias pin | vss, ibias, iin | iin1 (iin2) |
-| MS1, MS2 | weak regulators of the flipped followers, 0.5/80 um (record hold) | vdd, f1 or f2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
+| MS1, MS2 | regulators of the flipped followers, 1/10 um (record hold) | vdd, f1 or f2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
 | ML1, ML2 | limiters, 32 Ib each under a cascode | vdd, pb, s1 or s2 | off in operation |
 | MSK, MSU, MSP | start-up aid of z2 | see below | off in operation |
 
@@ -208,28 +208,84 @@ wl_bias makes every bias current of the channel from one weak-inversion beta mul
 | start-up | 16 PMOS 0.5/50 um in four diode levels, a 6/2 um NMOS that holds the start node low once the reference runs, two 2/2 um NMOS that pull the gates and the NMOS cascode bias | 1.8 nA |
 | span | three chains of two stacked bulk-at-source PMOS diodes, unit 28/3.5 um: 1 and 1 (span_lo), 12 and 12 (span_hi), 2 and 5 (the sized fc's tap), each sunk by a cascoded copy of the reference | 3 x 13 nA |
 | tuning source | PMOS pair 24/6 um in one well on the tail node, tail i_ref / 2 from the reference's mirror, a 4/4 um NMOS shunt on the tail driven by the tune-side drain, im = i_ref / 32 sunk from that drain by 2 x 6/2 um units eight in series, 0.6 pF cap_cmim on the drain | 26 nA |
-| tuned banks | NMOS 22/25 um unit (record qpath_n) for the master diode, the flip to the PMOS bank and the iq1 and iq2 outputs, each scaled in width; PMOS 20/20 um (record qpath_p) for the eight Ib outputs; 4 um cascodes on every output | Ib = 1.30 nA an output |
-| untuned outputs | NMOS 6/2 um units copied from the reference, scaled in width and count: 32, 25.3, 6.7 and 6.7 units, with cascodes | iin1 211, idc1 167, iin2 and idc2 44 nA |
+| tuned banks | NMOS 22/25 um unit (record qpath_n) for the master diode, the flip to the PMOS bank and the iq1 and iq2 outputs, each scaled in width; PMOS 20/20 um (record qpath_p) for the two Ib outputs; 4 um cascodes on every output | Ib = 2.54 nA an output |
+| untuned outputs | PMOS copies of the reference's self-cascoded mirror (8/4 um under 8/2 um), scaled in width: a sixteenth of each section's input DC bias and an eighth of its IDC | ibias1 15.3, idc1 20.5, ibias2 3.3, idc2 5.4 nA |
 
-The outputs are one pin per record current: ib1a to ib1d and ib2a to ib2d (an integrator and its dependent source, four a section) are sourced by the PMOS bank into the channel's NMOS diodes, and iq1, iq2, iin1, idc1, iin2 and idc2 are drawn from the channel's PMOS diodes, as wl_lpf1 takes ib and ia. The pin list will be matched to wl_channel's when that exists.
+wl_bias has one output pin for each bias of each section. ib1 and ib2 are sourced by the PMOS bank into the section's NMOS diode, which copies Ib to the section's four sinks. iq1 and iq2 are drawn from the section's PMOS diode. ibias1, ibias2, idc1 and idc2 are sourced at a sixteenth of the input DC bias and an eighth of IDC into the section's NMOS diodes, which copy them up 16 and 8 times (record `ibias_div`, `idc_div`), so no current over 21 nA crosses from the generator to the channel. Ib and the Q currents follow the tuning input; the input DC biases and IDCs follow the reference only.
 
 The sized fc sits at ln(10) / ln(144) = 0.463 of the span, so Ib runs from a tenth to 14.4 times the sized Ib. That covers 780 Hz to 8 kHz at the slow corner and 1300 Hz to 200 Hz at the fast one. A PMOS diode and its chain are a few megohms, so the divider loads the span. **The divider across span_lo and span_hi must be at least 200 Mohm.** It then draws about 1 nA, a thirteenth of the current that each end's chain carries, the span shrinks by 5% and the tap of the sized fc moves by 0.6 mV (Ib 1.4% high). The span is sized with that divider connected, and every bench that uses tune connects it. At 100 Mohm the span shrinks by 10% and fast_hot_bcs loses its margin at span_lo. Dividers up to 2 Gohm were simulated, and above some 10 Gohm the gate leakage of the tune side moves the tap.
 
 ngspice does not find this operating point by Newton iteration with gmin and source stepping at every corner, so the benches take each operating point as the end of an 80 ms transient from all nodes at zero (`optran 0 0 0 20u 80m 0`). The 20 us step holds at every corner and crossing where 50 us and 100 us each failed somewhere. The span_lo point needs most of the 80 ms, because its tuned nodes charge the Q-path gates at a tenth of Ib.
 
-From `signoff run signoff/channel.toml` on the schematic (benches bias and startup; the end frequencies scale the corner's predicted fc by the master current):
+From `make test` on 2026-12-21, on the schematic (bench bias; the end frequencies scale the corner's predicted fc by the master current, and the generator's current includes its six outputs):
 
-| corner | reference (nA) | span_lo, span_hi (V) | Ib at span_lo, span_hi (x sized) | fc at the ends (Hz) | start-up branch (nA) | settle, ramp and zero (ms) |
+| corner | reference (nA) | span_lo, tap, span_hi (V) | Ib at span_lo, span_hi (x at the tap) | fc at the ends (Hz) | start-up branch (nA) | generator at the tap (nA) |
 |---|---|---|---|---|---|---|
-| tt | 52.4 (+1.4%) | 2.294, 2.480 | 0.115, 12.16 | 118, 12460 | 1.77 | 4.4, 2.7 |
-| slow | 56.2 (+1.4%) | 2.417, 2.647 | 0.125, 11.93 | 101, 9690 | 1.75 | 3.9, 2.3 |
-| fast | 45.7 (+1.5%) | 2.175, 2.316 | 0.112, 12.30 | 147, 16070 | 1.91 | 4.8, 3.4 |
-| sf | 52.4 (+1.4%) | 2.342, 2.528 | 0.115, 12.17 | 119, 12520 | 2.22 | 4.3, 2.7 |
-| fs | 52.4 (+1.4%) | 2.245, 2.433 | 0.115, 12.14 | 118, 12400 | 1.39 | 4.4, 2.7 |
+| tt | 52.4 (+1.4%) | 2.294, 2.380, 2.480 | 0.115, 12.14 | 120, 12670 | 1.77 | 235 |
+| slow | 56.2 (+1.4%) | 2.417, 2.522, 2.647 | 0.123, 11.94 | 101, 9796 | 1.75 | 252 |
+| fast | 45.7 (+1.5%) | 2.175, 2.240, 2.316 | 0.112, 12.26 | 151, 16421 | 1.91 | 206 |
+| sf | 52.4 (+1.4%) | 2.342, 2.428, 2.528 | 0.115, 12.15 | 121, 12726 | 2.22 | 235 |
+| fs | 52.4 (+1.4%) | 2.245, 2.331, 2.433 | 0.115, 12.12 | 120, 12614 | 1.39 | 235 |
 
-At the crossings, run once by hand with the same decks, fc at the ends comes to 99 and 10310 Hz (slow_cold), 161 and 14970 Hz (fast_hot_3v0), 145 and 14710 Hz (slow_bcs), 102 and 10620 Hz (fast_wcs) and 178 and 14890 Hz (fast_hot_bcs). The start-up branch draws 0.48 to 3.6 nA (fast_hot_bcs), and the cell settles within 6.5 ms (slow_cold). At fast_hot_bcs the low end keeps 11% of margin, because about 50 pA of junction leakage into the tuned master at 85 C lifts Ib at span_lo by a quarter.
+The start-up of the whole block is on the startup bench of wl_top (Top block, below).
 
-The supply at the top of the tuning range does not hold. Every Ib and Q copy follows the tuning input, so at span_hi they run 12 times the sized Ib. The generator itself draws 194 nA at tt and 324 nA at span_hi, and 208 and 348 nA at slow. With the record's channel branches (504 nA of signal path and 22.8 nA of Ib and Q copies at tt) the block comes to about 0.72 uA at the sized fc and 1.0 to 1.1 uA at span_hi at tt, and 0.77 uA and 1.06 to 1.19 uA at slow. The spread is whether the channel's 14 Ib copies include the eight Ib outputs of wl_bias. The own row supply_span_hi holds that figure, and benches/supply.sp prints it once wl_top exists. The supply and tune decks are written for wl_top (wl_bias with wl_channel) and stay out of channel.toml until wl_channel exists. Their wl_top pins are taken in the order of the plan's ports table, iin iout span_lo span_hi tune vdd vss, and must follow wl_top.sym.
+At the crossings, run once with `python3 benches/by_hand.py bias CROSSING` on 2026-12-21, fc at the ends comes to 101 and 10500 Hz (slow_cold), 158 and 15180 Hz (fast_hot_3v0), 145 and 14900 Hz (slow_bcs), 104 and 10840 Hz (fast_wcs) and 172 and 15090 Hz (fast_hot_bcs). The start-up branch draws 0.48 nA (slow_cold) to 3.6 nA (fast_hot_bcs), and the generator 167 nA (slow_cold) to 310 nA (fast_hot_bcs) with its outputs. At fast_hot_bcs the low end keeps 14% of margin, because junction leakage into the tuned master at 85 C lifts Ib at span_lo.
+
+
+## Top block
+
+wl_top is wl_bias and wl_channel with the pins of the plan's ports table, iin, iout, span_lo, span_hi, tune, vdd and vss (xschem/wl_top.sch and .sym). It is the block that is signed off, drawn on its schematic only until the layouts exist. Three benches run it at the five corners of the specification, each with the user's divider of 200 Mohm across span_lo and span_hi, the tap on the divider and no ideal source on the span's ends:
+
+| bench | deck | prints | rows |
+|---|---|---|---|
+| supply | benches/supply.sp | the supply current at span_lo, at the sized fc's tap and at span_hi, and any current that the block draws from the output's load | supply (at the tap), supply_span_hi (the largest of the three, issue 6 case 1), supply_prediction |
+| tune | benches/tune.sp | fc, Q and the peak gain at span_lo and at span_hi | tune_low, tune_high, tune_q_low, tune_q_high, tune_low_prediction, tune_high_prediction |
+| startup | benches/startup.sp | the time until Ib and the supply current stay within 10% of the operating point, from a 1 ms supply ramp and from a reference held at zero current | startup, startup_zero |
+
+Each operating point starts Newton's method from the tt solution at its tap (benches/top.nodeset, written by `python3 benches/nodeset.py top`) and falls back to a 250 ms pseudo-transient with a ramped supply. Every deck adds a 10 fF shunt on each node (`cshunt=1e-14`), without which ngspice stops in the reference's turn-on at the fast corner or at the -40 C crossings (0.1 and 1 fF each failed at one of them); on a loop node it is 0.1% of the capacitor and some 4% of the node's own parasitic capacitance. The post scripts (benches/supply_post.py, tune_post.py, startup_post.py) refuse a log that lacks a value, holds one that is not a number, or ends before the block settles.
+
+From `signoff sim signoff/channel.toml BENCH --schematic` for each bench on 2026-12-21:
+
+| corner | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | peak gain at span_lo, span_hi (dB) | settle, ramp and zero (ms) | against the tool: supply, fc at span_lo, fc at span_hi (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.861, 0.949, 2.096 | 125, 11080 | 1.58, 2.35 | -13.3, -6.6 | 14.8, 12.3 | +29.8, +24.8, -23.1 |
+| slow | 0.909, 1.019, 2.236 | 173, 8872 | 1.52, 2.42 | -24.9, -6.4 | 10.4, 8.7 | +29.9, +122.7, -20.6 |
+| fast | 0.762, 0.837, 1.842 | 143, 13790 | 3.25, 2.19 | -1.7, -7.5 | 14.8, 14.2 | +31.2, +10.0, -26.1 |
+| sf | 0.869, 0.951, 2.096 | 142, 11112 | 1.62, 2.37 | -14.6, -6.6 | 13.7, 11.3 | +30.0, +41.7, -23.2 |
+| fs | 0.858, 0.948, 2.096 | 117, 11043 | 1.67, 2.34 | -11.3, -6.7 | 12.2, 14.0 | +29.6, +18.0, -22.9 |
+
+The tuning range holds, and the block starts within 20 ms at every corner. How long it takes depends on the integration: with 0.1 fF node shunts instead of 10 fF the same run at tt rested 10% under its operating point from 12 to 25 ms and settled at 25.8 ms. On its way up the supply peaks at 41 uA (tt), 61 uA (slow) and 278 uA (fast), while the gate of the limiters, some 15,000 um2 of gate for each of the four, charges from Ib and each hold device carries all it can (signoff/pending, plan:size:limiters). These do not hold:
+
+- supply: 1.019 uA at slow against 1.0 uA at the sized fc's tap. The bias generator's own current is about 185 nA against the plan's 100 to 150 nA (plan:budget:bias_generator).
+- supply at span_hi: 1.84 to 2.24 uA. Every Ib and Q copy runs 14.4 times the sized Ib there, and each section's second flipped follower alone carries 8 Ib.
+- Q at both ends: 1.5 to 1.7 at span_lo at four corners, with 11 to 25 dB of loss at the peak, and 2.2 to 2.4 at span_hi. The sizing's loop phase at span_hi is 1.90 (plan:budget:loop_phase), and the Q current does not follow it. Why Q falls at span_lo is not understood yet.
+- The tool's targets, supply within 10% and tuning ends within 15%: the supply is 30% over the prediction, because the tool's sum leaves out branches that the schematic has (signoff/pending, supply_prediction), and the ends lie +10% to +123% (span_lo) and -21% to -26% (span_hi) from the predicted fc times the span's factors.
+
+**The hold devices.** The first wl_top runs used 0.5/80 um hold devices (MS1, MS2) from the follower study. At span_hi each must carry 8 Ib + IDC with about 0.2 V across it, and they could not: the flipped followers' f nodes fell to vss, the start-up aid lifted z2, and the channel left its state, with fc at 841 to 2474 Hz, Q near 0.1 and 36 dB of loss. Four stronger hold devices were tried with the tune and ac benches at every corner (`signoff sim` on 2026-12-21, with the decks' earlier 0.1 fF node shunts and 20 us steps, so some runs did not converge):
+
+| hold (um) | fc at span_hi (Hz) | Q at span_hi | Q at span_lo | Q at the sized fc (ac bench, wl_channel) |
+|---|---|---|---|---|
+| 0.5/80 | 841 to 2474 | 0.08 to 0.15 | 1.59 to 3.28 | 3.00 to 3.37 |
+| 1/10 | 8911 to 13895 | 2.19 to 2.41 | 1.52 to 3.24 | 2.87 to 3.28 |
+| 1/20 | 7893 to 9810 (fast did not converge) | 1.42 to 1.74 | 0.95 to 2.02 | 2.95 to 3.30 |
+| 2/40 | 7711 to 9895 (fast did not converge) | 1.37 to 1.43 | 0.88 to 2.11 | 3.02 to 3.21 (fast did not converge) |
+| 4/40 | 8100 to 12414 | 1.75 to 2.34 | 1.36 to 3.37 | 3.03 to 3.29 (fast did not converge) |
+
+1/10 um keeps the tuning range and the highest Q at span_hi, and it is the record's hold now. It costs Q at the sized fc at slow, 2.87 against the row's 3 (signoff/pending, q).
+
+**Tuning ends by hand.** The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the supply bench at tt, with the 200 Mohm divider, the chains sit at 2.2936 V (span_lo), 2.3796 V (the tap's chain) and 2.4805 V (span_hi): the span shrinks to 0.187 V. The master current then runs exp(-0.0860 / 0.0404) = 0.119 and exp(0.1009 / 0.0404) = 12.2 times its value at the tap, and exp(0.187 / 0.0404) = 103 from end to end. wl_bias's bench gives 0.115 and 12.14 at tt, 105 from end to end (Bias generator, above). With fc at the tap 947 Hz (ac bench, tt), the ends by hand are 112 Hz and 11.5 kHz; wl_top gives 125 Hz and 11.08 kHz, and its Q at span_lo is 1.58.
+
+At the crossings, run once with `python3 benches/by_hand.py BENCH CROSSING`:
+
+| crossing | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | settle, ramp and zero (ms) |
+|---|---|---|---|---|
+| slow_cold | 0.610, 0.678, 1.482 | 97, 9320 | 2.94, 2.35 | not settled in 40 ms, 556 nA against 678 nA at the end of the run; zero: not run, the post script stops at the first |
+| fast_hot_3v0 | ngspice stops in the reference's turn-on (node p3) | the same | the same | 6.5, 6.2 |
+| slow_bcs | 1.113, 1.241, 2.750 | 230, 12930 | 1.51, 2.33 | 8.9, 7.2 |
+| fast_wcs | 0.627, 0.687, 1.499 | 100, 9540 | 3.08, 2.33 | 20.2, 17.4 |
+| fast_hot_bcs | 1.080, 1.283, 2.759 | no peak at span_lo: the response never falls 3 dB below its peak on the low side | the same | 6.8, 6.0 |
+
+At the hot crossings the block draws 1.24 and 1.28 uA at the sized fc's tap, over the 1 uA budget, where the sizing's sum (30% low, as at the corners) let the request through. The low end misses 200 Hz at slow_bcs (230 Hz, Q 1.51) and has no peak at fast_hot_bcs, the cold crossings start slowly or not within the run, and fast_hot_3v0 does not converge. None of this gates CI: the crossings are the plan's corner study (plan:study:corners), which is still open.
 
 ## Commands
 
