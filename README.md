@@ -113,34 +113,36 @@ A flipped follower can latch with its source node at vdd, and a lossless state p
 
 ### Results on the schematic
 
-The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak, and compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. From `make test` on 2026-12-20, on the schematic:
+The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak, and compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. From `make test` on 2026-12-21, on the schematic, with the 1/10 um hold devices (Top block):
 
 | corner | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 925.4 | 1000 | -7.5 % | 3.14 | 4.00 | -21 % | -2.3 |
-| slow | 727.3 | 776.0 | -6.3 % | 3.00 | 3.78 | -21 % | -3.0 |
-| fast | 1194.8 | 1295.9 | -7.8 % | 3.37 | 4.29 | -22 % | -1.2 |
-| sf | 929.4 | 1004.7 | -7.5 % | 3.17 | 4.03 | -21 % | -2.2 |
-| fs | 921.6 | 995.3 | -7.4 % | 3.12 | 3.97 | -21 % | -2.4 |
+| tt | 947.1 | 1000 | -5.3 % | 3.07 | 4.00 | -23 % | -2.6 |
+| slow | 741.9 | 776.0 | -4.4 % | 2.87 | 3.78 | -24 % | -3.6 |
+| fast | 1229.0 | 1295.9 | -5.2 % | 3.28 | 4.29 | -24 % | -1.6 |
+| sf | 951.4 | 1004.7 | -5.3 % | 3.09 | 4.03 | -23 % | -2.5 |
+| fs | 943.1 | 995.3 | -5.2 % | 3.05 | 3.97 | -23 % | -2.7 |
 
-fc_error and q hold at every corner, but the tool misses its own targets against the schematic, fc within 5% and Q within 10%, at every corner. Two terms are missing from the prediction:
+fc_error holds at every corner, and q at every corner but slow, where Q is 2.87 against 3; with the first 0.5/80 um hold devices it was 3.00 to 3.37 (make test on 2026-12-20). The tool misses its own targets against the schematic, fc within 5% and Q within 10%, at every corner. Two terms are missing from the prediction:
 
 - The level-shifter node g1 carries the gates of the output device, the lossless follower and its cascode, which the level shifter charges from z1, and z2 carries ME1's and MB2's gates. They add to the two integrators' C and lower fc. The first-order cell's prediction counts its own nodes this way, and the channel's counts only the capacitor's wiring.
 - iq1 and iq2 add the loop phase of the drawn wl_lpf1, with the routing and the n-wells that the extraction and the check find. The schematic carries neither, so both sections are damped more than the prediction assumes, and Q sits about a fifth low. On the layout this term is what centres Q.
 
-The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak and prints the least input, output and lossless state current of each section over the last 20 ms, with the lossless state taken as Ix = Iout Ib / Iy. The sizing now counts the loop phase in the lossy integrator's DC gain, so Ix sits at Iin - (1/Q + phi) IDC. The least states are 64.0 and 19.7 nA (tt), 76.0 and 23.3 nA (slow), 5.2 and 1.5 nA (fast), 62.8 and 19.4 nA (sf) and 62.9 and 19.5 nA (fs), from the same run. They stay positive. At 1.2 times the target the 20% margin that the sizing sets at the fast corner is nearly used up, as it should be, and at the other corners the schematic's lower Q leaves more.
+The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak and prints the least input, output and lossless state current of each section over the last 20 ms, with the lossless state taken as Ix = Iout Ib / Iy. The sizing counts the loop phase in the lossy integrator's DC gain, so Ix sits at Iin - (1/Q + phi) IDC. The least states are 62.2 and 18.3 nA (tt), 77.8 and 23.4 nA (slow), 0.39 and 1.8 nA (fast), 60.9 and 18.0 nA (sf) and 61.3 and 18.1 nA (fs), from the same run. They stay positive, but at the fast corner section 1 keeps 0.39 nA where it kept 5.2 nA with the first hold devices: the 20% margin that the sizing sets there is used up.
 
 The crossings come from `python3 benches/by_hand.py ac CROSSING` and `python3 benches/by_hand.py class_a CROSSING`, which run a bench's deck and post script on the schematic netlists with the crossing's models, in build/hand/:
 
 | crossing | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) | least states (nA) |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold | 802.7 | 852.7 | -5.9 % | 3.09 | 3.59 | -14 % | -2.4 | 4.4, 1.2 |
-| fast_hot_3v0 | 1078.5 | 1179.3 | -8.6 % | 3.27 | 4.68 | -30 % | -1.8 | 102.2, 30.1 |
-| slow_bcs | 1062.2 | 1159.2 | -8.4 % | 3.18 | 4.50 | -29 % | -2.2 | 110.3, 31.9 |
-| fast_wcs | 819.9 | 869.2 | -5.7 % | 3.18 | 3.66 | -13 % | -2.0 | 4.5, 1.2 |
-| fast_hot_bcs | 1082.7 | 1179.3 | -8.2 % | 3.34 | 4.68 | -29 % | -1.4 | 96.3, 29.0 |
+| slow_cold | 819.5 | 852.7 | -3.9 % | 3.02 | 3.59 | -16 % | -2.8 | 4.4, 1.2 |
+| fast_hot_3v0 | 1103.0 | 1179.3 | -6.5 % | 2.20 | 4.68 | -53 % | -6.6 | 126.7, 39.4 |
+| slow_bcs | 1090.4 | 1159.2 | -5.9 % | 3.06 | 4.50 | -32 % | -2.7 | 110.3, 31.1 |
+| fast_wcs | 837.5 | 869.2 | -3.6 % | 3.11 | 3.66 | -15 % | -2.3 | 0.19, 0.26 |
+| fast_hot_bcs | 1110.5 | 1179.3 | -5.8 % | 2.22 | 4.68 | -53 % | -6.4 | 122.3, 39.3 |
 
-At the two cold crossings with wcs passives the tree runs at 0.713 of tt against the 0.871 the biases are set at, so the states keep the 1 nA or so that the listed crossings in the record foresee. At the hot crossings the prediction raises Q with the loop phase of the bcs capacitor, which the schematic does not carry.
+These are runs of 2026-12-21 with the 1/10 um hold devices. With the first 0.5/80 um devices Q was 3.27 and 3.34 at the two fast hot crossings and the least states at fast_wcs 4.5 and 1.2 nA; the stronger hold costs Q where the devices are fast and hot, as it does at span_lo.
+
+At the two cold crossings with wcs passives the tree runs at 0.713 of tt against the 0.871 the biases are set at, so the states keep 0.2 to 4.4 nA, as the listed crossings in the record foresee. At the hot crossings the prediction raises Q with the loop phase of the bcs capacitor, which the schematic does not carry.
 
 ## Characterisation
 
@@ -271,7 +273,7 @@ The tuning range holds, and the block starts within 20 ms at every corner. How l
 | 2/40 | 7711 to 9895 (fast did not converge) | 1.37 to 1.43 | 0.88 to 2.11 | 3.02 to 3.21 (fast did not converge) |
 | 4/40 | 8100 to 12414 | 1.75 to 2.34 | 1.36 to 3.37 | 3.03 to 3.29 (fast did not converge) |
 
-1/10 um keeps the tuning range and the highest Q at span_hi, and it is the record's hold now. It costs Q at the sized fc at slow, 2.87 against the row's 3 (signoff/pending, q).
+1/10 um keeps the tuning range and the highest Q at span_hi, and it is the record's hold now. It costs Q at the sized fc, 2.87 against the row's 3 at slow (signoff/pending, q/schematic) and 2.2 against 3.3 at the fast hot crossings, section 1's least state at fast (0.39 nA against 5.2 nA), and a supply peak of up to 278 uA on the way up (plan:size:limiters). A hold device that is weak at the sized fc and still carries 8 Ib + IDC at span_hi needs more than 0.2 V across it, so the section's headroom above z would have to grow, for example with a lower rail r; that is not designed yet.
 
 **Tuning ends by hand.** The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the supply bench at tt, with the 200 Mohm divider, the chains sit at 2.2936 V (span_lo), 2.3796 V (the tap's chain) and 2.4805 V (span_hi): the span shrinks to 0.187 V. The master current then runs exp(-0.0860 / 0.0404) = 0.119 and exp(0.1009 / 0.0404) = 12.2 times its value at the tap, and exp(0.187 / 0.0404) = 103 from end to end. wl_bias's bench gives 0.115 and 12.14 at tt, 105 from end to end (Bias generator, above). With fc at the tap 947 Hz (ac bench, tt), the ends by hand are 112 Hz and 11.5 kHz; wl_top gives 125 Hz and 11.08 kHz, and its Q at span_lo is 1.58.
 
