@@ -260,7 +260,7 @@ The tuning range holds, and the block starts within 20 ms at every corner. How l
 
 - supply: 1.019 uA at slow against 1.0 uA at the sized fc's tap. The bias generator's own current is about 185 nA against the plan's 100 to 150 nA (plan:budget:bias_generator).
 - supply at span_hi: 1.84 to 2.24 uA. Every Ib and Q copy runs 14.4 times the sized Ib there, and each section's second flipped follower alone carries 8 Ib.
-- Q at both ends: 1.5 to 1.7 at span_lo at four corners, with 11 to 25 dB of loss at the peak, and 2.2 to 2.4 at span_hi. The sizing's loop phase at span_hi is 1.90 (plan:budget:loop_phase), and the Q current does not follow it. Why Q falls at span_lo is not understood yet.
+- Q at both ends: 1.5 to 1.7 at span_lo at four corners, with 11 to 25 dB of loss at the peak, and 2.2 to 2.4 at span_hi. The sizing's loop phase at span_hi is 1.90 (plan:budget:loop_phase), and the Q current does not follow it. At span_lo the hold devices carry a few nanoamps, and the 1/10 um device needs only some 0.6 V of Vsg for that, so f rises close to e: at tt, section 1's MF1 keeps 22 mV across it (e1 2.764 V, f1 2.741 V), where the 0.5/80 um device left it 126 mV. MF1 then leaves saturation, and the -Ix term's loop no longer holds. A capacitor of 0.2 or 1 pF from f to e changed neither Q nor the gain at span_lo at tt (a debug run of the tune deck), so this is the followers' headroom and not their dynamics.
 - The tool's targets, supply within 10% and tuning ends within 15%: the supply is 30% over the prediction, because the tool's sum leaves out branches that the schematic has (signoff/pending, supply_prediction), and the ends lie +10% to +123% (span_lo) and -21% to -26% (span_hi) from the predicted fc times the span's factors.
 
 **The hold devices.** The first wl_top runs used 0.5/80 um hold devices (MS1, MS2) from the follower study. At span_hi each must carry 8 Ib + IDC with about 0.2 V across it, and they could not: the flipped followers' f nodes fell to vss, the start-up aid lifted z2, and the channel left its state, with fc at 841 to 2474 Hz, Q near 0.1 and 36 dB of loss. Four stronger hold devices were tried with the tune and ac benches at every corner (`signoff sim` on 2026-12-21, with the decks' earlier 0.1 fF node shunts and 20 us steps, so some runs did not converge):
@@ -273,7 +273,7 @@ The tuning range holds, and the block starts within 20 ms at every corner. How l
 | 2/40 | 7711 to 9895 (fast did not converge) | 1.37 to 1.43 | 0.88 to 2.11 | 3.02 to 3.21 (fast did not converge) |
 | 4/40 | 8100 to 12414 | 1.75 to 2.34 | 1.36 to 3.37 | 3.03 to 3.29 (fast did not converge) |
 
-1/10 um keeps the tuning range and the highest Q at span_hi, and it is the record's hold now. It costs Q at the sized fc, 2.87 against the row's 3 at slow (signoff/pending, q/schematic) and 2.2 against 3.3 at the fast hot crossings, section 1's least state at fast (0.39 nA against 5.2 nA), and a supply peak of up to 278 uA on the way up (plan:size:limiters). A hold device that is weak at the sized fc and still carries 8 Ib + IDC at span_hi needs more than 0.2 V across it, so the section's headroom above z would have to grow, for example with a lower rail r; that is not designed yet.
+1/10 um keeps the tuning range and the highest Q at span_hi, and it is the record's hold now. It costs Q at the sized fc, 2.87 against the row's 3 at slow (signoff/pending, q/schematic) and 2.2 against 3.3 at the fast hot crossings, section 1's least state at fast (0.39 nA against 5.2 nA), and a supply peak of up to 278 uA on the way up (plan:size:limiters). One device cannot both drop a large Vsg at a few nanoamps, which MF needs at span_lo, and carry 8 Ib + IDC with 0.2 V across it at span_hi. A level shift between f and the hold device's gate would part the two, and that is not designed yet (plan:size:hold).
 
 **Tuning ends by hand.** The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the supply bench at tt, with the 200 Mohm divider, the chains sit at 2.2936 V (span_lo), 2.3796 V (the tap's chain) and 2.4805 V (span_hi): the span shrinks to 0.187 V. The master current then runs exp(-0.0860 / 0.0404) = 0.119 and exp(0.1009 / 0.0404) = 12.2 times its value at the tap, and exp(0.187 / 0.0404) = 103 from end to end. wl_bias's bench gives 0.115 and 12.14 at tt, 105 from end to end (Bias generator, above). With fc at the tap 947 Hz (ac bench, tt), the ends by hand are 112 Hz and 11.5 kHz; wl_top gives 125 Hz and 11.08 kHz, and its Q at span_lo is 1.58.
 
