@@ -273,7 +273,7 @@ The tuning range holds, and the block starts within 20 ms at every corner. How l
 | 2/40 | 7711 to 9895 (fast did not converge) | 1.37 to 1.43 | 0.88 to 2.11 | 3.02 to 3.21 (fast did not converge) |
 | 4/40 | 8100 to 12414 | 1.75 to 2.34 | 1.36 to 3.37 | 3.03 to 3.29 (fast did not converge) |
 
-1/10 um keeps the tuning range and the highest Q at span_hi, and it is the record's hold now. It costs Q at the sized fc, 2.87 against the row's 3 at slow (signoff/pending, q/schematic) and 2.2 against 3.3 at the fast hot crossings, section 1's least state at fast (0.39 nA against 5.2 nA), and a supply peak of up to 278 uA on the way up (plan:size:limiters). One device cannot both drop a large Vsg at a few nanoamps, which MF needs at span_lo, and carry 8 Ib + IDC with 0.2 V across it at span_hi. A level shift between f and the hold device's gate would part the two, and that is not designed yet (plan:size:hold).
+1/10 um keeps the tuning range and the highest Q at span_hi, and it is the record's hold now. It costs Q at the sized fc, 2.87 against the row's 3 at slow (signoff/pending, q/schematic) and 2.2 against 3.3 at the fast hot crossings, section 1's least state at fast (0.39 nA against 5.2 nA), and a supply peak of up to 278 uA on the way up (plan:size:limiters). One device cannot both drop a large Vsg at a few nanoamps, which MF needs at span_lo, and carry 8 Ib + IDC with 0.2 V across it at span_hi. A level shift between f and the hold device's gate would part the two. One debug run tried it on the netlists of the make test run, not on the schematic: a 1/10 um PMOS source follower per flipped follower, bulk on vdd, fed Ib by a copy of the section's pb mirror, drives the hold device's gate from f. Q at span_lo came back to 2.99 (tt) and 3.07 (slow), with -2.9 and -2.6 dB at the peak. At the sized fc, Q was 3.00 (tt), 2.90 (slow) and 3.18 (fast), and the supply at the tap was 0.955 uA (tt) and 1.026 uA (slow). The fast corner's span_hi, class_a and startup runs did not converge from the nodesets of the present circuit, and startup at tt took 20.1 ms. It is not carried into the schematic yet (plan:size:hold).
 
 **Tuning ends by hand.** The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the supply bench at tt, with the 200 Mohm divider, the chains sit at 2.2936 V (span_lo), 2.3796 V (the tap's chain) and 2.4805 V (span_hi): the span shrinks to 0.187 V. The master current then runs exp(-0.0860 / 0.0404) = 0.119 and exp(0.1009 / 0.0404) = 12.2 times its value at the tap, and exp(0.187 / 0.0404) = 103 from end to end. wl_bias's bench gives 0.115 and 12.14 at tt, 105 from end to end (Bias generator, above). With fc at the tap 947 Hz (ac bench, tt), the ends by hand are 112 Hz and 11.5 kHz; wl_top gives 125 Hz and 11.08 kHz, and its Q at span_lo is 1.58.
 
