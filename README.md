@@ -325,6 +325,8 @@ and xschem needs a `~/.xschem` folder. `make lock` copies the locked specificati
 - A new cell gets a schematic and symbol in xschem/, a generator in layout/ that draws it with the kit's device generators and labels its ports on metal, an entry in CELLS in the Makefile and in `cells` of signoff/channel.toml, and its plan:cell row comes out of signoff/pending.
 - A new bench is a plain ngspice deck in benches/ with a title line, printing `name = value` lines, and a [[bench]] entry in signoff/channel.toml, with a post script in Python where a figure needs more than ngspice's measures. A row is a [[spec]] entry naming the bench's figure. A row that cannot be met yet is listed in signoff/pending with its figure and the reason.
 - After a geometry changes, `make char size predict` characterises it again and remakes the sizing record and the predictions, which are committed. After a layout change, `make test` (or `signoff run signoff/channel.toml --only drc,lvs,pex`) extracts it, and `make nodes size predict` remakes the loop-node table that the sizing reads.
+- After a change to wl_section, wl_bias or the record, `python3 benches/nodeset.py` writes benches/channel.nodeset and benches/top.nodeset again from tt, so that Newton's method starts near the block's own state.
+- `bash .ci/run` on a fresh clone with an empty HOME took 1182 s on two cores (`taskset -c 0,1`) on 2026-12-21; CI must end within 60 minutes on two cores.
 - A bench's figures land in build/signoff/channel/spec/table.md and values.csv. While working on one bench, `signoff run signoff/channel.toml --only spec` runs the benches alone, and `signoff sim signoff/channel.toml BENCH --corner tt` prints everything that one run prints.
 
 ## Layout of the repository
