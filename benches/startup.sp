@@ -1,10 +1,10 @@
 wl_top start-up from a 1 ms supply ramp and from a reference held at zero current
 .include $ROOT/build/record/params.spice
-.option reltol=1e-4 method=gear cshunt=1e-14
-* The 10 fF shunt on every node lets ngspice through the reference's turn-on at the fast corner
-* and at the -40 C crossings, where it otherwise stops with too small a time step; 0.1 and 1 fF
-* each failed at one of them. On a loop node it is 0.1 % of the capacitor and some 4 % of the
-* node's own parasitic capacitance.
+.option reltol=1e-4 method=gear cshunt=3e-14
+* The 30 fF shunt on every node lets ngspice through the reference's turn-on at the fast corners,
+* where it otherwise stops with too small a time step; 0.1 fF failed at fast, and 10 fF, which
+* serves the supply and tune benches, at fast and fs once the hold devices' level shifts were added.
+* On a loop node it is 0.3 % of the capacitor and some 12 % of the node's own parasitic capacitance.
 .param phase = 0
 
 * SUPPLY

@@ -112,6 +112,10 @@ set sense_fingers      1
 set sense_l            10
 set sense_units        1
 set sense_w            8
+set shift_fingers      1
+set shift_l            10
+set shift_units        1
+set shift_w            1
 set span_div           4
 set span_lower         12
 set span_upper         12

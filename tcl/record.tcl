@@ -19,7 +19,7 @@ namespace eval weakloop::record {
         fcascode_w 0 fcascode_l 0 fcascode_fingers 0 fcascode_units 0
         lift_w 0 lift_l 0 lift_fingers 0 lift_units 0
         hold_w 0 hold_l 0 hold_fingers 0 hold_units 0 sense_w 0 sense_l 0 sense_fingers 0 sense_units 0
-        kick_w 0 kick_l 0 kick_fingers 0 kick_units 0
+        kick_w 0 kick_l 0 kick_fingers 0 kick_units 0 shift_w 0 shift_l 0 shift_fingers 0 shift_units 0
         ref_w 0 ref_l 0 cap_side 0 cap_units 0
         a 0 iin 0 vout 0
         n_n 1 avt_n 0 avt_p 0 abeta_n 0 abeta_p 0 wi_margin 1 dr_at_5p 0 dr_least 0 c_most 0
@@ -30,7 +30,8 @@ namespace eval weakloop::record {
         loop_units loop_fingers rail_fingers rail_units pmirror_fingers pmirror_units
         pcascode_fingers pcascode_units nmirror_fingers nmirror_units ncascode_fingers ncascode_units
         fcascode_fingers fcascode_units lift_fingers lift_units cap_units
-        hold_fingers hold_units sense_fingers sense_units kick_fingers kick_units section_mirror_units
+        hold_fingers hold_units sense_fingers sense_units kick_fingers kick_units shift_fingers shift_units
+        section_mirror_units
         tree_units mirror_units master_div tail_div span_div span_upper span_lower tap_upper tap_lower
         ibias_div idc_div
     }

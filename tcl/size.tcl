@@ -71,10 +71,13 @@ namespace eval weakloop::size {
     # The hold device has some 0.2 V across it at span_hi and must carry 8 Ib + IDC there; the
     # first 0.5/80 um could not, and the channel left its state at span_hi. Of the four tried on
     # wl_top's schematic (1/10, 1/20, 2/40, 4/40 um; README, Top block), 1/10 um gave the
-    # highest Q at span_hi.
+    # highest Q at span_hi. The shift device, a PMOS source follower from each flipped follower's
+    # f to its hold device's gate, keeps the follower MF saturated where the hold device needs little
+    # Vsg, at span_lo.
     variable drawn {
         lift     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
         hold     {kind sg13_hv_pmos w 1 l 10 ng 1 m 1}
+        shift    {kind sg13_hv_pmos w 1 l 10 ng 1 m 1}
         sense    {kind sg13_hv_nmos w 8 l 10 ng 1 m 1}
         kick     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
     }

@@ -248,7 +248,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -330 3 0 {name=l77 lab=s1}
 C {devices/lab_pin.sym} 1420 -270 1 0 {name=l78 lab=e1}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l79 lab=f1}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l79 lab=fs1}
 C {devices/lab_pin.sym} 1420 -300 2 0 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -300 0 0 {name=ML1
 l="tcleval($::wl(pmirror_l)u)"
@@ -357,7 +357,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2140 -330 3 0 {name=l113 lab=s2}
 C {devices/lab_pin.sym} 2140 -270 1 0 {name=l114 lab=e2}
-C {devices/lab_pin.sym} 2100 -300 0 0 {name=l115 lab=f2}
+C {devices/lab_pin.sym} 2100 -300 0 0 {name=l115 lab=fs2}
 C {devices/lab_pin.sym} 2140 -300 2 0 {name=l116 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -300 0 0 {name=ML2
 l="tcleval($::wl(pmirror_l)u)"
@@ -720,3 +720,76 @@ C {devices/lab_pin.sym} 1620 290 3 0 {name=l233 lab=ndr}
 C {devices/lab_pin.sym} 1620 350 1 0 {name=l234 lab=vss}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l235 lab=idc}
 C {devices/lab_pin.sym} 1620 320 2 0 {name=l236 lab=vss}
+T {LEVEL SHIFTS OF THE HOLD DEVICES' GATES} 1300 -1060 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -900 0 0 {name=MLS1
+l="tcleval($::wl(shift_l)u)"
+w="tcleval($::wl(shift_w)u)"
+ng="tcleval($::wl(shift_fingers))"
+m="tcleval($::wl(shift_units))"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -930 3 0 {name=l300 lab=fs1}
+C {devices/lab_pin.sym} 1420 -870 1 0 {name=l301 lab=vss}
+C {devices/lab_pin.sym} 1380 -900 0 0 {name=l302 lab=f1}
+C {devices/lab_pin.sym} 1420 -900 2 0 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -900 0 0 {name=MPS1
+l="tcleval($::wl(pmirror_l)u)"
+w="tcleval($::wl(pmirror_w)u)"
+ng="tcleval($::wl(pmirror_fingers))"
+m="tcleval($::wl(pmirror_units))"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -930 3 0 {name=l304 lab=vdd}
+C {devices/lab_pin.sym} 1580 -870 1 0 {name=l305 lab=ps1}
+C {devices/lab_pin.sym} 1540 -900 0 0 {name=l306 lab=pb}
+C {devices/lab_pin.sym} 1580 -900 2 0 {name=l307 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -780 0 0 {name=MPS1c
+l="tcleval($::wl(pcascode_l)u)"
+w="tcleval($::wl(pcascode_w)u)"
+ng="tcleval($::wl(pcascode_fingers))"
+m="tcleval($::wl(pcascode_units))"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -810 3 0 {name=l308 lab=ps1}
+C {devices/lab_pin.sym} 1580 -750 1 0 {name=l309 lab=fs1}
+C {devices/lab_pin.sym} 1540 -780 0 0 {name=l310 lab=pb}
+C {devices/lab_pin.sym} 1580 -780 2 0 {name=l311 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -900 0 0 {name=MLS2
+l="tcleval($::wl(shift_l)u)"
+w="tcleval($::wl(shift_w)u)"
+ng="tcleval($::wl(shift_fingers))"
+m="tcleval($::wl(shift_units))"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 -930 3 0 {name=l312 lab=fs2}
+C {devices/lab_pin.sym} 2140 -870 1 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 2100 -900 0 0 {name=l314 lab=f2}
+C {devices/lab_pin.sym} 2140 -900 2 0 {name=l315 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -900 0 0 {name=MPS2
+l="tcleval($::wl(pmirror_l)u)"
+w="tcleval($::wl(pmirror_w)u)"
+ng="tcleval($::wl(pmirror_fingers))"
+m="tcleval($::wl(pmirror_units))"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 -930 3 0 {name=l316 lab=vdd}
+C {devices/lab_pin.sym} 2300 -870 1 0 {name=l317 lab=ps2}
+C {devices/lab_pin.sym} 2260 -900 0 0 {name=l318 lab=pb}
+C {devices/lab_pin.sym} 2300 -900 2 0 {name=l319 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -780 0 0 {name=MPS2c
+l="tcleval($::wl(pcascode_l)u)"
+w="tcleval($::wl(pcascode_w)u)"
+ng="tcleval($::wl(pcascode_fingers))"
+m="tcleval($::wl(pcascode_units))"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 -810 3 0 {name=l320 lab=ps2}
+C {devices/lab_pin.sym} 2300 -750 1 0 {name=l321 lab=fs2}
+C {devices/lab_pin.sym} 2260 -780 0 0 {name=l322 lab=pb}
+C {devices/lab_pin.sym} 2300 -780 2 0 {name=l323 lab=vdd}

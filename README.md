@@ -68,7 +68,7 @@ rules/loop_phase.py is the project's own check of the loop nodes. It reads an ex
 
 Each section follows the constant-Q section of the thesis chapter (Current-Mode Filterbank Frontend, section 3.8), built from PMOS first-order cells as wl_lpf1 draws them, with every loop device of the record's loop geometry (64/2 um for the default request) and its bulk at its own source. We use the chapter's simplification of Figure 3.9. The lossless integrator's follower MB2 takes its gate from the lossy integrator's level-shifter node g1, so Ix never flows as a current. Both feedback terms are written in the lossless follower's current Iy = Iout Ib / Ix, and the lossless cell needs no level shifter and no matched source and sink of its own. Both integrators and their capacitors are referred to the section's rail r.
 
-A negative term at an integrator's input must be injected into its capacitor node, so the injecting device's source has to sit above that node. Each term therefore has a flipped follower: MF carries a fixed current with its gate on the capacitor node, so its source node e follows that node one Vsg higher, and MS, a weak PMOS from vdd, holds MF's current. ME, with its source on e and its drain on the capacitor node, closes the four-transistor loop.
+A negative term at an integrator's input must be injected into its capacitor node, so the injecting device's source has to sit above that node. Each term therefore has a flipped follower: MF carries a fixed current with its gate on the capacitor node, so its source node e follows that node one Vsg higher, and MS, a PMOS from vdd whose gate follows MF's drain f one Vsg higher through a level shift (MLS), holds MF's current. ME, with its source on e and its drain on the capacitor node, closes the four-transistor loop.
 
 | term | devices | loop | injected current |
 |---|---|---|---|
@@ -91,7 +91,9 @@ Section 1's devices and currents at tt with the record's biases (section 2's in 
 | MQ, MQc | Q current into z1, the record's Ia source (20/20 um) under its self-cascode | vdd, iq, z1 | iq1 3.80 nA (iq2 5.95 nA) |
 | MG, MGc | Ib sink at g1, the record's Ib sink (16/25 um) under its self-cascode | vss, ib, g1 | Ib |
 | MI, MIc | input DC bias at iin, 16 times the ibias pin | vss, ibias, iin | iin1 (iin2) |
-| MS1, MS2 | regulators of the flipped followers, 1/10 um (record hold) | vdd, f1 or f2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
+| MS1, MS2 | regulators of the flipped followers, 1/10 um (record hold), gate on the level shift | s1 or s2, fs1 or fs2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
+| MLS1, MLS2 | level shifts: PMOS source followers from f to the hold device's gate, 1/10 um (record shift), bulk on vdd | fs1 or fs2, f1 or f2, vss | Ib |
+| MPS1, MPS2 | the level shifts' Ib from pb, the record's Ia source under its cascode | vdd, pb, fs1 or fs2 | Ib |
 | ML1, ML2 | limiters, 32 Ib each under a cascode | vdd, pb, s1 or s2 | off in operation |
 | MSK, MSU, MSP | start-up aid of z2 | see below | off in operation |
 
@@ -113,36 +115,36 @@ A flipped follower can latch with its source node at vdd, and a lossless state p
 
 ### Results on the schematic
 
-The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak, and compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. From `make test` on 2026-12-21, on the schematic, with the 1/10 um hold devices (Top block):
+The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak, and compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. From `signoff sim signoff/channel.toml ac --schematic` on 2026-12-21, with the 1/10 um hold devices and their level shifts (Top block):
 
 | corner | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 947.1 | 1000 | -5.3 % | 3.07 | 4.00 | -23 % | -2.6 |
-| slow | 741.9 | 776.0 | -4.4 % | 2.87 | 3.78 | -24 % | -3.6 |
-| fast | 1229.0 | 1295.9 | -5.2 % | 3.28 | 4.29 | -24 % | -1.6 |
-| sf | 951.4 | 1004.7 | -5.3 % | 3.09 | 4.03 | -23 % | -2.5 |
-| fs | 943.1 | 995.3 | -5.2 % | 3.05 | 3.97 | -23 % | -2.7 |
+| tt | 936.6 | 1000 | -6.3 % | 3.00 | 4.00 | -25 % | -2.8 |
+| slow | 733.9 | 776.0 | -5.4 % | 2.90 | 3.78 | -23 % | -3.4 |
+| fast | 1212.6 | 1295.9 | -6.4 % | 3.18 | 4.29 | -26 % | -1.8 |
+| sf | 941.0 | 1004.7 | -6.3 % | 3.03 | 4.03 | -25 % | -2.7 |
+| fs | 932.7 | 995.3 | -6.3 % | 2.99 | 3.97 | -25 % | -2.8 |
 
-fc_error holds at every corner, and q at every corner but slow, where Q is 2.87 against 3; with the first 0.5/80 um hold devices it was 3.00 to 3.37 (make test on 2026-12-20). The tool misses its own targets against the schematic, fc within 5% and Q within 10%, at every corner. Two terms are missing from the prediction:
+fc_error holds at every corner. q misses at slow (2.90) and fs (2.99) against 3. With the first 0.5/80 um hold devices it was 3.00 to 3.37 (make test on 2026-12-20). The tool misses its own targets against the schematic, fc within 5% and Q within 10%, at every corner. Two terms are missing from the prediction:
 
 - The level-shifter node g1 carries the gates of the output device, the lossless follower and its cascode, which the level shifter charges from z1, and z2 carries ME1's and MB2's gates. They add to the two integrators' C and lower fc. The first-order cell's prediction counts its own nodes this way, and the channel's counts only the capacitor's wiring.
 - iq1 and iq2 add the loop phase of the drawn wl_lpf1, with the routing and the n-wells that the extraction and the check find. The schematic carries neither, so both sections are damped more than the prediction assumes, and Q sits about a fifth low. On the layout this term is what centres Q.
 
-The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak and prints the least input, output and lossless state current of each section over the last 20 ms, with the lossless state taken as Ix = Iout Ib / Iy. The sizing counts the loop phase in the lossy integrator's DC gain, so Ix sits at Iin - (1/Q + phi) IDC. The least states are 62.2 and 18.3 nA (tt), 77.8 and 23.4 nA (slow), 0.39 and 1.8 nA (fast), 60.9 and 18.0 nA (sf) and 61.3 and 18.1 nA (fs), from the same run. They stay positive, but at the fast corner section 1 keeps 0.39 nA where it kept 5.2 nA with the first hold devices: the 20% margin that the sizing sets there is used up.
+The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak and prints the least input, output and lossless state current of each section over the last 20 ms, with the lossless state taken as Ix = Iout Ib / Iy. The sizing counts the loop phase in the lossy integrator's DC gain, so Ix sits at Iin - (1/Q + phi) IDC. The least states are 66.4 and 19.3 nA (tt), 81.0 and 23.8 nA (slow), 40.5 and 11.8 nA (fast), 65.2 and 19.0 nA (sf) and 67.4 and 19.5 nA (fs), from `signoff sim signoff/channel.toml class_a --schematic` on the same day. They stay positive with margin at every corner.
 
 The crossings come from `python3 benches/by_hand.py ac CROSSING` and `python3 benches/by_hand.py class_a CROSSING`, which run a bench's deck and post script on the schematic netlists with the crossing's models, in build/hand/:
 
 | crossing | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) | least states (nA) |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold | 819.5 | 852.7 | -3.9 % | 3.02 | 3.59 | -16 % | -2.8 | 4.4, 1.2 |
-| fast_hot_3v0 | 1103.0 | 1179.3 | -6.5 % | 2.20 | 4.68 | -53 % | -6.6 | 126.7, 39.4 |
-| slow_bcs | 1090.4 | 1159.2 | -5.9 % | 3.06 | 4.50 | -32 % | -2.7 | 110.3, 31.1 |
-| fast_wcs | 837.5 | 869.2 | -3.6 % | 3.11 | 3.66 | -15 % | -2.3 | 0.19, 0.26 |
-| fast_hot_bcs | 1110.5 | 1179.3 | -5.8 % | 2.22 | 4.68 | -53 % | -6.4 | 122.3, 39.3 |
+| slow_cold | 807.7 | 852.7 | -5.3 % | 2.93 | 3.59 | -18 % | -3.0 | 1.97, 0.58 |
+| fast_hot_3v0 | 1096 | 1179 | -7.0 % | 3.16 | 4.68 | -32 % | -2.2 | 106.2, 29.6 |
+| slow_bcs | 1079 | 1159 | -7.0 % | 3.05 | 4.50 | -32 % | -2.7 | 113.8, 31.6 |
+| fast_wcs | 826.6 | 869.2 | -4.9 % | 3.03 | 3.66 | -17 % | -2.5 | 3.61, 0.53 |
+| fast_hot_bcs | 1100 | 1179 | -6.7 % | 3.25 | 4.68 | -31 % | -1.8 | 99.1, 28.1 |
 
-These are runs of 2026-12-21 with the 1/10 um hold devices. With the first 0.5/80 um devices Q was 3.27 and 3.34 at the two fast hot crossings and the least states at fast_wcs 4.5 and 1.2 nA; the stronger hold costs Q where the devices are fast and hot, as it does at span_lo.
+These are runs of 2026-12-21 with the 1/10 um hold devices and their level shifts. Without the level shifts Q was 2.2 at the two fast hot crossings.
 
-At the two cold crossings with wcs passives the tree runs at 0.713 of tt against the 0.871 the biases are set at, so the states keep 0.2 to 4.4 nA, as the listed crossings in the record foresee. At the hot crossings the prediction raises Q with the loop phase of the bcs capacitor, which the schematic does not carry.
+At the two cold crossings with wcs passives the tree runs at 0.713 of tt against the 0.871 the biases are set at, so the states keep 0.5 to 3.6 nA, as the listed crossings in the record foresee. At the hot crossings the prediction raises Q with the loop phase of the bcs capacitor, which the schematic does not carry.
 
 ## Characterisation
 
@@ -244,26 +246,26 @@ wl_top is wl_bias and wl_channel with the pins of the plan's ports table, iin, i
 | tune | benches/tune.sp | fc, Q and the peak gain at span_lo and at span_hi | tune_low, tune_high, tune_q_low, tune_q_high, tune_low_prediction, tune_high_prediction |
 | startup | benches/startup.sp | the time until Ib and the supply current stay within 10% of the operating point, from a 1 ms supply ramp and from a reference held at zero current | startup, startup_zero |
 
-Each operating point starts Newton's method from the tt solution at its tap (benches/top.nodeset, written by `python3 benches/nodeset.py top`) and falls back to a 250 ms pseudo-transient with a ramped supply. Every deck adds a 10 fF shunt on each node (`cshunt=1e-14`), without which ngspice stops in the reference's turn-on at the fast corner or at the -40 C crossings (0.1 and 1 fF each failed at one of them); on a loop node it is 0.1% of the capacitor and some 4% of the node's own parasitic capacitance. The post scripts (benches/supply_post.py, tune_post.py, startup_post.py) refuse a log that lacks a value, holds one that is not a number, or ends before the block settles.
+Each operating point starts Newton's method from the tt solution at its tap (benches/top.nodeset, written by `python3 benches/nodeset.py top`) and falls back to a 250 ms pseudo-transient with a ramped supply. The supply and tune decks add a 10 fF shunt on each node (`cshunt=1e-14`), without which ngspice stops in the reference's turn-on at the fast corner or at the -40 C crossings (0.1 and 1 fF each failed at one of them); on a loop node it is 0.1% of the capacitor and some 4% of the node's own parasitic capacitance. The startup deck needs 30 fF at fast and fs. The post scripts (benches/supply_post.py, tune_post.py, startup_post.py) refuse a log that lacks a value, holds one that is not a number, or ends before the block settles.
 
-From `signoff sim signoff/channel.toml BENCH --schematic` for each bench on 2026-12-21:
+From `signoff sim signoff/channel.toml BENCH --schematic` for each bench on 2026-12-21, with the hold devices' level shifts:
 
 | corner | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | peak gain at span_lo, span_hi (dB) | settle, ramp and zero (ms) | against the tool: supply, fc at span_lo, fc at span_hi (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.861, 0.949, 2.096 | 125, 11080 | 1.58, 2.35 | -13.3, -6.6 | 14.8, 12.3 | +29.8, +24.8, -23.1 |
-| slow | 0.909, 1.019, 2.236 | 173, 8872 | 1.52, 2.42 | -24.9, -6.4 | 10.4, 8.7 | +29.9, +122.7, -20.6 |
-| fast | 0.762, 0.837, 1.842 | 143, 13790 | 3.25, 2.19 | -1.7, -7.5 | 14.8, 14.2 | +31.2, +10.0, -26.1 |
-| sf | 0.869, 0.951, 2.096 | 142, 11112 | 1.62, 2.37 | -14.6, -6.6 | 13.7, 11.3 | +30.0, +41.7, -23.2 |
-| fs | 0.858, 0.948, 2.096 | 117, 11043 | 1.67, 2.34 | -11.3, -6.7 | 12.2, 14.0 | +29.6, +18.0, -22.9 |
+| tt | 0.856, 0.955, 2.199 | 112, 10622 | 2.99, 2.16 | -2.9, -8.1 | 14.9, 12.8 | +30.6, +11.6, -26.2 |
+| slow | 0.941, 1.026, 2.344 | 93, 8551 | 3.07, 2.28 | -2.6, -7.5 | 12.6, 10.2 | +30.8, +19.9, -23.5 |
+| fast | 0.757, 0.840, 1.934 | 141, 13194 | 3.16, 1.89 | -1.9, -9.9 | 19.5, 15.0 | +31.7, +8.5, -29.3 |
+| sf | 0.865, 0.957, 2.201 | 112, 10681 | 3.05, 2.18 | -2.6, -7.9 | 14.8, 11.8 | +30.8, +11.7, -26.2 |
+| fs | 0.854, 0.954, 2.197 | 111, 10554 | 2.96, 2.13 | -3.0, -8.3 | 14.9, 13.3 | +30.4, +11.8, -26.4 |
 
-The tuning range holds, and the block starts within 20 ms at every corner. How long it takes depends on the integration: with 0.1 fF node shunts instead of 10 fF the same run at tt rested 10% under its operating point from 12 to 25 ms and settled at 25.8 ms. On its way up the supply peaks at 41 uA (tt), 61 uA (slow) and 278 uA (fast), while the gate of the limiters, some 15,000 um2 of gate for each of the four, charges from Ib and each hold device carries all it can (signoff/pending, plan:size:limiters). These do not hold:
+The tuning range holds at every corner, and Q at span_lo is 2.96 to 3.16. The block starts within 20 ms at every corner, at fast with 0.5 ms to spare. How long it takes depends on the integration: before the level shifts, with 0.1 fF node shunts instead of 10 fF, the same run at tt rested 10% under its operating point from 12 to 25 ms and settled at 25.8 ms (plan:check:operating_point). On its way up the supply peaks at 39 uA (sf) to 243 uA (fast), over 10 uA for up to 6 ms, while the gate of the limiters, some 15,000 um2 for each of the four, charges from Ib and each hold device carries all it can (signoff/pending, plan:size:limiters). These do not hold:
 
-- supply: 1.019 uA at slow against 1.0 uA at the sized fc's tap. The bias generator's own current is about 185 nA against the plan's 100 to 150 nA (plan:budget:bias_generator).
-- supply at span_hi: 1.84 to 2.24 uA. Every Ib and Q copy runs 14.4 times the sized Ib there, and each section's second flipped follower alone carries 8 Ib.
-- Q at both ends: 1.5 to 1.7 at span_lo at four corners, with 11 to 25 dB of loss at the peak, and 2.2 to 2.4 at span_hi. The sizing's loop phase at span_hi is 1.90 (plan:budget:loop_phase), and the Q current does not follow it. At span_lo the hold devices carry a few nanoamps, and the 1/10 um device needs only some 0.6 V of Vsg for that, so f rises close to e: at tt, section 1's MF1 keeps 22 mV across it (e1 2.764 V, f1 2.741 V), where the 0.5/80 um device left it 126 mV. MF1 then leaves saturation, and the -Ix term's loop no longer holds. A capacitor of 0.2 or 1 pF from f to e changed neither Q nor the gain at span_lo at tt (a debug run of the tune deck), so this is the followers' headroom and not their dynamics.
-- The tool's targets, supply within 10% and tuning ends within 15%: the supply is 30% over the prediction, because the tool's sum leaves out branches that the schematic has (signoff/pending, supply_prediction), and the ends lie +10% to +123% (span_lo) and -21% to -26% (span_hi) from the predicted fc times the span's factors.
+- supply: 1.026 uA at slow against 1.0 uA at the sized fc's tap. The bias generator's own current is about 185 nA against the plan's 100 to 150 nA (plan:budget:bias_generator).
+- supply at span_hi: 1.93 to 2.34 uA. Every Ib and Q copy runs 14.4 times the sized Ib there, and each section's second flipped follower alone carries 8 Ib.
+- Q at span_lo at fs (2.96) and Q at span_hi at every corner, 1.89 to 2.28 with 7.5 to 9.9 dB of loss. The sizing's loop phase at span_hi is 1.90 (plan:budget:loop_phase), and the Q current does not follow it.
+- The tool's targets, supply within 10% and tuning ends within 15%: the supply is 30% over the prediction, because the tool's sum leaves out branches that the schematic has (signoff/pending, supply_prediction), and the ends lie +8.5% to +19.9% (span_lo) and -23% to -29% (span_hi) from the predicted fc times the span's factors.
 
-**The hold devices.** The first wl_top runs used 0.5/80 um hold devices (MS1, MS2) from the follower study. At span_hi each must carry 8 Ib + IDC with about 0.2 V across it, and they could not: the flipped followers' f nodes fell to vss, the start-up aid lifted z2, and the channel left its state, with fc at 841 to 2474 Hz, Q near 0.1 and 36 dB of loss. Four stronger hold devices were tried with the tune and ac benches at every corner (`signoff sim` on 2026-12-21, with the decks' earlier 0.1 fF node shunts and 20 us steps, so some runs did not converge):
+**The hold devices and their level shifts.** The first wl_top runs used 0.5/80 um hold devices (MS1, MS2) from the follower study. At span_hi each must carry 8 Ib + IDC with about 0.2 V across it, and they could not: the flipped followers' f nodes fell to vss, the start-up aid lifted z2, and the channel left its state, with fc at 841 to 2474 Hz, Q near 0.1 and 36 dB of loss. Four stronger hold devices were tried with the tune and ac benches at every corner (`signoff sim` on 2026-12-21, before the level shifts, with the decks' earlier 0.1 fF node shunts and 20 us steps, so some runs did not converge):
 
 | hold (um) | fc at span_hi (Hz) | Q at span_hi | Q at span_lo | Q at the sized fc (ac bench, wl_channel) |
 |---|---|---|---|---|
@@ -273,21 +275,23 @@ The tuning range holds, and the block starts within 20 ms at every corner. How l
 | 2/40 | 7711 to 9895 (fast did not converge) | 1.37 to 1.43 | 0.88 to 2.11 | 3.02 to 3.21 (fast did not converge) |
 | 4/40 | 8100 to 12414 | 1.75 to 2.34 | 1.36 to 3.37 | 3.03 to 3.29 (fast did not converge) |
 
-1/10 um keeps the tuning range and the highest Q at span_hi, and it is the record's hold now. It costs Q at the sized fc, 2.87 against the row's 3 at slow (signoff/pending, q/schematic) and 2.2 against 3.3 at the fast hot crossings, section 1's least state at fast (0.39 nA against 5.2 nA), and a supply peak of up to 278 uA on the way up (plan:size:limiters). One device cannot both drop a large Vsg at a few nanoamps, which MF needs at span_lo, and carry 8 Ib + IDC with 0.2 V across it at span_hi. A level shift between f and the hold device's gate would part the two. One debug run tried it on the netlists of the make test run, not on the schematic: a 1/10 um PMOS source follower per flipped follower, bulk on vdd, fed Ib by a copy of the section's pb mirror, drives the hold device's gate from f. Q at span_lo came back to 2.99 (tt) and 3.07 (slow), with -2.9 and -2.6 dB at the peak. At the sized fc, Q was 3.00 (tt), 2.90 (slow) and 3.18 (fast), and the supply at the tap was 0.955 uA (tt) and 1.026 uA (slow). The fast corner's span_hi, class_a and startup runs did not converge from the nodesets of the present circuit, and startup at tt took 20.1 ms. It is not carried into the schematic yet (plan:size:hold).
+1/10 um kept the tuning range and the highest Q at span_hi, but Q fell at span_lo to 1.5 to 1.7. There the hold devices carry a few nanoamps, and the 1/10 um device needs only some 0.6 V of Vsg for that, so f rose close to e: at tt, section 1's MF1 kept 22 mV across it (e1 2.764 V, f1 2.741 V), where the 0.5/80 um device left it 126 mV. MF1 then left saturation, and the -Ix term's loop no longer held. A capacitor of 0.2 or 1 pF from f to e changed neither Q nor the gain at span_lo at tt (a debug run of the tune deck), so it was the followers' headroom and not their dynamics. The same device also cost section 1's least state at fast (0.39 nA against 5.2 nA) and Q at the fast hot crossings (2.2 against 3.3).
 
-**Tuning ends by hand.** The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the supply bench at tt, with the 200 Mohm divider, the chains sit at 2.2936 V (span_lo), 2.3796 V (the tap's chain) and 2.4805 V (span_hi): the span shrinks to 0.187 V. The master current then runs exp(-0.0860 / 0.0404) = 0.119 and exp(0.1009 / 0.0404) = 12.2 times its value at the tap, and exp(0.187 / 0.0404) = 103 from end to end. wl_bias's bench gives 0.115 and 12.14 at tt, 105 from end to end (Bias generator, above). With fc at the tap 947 Hz (ac bench, tt), the ends by hand are 112 Hz and 11.5 kHz; wl_top gives 125 Hz and 11.08 kHz, and its Q at span_lo is 1.58.
+One device cannot both drop a large Vsg at a few nanoamps, which MF needs at span_lo, and carry 8 Ib + IDC with 0.2 V across it at span_hi. So each flipped follower now drives its hold device's gate through a level shift: MLS, a 1/10 um PMOS source follower from f with its bulk on vdd, fed Ib by MPS from the section's pb mirror. f then sits one Vsg of MLS below the hold device's gate, and MF keeps its Vsd at span_lo. The two level shifts add 2 Ib a section to the supply. With them, Q at span_lo is 2.96 to 3.16, section 1's least state at fast is 40.5 nA, and Q at the sized fc is 2.90 to 3.18.
+
+**Tuning ends by hand.** The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the supply bench at tt, with the 200 Mohm divider, the chains sit at 2.2936 V (span_lo), 2.3796 V (the tap's chain) and 2.4805 V (span_hi): the span shrinks to 0.187 V. The master current then runs exp(-0.0860 / 0.0404) = 0.119 and exp(0.1009 / 0.0404) = 12.2 times its value at the tap, and exp(0.187 / 0.0404) = 103 from end to end. wl_bias's bench gives 0.115 and 12.14 at tt, 105 from end to end (Bias generator, above). With fc at the tap 937 Hz (ac bench, tt), the ends by hand are 111 Hz and 11.4 kHz; wl_top gives 112 Hz and 10.6 kHz.
 
 At the crossings, run once with `python3 benches/by_hand.py BENCH CROSSING`:
 
 | crossing | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | settle, ramp and zero (ms) |
 |---|---|---|---|---|
-| slow_cold | 0.610, 0.678, 1.482 | 97, 9320 | 2.94, 2.35 | not settled in 40 ms, 556 nA against 678 nA at the end of the run; zero: not run, the post script stops at the first |
-| fast_hot_3v0 | ngspice stops in the reference's turn-on (node p3) | the same | the same | 6.5, 6.2 |
-| slow_bcs | 1.113, 1.241, 2.750 | 230, 12930 | 1.51, 2.33 | 8.9, 7.2 |
-| fast_wcs | 0.627, 0.687, 1.499 | 100, 9540 | 3.08, 2.33 | 20.2, 17.4 |
-| fast_hot_bcs | 1.080, 1.283, 2.759 | no peak at span_lo: the response never falls 3 dB below its peak on the low side | the same | 6.8, 6.0 |
+| slow_cold | 0.608, 0.681, 1.548 | 96, 8978 | 2.86, 2.22 | not settled: the supply current ends the 40 ms run 47% over its operating point |
+| fast_hot_3v0 | 1.286, 1.267, 2.855 | 148, 13680 | 4.46 (+2.6 dB), 1.66 | 6.4, 6.3 |
+| slow_bcs | 1.142, 1.250, 2.851 | 132, 13200 | 3.24, 1.69 | 10.7, 8.4 |
+| fast_wcs | 0.623, 0.690, 1.573 | 99, 9228 | 3.00, 2.18 | 19.7, 18.3 |
+| fast_hot_bcs | ngspice stops in the reference's turn-on | the same | the same | not reported: from zero current Ib ends the run at 1% of its operating point, and the post script stops there |
 
-At the hot crossings the block draws 1.24 and 1.28 uA at the sized fc's tap, over the 1 uA budget, where the sizing's sum (30% low, as at the corners) let the request through. The low end misses 200 Hz at slow_bcs (230 Hz, Q 1.51) and has no peak at fast_hot_bcs, the cold crossings start slowly or not within the run, and fast_hot_3v0 does not converge. None of this gates CI: the crossings are the plan's corner study (plan:study:corners), which is still open.
+These are runs of 2026-12-21 with the hold devices' level shifts, from `python3 benches/by_hand.py BENCH CROSSING`. At the hot crossings the block draws 1.25 to 1.27 uA at the sized fc's tap, over the 1 uA budget, where the sizing's sum (30% low, as at the corners) let the request through. Q at span_hi is 1.66 to 2.22 at every crossing, and at fast_hot_3v0 Q at span_lo rises to 4.46 with 2.6 dB of gain, as leakage into the capacitor nodes at 85 C would make it (issue 6, case 3); that cause was not isolated by a run. The block has not settled 40 ms after the ramp at slow_cold, and at fast_hot_bcs ngspice does not find the operating point on the supply and tune benches and the start from zero current does not come up within the run. None of this gates CI: the crossings are the plan's corner study (plan:study:corners), which is still open.
 
 ## Commands
 
