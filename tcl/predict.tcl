@@ -6,17 +6,17 @@ namespace eval weakloop::predict {
 # integrator's loop nodes and the sizing equations alone. The tree scales every current by Vt / R,
 # so fc moves as 1 / (R n C); each section's 1/Q moves by the change in its loop phase.
 proc weakloop::predict::corner {record figures reference nodes} {
-    set scale [weakloop::size::tree_scale $figures $reference]
+    set scale [weakloop::model::tree_scale $figures $reference]
     set ib [expr {[dict get $record ib] * $scale}]
     set c [expr {[dict get $figures c] + [dict get $record plate_f]}]
     set vt [dict get $figures vt]
-    set fc [expr {$ib / (2.0 * acos(-1) * [weakloop::size::n_at $figures $ib] * $vt * $c)}]
+    set fc [expr {$ib / (2.0 * acos(-1) * [weakloop::model::n_at $figures $ib] * $vt * $c)}]
 
     # The weights Ib / I do not move with the tree, so the record's currents serve at every corner.
     set currents [dict create ib [dict get $record ib] iin [dict get $record iin_state]]
     set loop_area [expr {[dict get $record loop_w] * [dict get $record loop_l]}]
-    set integrator [weakloop::size::integrator_weight $nodes $figures $currents]
-    set feedback [weakloop::size::feedback_weight $nodes $figures $loop_area [dict get $record routing_estimate]]
+    set integrator [weakloop::model::integrator_weight $nodes $figures $currents]
+    set feedback [weakloop::model::feedback_weight $nodes $figures $loop_area [dict get $record routing_estimate]]
     set phi [expr {(2.0 * $integrator + $feedback) / [dict get $figures c]}]
     set sections {}
     foreach index {1 2} {
@@ -27,16 +27,16 @@ proc weakloop::predict::corner {record figures reference nodes} {
         lappend sections [expr {1.0 / $inverse}]
     }
     lassign $sections q1 q2
-    set q [weakloop::size::channel_q $q1 $q2]
+    set q [weakloop::model::channel_q $q1 $q2]
     set gain [expr {20.0 * log10($q1 * [dict get $record ratio] * $q2)}]
-    set supply [weakloop::size::supply $record $scale]
+    set supply [weakloop::model::supply $record $scale]
 
     # The first-order cell on its bench, with its bias currents fixed: each node's lag adds to
     # its time constant, so the -3 dB frequency falls by 1 + the sum of phi.
     set lpf1_ib [dict get $record ib]
     set lpf1_currents [dict create ib $lpf1_ib iin [dict get $record iin]]
-    set lpf1_phi [expr {[weakloop::size::integrator_weight $nodes $figures $lpf1_currents] / [dict get $figures c]}]
-    set lpf1 [expr {[dict get $record a] * $lpf1_ib / (2.0 * acos(-1) * [weakloop::size::n_at $figures $lpf1_ib] \
+    set lpf1_phi [expr {[weakloop::model::integrator_weight $nodes $figures $lpf1_currents] / [dict get $figures c]}]
+    set lpf1 [expr {[dict get $record a] * $lpf1_ib / (2.0 * acos(-1) * [weakloop::model::n_at $figures $lpf1_ib] \
         * $vt * $c) / (1.0 + $lpf1_phi)}]
     return [list $fc $q $gain [expr {$supply * 1e6}] $lpf1]
 }
@@ -44,7 +44,7 @@ proc weakloop::predict::corner {record figures reference nodes} {
 proc weakloop::predict::predict {args} {
     variable columns
     lassign [weakloop::arguments predict [dict create -limits signoff/channel.limits.toml \
-        -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $weakloop::size::nodes \
+        -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $weakloop::tables::nodes \
         -out {}] $args] options paths
     if {[llength $paths] != 1} {
         weakloop::usage_error "predict: give exactly one sizing record"
@@ -52,20 +52,20 @@ proc weakloop::predict::predict {args} {
     set path [lindex $paths 0]
     dict with options {}
     set record [weakloop::record::load $path]
-    set nodes [weakloop::size::read_nodes ${-nodes}]
-    set listed [weakloop::size::listed ${-devices}]
+    set nodes [weakloop::tables::read_nodes ${-nodes}]
+    set listed [weakloop::geometry::listed ${-devices}]
     set chosen [dict create]
     foreach key [dict keys $record geometry_*] {
         dict set chosen [string range $key 9 end] [dict get $record $key]
     }
-    array unset weakloop::size::tables
+    array unset weakloop::tables::tables
 
     lassign [weakloop::corners ${-limits} ${-crossings}] kit corners
-    set reference [weakloop::size::corner_figures ${-char} [lindex $corners 0] $listed $chosen]
+    set reference [weakloop::tables::corner_figures ${-char} [lindex $corners 0] $listed $chosen]
     set rows {}
     foreach corner $corners {
         if {[catch {
-            set figures [weakloop::size::corner_figures ${-char} $corner $listed $chosen]
+            set figures [weakloop::tables::corner_figures ${-char} $corner $listed $chosen]
             corner $record $figures $reference $nodes
         } found]} {
             error "predict: at corner [dict get $corner name] ([weakloop::describe $corner]): $found"

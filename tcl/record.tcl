@@ -93,7 +93,7 @@ proc weakloop::record::load {path} {
             }
             dict set record $name $value
         }
-        foreach name [concat [dict keys $weakloop::size::derived] $names] {
+        foreach name [concat [dict keys $weakloop::model::derived] $names] {
             if {![$sandbox eval [list info exists $name]]} {
                 error "sizing record: $path gives no $name"
             }
@@ -108,11 +108,11 @@ proc weakloop::record::load {path} {
     }
 
     # Each derived value must be what its inputs give.
-    if {[catch {weakloop::size::departures $record} found]} {
+    if {[catch {weakloop::model::departures $record} found]} {
         error "sizing record: the inputs of $path do not derive: $found"
     }
     foreach {name kept expected} $found {
-        lassign [dict get $weakloop::size::derived $name] unit meaning
+        lassign [dict get $weakloop::model::derived $name] unit meaning
         set kept [string trim "[format %.5g $kept] $unit"]
         set expected [string trim "[format %.5g $expected] $unit"]
         error "sizing record: $name in $path is $kept, but $meaning gives $expected"

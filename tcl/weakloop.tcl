@@ -4,11 +4,8 @@ namespace eval weakloop {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] record.tcl]
-source [file join [file dirname [info script]] draw.tcl]
-source [file join [file dirname [info script]] characterise.tcl]
-source [file join [file dirname [info script]] size.tcl]
-source [file join [file dirname [info script]] predict.tcl]
+foreach part {common record draw characterise request model tables geometry size predict} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
 
 package provide weakloop 0.1

@@ -37,36 +37,36 @@ proc size_listed {name args} {
 # HAND CALCULATION
 # 2 pi x 1000 Hz x 1.55 x 25.865 mV x 5 pF = 1.2595 nA
 test size-ib {Ib at 1 kHz, 5 pF, n 1.55, 27 C is 1.26 nA within 1%} -body {
-    within [weakloop::size::bias_current 1000 1.55 27 5e-12] 1.26e-9 0.01
+    within [weakloop::model::bias_current 1000 1.55 27 5e-12] 1.26e-9 0.01
 } -result 1
 
 test size-ib-factor {an Ib that lost its 2 pi would fail the same test} -body {
-    within [expr {[weakloop::size::bias_current 1000 1.55 27 5e-12] / (2 * acos(-1))}] 1.26e-9 0.01
+    within [expr {[weakloop::model::bias_current 1000 1.55 27 5e-12] / (2 * acos(-1))}] 1.26e-9 0.01
 } -result 0
 
 test size-unity {the lossless integrator's unity-gain frequency returns fc} -body {
-    set ib [weakloop::size::bias_current 2500 1.6 85 5.5e-12]
-    within [weakloop::size::unity_frequency $ib 5.5e-12 1.6 85] 2500 1e-9
+    set ib [weakloop::model::bias_current 2500 1.6 85 5.5e-12]
+    within [weakloop::model::unity_frequency $ib 5.5e-12 1.6 85] 2500 1e-9
 } -result 1
 
 # Two equal sections of high Q meet at -1.5 dB each, so the channel's bandwidth is
 # sqrt(sqrt(2) - 1) = 0.6436 of one section's and its Q is 1.554 times theirs.
 test size-channel-q-equal {two equal sections of Q 10 give a channel Q of 15.5} -body {
-    within [weakloop::size::channel_q 10 10] 15.54 0.01
+    within [weakloop::model::channel_q 10 10] 15.54 0.01
 } -result 1
 
 test size-channel-q-solved {section 1's Q gives the requested channel Q} -body {
-    set q1 [weakloop::size::section_1_q 4 0.9]
-    list [within [weakloop::size::channel_q $q1 0.9] 4 1e-6] [expr {$q1 < 4}]
+    set q1 [weakloop::model::section_1_q 4 0.9]
+    list [within [weakloop::model::channel_q $q1 0.9] 4 1e-6] [expr {$q1 < 4}]
 } -result {1 1}
 
 # WORST AND LEAST, BOTH ORDERS
 test size-largest {the largest of unequal values in both orders} -body {
-    list [weakloop::size::largest {tt 0.66 slow 0.71 fast 0.58}] [weakloop::size::largest {fast 0.58 slow 0.71 tt 0.66}]
+    list [weakloop::model::largest {tt 0.66 slow 0.71 fast 0.58}] [weakloop::model::largest {fast 0.58 slow 0.71 tt 0.66}]
 } -result {{slow 0.71} {slow 0.71}}
 
 test size-smallest {the smallest of unequal values in both orders} -body {
-    list [weakloop::size::smallest {tt 1.0 fast 0.87 slow 1.07}] [weakloop::size::smallest {slow 1.07 fast 0.87 tt 1.0}]
+    list [weakloop::model::smallest {tt 1.0 fast 0.87 slow 1.07}] [weakloop::model::smallest {slow 1.07 fast 0.87 tt 1.0}]
 } -result {{fast 0.87} {fast 0.87}}
 
 # CLASS A
@@ -74,16 +74,16 @@ test size-smallest {the smallest of unequal values in both orders} -body {
 test size-first-plan {the first plan's biases are refused, naming the state that goes negative} -body {
     set biases [dict create input_peak 30e-9 margin 0.2 q1 3.8 q2 0.9 ratio [expr {1.0 / (3.8 * 0.9)}] \
         iin1 150e-9 idc1 100e-9 iin2 0.0 idc2 100e-9]
-    weakloop::size::class_a $biases {tt 1.0}
+    weakloop::model::class_a $biases {tt 1.0}
 } -returnCodes error -match glob -result {*section 2 lossless state Ix goes negative*}
 
 test size-class-a-inside {the sized biases hold class A with their margin at the lowest scale} -body {
-    weakloop::size::class_a [weakloop::size::biases 3.8 0.9 0.87 30e-9 0.2] {fast 0.87 tt 1.0 slow 1.07}
+    weakloop::model::class_a [weakloop::model::biases 3.8 0.9 0.87 30e-9 0.2] {fast 0.87 tt 1.0 slow 1.07}
 } -result {}
 
 test size-class-a-outside {the same biases 0.1% lower break the margin} -body {
-    set biases [weakloop::size::biases 3.8 0.9 0.87 30e-9 0.2]
-    weakloop::size::class_a $biases {fast 0.8691 tt 1.0}
+    set biases [weakloop::model::biases 3.8 0.9 0.87 30e-9 0.2]
+    weakloop::model::class_a $biases {fast 0.8691 tt 1.0}
 } -returnCodes error -match glob -result {*keeps * nA at corner fast, less than its margin*}
 
 # REQUESTS
@@ -97,7 +97,7 @@ test size-fc-low-outside {fc = 49.9 is refused and nothing is written} -body {
 } -result {1 1 {}}
 
 test size-fc-high-inside {fc = 20k passes the request's range} -body {
-    dict get [weakloop::size::request {fc=20k q=4 budget=1u}] fc
+    dict get [weakloop::request::parse {fc=20k q=4 budget=1u}] fc
 } -result 20000.0
 
 test size-fc-high-outside {fc = 20.1k is refused} -body {
@@ -114,7 +114,7 @@ test size-q-low-outside {Q = 0.49 is refused} -body {
 } -result {1 1 {}}
 
 test size-q-high-inside {Q = 10 passes the request's range} -body {
-    dict get [weakloop::size::request {fc=1k q=10 budget=1u}] q
+    dict get [weakloop::request::parse {fc=1k q=10 budget=1u}] q
 } -result 10.0
 
 test size-q-high-outside {Q = 10.1 is refused} -body {
@@ -220,14 +220,14 @@ test size-missing-key {a request without a budget is refused} -body {
 test size-name-spelling {one sizing gets one name whatever the spelling} -body {
     set names {}
     foreach words {{fc=1k q=4 budget=1u} {fc=1000 q=4 budget=1e-6} {fc=1K q=4.0 budget=1000n}} {
-        lappend names [weakloop::size::name [weakloop::size::request $words]]
+        lappend names [weakloop::request::name [weakloop::request::parse $words]]
     }
     lsort -unique $names
 } -result fc1k_q4_1u
 
 test size-name-fractions {fractions and other decades are spelled with p and the nearest suffix} -body {
     lmap words {{fc=2.5k q=6 budget=1.5u} {fc=200 q=0.5 budget=500n} {fc=20k q=10 budget=2u}} {
-        weakloop::size::name [weakloop::size::request $words]
+        weakloop::request::name [weakloop::request::parse $words]
     }
 } -result {fc2p5k_q6_1p5u fc200_q0p5_500n fc20k_q10_2u}
 
@@ -260,12 +260,12 @@ test size-option-value {an option without its value is refused} -body {
 # Each rule is moved just past the figure that the default request reaches under it, and just
 # short of it; the choice must change in the first case only.
 proc sized_with {name key value} {
-    set kept [dict get $weakloop::size::choices $key]
-    dict set weakloop::size::choices $key $value
+    set kept [dict get $weakloop::model::choices $key]
+    dict set weakloop::model::choices $key $value
     try {
         lassign [size_listed $name fc=1k q=4 budget=1u] code path
     } finally {
-        dict set weakloop::size::choices $key $kept
+        dict set weakloop::model::choices $key $kept
     }
     if {$code} {
         return [list error $path]
@@ -344,16 +344,16 @@ test size-cap-range {a dynamic range that no capacitor up to the plan's largest 
 # The loop device is chosen at the corner with the least room, whichever order the corners come in.
 test size-loop-both-orders {the loop device's worst corner is the same with the corners reversed} -body {
     set corners [lindex [weakloop::corners signoff/channel.limits.toml char/crossings.toml] 1]
-    set devices [weakloop::size::listed char/devices.txt]
+    set devices [weakloop::geometry::listed char/devices.txt]
     set scales {}
     foreach corner $corners {
         dict set scales [dict get $corner name] 1.0
     }
-    set biases [weakloop::size::biases 3.8 0.9 0.87 30e-9 0.2]
+    set biases [weakloop::model::biases 3.8 0.9 0.87 30e-9 0.2]
     set reference {vt 0.025865 n_ib 1.55}
-    set mismatch [weakloop::size::kit_mismatch]
-    list [weakloop::size::choose_loop char $devices $corners $scales $biases $reference $mismatch] \
-        [weakloop::size::choose_loop char $devices [lreverse $corners] $scales $biases $reference $mismatch]
+    set mismatch [weakloop::tables::kit_mismatch]
+    list [weakloop::geometry::choose_loop char $devices $corners $scales $biases $reference $mismatch] \
+        [weakloop::geometry::choose_loop char $devices [lreverse $corners] $scales $biases $reference $mismatch]
 } -match glob -result {{loop_p32x2m2 {*at slow_cold*}} {loop_p32x2m2 {*at slow_cold*}}}
 
 # At span_hi the integrators' input nodes carry the same state current against 14.4 times the Ib,
@@ -364,13 +364,13 @@ test size-phase-tuning-points {the loop phase is weighed at both ends of the tun
 } -result {1 1}
 
 test size-kit-mismatch {the kit's mismatch figures are read from its library} -body {
-    set found [weakloop::size::kit_mismatch]
+    set found [weakloop::tables::kit_mismatch]
     list [dict get $found avt_p] [dict get $found avt_n] [dict get $found abeta_p] [dict get $found abeta_n]
 } -result {0.0045 0.007 0.004 0.005}
 
 # One PMOS of 100 um2 at n 1.55 and 27 C: sqrt((4.5 mV / 40.09 mV)^2 + 0.004^2) / 10 = 1.123%.
 test size-sigma-device {a device's current sigma by hand, the threshold term over n Vt} -body {
-    set sigma [weakloop::size::sigma_device 0.0045 0.004 100 1.55 0.025865]
+    set sigma [weakloop::model::sigma_device 0.0045 0.004 100 1.55 0.025865]
     list [within $sigma 0.01123 0.001] [within $sigma 0.02246 0.1]
 } -result {1 0}
 
@@ -459,7 +459,7 @@ test size-hand-bias-tree {the tree's ratios and the tap of the sized fc are the 
 
 test size-tap-outside {a tap ratio at or beyond the span's ratio is refused} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
-    weakloop::size::derive [dict merge $r {tap_upper 12 tap_lower 12}]
+    weakloop::model::derive [dict merge $r {tap_upper 12 tap_lower 12}]
 } -returnCodes error -result {size: the sized fc's tap ratio 144 lies outside the span's ratio of 1 to 144}
 
 test size-predict-uncharacterised {a crossing that was not characterised fails and is named} -body {
