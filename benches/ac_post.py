@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import prediction
+import sizing_record
 from benchlog import VALUE, BenchError, read_points
 
 POINT = "ac_point"
@@ -98,13 +99,6 @@ def compared(found, row, request_hz):
             "gain_predicted_db": row["gain_db"], "gain_error_db": found["gain_db"] - row["gain_db"]}
 
 
-def predictions_path(environ=os.environ):
-    if environ.get("WL_PREDICTIONS"):
-        return Path(environ["WL_PREDICTIONS"])
-    record = environ.get("WL_RECORD") or "sizing/fc1k_q4_1u.tcl"
-    return Path(record).with_suffix(".predict.tsv")
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -115,14 +109,14 @@ def main():
             raise BenchError(f"cannot read {path} ({error.strerror})") from None
         points, values = read_log(text)
         found = figures(points)
-        row = prediction.from_environment(predictions_path())
+        row = prediction.from_environment(sizing_record.predictions_path())
         found.update(compared(found, row, number(values, "rec_fc")))
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
     except KeyError as missing:
         print(f"ac_post: {missing.args[0]} is not set", file=sys.stderr)
         return 1
-    except (BenchError, prediction.PredictionError) as error:
+    except (BenchError, prediction.PredictionError, sizing_record.RecordError) as error:
         print(f"ac_post: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,7 @@ from pathlib import Path
 import benchlog
 from benchlog import BenchError, thermal_voltage
 import prediction
+import sizing_record
 
 NEEDED = ("iref_na", "startup_na", "master_ref_na", "master_lo_na", "master_hi_na",
           "span_lo_v", "span_hi_v", "tap_v", "rec_ib", "rec_ref_k")
@@ -56,18 +57,8 @@ def figures(values, celsius, resistor, resistor_tt, fc_predicted):
     }
 
 
-def record_path(environ=os.environ):
-    return Path(environ.get("WL_RECORD") or "sizing/fc1k_q4_1u.tcl")
-
-
-def predictions_path(environ=os.environ):
-    if environ.get("WL_PREDICTIONS"):
-        return Path(environ["WL_PREDICTIONS"])
-    return record_path(environ).with_suffix(".predict.tsv")
-
-
 def resistor_path(environ=os.environ):
-    return Path(environ.get("WL_RESISTOR") or "char/ref_rppd.tsv")
+    return Path(environ.get("WL_RESISTOR") or sizing_record.ROOT / "char/ref_rppd.tsv")
 
 
 def main():
@@ -78,13 +69,13 @@ def main():
         resistors = prediction.read_table(resistor_path(), required=RESISTOR_COLUMNS)
         resistor = prediction.lookup(resistors, *key)["r_ohm"]
         resistor_tt = prediction.lookup(resistors, *TYPICAL)["r_ohm"]
-        fc_predicted = prediction.lookup(prediction.read_table(predictions_path()), *key)["fc_hz"]
+        fc_predicted = prediction.lookup(prediction.read_table(sizing_record.predictions_path()), *key)["fc_hz"]
         for name, value in figures(values, key[1], resistor, resistor_tt, fc_predicted).items():
             print(f"{name} = {value:.6g}")
     except KeyError as missing:
         print(f"bias_post: {missing.args[0]} is not set", file=sys.stderr)
         return 1
-    except (OSError, ValueError, BenchError, prediction.PredictionError) as error:
+    except (OSError, ValueError, BenchError, prediction.PredictionError, sizing_record.RecordError) as error:
         print(f"bias_post: {error}", file=sys.stderr)
         return 1
     return 0

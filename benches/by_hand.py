@@ -1,4 +1,5 @@
-"""usage: python3 benches/by_hand.py BENCH CORNER, with CORNER a corner of the specification or a crossing of char/crossings.toml"""
+"""usage: python3 benches/by_hand.py BENCH CORNER, with CORNER a corner of the specification or a crossing of
+char/crossings.toml; the netlists and the record's parameters come from the build tree WL_TREE (default build)"""
 import os
 import re
 import subprocess
@@ -8,6 +9,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def tree():
+    path = Path(os.environ.get("WL_TREE") or "build")
+    return path if path.is_absolute() else ROOT / path
 
 
 class HandError(Exception):
@@ -50,7 +56,7 @@ def cells(deck):
     used = [cell for cell in config["library"]["cells"] if re.search(rf"\s{cell}\s*$", deck, re.M)]
     if not used:
         raise HandError("the deck instantiates no cell of signoff/channel.toml")
-    return "".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in used)
+    return "".join((tree() / f"netlist/{cell}.spice").read_text() for cell in used)
 
 
 def main(arguments):
@@ -67,12 +73,12 @@ def main(arguments):
         pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
         # RUN FOLDER
-        folder = ROOT / "build/hand" / name / corner_name
+        folder = tree() / "hand" / name / corner_name
         folder.mkdir(parents=True, exist_ok=True)
         init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
         lines = (ROOT / entry["deck"]).read_text().splitlines()
-        body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+        body = "\n".join(lines[1:]).replace("$ROOT/build/record/", f"{tree()}/record/").replace("$ROOT", str(ROOT))
         (folder / "cells.spice").write_text(cells(body))
         (folder / "run.sp").write_text(lines[0] + "\n" + header(corner, pdk_root) + body + "\n")
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import benchlog
 from benchlog import BenchError, thermal_voltage
 import prediction
+import sizing_record
 
 NEEDED = ("f3db_hz", "vsg_span_v", "c_hand_f", "rec_ib", "rec_a", "ia_headroom_v", "follower_vsd_v")
 CURRENT_SPAN = 4.0  # the deck reads Vsg at a Ib / 2 and 2 a Ib
@@ -50,29 +51,22 @@ def predicted(measured_hz, row):
             "f3db_prediction_error_pct": error_pct(measured_hz, row["lpf1_f3db_hz"])}
 
 
-def predictions_path(environ=os.environ):
-    if environ.get("WL_PREDICTIONS"):
-        return Path(environ["WL_PREDICTIONS"])
-    record = environ.get("WL_RECORD") or "sizing/fc1k_q4_1u.tcl"
-    return Path(record).with_suffix(".predict.tsv")
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         celsius = float(os.environ["SIGNOFF_TEMP"])
         values = read_values((folder / "run.log").read_text())
         found = figures(values, celsius)
-        row = prediction.from_environment(predictions_path())
+        row = prediction.from_environment(sizing_record.predictions_path())
         if "lpf1_f3db_hz" not in row:
-            raise BenchError(f"{predictions_path()} has no lpf1_f3db_hz column")
+            raise BenchError(f"{sizing_record.predictions_path()} has no lpf1_f3db_hz column")
         found.update(predicted(values["f3db_hz"], row))
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
     except KeyError as missing:
         print(f"lpf1_post: {missing.args[0]} is not set", file=sys.stderr)
         return 1
-    except (OSError, ValueError, BenchError, prediction.PredictionError) as error:
+    except (OSError, ValueError, BenchError, prediction.PredictionError, sizing_record.RecordError) as error:
         print(f"lpf1_post: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,6 +5,7 @@ from pathlib import Path
 import ac_post
 import benchlog
 import prediction
+import sizing_record
 from benchlog import BenchError
 
 POINTS = ("lo", "ref", "hi")  # span_lo, the sized fc's tap, span_hi
@@ -47,13 +48,13 @@ def figures(values, predicted_ua):
 def main():
     try:
         values = read_values((Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
-        predicted = prediction.from_environment(ac_post.predictions_path())["supply_ua"]
+        predicted = prediction.from_environment(sizing_record.predictions_path())["supply_ua"]
         for name, value in figures(values, predicted).items():
             print(f"{name} = {value:.6g}")
     except KeyError as missing:
         print(f"supply_post: {missing.args[0]} is not set", file=sys.stderr)
         return 1
-    except (OSError, BenchError, prediction.PredictionError) as error:
+    except (OSError, BenchError, prediction.PredictionError, sizing_record.RecordError) as error:
         print(f"supply_post: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,6 +5,7 @@ from pathlib import Path
 import ac_post
 import benchlog
 import prediction
+import sizing_record
 from benchlog import BenchError
 
 ENDS = {"low": "rec_span_low_factor", "high": "rec_span_high_factor"}  # end of the span: its factor on fc
@@ -41,13 +42,13 @@ def main():
         except OSError as error:
             raise BenchError(f"cannot read {path} ({error.strerror})") from None
         responses, factors = read_log(text)
-        row = prediction.from_environment(ac_post.predictions_path())
+        row = prediction.from_environment(sizing_record.predictions_path())
         for name, value in figures(responses, factors, row["fc_hz"]).items():
             print(f"{name} = {value:.6g}")
     except KeyError as missing:
         print(f"tune_post: {missing.args[0]} is not set", file=sys.stderr)
         return 1
-    except (BenchError, prediction.PredictionError) as error:
+    except (BenchError, prediction.PredictionError, sizing_record.RecordError) as error:
         print(f"tune_post: {error}", file=sys.stderr)
         return 1
     return 0

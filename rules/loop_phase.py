@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "rules"))
 import gds  # noqa: E402
 import prediction  # noqa: E402
+import sizing_record  # noqa: E402
 
 # IHP SG13G2 GDS layers that join a well to its net: drawing layers, then text layers
 WELL = (31, 0)
@@ -68,25 +69,13 @@ def current_of(expression, record, where):
 
 
 # INPUTS
-def read_record(path):
-    """The record's numbers, and its chosen geometries by role under 'geometry'."""
-    values = {"geometry": {}}
+def read_record(path=None):
+    """The record's values, and its chosen geometries by role under 'geometry'."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read the sizing record {path} ({error.strerror})") from None
-    for line in text.splitlines():
-        match = re.match(r"set (\w+)\s+(\S+)(\s*;#.*)?$", line)
-        if not match:
-            continue
-        if match[1].startswith("geometry_"):
-            values["geometry"][match[1][len("geometry_"):]] = match[2]
-            continue
-        try:
-            values[match[1]] = float(match[2])
-        except ValueError:
-            pass
-    return values
+        values = sizing_record.read(path)["record"]
+    except sizing_record.RecordError as error:
+        raise CheckError(str(error)) from None
+    return dict(values, geometry=sizing_record.geometries(values))
 
 
 def device_area(devices, name):
@@ -392,12 +381,12 @@ def main(arguments=None):
     parser.add_argument("--nodes", required=True, help="the cell's node table")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--netlist", help="extracted netlist; default $SIGNOFF_NETLIST")
-    parser.add_argument("--record", default="sizing/fc1k_q4_1u.tcl")
-    parser.add_argument("--char", default="char")
-    parser.add_argument("--devices", default="char/devices.txt")
+    parser.add_argument("--record", help="the record's JSON copy; default the build tree's, from make record")
+    parser.add_argument("--char", default=ROOT / "char")
+    parser.add_argument("--devices", default=ROOT / "char/devices.txt")
     parser.add_argument("--corner", help="a corner's name; default the run's keys from signoff")
-    parser.add_argument("--limits", default="signoff/channel.limits.toml")
-    parser.add_argument("--crossings", default="char/crossings.toml")
+    parser.add_argument("--limits", default=ROOT / "signoff/channel.limits.toml")
+    parser.add_argument("--crossings", default=ROOT / "char/crossings.toml")
     parser.add_argument("--enforce", action="store_true", help="exit 1 when a node is over its limit")
     parser.add_argument("--table", help="write each node's geometry here, for the sizing")
     options = parser.parse_args(arguments)
@@ -415,11 +404,11 @@ def main(arguments=None):
         record = read_record(options.record)
         for needed in ("c", "ib"):
             if needed not in record:
-                raise CheckError(f"the sizing record {options.record} has no {needed}")
+                raise CheckError(f"the sizing record has no {needed}")
         well_row = char_row(options.char, "nwell", key)
         well_density = (figure(well_row, "c_area_f_um2", "nwell"), figure(well_row, "c_edge_f_um", "nwell"))
         if "cap" not in record["geometry"]:
-            raise CheckError(f"the sizing record {options.record} names no geometry_cap")
+            raise CheckError("the sizing record names no geometry_cap")
         cap = record["geometry"]["cap"]
         record = dict(record, c=figure(char_row(options.char, cap, key), "c_f", cap))
         leakage = None

@@ -540,8 +540,9 @@ proc weakloop::char::reap {pipe job on_done} {
 
 # COMMAND
 proc weakloop::char::characterise {args} {
-    lassign [weakloop::arguments characterise [dict create -devices char/devices.txt \
-        -limits signoff/channel.limits.toml -crossings char/crossings.toml -out char -runs build/char \
+    lassign [weakloop::arguments characterise [dict create -devices [weakloop::home char/devices.txt] \
+        -limits [weakloop::home signoff/channel.limits.toml] -crossings [weakloop::home char/crossings.toml] \
+        -out [weakloop::home char] -runs [weakloop::home build/char] \
         -workers [workers] -corners {} -logs {} -kit {}] $args] options words
     if {[llength $words] > 0} {
         error "characterise: '[lindex $words 0]' is not an option"
@@ -581,7 +582,7 @@ proc weakloop::char::characterise {args} {
     foreach corner $corners {
         lappend names [dict get $corner name]
     }
-    set command "bin/weakloop characterise -devices ${-devices} -corners {$names}"
+    set command "bin/weakloop characterise -devices [weakloop::shown ${-devices}] -corners {$names}"
 
     # JOBS
     set jobs {}

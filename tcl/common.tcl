@@ -9,6 +9,13 @@ proc weakloop::thermal_voltage {celsius} {
     return [expr {$boltzmann_per_charge * ($celsius + 273.15)}]
 }
 
+# A file of the tool's own tree, which is where every default lives; a path that a user gives is
+# read from the caller's folder as it stands
+proc weakloop::home {path} {
+    variable root
+    return [file join $root $path]
+}
+
 # A path as the project names it: relative to the project's root where it lies inside it
 proc weakloop::shown {path} {
     variable root
@@ -26,9 +33,13 @@ proc weakloop::usage_error {message} {
     return -code error -errorcode {WEAKLOOP USAGE} $message
 }
 
-# Options of the form -name value among plain words; returns the options and the words
-proc weakloop::arguments {command defaults arguments} {
+# Options of the form -name value among plain words, and flags that take no value; returns the
+# options, each flag 0 or 1, and the words
+proc weakloop::arguments {command defaults arguments {flags {}}} {
     set options $defaults
+    foreach flag $flags {
+        dict set options $flag 0
+    }
     set words {}
     for {set k 0} {$k < [llength $arguments]} {incr k} {
         set word [lindex $arguments $k]
@@ -36,8 +47,12 @@ proc weakloop::arguments {command defaults arguments} {
             lappend words $word
             continue
         }
+        if {$word in $flags} {
+            dict set options $word 1
+            continue
+        }
         if {![dict exists $options $word]} {
-            usage_error "$command: unknown option $word (options: [join [dict keys $defaults] {, }])"
+            usage_error "$command: unknown option $word (options: [join [concat [dict keys $defaults] $flags] {, }])"
         }
         if {$k + 1 >= [llength $arguments]} {
             usage_error "$command: option $word has no value"

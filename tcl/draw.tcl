@@ -11,17 +11,25 @@ namespace eval weakloop::draw {
 }
 
 # RUN
+# The build tree that the Makefile names in WL_TREE, build/ for the default request
+proc weakloop::draw::tree {} {
+    if {[info exists ::env(WL_TREE)] && $::env(WL_TREE) ne ""} {
+        return $::env(WL_TREE)
+    }
+    return build
+}
+
 # Magic's quit ends with status 0 whatever went before, so a failed build leaves through exit 1.
 # The builder draws into the work cell, which is the cell itself unless -work names another
 # or is empty, and leaves the cell to be saved as the edit cell.
 proc weakloop::draw::generate {cell builder args} {
-    set options [dict merge [dict create -work $cell -out [file join build mag]] $args]
+    set options [dict merge [dict create -work $cell -out [file join [tree] mag]] $args]
     set work [dict get $options -work]
     set output [file join [dict get $options -out] $cell.mag]
     try {
         file delete -force $output
         weakloop::record::publish [weakloop::record::path]
-        addpath [file join build mag]
+        addpath [file join [tree] mag]
         drc off
         units microns
         if {$work ne ""} {

@@ -6,17 +6,9 @@ namespace eval weakloop::geometry {
         nwell    nwell
     }
 
-    # Devices that set no figure the sizing reads, so they are not characterised: the diodes that
-    # lift the follower cascode's drain, as the follower study chose them, the PMOS that holds
-    # each flipped follower's current in wl_section, and its start-up aid's sense and kick
-    # devices. The 0.5 um follower cascode itself carries nanoamps at Vgs = 0 when hot, so it has
-    # no weak-inversion fit at the Ib level either.
-    # The hold device has some 0.2 V across it at span_hi and must carry 8 Ib + IDC there; the
-    # first 0.5/80 um could not, and the channel left its state at span_hi. Of the four tried on
-    # wl_top's schematic (1/10, 1/20, 2/40, 4/40 um; README, Top block), 1/10 um gave the
-    # highest Q at span_hi. The shift device, a PMOS source follower from each flipped follower's
-    # f to its hold device's gate, keeps the follower MF saturated where the hold device needs little
-    # Vsg, at span_lo.
+    # Devices that set no figure the sizing reads, so they are not characterised: the follower
+    # cascode's lift diodes, each flipped follower's hold device and its level shift, and the
+    # start-up aid's sense and kick devices. doc/top.md gives how the hold and shift sizes were found.
     variable drawn {
         lift     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
         hold     {kind sg13_hv_pmos w 1 l 10 ng 1 m 1}
@@ -26,8 +18,9 @@ namespace eval weakloop::geometry {
     }
 
     # The follower cascode, gate on iin: its W/L over the loop device's sets the follower's Vsd,
-    # n Vt ln(ratio) and the threshold difference, which the study put at 0.12 to 0.2 V with a
-    # ratio of 16. Its fingers are 8 um wide, in an even count.
+    # n Vt ln(ratio) and the threshold difference, 0.12 to 0.2 V at a ratio of 16. Its fingers
+    # are 8 um wide, in an even count. The 0.5 um device carries nanoamps at Vgs = 0 when hot,
+    # so it has no weak-inversion fit and is not characterised.
     variable follower_cascode {ratio 16 l 0.5 finger 8}
 
     # Roles the sizing chooses, each among the characterised geometries whose names start so
@@ -108,7 +101,22 @@ proc weakloop::geometry::sizes {listed chosen} {
         }
     }
     dict set sizes loop_unit_w [expr {[dict get $sizes loop_w] / [dict get $sizes loop_units]}]
-    return $sizes
+    return [dict merge $sizes [follower_sizes [dict get $sizes loop_w] [dict get $sizes loop_l]]]
+}
+
+# The follower cascode from the loop device's W/L
+proc weakloop::geometry::follower_sizes {loop_w loop_l} {
+    variable follower_cascode
+    dict with follower_cascode {}
+    set fingers [expr {2 * int(ceil($ratio * $loop_w / double($loop_l) * $l / $finger / 2.0))}]
+    return [dict create fcascode_w [expr {$fingers * $finger}] fcascode_l $l fcascode_fingers $fingers fcascode_units 1]
+}
+
+proc weakloop::geometry::follower_reason {sizes} {
+    variable follower_cascode
+    set loop_ratio [expr {[dict get $sizes loop_w] / double([dict get $sizes loop_l])}]
+    return [format "W/L %.3g, %g times the loop device's W/L of %.3g, for the follower's Vsd" \
+        [expr {[dict get $sizes fcascode_w] / [dict get $sizes fcascode_l]}] [dict get $follower_cascode ratio] $loop_ratio]
 }
 
 # CHOICES
@@ -154,7 +162,7 @@ proc weakloop::geometry::choose_loop {char listed corners scales biases referenc
         return [list $candidate [format "W/L %.3g: weak inversion ends %.2f times above the largest loop current, %.0f nA at %s; %.3g um2: %.2f%% of sigma(fc)/fc" \
             [expr {$w * $m / $l}] $room [expr {[dict get $peaks $where] * 1e9}] $where $area [expr {$sigma * 100}]]]
     }
-    error "size: no characterised loop device keeps weak inversion [format %.2f $margin] times above the largest loop current with at most [format %.1f [expr {$share * 100}]]% of sigma(fc)/fc: [join $misses {; }]"
+    weakloop::request::refuse "size: no characterised loop device keeps weak inversion [format %.2f $margin] times above the largest loop current with at most [format %.1f [expr {$share * 100}]]% of sigma(fc)/fc:\n  [join $misses "\n  "]\nwhat can change:\n  a lower q lowers the largest loop current"
 }
 
 # Ib sinks and Ia sources: the smallest sink within its share of sigma(fc)/fc, then the
@@ -190,7 +198,7 @@ proc weakloop::geometry::choose_mirrors {char listed tt record} {
         }
     }
     if {$best eq ""} {
-        error "size: no characterised Ib sink keeps its share of sigma(fc)/fc: [join $misses {; }]"
+        weakloop::request::refuse "size: no characterised Ib sink keeps its share of sigma(fc)/fc:\n  [join $misses "\n  "]"
     }
     lassign $best spread sink sink_sigma source
     return [list $sink [format "%.3g um2: %.2f%% of sigma(fc)/fc, within %.1f%%; the largest characterised pair for sigma(Q)/Q" \
@@ -222,7 +230,7 @@ proc weakloop::geometry::choose_cascode {listed type mirror corners} {
         return [list $candidate [format "W/L %.3g: the mirror device keeps %.2f Vt of Vds, at least %g Vt and at most %.2f Vt at %g C" \
             $size $vds $least $most $hottest]]
     }
-    error "size: no characterised ${type}cascode leaves the mirror $mirror between $least Vt and [format %.2f $most] Vt of Vds: [join $misses {; }]"
+    weakloop::request::refuse "size: no characterised ${type}cascode leaves the mirror $mirror between $least Vt and [format %.2f $most] Vt of Vds:\n  [join $misses "\n  "]"
 }
 
 # The integrating capacitor: the smallest that meets the dynamic range (the plan's estimate at
@@ -248,9 +256,53 @@ proc weakloop::geometry::choose_cap {char listed corners phase_at} {
         }
     }
     if {[llength $fitting] == 0} {
-        error "size: no characterised capacitor up to [format %.3g [expr {[dict get $choices c_most] * 1e12}]] pF meets the dynamic range of [dict get $choices dr_least] dB"
+        weakloop::request::refuse "size: no characterised capacitor up to [format %.3g [expr {[dict get $choices c_most] * 1e12}]] pF meets the dynamic range of [dict get $choices dr_least] dB"
     }
     lassign [lrange $fitting end-3 end] candidate c range product
     return [list $candidate [format "%.3g pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi %.3f against %g; dynamic range near %.0f dB" \
         [expr {$c * 1e12}] $product [dict get $choices phase_budget] $range]]
+}
+
+# RECORD
+# The drawn sizes of a record against the geometries it names: each key whose value departs,
+# with the value kept, the value expected and what gives it
+proc weakloop::geometry::departures {record listed devices_path} {
+    variable candidates
+    variable fixed
+    variable drawn
+    set devices [weakloop::shown $devices_path]
+    set chosen [dict create]
+    foreach key [dict keys $record geometry_*] {
+        set role [string range $key 9 end]
+        set name [dict get $record $key]
+        if {[dict exists $fixed $role]} {
+            set known [list [dict get $fixed $role]]
+        } elseif {[dict exists $candidates $role]} {
+            set known [role_candidates $listed $role]
+        } else {
+            return [list [list $key $name {} "no role of the sizing"]]
+        }
+        if {$name ni $known} {
+            return [list [list $key $name {} "not a $role geometry of $devices"]]
+        }
+        dict set chosen $role $name
+    }
+
+    set found {}
+    dict for {key expected} [sizes $listed $chosen] {
+        set kept [dict get $record $key]
+        if {[string is double -strict $kept] && abs($kept - $expected) <= 1e-9 * max(1.0, abs($expected))} {
+            continue
+        }
+        set role [lindex [split $key _] 0]
+        if {[dict exists $chosen $role]} {
+            set source "geometry_$role [dict get $chosen $role] in $devices"
+        } elseif {[dict exists $drawn $role]} {
+            set source "the $role device as drawn"
+        } else {
+            set source "the loop device's W/L"
+        }
+        lappend found [list $key $kept $expected $source]
+    }
+    return $found
 }

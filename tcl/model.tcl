@@ -303,18 +303,20 @@ proc weakloop::model::states {biases scale} {
         "section 2 lossless state Ix" [expr {$in2 - $idc2 * (1.0 / $q2 + $phi)}] $out2]
 }
 
-# The failures of class A at each corner given as name scale pairs
+# The failures of class A at each corner given as name scale pairs: the corner, how far the state
+# falls short as a fraction of its margin, and the reason
 proc weakloop::model::class_a_failures {biases corners} {
     set failures {}
     foreach {name scale} $corners {
         foreach {state dc swing} [states $biases $scale] {
             set least [expr {$dc - $swing}]
             set needed [expr {[dict get $biases margin] * $dc}]
+            set short [expr {($needed - $least) / $needed}]
             if {$least < 0} {
-                lappend failures $name [format "%s goes negative, to %.1f nA, at corner %s" $state [expr {$least * 1e9}] $name]
+                lappend failures [list $name $short [format "%s goes negative, to %.1f nA, at corner %s" $state [expr {$least * 1e9}] $name]]
             } elseif {$least < $needed * (1.0 - 1e-9)} {
-                lappend failures $name [format "%s keeps %.1f nA at corner %s, less than its margin of %.1f nA" \
-                    $state [expr {$least * 1e9}] $name [expr {$needed * 1e9}]]
+                lappend failures [list $name $short [format "%s keeps %.1f nA at corner %s, less than its margin of %.1f nA" \
+                    $state [expr {$least * 1e9}] $name [expr {$needed * 1e9}]]]
             }
         }
     }
@@ -324,7 +326,7 @@ proc weakloop::model::class_a_failures {biases corners} {
 proc weakloop::model::class_a {biases corners} {
     set failures [class_a_failures $biases $corners]
     if {[llength $failures] > 0} {
-        error "size: class A fails at the target input of [format %.0f [expr {[dict get $biases input_peak] * 1e9}]] nA peak: [join [dict values $failures] {; }]"
+        error "size: class A fails at the target input of [format %.0f [expr {[dict get $biases input_peak] * 1e9}]] nA peak: [join [lmap failure $failures {lindex $failure 2}] {; }]"
     }
 }
 

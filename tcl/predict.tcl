@@ -43,8 +43,9 @@ proc weakloop::predict::corner {record figures reference nodes} {
 
 proc weakloop::predict::predict {args} {
     variable columns
-    lassign [weakloop::arguments predict [dict create -limits signoff/channel.limits.toml \
-        -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $weakloop::tables::nodes \
+    lassign [weakloop::arguments predict [dict create -limits [weakloop::home signoff/channel.limits.toml] \
+        -crossings [weakloop::home char/crossings.toml] -char [weakloop::home char] \
+        -devices [weakloop::home char/devices.txt] -nodes [weakloop::home $weakloop::tables::nodes] \
         -out {}] $args] options paths
     if {[llength $paths] != 1} {
         weakloop::usage_error "predict: give exactly one sizing record"

@@ -1,6 +1,4 @@
 namespace eval weakloop::record {
-    variable default sizing/fc1k_q4_1u.tcl
-
     # Every input number a record must give, and the least value each may take. The derived
     # values are checked against their derivation from these.
     variable needed {
@@ -42,21 +40,24 @@ namespace eval weakloop::record {
     }
 }
 
-# The record named by WL_RECORD, or the default request's
+# The record that a build names in WL_RECORD; the Makefile sets it from the request
 proc weakloop::record::path {} {
-    variable default
-    if {[info exists ::env(WL_RECORD)] && $::env(WL_RECORD) ne ""} {
-        return $::env(WL_RECORD)
+    if {![info exists ::env(WL_RECORD)] || $::env(WL_RECORD) eq ""} {
+        error "sizing record: WL_RECORD is not set; name the sizing record there, or run from the Makefile"
     }
-    return $default
+    return $::env(WL_RECORD)
 }
 
 # READ
-# The record is run in a safe interpreter, so it can set numbers and nothing else.
-proc weakloop::record::load {path} {
+# The record is run in a safe interpreter, so it can set numbers and nothing else. The tables it
+# is held against are the tool's own unless named.
+proc weakloop::record::load {path args} {
     variable needed
     variable counts
     variable names
+    lassign [weakloop::arguments "sizing record" [dict create -char [weakloop::home char] \
+        -devices [weakloop::home char/devices.txt] -limits [weakloop::home signoff/channel.limits.toml] \
+        -crossings [weakloop::home char/crossings.toml]] $args] options
     if {![file readable $path]} {
         error "sizing record: cannot read $path"
     }
@@ -117,7 +118,99 @@ proc weakloop::record::load {path} {
         set expected [string trim "[format %.5g $expected] $unit"]
         error "sizing record: $name in $path is $kept, but $meaning gives $expected"
     }
+
+    # Each input that the tool takes from its own choices, the kit, the device list or the
+    # characterisation must be what they give.
+    foreach departure [trust $record $options] {
+        lassign $departure name kept expected source
+        if {$expected eq ""} {
+            error "sizing record: $name in $path is $kept, $source"
+        }
+        error "sizing record: $name in $path is $kept, but $source gives $expected"
+    }
     return $record
+}
+
+# Each departure of a record's inputs from where the tool takes them: the key, the value kept,
+# the value expected and what gives it. An empty expected value marks a name that is not known.
+proc weakloop::record::trust {record options} {
+    dict with options {}
+
+    # CHOICES
+    foreach {name value} [concat $weakloop::model::choices $weakloop::model::lpf1] {
+        if {[dict get $record $name] != $value} {
+            return [list [list $name [dict get $record $name] $value "the tool's design choice"]]
+        }
+    }
+    dict for {name value} [weakloop::tables::kit_mismatch] {
+        if {[dict get $record $name] != $value} {
+            return [list [list $name [dict get $record $name] $value "the kit's mismatch library"]]
+        }
+    }
+
+    # GEOMETRY
+    set listed [weakloop::geometry::listed ${-devices}]
+    set found [weakloop::geometry::departures $record $listed ${-devices}]
+    if {[llength $found] > 0} {
+        return $found
+    }
+
+    # CORNERS
+    lassign [weakloop::corners ${-limits} ${-crossings}] - corners
+    set spec {}
+    set crossings {}
+    set bcs {}
+    foreach corner $corners {
+        if {[dict get $corner kind] eq "spec"} {
+            lappend spec [dict get $corner name]
+        } else {
+            lappend crossings [dict get $corner name]
+        }
+        if {[dict get $corner cap] eq "bcs"} {
+            lappend bcs [dict get $corner name]
+        }
+        set at([dict get $corner name]) $corner
+    }
+    foreach {name known what} [list least_corner $spec "a corner of [weakloop::shown ${-limits}]" \
+            greatest_corner $spec "a corner of [weakloop::shown ${-limits}]" bcs_corner $bcs "a corner or crossing with bcs passives"] {
+        if {[dict get $record $name] ni $known} {
+            return [list [list $name [dict get $record $name] {} "not $what"]]
+        }
+    }
+    set listed_reasons [dict get $record listed]
+    if {[catch {dict size $listed_reasons}]} {
+        return [list [list listed $listed_reasons {} "not a list of crossings and their reasons"]]
+    }
+    foreach name [dict keys $listed_reasons] {
+        if {$name ni $crossings} {
+            return [list [list listed $name {} "not a crossing of [weakloop::shown ${-crossings}]"]]
+        }
+    }
+
+    # CHARACTERISATION
+    set chosen [dict create]
+    foreach key [dict keys $record geometry_*] {
+        dict set chosen [string range $key 9 end] [dict get $record $key]
+    }
+    foreach name [concat $spec $crossings] {
+        if {[catch {weakloop::tables::table_row ${-char} [dict get $chosen loop] $at($name)} message]} {
+            return [list [list corner $name {} "not characterised: $message"]]
+        }
+    }
+    set tt [weakloop::tables::corner_figures ${-char} $at([lindex $spec 0]) $listed $chosen]
+    set bcs_figures [weakloop::tables::corner_figures ${-char} $at([dict get $record bcs_corner]) $listed $chosen]
+    set n [weakloop::model::n_at $tt [dict get $record ib]]
+    foreach {name expected source} [list \
+            c [dict get $tt c] "geometry_cap [dict get $chosen cap] at tt" \
+            c_bcs [dict get $bcs_figures c] "geometry_cap [dict get $chosen cap] at [dict get $record bcs_corner]" \
+            ref_r [dict get $tt r] "geometry_ref [dict get $chosen ref] at tt" \
+            n_n [dict get $tt n_n] "geometry_nmirror [dict get $chosen nmirror] at tt" \
+            n $n "geometry_loop [dict get $chosen loop] at tt, at the record's Ib"] {
+        if {abs([dict get $record $name] - $expected) > $weakloop::model::tolerance * abs($expected)} {
+            return [list [list $name [dict get $record $name] $expected "$source in [weakloop::shown ${-char}]"]]
+        }
+    }
+    return {}
 }
 
 # USE
@@ -129,8 +222,10 @@ proc weakloop::record::publish {path} {
 }
 
 # The numbers that benches need, as .param and .csparam lines
-proc weakloop::record::spice {path} {
-    set record [load $path]
+proc weakloop::record::spice {path {record {}}} {
+    if {$record eq ""} {
+        set record [load $path]
+    }
     set names {ib ia iin vout a c cap_side cap_units loop_unit_w loop_l loop_units loop_fingers
         i_ref ref_k im iq1 iq2 iin1 idc1 iin2 idc2 ibias_div idc_div tap_fraction divider_min span_low_factor span_high_factor span_v
         fc q q1 q2 ratio input_peak temp ref_r ref_w ref_l}
@@ -141,4 +236,33 @@ proc weakloop::record::spice {path} {
         }
     }
     return "[join $lines \n]\n"
+}
+
+# The whole record as JSON, for the Python benches and checks, with the record's own path and its
+# predictions' beside it as the project names them
+proc weakloop::record::json {path {record {}}} {
+    package require json::write
+    if {$record eq ""} {
+        set record [load $path]
+    }
+    set values {}
+    foreach name [lsort [dict keys $record]] {
+        set value [dict get $record $name]
+        if {$name eq "listed"} {
+            set crossings {}
+            dict for {crossing reasons} $value {
+                lappend crossings $crossing [json::write array {*}[lmap reason $reasons {json::write string $reason}]]
+            }
+            set value [json::write object {*}$crossings]
+        } elseif {[regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $value]} {
+        } elseif {[string is double -strict $value]} {
+            set value [format %.17g $value]
+        } else {
+            set value [json::write string $value]
+        }
+        lappend values $name $value
+    }
+    set shown [weakloop::shown $path]
+    return "[json::write object source [json::write string $shown] \
+        predictions [json::write string [file rootname $shown].predict.tsv] record [json::write object {*}$values]]\n"
 }

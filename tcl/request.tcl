@@ -1,8 +1,18 @@
 namespace eval weakloop::request {
-    # REQUEST LIMITS
-    variable fc_range {50 20000}
+    # LIMITS
+    variable fc_range {50 20000}         ;# Hz
     variable q_range {0.5 10}
+    variable budget_most 10e-6           ;# A, above the largest supply of any request in range
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+
+    # How each key is shown: its unit, and the scale of that unit in SI
+    variable shown {fc {Hz 1} q {{} 1} budget {uA 1e-6}}
+}
+
+# REFUSALS
+# A request that the tool will not size; bin/weakloop exits 2 on it, as on a malformed command.
+proc weakloop::request::refuse {message} {
+    return -code error -errorcode {WEAKLOOP REQUEST} $message
 }
 
 # NUMBERS
@@ -17,39 +27,67 @@ proc weakloop::request::quantity {name text} {
         set value [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
     }
     if {$value != $value || abs($value) > 1e300} {
-        error "size: $name = '$text' is not a finite number"
+        refuse "size: $name = '$text' is not a finite number"
     }
     return $value
 }
 
-# A value as written back, for messages and record names: fc 1000 is 1k, budget 1e-06 is 1u
-proc weakloop::request::spelled {value {scales {}}} {
-    set suffix ""
-    foreach {name scale} $scales {
+# Enough digits to tell a value from a limit it just passes, and no float noise
+proc weakloop::request::digits {value} {
+    return [format %.15g $value]
+}
+
+# A value in the key's unit, such as 1000 Hz or 1 uA
+proc weakloop::request::amount {key value} {
+    variable shown
+    lassign [dict get $shown $key] unit scale
+    return [string trim "[digits [expr {$value / $scale}]] $unit"]
+}
+
+# The request's text for a key and how it was read. SPICE reads M as milli, which is rarely
+# meant, so that case is said.
+proc weakloop::request::reading {request key} {
+    set text [dict get $request ${key}_text]
+    set amount [amount $key [dict get $request $key]]
+    if {![regexp -nocase {(meg|[fpnumkg])$} $text suffix]} {
+        return "$key = $amount"
+    }
+    set found "$key = $text, read as $amount"
+    if {$suffix eq "M"} {
+        append found " (M is milli, as in SPICE; mega is meg)"
+    }
+    return $found
+}
+
+# A value as written back for a record's name: fc 1000 is 1k, budget 1e-06 is 1u. The text must
+# give back exactly the parsed value, so that two requests share a name only when they are one
+# request; where no suffix does, the value is written in full.
+proc weakloop::request::spelled {value scales} {
+    foreach {suffix scale} $scales {
         if {abs($value) >= $scale * (1.0 - 1e-12)} {
-            set suffix $name
-            set value [expr {$value / $scale}]
+            set text [digits [expr {$value / $scale}]]
+            if {double($text) * $scale == $value} {
+                return $text$suffix
+            }
             break
         }
     }
-    set text [format %.6g $value]
-    if {[string match *e* $text]} {
-        set text [format %.6e $value]
-    }
-    return $text$suffix
+    return [format %.17g $value]
 }
 
 proc weakloop::request::spell {key value} {
     switch -- $key {
         fc {return [spelled $value {k 1e3 {} 1}]}
         budget {return [spelled $value {u 1e-6 n 1e-9 p 1e-12}]}
-        default {return [spelled $value]}
+        default {return [spelled $value {{} 1}]}
     }
 }
 
+# REQUEST
 proc weakloop::request::parse {words} {
     variable fc_range
     variable q_range
+    variable budget_most
     set found [dict create]
     foreach word $words {
         if {![regexp {^(\w+)=(.*)$} $word - key text]} {
@@ -70,27 +108,34 @@ proc weakloop::request::parse {words} {
         }
     }
 
-    # An upper-case M reads as milli in SPICE, which is rarely meant.
-    set told ""
-    if {[regexp {[0-9.]M$} [dict get $found fc_text]]} {
-        set told "; M is milli, write meg"
-    }
-    lassign $fc_range low high
-    set fc [dict get $found fc]
-    if {$fc < $low || $fc > $high} {
-        error "size: fc = [dict get $found fc_text] is [spell fc $fc] Hz$told, which lies outside $low Hz to $high Hz"
-    }
-    lassign $q_range low high
-    if {[dict get $found q] < $low || [dict get $found q] > $high} {
-        error "size: q = [dict get $found q_text] lies outside $low to $high"
+    # RANGES
+    foreach {key range what} [list fc $fc_range fc q $q_range Q] {
+        lassign $range low high
+        set value [dict get $found $key]
+        if {$value < $low} {
+            refuse "size: [reading $found $key], which lies below the lowest $what the tool sizes, [amount $key $low]"
+        }
+        if {$value > $high} {
+            refuse "size: [reading $found $key], which lies above the highest $what the tool sizes, [amount $key $high]"
+        }
     }
     if {[dict get $found budget] <= 0} {
-        error "size: budget = [dict get $found budget_text] must be a positive current"
+        refuse "size: [reading $found budget], which is not a positive current"
+    }
+    if {[dict get $found budget] > $budget_most} {
+        refuse "size: [reading $found budget], which lies above [amount budget $budget_most], more than any channel in the request's range draws"
     }
     return $found
 }
 
+# How each key was read, for the summary of a sizing: fc=1k as 1000 Hz, q=4 as 4 and budget=1u as 1 uA
+proc weakloop::request::summary {request} {
+    set parts [lmap key {fc q budget} {string cat $key = [dict get $request ${key}_text] " as " [amount $key [dict get $request $key]]}]
+    return "read [join [lrange $parts 0 end-1] {, }] and [lindex $parts end]"
+}
+
 # NAME
+# Unique to the parsed request: a period is written p and a minus sign m.
 proc weakloop::request::name {request} {
     set parts {}
     foreach key {fc q budget} {

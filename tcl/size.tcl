@@ -3,19 +3,18 @@ namespace eval weakloop::size {}
 proc weakloop::size::size {args} {
     variable ::weakloop::model::choices
     variable ::weakloop::model::lpf1
-    variable ::weakloop::tables::nodes
     variable ::weakloop::geometry::fixed
     variable ::weakloop::tables::tables
-    variable ::weakloop::tables::areas
-    variable ::weakloop::geometry::follower_cascode
     array unset tables
-    lassign [weakloop::arguments size [dict create -limits signoff/channel.limits.toml \
-        -crossings char/crossings.toml -char char -devices char/devices.txt -nodes $nodes -areas $areas \
-        -out sizing -list {}] $args] options words
+    lassign [options $args] options words
     dict with options {}
     set -list [split ${-list} ,]
     set request [weakloop::request::parse $words]
     set fc [dict get $request fc]
+    set path [file join ${-out} [weakloop::request::name $request].tcl]
+    if {[file exists $path] && !${-force}} {
+        weakloop::request::refuse "size: [weakloop::shown $path] exists; give -force to write it again"
+    }
 
     # CORNERS
     lassign [weakloop::corners ${-limits} ${-crossings}] kit corners
@@ -28,10 +27,10 @@ proc weakloop::size::size {args} {
     }
     foreach name ${-list} {
         if {$name ni $names} {
-            error "size: -list names $name, which is not a corner or crossing"
+            weakloop::request::refuse "size: -list names $name, which is not a corner or crossing"
         }
         if {$kind($name) ne "crossing"} {
-            error "size: -list names $name, a corner of the specification; only a crossing may be listed"
+            weakloop::request::refuse "size: -list names $name, a corner of the specification; only a crossing may be listed"
         }
     }
     if {[lindex $names 0] ne "tt"} {
@@ -111,16 +110,7 @@ proc weakloop::size::size {args} {
 
     # INPUTS
     set geometry [weakloop::geometry::sizes $listed $chosen]
-    dict with follower_cascode {
-        set loop_ratio [expr {[dict get $geometry loop_w] / double([dict get $geometry loop_l])}]
-        set fingers [expr {2 * int(ceil($ratio * $loop_ratio * $l / $finger / 2.0))}]
-        dict set geometry fcascode_w [expr {$fingers * $finger}]
-        dict set geometry fcascode_l $l
-        dict set geometry fcascode_fingers $fingers
-        dict set geometry fcascode_units 1
-        dict set reasons fcascode_w [format "W/L %.3g, %g times the loop device's W/L of %.3g, for the follower's Vsd" \
-            [expr {$fingers * $finger / $l}] $ratio $loop_ratio]
-    }
+    dict set reasons fcascode_w [weakloop::geometry::follower_reason $geometry]
     set inputs [dict merge $choices $lpf1 $geometry $mismatch [dict create \
         fc $fc q [dict get $request q] budget [dict get $request budget] \
         temp $temp n $n n_n [dict get $reference n_n] c [dict get $reference c] \
@@ -139,39 +129,32 @@ proc weakloop::size::size {args} {
         error "size: the lossless integrator's unity-gain frequency [format %.6g [dict get $record f_unity]] Hz differs from fc [format %.6g [dict get $record fc]] Hz by more than 0.1%"
     }
     if {[dict get $record sigma_fc] > [dict get $choices fc_spread_most]} {
-        error [format "size: sigma(fc)/fc comes to %.2f%%, over the %.0f%% of the fc_spread row" \
+        weakloop::request::refuse [format "size: sigma(fc)/fc comes to %.2f%%, over the %.0f%% of the fc_spread row" \
             [expr {[dict get $record sigma_fc] * 100}] [expr {[dict get $choices fc_spread_most] * 100}]]
     }
-    set failures [weakloop::model::class_a_failures $record $scales]
-    foreach {name scale} $scales {
-        set supply [weakloop::model::supply $record $scale]
-        if {$supply > [dict get $record budget]} {
-            lappend failures $name [format "the channel needs %.3f uA at %s, over the budget of %s" \
-                [expr {$supply * 1e6}] $name [dict get $request budget_text]]
-        }
-    }
+    set failures [failures $record $scales]
 
     # A failure at a corner of the specification refuses the sizing; at a crossing, only where
     # the request lists that crossing.
     set refused {}
     set listed_reasons {}
-    foreach {name reason} $failures {
+    foreach failure $failures {
+        lassign $failure name short reason
         if {$name in ${-list}} {
             dict lappend listed_reasons $name $reason
         } else {
-            lappend refused [expr {$kind($name) eq "crossing" ? "at crossing $name: $reason" : $reason}]
+            lappend refused [list $name $short $reason]
         }
     }
     if {[llength $refused] > 0} {
-        error "size: [join $refused {; }]"
+        weakloop::request::refuse [refusal $request $record $refused ${-list} [array get kind] $scales]
     }
     foreach name ${-list} {
         if {![dict exists $listed_reasons $name]} {
-            error "size: -list names $name, where every condition holds"
+            weakloop::request::refuse "size: -list names $name, where every condition holds"
         }
     }
 
-    set path [file join ${-out} [weakloop::request::name $request].tcl]
     set command "bin/weakloop size fc=[dict get $request fc_text] q=[dict get $request q_text] budget=[dict get $request budget_text]"
     if {[llength ${-list}] > 0} {
         append command " -list [join ${-list} ,]"
@@ -181,7 +164,152 @@ proc weakloop::size::size {args} {
     dict set record bcs_corner $bcs_name
     dict set record listed $listed_reasons
     write_record $path $command $record $reasons
+
+    # SUMMARY
+    puts "size: [weakloop::request::summary $request]"
+    set lines [listed_lines $listed_reasons]
+    if {[llength $lines] > 0} {
+        puts "size: [join $lines \n]"
+    }
     return $path
+}
+
+proc weakloop::size::options {arguments} {
+    return [weakloop::arguments size [dict create -limits [weakloop::home signoff/channel.limits.toml] \
+        -crossings [weakloop::home char/crossings.toml] -char [weakloop::home char] \
+        -devices [weakloop::home char/devices.txt] -nodes [weakloop::home $weakloop::tables::nodes] \
+        -areas [weakloop::home $weakloop::tables::areas] -out [weakloop::home sizing] -list {}] $arguments -force]
+}
+
+# The record's name for a request, as the sizing would write it; the options are read and left alone
+proc weakloop::size::record_name {args} {
+    lassign [options $args] - words
+    return [weakloop::request::name [weakloop::request::parse $words]]
+}
+
+# FAILURES
+# Each condition that fails at a corner or crossing: its name, how far it falls short as a
+# fraction of its limit, and the reason
+proc weakloop::size::failures {record scales} {
+    set found [weakloop::model::class_a_failures $record $scales]
+    set budget [dict get $record budget]
+    foreach {name scale} $scales {
+        set supply [weakloop::model::supply $record $scale]
+        if {$supply > $budget} {
+            lappend found [list $name [expr {$supply / $budget - 1.0}] [format "the channel needs %s uA at %s, over the budget of %s uA" \
+                [weakloop::request::digits [format %.4g [expr {$supply * 1e6}]]] $name [weakloop::request::digits [expr {$budget * 1e6}]]]]
+        }
+    }
+    return $found
+}
+
+# The largest supply over some corners, for a record with one key changed
+proc weakloop::size::supply_with {record key value names scales} {
+    set record [weakloop::model::derive [dict set record $key $value]]
+    set most 0.0
+    foreach name $names {
+        set most [expr {max($most, [weakloop::model::supply $record [dict get $scales $name]])}]
+    }
+    return $most
+}
+
+# The value of a key between low and high, by bisection in its log, where the supply over the
+# given corners first exceeds the budget; the supply rises with fc and with Q
+proc weakloop::size::greatest_serving {record key low high names scales} {
+    set budget [dict get $record budget]
+    if {[supply_with $record $key $low $names $scales] > $budget} {
+        return ""
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[supply_with $record $key $middle $names $scales] > $budget} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $low
+}
+
+# The refusal: one failure a line, the one that falls shortest of its limit first, then what the
+# request can change
+proc weakloop::size::refusal {request record refused listed kinds scales} {
+    set asked [join [lmap key {fc q budget} {string cat $key = [dict get $request ${key}_text]}]]
+    set lines [list "size: $asked cannot be sized; [llength $refused] conditions fail, the binding one first:"]
+    set crossings $listed
+    set budget_names {}
+    set most 0.0
+    foreach failure [lsort -real -decreasing -index 1 $refused] {
+        lassign $failure name short reason
+        if {[dict get $kinds $name] eq "crossing"} {
+            lappend lines "  at crossing $name: $reason"
+            if {$name ni $crossings} {
+                lappend crossings $name
+            }
+        } else {
+            lappend lines "  $reason"
+        }
+        if {[string match "the channel needs *" $reason] && $name ni $budget_names} {
+            lappend budget_names $name
+            set most [expr {max($most, [weakloop::model::supply $record [dict get $scales $name]])}]
+        }
+    }
+
+    # WHAT CAN CHANGE
+    lappend lines "what can change:"
+    set changes {}
+    if {[llength $crossings] > [llength $listed]} {
+        lappend changes "-list [join $crossings ,] accepts the failures at those crossings; the record and the summary then name them"
+    }
+    if {[llength $budget_names] > 0} {
+        set needed [expr {ceil($most * 1e6 * 1000.0) / 1000.0}]
+        if {$needed * 1e-6 <= $weakloop::request::budget_most} {
+            lappend changes "budget=[weakloop::request::digits $needed]u serves [join $budget_names {, }]"
+        }
+        lassign $weakloop::request::fc_range fc_low
+        set fc [greatest_serving $record fc $fc_low [dict get $record fc] $budget_names $scales]
+        if {$fc ne ""} {
+            lappend changes "fc=[format %.4g $fc] or lower serves the budget there, estimated with this request's geometry"
+        }
+        lassign $weakloop::request::q_range q_low
+        set q [greatest_serving $record q $q_low [dict get $record q] $budget_names $scales]
+        if {$q ne ""} {
+            lappend changes "q=[format %.3g $q] or lower serves the budget there, estimated with this request's geometry"
+        }
+    }
+    if {[llength $changes] == 0} {
+        lappend changes "no change of fc, q, budget or -list alone serves these conditions"
+    }
+    foreach change $changes {
+        lappend lines "  $change"
+    }
+    return [join $lines \n]
+}
+
+# The listed crossings and their reasons, a line each, saying plainly where the budget is missed
+proc weakloop::size::listed_lines {listed} {
+    if {[dict size $listed] == 0} {
+        return {}
+    }
+    set over {}
+    dict for {name reasons} $listed {
+        foreach reason $reasons {
+            if {[string match "the channel needs *" $reason]} {
+                lappend over $name
+            }
+        }
+    }
+    set head "the request is not met at [dict size $listed] listed crossings, which the record names"
+    if {[llength $over] > 0} {
+        append head ", and at [join $over {, }] the channel draws more than its budget"
+    }
+    set lines [list "$head:"]
+    dict for {name reasons} $listed {
+        foreach reason $reasons {
+            lappend lines "  $name: $reason"
+        }
+    }
+    return $lines
 }
 
 # The integrators' n and Ib at a capacitor, and the loop-phase weights at tt and at the bcs corner
@@ -246,6 +374,11 @@ proc weakloop::size::write_record {path command record {reasons {}}} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel "# written by $command"
+    if {[dict exists $record listed]} {
+        foreach line [listed_lines [dict get $record listed]] {
+            puts $channel "# $line"
+        }
+    }
     set inputs {}
     foreach key [lsort [dict keys $record]] {
         if {![dict exists $derived $key]} {

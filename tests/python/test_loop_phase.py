@@ -184,7 +184,7 @@ def test_a_device_with_both_diffusions_on_the_node_does_not_leak():
 
 
 def test_record_numbers_and_geometries():
-    record = loop_phase.read_record(CASES / "record.tcl")
+    record = loop_phase.read_record(CASES / "record.json")
     assert record["c"] == 5e-12 and record["ib"] == 1e-9
     assert record["geometry"] == {"cap": "integ_cmim_10", "loop": "loop_p32x2m2"}
 

@@ -70,7 +70,7 @@ def test_added_capacitor_moves_the_corner_as_the_check_counts(tmp_path):
     shift = 1.0 - added_f3db / plain_f3db
     lag = plain_phase - added_phase
 
-    record = loop_phase.read_record(ROOT / "sizing/fc1k_q4_1u.tcl")
+    record = loop_phase.read_record()
     nodes = loop_phase.tomllib.loads('[[node]]\nname = "g3"\nfollows = ["z"]\ncurrent = "ib"\nrouting_max_f = 1e-14\n')
     counted = loop_phase.node_figures(nodes, [("g3", "r", ADDED)], [], {}, record, {"p": 0.0, "n": 0.0}, (0.0, 0.0))
     assert counted[0]["phi"] == pytest.approx(ADDED / record["c"])

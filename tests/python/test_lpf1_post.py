@@ -164,10 +164,13 @@ def test_prediction_error_just_inside_and_outside(ratio, expected):
     assert inside(error, row("lpf1_f3db_prediction")) == expected
 
 
-def test_predictions_follow_the_record(monkeypatch):
+def test_predictions_follow_the_record(monkeypatch, tmp_path):
+    (tmp_path / "record").mkdir()
+    (tmp_path / "record/record.json").write_text(
+        '{"source": "sizing/fc2k_q4_1u.tcl", "predictions": "sizing/fc2k_q4_1u.predict.tsv", "record": {}}')
     monkeypatch.delenv("WL_PREDICTIONS", raising=False)
-    monkeypatch.setenv("WL_RECORD", "sizing/fc2k_q4_1u.tcl")
-    assert lpf1_post.predictions_path() == lpf1_post.Path("sizing/fc2k_q4_1u.predict.tsv")
+    monkeypatch.setenv("WL_TREE", str(tmp_path))
+    assert lpf1_post.sizing_record.predictions_path() == ROOT / "sizing/fc2k_q4_1u.predict.tsv"
 
 
 def test_main_without_log_fails(monkeypatch, tmp_path):

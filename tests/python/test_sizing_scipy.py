@@ -1,28 +1,22 @@
 import math
-import re
 
 import numpy as np
 import pytest
 from scipy import signal
 
 import prediction
+import sizing_record
 from conftest import ROOT
 
 RECORD = ROOT / "sizing/fc1k_q4_1u.tcl"
 PREDICTIONS = ROOT / "sizing/fc1k_q4_1u.predict.tsv"
 
 
-# The record's numbers; its names (corners, listed crossings, chosen geometries) are left out.
-NAMES = ("least_corner", "greatest_corner", "bcs_corner", "listed")
-
-
+# The record's numbers from the build tree's copy of the committed record
 def read_record(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"set (\w+)\s+(\S+)(\s*;#.*)?$", line)
-        if match and match[1] not in NAMES and not match[1].startswith("geometry_"):
-            values[match[1]] = float(match[2])
-    return values
+    found = sizing_record.read()
+    assert ROOT / found["source"] == path
+    return {key: value for key, value in found["record"].items() if isinstance(value, (int, float))}
 
 
 # Each section is a lossy integrator 1/(A_lossy + tau s) and a lossless one 1/(A_lossless + tau s)
@@ -94,9 +88,8 @@ def test_a_swapped_section_fails():
     assert not agrees(found, predicted_tt())
 
 
-def test_record_reader_reads_every_line():
+def test_record_copy_holds_every_line():
     text = RECORD.read_text().splitlines()
     assert text[0] == "# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs"
-    settings = [line for line in text if line.startswith("set ")]
-    geometries = [line for line in settings if line.startswith("set geometry_")]
-    assert geometries and len(read_record(RECORD)) == len(settings) - len(NAMES) - len(geometries)
+    settings = {line.split()[1] for line in text if line.startswith("set ")}
+    assert settings == set(sizing_record.read()["record"])
