@@ -175,7 +175,8 @@ proc weakloop::char::number {text what where} {
     return [expr {double($text)}]
 }
 
-# The log's named values and its sweep table. A missing end line means the log was cut short.
+# The log's named values and its sweep table, with each row's Index. A missing end line means
+# the log was cut short.
 proc weakloop::char::read_log {text corner device} {
     variable end_marker
     set where "$corner ([dict get $device name])"
@@ -191,6 +192,7 @@ proc weakloop::char::read_log {text corner device} {
     set values [dict create]
     set vgs {}
     set id {}
+    set rows {}
     set in_table 0
     set last_count ""
     set stated ""
@@ -220,6 +222,7 @@ proc weakloop::char::read_log {text corner device} {
                 if {[llength $line] != 4} {
                     error "characterise: a sweep line at corner $where cannot be read: $line"
                 }
+                lappend rows [lindex $line 0]
                 lappend vgs [number [lindex $line 2] vgs $where]
                 lappend id [number [lindex $line 3] id $where]
                 continue
@@ -235,7 +238,7 @@ proc weakloop::char::read_log {text corner device} {
     if {$stated ne "" && [llength $vgs] != $stated} {
         error "characterise: the sweep at corner $where holds [llength $vgs] rows, but the log states $stated"
     }
-    return [list $values $vgs $id]
+    return [list $values $vgs $id $rows]
 }
 
 proc weakloop::char::value {values name corner} {
@@ -290,6 +293,32 @@ proc weakloop::char::fit {vgs id vt} {
     set intercept [expr {($sy - $slope * $sx) / $count}]
     return [dict create i0 [expr {exp($intercept)}] n [expr {1.0 / ($slope * $vt)}] \
         first $first last $last zero $zero]
+}
+
+# First row at or above a current, or the last row
+proc weakloop::char::first_reaching {id current} {
+    set k 0
+    while {$k < [llength $id] - 1 && [lindex $id $k] < $current} {
+        incr k
+    }
+    return $k
+}
+
+# Every row a figure reads must rise from the row before it. The fit reads from the window's
+# first row; n_ib interpolates at half the Ib level from the row below its first crossing, which
+# at hot corners lies below the window. Under both the leakage floor may wobble and is not judged.
+proc weakloop::char::check_rise {id rows} {
+    variable floor_factor
+    variable ib_level
+    set window [first_reaching $id [expr {$floor_factor * [lindex $id 0]}]]
+    set level [expr {[first_reaching $id [expr {$ib_level / 2.0}]] - 1}]
+    for {set k [expr {max(1, min($window, $level))}]} {$k < [llength $id]} {incr k} {
+        set previous [lindex $id [expr {$k - 1}]]
+        set current [lindex $id $k]
+        if {$current <= $previous} {
+            error "the current does not rise from row [lindex $rows [expr {$k - 1}]] ([format %.4g $previous] A) to row [lindex $rows $k] ([format %.4g $current] A)"
+        }
+    }
 }
 
 # Currents where the measured curve first leaves the fit by the departure fraction,
@@ -402,7 +431,7 @@ proc weakloop::char::weak_limit {vgs id vt fitted_n} {
 }
 
 # ROWS
-proc weakloop::char::mos_row {values vgs id corner device} {
+proc weakloop::char::mos_row {values vgs id rows corner device} {
     variable ib_level
     variable idc_level
     set name [dict get $corner name]
@@ -415,20 +444,25 @@ proc weakloop::char::mos_row {values vgs id corner device} {
     }
     if {[catch {
         set fitted [fit $vgs $id $vt]
+        check_rise $id $rows
+        set n [dict get $fitted n]
+        if {$n < 1.0} {
+            error "the fit over rows [lindex $rows [dict get $fitted first]] to [lindex $rows [dict get $fitted last]] gives n = [format %.4g $n], below 1"
+        }
         lassign [departures $vgs $id $vt $fitted] low high
-        set n_ib [level_n $vgs $id $vt $ib_level [dict get $fitted n]]
-        set n_idc [level_n $vgs $id $vt $idc_level [dict get $fitted n]]
-        set i_wi [weak_limit $vgs $id $vt [dict get $fitted n]]
+        set n_ib [level_n $vgs $id $vt $ib_level $n]
+        set n_idc [level_n $vgs $id $vt $idc_level $n]
+        set i_wi [weak_limit $vgs $id $vt $n]
     } message]} {
         error "characterise: at corner $name ([dict get $device name]) $message"
     }
-    return [list [dict get $fitted i0] [dict get $fitted n] $n_ib $n_idc $low $high $i_wi \
+    return [list [dict get $fitted i0] $n $n_ib $n_idc $low $high $i_wi \
         [dict get $fitted zero] [value $values i_junction_a $name] [value $values cgg_ib_f $name]]
 }
 
 proc weakloop::char::row {device corner text} {
     set name [dict get $corner name]
-    lassign [read_log $text $name $device] values vgs id
+    lassign [read_log $text $name $device] values vgs id rows
     set key [list $name [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] \
         [dict get $corner res] [dict get $corner cap]]
     switch -- [dict get $device kind] {
@@ -451,7 +485,7 @@ proc weakloop::char::row {device corner text} {
             return [concat $key $figures [dict get $device vds_op]]
         }
         default {
-            return [concat $key [mos_row $values $vgs $id $corner $device] [dict get $device vds_op]]
+            return [concat $key [mos_row $values $vgs $id $rows $corner $device] [dict get $device vds_op]]
         }
     }
 }

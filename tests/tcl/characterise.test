@@ -213,9 +213,13 @@ test char-wi-inside {a local n 14% above the fitted n is kept} -body {
 
 test char-wi-reader {a reader that needs a marked figure fails and names it} -body {
     lassign [square_curve 1e-13 1.5 1e-8] vgs id
+    set rows {}
+    for {set k 0} {$k < [llength $vgs]} {incr k} {
+        lappend rows $k
+    }
     set corner [dict create name tt process tt temp 27 vdd 3.3 res typ cap typ]
     set device [dict create name square_top]
-    set row [weakloop::char::mos_row [dict create i_junction_a 1e-15 cgg_ib_f 1e-13] $vgs $id $corner $device]
+    set row [weakloop::char::mos_row [dict create i_junction_a 1e-15 cgg_ib_f 1e-13] $vgs $id $rows $corner $device]
     set path [file join $::scratch square_top.tsv]
     weakloop::write_table $path test [dict get $weakloop::char::columns mos] \
         [list [concat tt tt 27 3.3 typ typ $row 1.0]]
@@ -302,6 +306,77 @@ test char-rows-full {a full log reads all 601 rows it states} -body {
     lassign [weakloop::char::read_log $text slow [dict create name loop_p16x2m2]] values vgs id
     list [llength $vgs] [llength $id] [regexp {No\. of Data Rows : 601} $text]
 } -result {601 601 1}
+
+# RISING CURRENT
+# Each case is a fixture loop log with one current edited. At tt the window runs from 14.4 pA
+# (row 80) to 1.44 nA; at slow it starts at 0.80 nA (row 106), above the 0.5 nA where n_ib is read.
+proc rise_case {name corner} {
+    set logs [log_copy rise_$name]
+    file copy -force [file join $::cases char_rise $name.log] $logs/loop_p16x2m2/$corner/run.log
+    set out [file join $::scratch rise_${name}_out]
+    file delete -force $out
+    set code [catch {run_char -corners {tt slow} -logs $logs -out $out} message]
+    list $code $message [file exists $out]
+}
+
+test char-rise-window-spike {a current in the window edited from 0.175 to 0.475 nA fails and names its row} -body {
+    rise_case window_spike tt
+} -result {1 {characterise: at corner tt (loop_p16x2m2) the current does not rise from row 120 (4.748e-10 A) to row 121 (1.859e-10 A)} 0}
+
+test char-rise-idc-spike {a current near the IDC level edited from 99 nA to 992 nA fails and names its row} -body {
+    rise_case idc_spike tt
+} -result {1 {characterise: at corner tt (loop_p16x2m2) the current does not rise from row 222 (9.917e-07 A) to row 223 (1.053e-07 A)} 0}
+
+test char-rise-exponent-lost {a current that lost its exponent, 22.5 nA read as 2.25 A, fails and names its row} -body {
+    rise_case exponent_lost tt
+} -result {1 {characterise: at corner tt (loop_p16x2m2) the current does not rise from row 198 (2.252 A) to row 199 (2.397e-08 A)} 0}
+
+test char-rise-flat {two equal currents in the window fail and name the second row} -body {
+    rise_case flat tt
+} -result {1 {characterise: at corner tt (loop_p16x2m2) the current does not rise from row 129 (3.042e-10 A) to row 130 (3.042e-10 A)} 0}
+
+test char-rise-ib-drop {a drop below the slow window but where n_ib is read fails and names its row} -body {
+    rise_case ib_drop slow
+} -result {1 {characterise: at corner slow (loop_p16x2m2) the current does not rise from row 96 (4.927e-10 A) to row 97 (4.9e-10 A)} 0}
+
+test char-rise-floor-drop {a drop just below the tt window is not judged and leaves the table as it was} -body {
+    set plain [file join $::scratch rise_plain_out]
+    file delete -force $plain
+    run_char -corners {tt slow} -logs $fixtures -out $plain
+    lassign [rise_case floor_drop tt] code
+    list $code [string equal [read_file $plain/loop_p16x2m2.tsv] \
+        [read_file [file join $::scratch rise_floor_drop_out loop_p16x2m2.tsv]]]
+} -result {0 1}
+
+# SLOPE FACTOR BELOW ONE
+# The synthetic sweep goes through the log reader as ngspice would print it. The square-law top
+# keeps the current rising to the sweep's end, where a 1 mA roll-off would print equal rows.
+proc sweep_log {curve} {
+    lassign $curve vgs id
+    set lines [list "No. of Data Rows : [llength $vgs]" "Index   v-sweep         vgs             id" \
+        [string repeat - 80]]
+    set k 0
+    foreach v $vgs i $id {
+        lappend lines [format "%d\t%.10e\t%.10e\t%.10e\t" $k $v $v $i]
+        incr k
+    }
+    lappend lines "cgg_ib_f = 1.0000000000e-13" "i_junction_a = 1.0000000000e-15" $weakloop::char::end_marker
+    join $lines \n
+}
+
+proc slope_case {name n} {
+    set corner [dict create name tt process tt temp 27 vdd 3.3 res typ cap typ]
+    set device [dict create name $name kind sg13_hv_pmos vds_op 2.5]
+    weakloop::char::row $device $corner [sweep_log [square_curve 1e-13 $n 1e-8]]
+}
+
+test char-n-below-one {a fitted n of 0.998 fails and names the window's rows} -body {
+    slope_case slope_below 0.998
+} -returnCodes error -result {characterise: at corner tt (slope_below) the fit over rows 48 to 95 gives n = 0.998, below 1}
+
+test char-n-above-one {a fitted n of 1.002 is kept} -body {
+    within [lindex [slope_case slope_above 1.002] 7] 1.002 0.0001
+} -result 1
 
 # N-WELL LEAKAGE LOGS
 proc nwell_case {name} {
