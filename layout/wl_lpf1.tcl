@@ -22,136 +22,11 @@ namespace eval wl_lpf1 {
     variable tie_rise     0.45   ;# yf run above the loop
 }
 
-# Where the labels of a port of a saved subcell meet one of its edges: x for bottom and top,
-# y for west and east. Only labels within a wire of that edge count.
-proc wl_lpf1::edge_pins {ports width height name edge} {
-    set reach $weakloop::draw::wire
-    set found {}
-    foreach place [dict get $ports $name] {
-        lassign $place x y
-        switch $edge {
-            bottom {if {$y <= $reach} {lappend found $x}}
-            top {if {$y >= $height - $reach} {lappend found $x}}
-            west {if {$x <= $reach} {lappend found $y}}
-            east {if {$x >= $width - $reach} {lappend found $y}}
-        }
-    }
-    if {$found eq ""} {
-        error "wl_lpf1: the loop has no $name port on its $edge edge"
-    }
-    return $found
-}
-
-# DEVICES
-proc wl_lpf1::device {kind w l fingers args} {
-    return [dict merge [sg13g2::${kind}_defaults] [dict create \
-        w $w l $l nf $fingers m 1 guard 0 conn_gates 1 \
-        viasrc 0 viadrn 0 viagate 0 doports 0] [dict create {*}$args]]
-}
-
-# A record device by its key, with the finger width the generator takes
-proc wl_lpf1::record_device {key kind args} {
+# RECORD CHECKS
+# Each cascode and the rail diode have one drain strip, in the middle; each mirror and lift
+# one drain strip at its end. The follower cascode's outer strips are both sources.
+proc wl_lpf1::check_record {} {
     global wl
-    return [device $kind [expr {double($wl(${key}_w)) / $wl(${key}_fingers)}] $wl(${key}_l) \
-        $wl(${key}_fingers) {*}$args]
-}
-
-proc wl_lpf1::clamp {value low high} {
-    return [expr {max($low, min($high, $value))}]
-}
-
-# Up from (x_low, y_low) to (x_high, y_high) on metal2, stepping across on metal3 at level
-proc wl_lpf1::climb {x_low y_low x_high y_high level} {
-    if {abs($x_low - $x_high) < 0.001} {
-        vertical m2 $x_low $y_low $y_high
-        return
-    }
-    vertical m2 $x_low $y_low $level
-    via_ladder $x_low $level 2 3
-    horizontal m3 $level $x_low $x_high
-    via_ladder $x_high $level 2 3
-    vertical m2 $x_high $level $y_high
-}
-
-# MIRROR PAIR
-# Two self-cascode mirrors side by side, cascodes above and every gate strapped on top.
-# The diode column ties its cascode drain to the gates and takes the gate line down to the
-# pin. The output column takes its cascode drain up on metal2 to out_top. A tap between the
-# two mirrors keeps every point of them within the latch-up rule's 20 um of a tie.
-proc wl_lpf1::mirror_pair {upper lower diode output ya yb out_top pin_y ring_y tap} {
-    variable strap_width
-    variable bar_drop
-    variable drain_drop
-    set wire $weakloop::draw::wire
-    set upper_strips [dict get $upper strips]
-    set lower_strips [dict get $lower strips]
-    set upper_reach [dict get $upper strip_top]
-    set lower_reach [dict get $lower strip_top]
-    set source_bar [expr {$ya + [lindex [dict get $upper diff] 1] - $bar_drop - $wire / 2.0}]
-    set upper_strap [expr {$ya + [dict get $upper strap]}]
-    set lower_strap [expr {$yb + [dict get $lower strap]}]
-    set drain_via [expr {$ya + $upper_reach - $drain_drop}]
-    set half [dict get $upper strip_half]
-    set first [lindex $upper_strips 0]
-    set middle [lindex $upper_strips 1]
-    set last [lindex $upper_strips end]
-    set gate_x [expr {($first + $middle) / 2.0}]
-    set lower_drain [lindex $lower_strips end]
-
-    foreach x [list $diode $output] {
-        # cascode sources, the bar reaching over to the mirror's drain
-        foreach s [list $first $last] {
-            rect m1 [expr {$x + $s - $half}] [expr {$source_bar - $wire / 2.0}] \
-                [expr {$x + $s + $half}] [expr {$ya - $upper_reach}]
-        }
-        rect m1 [expr {$x + min($first, $lower_drain) - $half}] [expr {$source_bar - $wire / 2.0}] \
-            [expr {$x + max($last, $lower_drain) + $half}] [expr {$source_bar + $wire / 2.0}]
-
-        # mirror source to the ring, mirror drain to the cascode source
-        set s [expr {$x + [lindex $lower_strips 0]}]
-        rect m1 [expr {$s - $half}] $ring_y [expr {$s + $half}] [expr {$yb - $lower_reach}]
-        set d [expr {$x + $lower_drain}]
-        via_ladder $d $yb 1 2
-        via_ladder $d $source_bar 1 2
-        vertical m2 $d $yb $source_bar
-
-        # gate line
-        via_ladder [expr {$x + $gate_x}] $upper_strap 1 2
-        via_ladder [expr {$x + $gate_x}] $lower_strap 1 2
-        vertical m2 [expr {$x + $gate_x}] $upper_strap $lower_strap
-        via_ladder [expr {$x + $middle}] $drain_via 1 2
-    }
-
-    # gate straps across the pair
-    set left [expr {min($diode, $output)}]
-    set right [expr {max($diode, $output)}]
-    foreach strap [list $upper_strap $lower_strap] strips [list $upper_strips $lower_strips] {
-        rect m1 [expr {$left + [lindex $strips 0]}] [expr {$strap - $strap_width / 2.0}] \
-            [expr {$right + [lindex $strips end]}] [expr {$strap + $strap_width / 2.0}]
-    }
-
-    # tap between the mirrors, below their gate strap
-    tap_strip [expr {($diode + $output) / 2.0}] $ring_y [expr {$yb + $lower_reach}] $tap
-
-    # diode tie, output drain, pin line
-    horizontal m2 $drain_via [expr {$diode + $middle}] [expr {$diode + $gate_x}]
-    vertical m2 [expr {$output + $middle}] $drain_via $out_top
-    vertical m2 [expr {$diode + $gate_x}] $lower_strap $pin_y
-}
-
-proc wl_lpf1::build {} {
-    global wl
-    namespace upvar [namespace current] stub stub ring_space ring_space well_over well_over \
-        well_gap well_gap halo halo column_space column_space row_space row_space bar_drop bar_drop \
-        drain_drop drain_drop rail_space rail_space level_pitch level_pitch \
-        track_space track_space cap_space cap_space tie_rise tie_rise
-    set wire $weakloop::draw::wire
-    set via_cut $weakloop::draw::via_cut
-    set ring_diff $weakloop::draw::ring_diff
-
-    # RECORD CHECKS
-    # Each cascode and the rail diode have one drain strip, in the middle; each mirror and lift
-    # one drain strip at its end. The follower cascode's outer strips are both sources.
     foreach key {pcascode_fingers ncascode_fingers rail_fingers} {
         if {$wl($key) != 2} {
             error "wl_lpf1: the layout draws two fingers for $key, not $wl($key)"
@@ -171,41 +46,59 @@ proc wl_lpf1::build {} {
             error "wl_lpf1: the layout draws one device for $key, not $wl($key)"
         }
     }
+}
 
-    # DEVICE PROBES
-    set pcascode [record_device pcascode sg13_hv_pmos botc 0]
-    set pmirror [record_device pmirror sg13_hv_pmos botc 0]
-    set ncascode [record_device ncascode sg13_hv_nmos botc 0]
-    set nmirror [record_device nmirror sg13_hv_nmos botc 0]
-    set rail [record_device rail sg13_hv_pmos]
-    set fcascode [record_device fcascode sg13_hv_pmos botc 0]
-    set lift [record_device lift sg13_hv_nmos botc 0]
+# DEVICES
+# Kind, parameters and probe of each device by its record key. A probe erases everything
+# within 100 um of the origin, so this runs before anything is drawn.
+proc wl_lpf1::devices {} {
+    set devices [dict create]
+    foreach {key kind options} {
+        pcascode sg13_hv_pmos {botc 0}
+        pmirror sg13_hv_pmos {botc 0}
+        ncascode sg13_hv_nmos {botc 0}
+        nmirror sg13_hv_nmos {botc 0}
+        rail sg13_hv_pmos {}
+        fcascode sg13_hv_pmos {botc 0}
+        lift sg13_hv_nmos {botc 0}
+    } {
+        set parameters [record_device $key $kind {*}$options]
+        dict set devices $key [dict create kind $kind parameters $parameters \
+            probe [probe $kind $parameters]]
+    }
+    return $devices
+}
 
-    set upper_p [probe sg13_hv_pmos $pcascode]
-    set lower_p [probe sg13_hv_pmos $pmirror]
-    set upper_n [probe sg13_hv_nmos $ncascode]
-    set lower_n [probe sg13_hv_nmos $nmirror]
-    set rail_probe [probe sg13_hv_pmos $rail]
-    set follower [probe sg13_hv_pmos $fcascode]
-    set lift_probe [probe sg13_hv_nmos $lift]
-
-    # SUBCELL PORTS
-    set quad [ports_of build/mag/wl_quad.mag]
-    set cap [ports_of build/mag/wl_cap.mag]
-    lassign [size_of build/mag/wl_quad.mag] quad_width quad_height
+# LOOP PORTS
+# Where the saved loop's ports meet its edges, from its origin
+proc wl_lpf1::loop_pins {path} {
+    lassign [size_of $path] width height
+    set pins [dict create width $width height $height]
     foreach name {r z g3 vdd vss} {
-        set below($name) [lindex [edge_pins $quad $quad_width $quad_height $name bottom] 0]
+        dict set pins below $name [lindex [edge_pins $path $name bottom] 0]
     }
     foreach name {z fd} {
-        set above($name) [lindex [edge_pins $quad $quad_width $quad_height $name top] 0]
+        dict set pins above $name [lindex [edge_pins $path $name top] 0]
     }
-    set r_tops [edge_pins $quad $quad_width $quad_height r top]
-    set iin_y [lindex [edge_pins $quad $quad_width $quad_height iin west] 0]
-    set iout_y [lindex [edge_pins $quad $quad_width $quad_height iout east] 0]
+    dict set pins r_tops [edge_pins $path r top]
+    dict set pins iin [lindex [edge_pins $path iin west] 0]
+    dict set pins iout [lindex [edge_pins $path iout east] 0]
+    return $pins
+}
 
-    # ROWS
-    # The two types share the rows, each set by the larger of its two devices.
-    set half_ring [expr {$ring_diff / 2.0}]
+# ROWS
+# The two types share the rows, each set by the larger of its two devices.
+proc wl_lpf1::rows {settings devices} {
+    take $settings well_over ring_space row_space bar_drop rail_space
+    set wire $weakloop::draw::wire
+    set via_cut $weakloop::draw::via_cut
+    set upper_p [dict get $devices pcascode probe]
+    set lower_p [dict get $devices pmirror probe]
+    set upper_n [dict get $devices ncascode probe]
+    set lower_n [dict get $devices nmirror probe]
+    set lift [dict get $devices lift probe]
+
+    set half_ring [expr {$weakloop::draw::ring_diff / 2.0}]
     set ring_bottom [expr {$well_over + $half_ring}]
     set lower_bottom [expr {min([lindex [dict get $lower_p poly] 1], [lindex [dict get $lower_n poly] 1])}]
     set lower_strap [expr {max([dict get $lower_p strap], [dict get $lower_n strap])}]
@@ -215,188 +108,249 @@ proc wl_lpf1::build {} {
     set lower_top [expr {$yb + $lower_strap + ($via_cut + 0.01) / 2.0}]
     set ya [on_grid [expr {$lower_top + $row_space + $wire + $bar_drop - $upper_bottom}]]
     set upper_top [expr {$ya + $upper_poly}]
+    set upper_reach [expr {$ya + max([dict get $upper_p strip_top], [dict get $upper_n strip_top])}]
 
     # The rail diode is turned a quarter turn and lies with its width along x.
-    lassign [dict get $rail_probe diff] - - rail_half_width -
-    lassign [dict get $rail_probe poly] - - - rail_half_length
+    lassign [dict get $devices rail probe diff] - - rail_half_width -
     set ym [on_grid [expr {$upper_top + $rail_space + $rail_half_width}]]
     set p_ring_top [expr {$ym + $rail_half_width + $ring_space + $half_ring}]
     set well_top [expr {$p_ring_top + $half_ring + $well_over}]
 
     # The lifts lie in a row above the Ib cascodes, inside the same ring.
-    lassign [dict get $lift_probe poly] - lift_poly_bottom - lift_poly_top
-    lassign [dict get $lift_probe contacts] - lift_contact_bottom - lift_contact_top
+    lassign [dict get $lift poly] - lift_poly_bottom - lift_poly_top
     set yl [on_grid [expr {$upper_top + $rail_space - $lift_poly_bottom}]]
     set n_ring_top [expr {$yl + $lift_poly_top + $ring_space + $half_ring}]
-    set bias_top [expr {max($well_top, $n_ring_top + $half_ring)}]
 
-    # COLUMNS
-    # The Ia pair is on the left with its diode outside, the Ib pair on the right with its
-    # diode outside, so the two outputs face each other under the loop. The gap between the
-    # columns of a pair holds a tap.
+    return [dict create ring_bottom $ring_bottom yb $yb ya $ya upper_reach $upper_reach \
+        ym $ym p_ring_top $p_ring_top yl $yl lift_strap_y [expr {$yl + [dict get $lift strap]}] \
+        n_ring_top $n_ring_top bias_top [expr {max($well_top, $n_ring_top + $half_ring)}]]
+}
+
+# COLUMNS
+# The Ia pair is on the left with its diode outside, the Ib pair on the right with its
+# diode outside, so the two outputs face each other under the loop. The gap between the
+# columns of a pair holds a tap.
+proc wl_lpf1::columns {settings devices plan} {
+    take $settings ring_space well_over well_gap column_space track_space
+    take $plan ring_bottom
+    set wire $weakloop::draw::wire
+    set half_ring [expr {$weakloop::draw::ring_diff / 2.0}]
     foreach type {p n} {
-        lassign [dict get [set upper_$type] diff] upper_left - upper_right -
-        lassign [dict get [set lower_$type] diff] lower_left - lower_right -
-        set pitch($type) [expr {max($upper_right - $upper_left, $lower_right - $lower_left) \
-            + 2.0 * $ring_space + $ring_diff}]
-        set ring_from($type) [expr {min($upper_left, $lower_left) - $ring_space - $half_ring}]
-        set ring_to($type) [expr {max($upper_right, $lower_right) + $ring_space + $half_ring}]
-        lassign [dict get [set upper_$type] strips] first middle
+        set upper [dict get $devices ${type}cascode probe]
+        set lower [dict get $devices ${type}mirror probe]
+        set span($type) [pair_span $upper $lower $ring_space]
+        lassign [dict get $upper strips] first middle
         set gate_x($type) [expr {($first + $middle) / 2.0}]
         set middle_x($type) $middle
-        lassign [dict get [set lower_$type] poly] strap_left - strap_right -
+        lassign [dict get $lower poly] strap_left - strap_right -
         if {$gate_x($type) - $wire / 2.0 < $strap_left || $gate_x($type) + $wire / 2.0 > $strap_right} {
             error "wl_lpf1: the ${type}cascode's gate line misses the ${type}mirror's gate strap"
         }
     }
     set p_ring_left $ring_bottom
-    set p_diode [on_grid [expr {$p_ring_left - $ring_from(p)}]]
-    set p_output [on_grid [expr {$p_diode + $pitch(p)}]]
-    set p_ring_right [expr {$p_output + $ring_to(p)}]
+    set p_diode [on_grid [expr {$p_ring_left - [dict get $span(p) from]}]]
+    set p_output [on_grid [expr {$p_diode + [dict get $span(p) pitch]}]]
+    set p_ring_right [expr {$p_output + [dict get $span(p) to]}]
     set well_right [expr {$p_ring_right + $half_ring + $well_over}]
     set n_ring_left [expr {$well_right + $well_gap + $half_ring}]
-    set n_output [on_grid [expr {$n_ring_left - $ring_from(n)}]]
-    set n_diode [on_grid [expr {$n_output + $pitch(n)}]]
-    set n_ring_right [expr {$n_diode + $ring_to(n)}]
+    set n_output [on_grid [expr {$n_ring_left - [dict get $span(n) from]}]]
+    set n_diode [on_grid [expr {$n_output + [dict get $span(n) pitch]}]]
+    set n_ring_right [expr {$n_diode + [dict get $span(n) to]}]
 
     # The rail diode is centred over the Ia cascodes and the lifts over the Ib cascodes, to give
     # each pair the same surroundings.
     set xr [expr {($p_diode + $p_output) / 2.0}]
+    lassign [dict get $devices rail probe poly] - - - rail_half_length
     if {$xr - $rail_half_length < $p_ring_left + $half_ring + $ring_space} {
         error "wl_lpf1: the rail diode is longer than the cascode pair"
     }
-    lassign [dict get $lift_probe diff] lift_diff_left - lift_diff_right -
-    set lift_strips [dict get $lift_probe strips]
+    set lift [dict get $devices lift probe]
+    lassign [dict get $lift diff] lift_diff_left - lift_diff_right -
+    set lift_strips [dict get $lift strips]
     set lift_pitch [expr {$lift_diff_right - $lift_diff_left + $column_space}]
     set xl [expr {($n_output + $n_diode) / 2.0}]
-    set lift_x(1) [on_grid [expr {$xl - $lift_pitch / 2.0}]]
-    set lift_x(2) [on_grid [expr {$xl + $lift_pitch / 2.0}]]
-    set lift_source [expr {$lift_x(1) + [lindex $lift_strips 0]}]
-    set lift_drain [expr {$lift_x(2) + [lindex $lift_strips end]}]
+    set lift_left [on_grid [expr {$xl - $lift_pitch / 2.0}]]
+    set lift_right [on_grid [expr {$xl + $lift_pitch / 2.0}]]
+    set lift_source [expr {$lift_left + [lindex $lift_strips 0]}]
+    set lift_drain [expr {$lift_right + [lindex $lift_strips end]}]
     if {$lift_source - $n_output - $middle_x(n) < $track_space
-            || $lift_x(2) + $lift_diff_right + $ring_space > $n_ring_right - $half_ring} {
+            || $lift_right + $lift_diff_right + $ring_space > $n_ring_right - $half_ring} {
         error "wl_lpf1: the lifts are wider than the Ib cascode pair"
     }
 
-    # FOLLOWER CASCODE
-    # It stands turned in its own well west of the loop, its strips along x and its gate strap
-    # on the east side, with the contact of its middle finger on the loop's iin track.
-    lassign [dict get $follower diff] follower_left - follower_right -
-    lassign [dict get $follower poly] - follower_poly_bottom - follower_poly_top
-    lassign [dict get $follower contacts] - follower_strip_end - -
-    set follower_strips [dict get $follower strips]
-    set follower_reach [expr {max(-$follower_poly_bottom, $follower_poly_top)}]   ;# along x once turned
-    set follower_span [expr {max(-$follower_left, $follower_right)}]              ;# along y once turned
-    set middle_finger [expr {[llength $follower_strips] / 2 - 1}]
-    set gate_offset [expr {-([lindex $follower_strips $middle_finger] \
-        + [lindex $follower_strips $middle_finger+1]) / 2.0}]
-    set follower_ring_left $ring_bottom
-    set xf [on_grid [expr {$follower_ring_left + $half_ring + $ring_space + $follower_reach}]]
-    set follower_ring_right [expr {$xf + $follower_reach + $ring_space + $half_ring}]
-    set follower_well [expr {$follower_ring_right + $half_ring + $well_over}]
+    return [dict merge $plan [dict create \
+        p_ring_left $p_ring_left p_diode $p_diode p_output $p_output p_ring_right $p_ring_right \
+        n_ring_left $n_ring_left n_output $n_output n_diode $n_diode n_ring_right $n_ring_right \
+        gate_x [array get gate_x] middle_x [array get middle_x] xr $xr \
+        lift_x [list $lift_left $lift_right] lift_source $lift_source lift_drain $lift_drain]]
+}
+
+# FOLLOWER CASCODE
+# It stands turned in its own well west of the loop, its strips along x and its gate strap
+# on the east side, with the contact of its middle finger on the loop's iin track.
+proc wl_lpf1::follower_columns {settings probe plan} {
+    take $settings ring_space well_over
+    take $plan ring_bottom
+    set half_ring [expr {$weakloop::draw::ring_diff / 2.0}]
+    lassign [dict get $probe poly] - poly_bottom - poly_top
+    set reach [expr {max(-$poly_bottom, $poly_top)}]   ;# along x once turned
+    set ring_left $ring_bottom
+    set xf [on_grid [expr {$ring_left + $half_ring + $ring_space + $reach}]]
+    set ring_right [expr {$xf + $reach + $ring_space + $half_ring}]
+    return [dict merge $plan [dict create xf $xf follower_ring_left $ring_left \
+        follower_ring_right $ring_right follower_well [expr {$ring_right + $half_ring + $well_over}]]]
+}
+
+proc wl_lpf1::follower_rows {settings probe plan pins} {
+    take $settings ring_space well_over
+    take $plan loop_y
+    set half_ring [expr {$weakloop::draw::ring_diff / 2.0}]
+    lassign [dict get $probe diff] left - right -
+    set strips [dict get $probe strips]
+    set span [expr {max(-$left, $right)}]   ;# along y once turned
+    set middle_finger [expr {[llength $strips] / 2 - 1}]
+    set gate_offset [expr {-([lindex $strips $middle_finger] + [lindex $strips $middle_finger+1]) / 2.0}]
+
+    set iin_abs [expr {$loop_y + [dict get $pins iin]}]
+    set loop_top [expr {$loop_y + [dict get $pins height]}]
+    set yf_center [on_grid [expr {$iin_abs - $gate_offset}]]
+    set ring_bottom [expr {$yf_center - $span - $ring_space - $half_ring}]
+    set ring_top [expr {$yf_center + $span + $ring_space + $half_ring}]
+    if {$ring_bottom - $half_ring - $well_over < $loop_y
+            || $ring_top + $half_ring + $well_over > $loop_top} {
+        error "wl_lpf1: the follower cascode is taller than the loop beside it"
+    }
+    return [dict merge $plan [dict create iin_abs $iin_abs yf_center $yf_center \
+        follower_ring_bottom $ring_bottom follower_ring_top $ring_top \
+        follower_drain [expr {$yf_center - [lindex $strips 1]}]]]
+}
+
+# CHANNEL
+# Every net that rises into the loop leaves the bias rows on metal2 and steps across to
+# its riser on its own metal3 level. y2 comes down from the follower cascode the same way.
+proc wl_lpf1::channel {settings devices plan pins} {
+    take $settings well_gap level_pitch drain_drop
+    take $plan follower_well n_output middle_x xr p_output p_ring_left p_ring_right \
+        n_ring_left n_ring_right lift_drain xf bias_top ym upper_reach p_ring_top n_ring_top
+    take $pins below
+    set wire $weakloop::draw::wire
 
     # The loop stands with its g3 riser over the Ib output column, or further east where the
     # follower cascode needs the room.
-    set loop_x [on_grid [expr {max($follower_well + $well_gap, $n_output + $middle_x(n) - $below(g3))}]]
+    set loop_x [on_grid [expr {max($follower_well + $well_gap, \
+        $n_output + [dict get $middle_x n] - [dict get $below g3])}]]
 
-    # CHANNEL
-    # Every net that rises into the loop leaves the bias rows on metal2 and steps across to
-    # its riser on its own metal3 level. y2 comes down from the follower cascode the same way.
-    set rail_reach [dict get $rail_probe strip_top]
-    set rail_tap [clamp [expr {$loop_x + $below(r)}] [expr {$xr - $rail_reach + $wire}] \
+    set rail_reach [dict get $devices rail probe strip_top]
+    set rail_tap [clamp [expr {$loop_x + [dict get $below r]}] [expr {$xr - $rail_reach + $wire}] \
         [expr {$xr + $rail_reach - $wire}]]
-    set low(r) $rail_tap
-    set low(z) [expr {$p_output + $middle_x(p)}]
-    set low(g3) [expr {$n_output + $middle_x(n)}]
-    set low(vdd) [clamp [expr {$loop_x + $below(vdd)}] [expr {$p_ring_left + $wire}] \
-        [expr {$p_ring_right - $wire}]]
-    set low(vss) [clamp [expr {$loop_x + $below(vss)}] [expr {$n_ring_left + $wire}] \
-        [expr {$n_ring_right - $wire}]]
-    set low(y2) $lift_drain
+    set low [dict create r $rail_tap z [expr {$p_output + [dict get $middle_x p]}] \
+        g3 [expr {$n_output + [dict get $middle_x n]}] \
+        vdd [clamp [expr {$loop_x + [dict get $below vdd]}] [expr {$p_ring_left + $wire}] \
+            [expr {$p_ring_right - $wire}]] \
+        vss [clamp [expr {$loop_x + [dict get $below vss]}] [expr {$n_ring_left + $wire}] \
+            [expr {$n_ring_right - $wire}]] \
+        y2 $lift_drain]
+    set high [dict create]
     foreach net {r z g3 vdd vss} {
-        set high($net) [expr {$loop_x + $below($net)}]
+        dict set high $net [expr {$loop_x + [dict get $below $net]}]
     }
-    set high(y2) [expr {$xf + $follower_strip_end + $drain_drop}]
+    lassign [dict get $devices fcascode probe contacts] - strip_end - -
+    dict set high y2 [expr {$xf + $strip_end + $drain_drop}]
+
     # z takes the lowest level, as its line from the Ia output rises close beside r's riser.
-    set count 0
-    foreach net {z r g3 vdd vss y2} {
-        set level($net) ""
-        if {abs($low($net) - $high($net)) >= 0.001} {
-            set level($net) [on_grid [expr {$bias_top + [incr count] * $level_pitch}]]
-        }
-    }
+    lassign [channel_levels {z r g3 vdd vss y2} $low $high $bias_top $level_pitch] level count
     set loop_y [on_grid [expr {$bias_top + ($count + 1) * $level_pitch}]]
-    set loop_top [expr {$loop_y + $quad_height}]
 
-    set iin_abs [expr {$loop_y + $iin_y}]
-    set yf_center [on_grid [expr {$iin_abs - $gate_offset}]]
-    set follower_ring_bottom [expr {$yf_center - $follower_span - $ring_space - $half_ring}]
-    set follower_ring_top [expr {$yf_center + $follower_span + $ring_space + $half_ring}]
-    set follower_drain [expr {$yf_center - [lindex $follower_strips 1]}]   ;# top drain strip
-    if {$follower_ring_bottom - $half_ring - $well_over < $loop_y
-            || $follower_ring_top + $half_ring + $well_over > $loop_top} {
-        error "wl_lpf1: the follower cascode is taller than the loop beside it"
-    }
+    set start [dict create r $ym z $upper_reach g3 $upper_reach vdd $p_ring_top vss $n_ring_top]
+    return [dict merge $plan [dict create loop_x $loop_x loop_y $loop_y rail_tap $rail_tap \
+        low $low high $high level $level start $start]]
+}
 
-    # Each metal2 vertical of the channel by net: x, bottom and top
-    set lift_strap_y [expr {$yl + [dict get $lift_probe strap]}]
-    set upper_reach [expr {$ya + max([dict get $upper_p strip_top], [dict get $upper_n strip_top])}]
-    set start(r) $ym
-    set start(z) $upper_reach
-    set start(g3) $upper_reach
-    set start(vdd) $p_ring_top
-    set start(vss) $n_ring_top
+# Each metal2 vertical of the channel by net: x, bottom and top
+proc wl_lpf1::check_channel {settings plan} {
+    take $settings track_space
+    take $plan low high level start loop_y lift_strap_y follower_drain
     set verticals {}
     foreach net {r z g3 vdd vss} {
-        set turn [expr {$level($net) eq "" ? $loop_y : $level($net)}]
-        lappend verticals [list $net $low($net) $start($net) $turn] [list $net $high($net) $turn $loop_y]
+        set turn [expr {[dict get $level $net] eq "" ? $loop_y : [dict get $level $net]}]
+        lappend verticals [list $net [dict get $low $net] [dict get $start $net] $turn] \
+            [list $net [dict get $high $net] $turn $loop_y]
     }
-    set turn [expr {$level(y2) eq "" ? $follower_drain : $level(y2)}]
-    lappend verticals [list y2 $low(y2) $lift_strap_y $turn] [list y2 $high(y2) $turn $follower_drain]
-    foreach one $verticals {
-        lassign $one net x y1 y2
-        foreach other $verticals {
-            lassign $other net_b x_b y1_b y2_b
-            if {$net ne $net_b && abs($x - $x_b) < $track_space && $y1 < $y2_b && $y1_b < $y2} {
-                error "wl_lpf1: the $net and $net_b lines under the loop are closer than $track_space um"
-            }
-        }
+    set turn [expr {[dict get $level y2] eq "" ? $follower_drain : [dict get $level y2]}]
+    lappend verticals [list y2 [dict get $low y2] $lift_strap_y $turn] \
+        [list y2 [dict get $high y2] $turn $follower_drain]
+    set clash [track_clash $verticals $track_space]
+    if {$clash ne ""} {
+        lassign $clash net net_b
+        error "wl_lpf1: the $net and $net_b lines under the loop are closer than $track_space um"
     }
+}
 
-    # PLACEMENT
-    place sg13_hv_pmos $pcascode $p_diode $ya
-    place sg13_hv_pmos $pcascode $p_output $ya
-    place sg13_hv_pmos $pmirror $p_diode $yb
-    place sg13_hv_pmos $pmirror $p_output $yb
-    place sg13_hv_nmos $ncascode $n_output $ya
-    place sg13_hv_nmos $ncascode $n_diode $ya
-    place sg13_hv_nmos $nmirror $n_output $yb
-    place sg13_hv_nmos $nmirror $n_diode $yb
-    place sg13_hv_pmos $rail $xr $ym 1
-    place sg13_hv_nmos $lift $lift_x(1) $yl
-    place sg13_hv_nmos $lift $lift_x(2) $yl
-    place sg13_hv_pmos $fcascode $xf $yf_center 1
+# MIRROR PAIRS
+proc wl_lpf1::pairs {settings devices plan} {
+    take $settings strap_width bar_drop drain_drop
+    take $plan ya yb ring_bottom p_diode p_output n_diode n_output
+    set pairs [dict create]
+    foreach type {p n} diode [list $p_diode $n_diode] output [list $p_output $n_output] \
+            tap {hvnsd hvpsd} {
+        dict set pairs $type [dict create kind [dict get $devices ${type}cascode kind] \
+            upper [dict get $devices ${type}cascode parameters] \
+            lower [dict get $devices ${type}mirror parameters] \
+            upper_probe [dict get $devices ${type}cascode probe] \
+            lower_probe [dict get $devices ${type}mirror probe] \
+            diode $diode output $output ya $ya yb $yb ring_y $ring_bottom tap $tap \
+            strap_width $strap_width bar_drop $bar_drop drain_drop $drain_drop]
+    }
+    return [dict merge $plan [dict create pairs $pairs]]
+}
+
+# PLACEMENT
+proc wl_lpf1::place_device {devices key x y {turn 0}} {
+    place [dict get $devices $key kind] [dict get $devices $key parameters] $x $y $turn
+}
+
+proc wl_lpf1::place_devices {devices plan} {
+    take $plan pairs xr ym lift_x yl xf yf_center
+    place_pair [dict get $pairs p]
+    place_pair [dict get $pairs n]
+    place_device $devices rail $xr $ym 1
+    foreach x $lift_x {
+        place_device $devices lift $x $yl
+    }
+    place_device $devices fcascode $xf $yf_center 1
     unstage
+}
 
-    # RINGS
-    guard_ring $p_ring_left $ring_bottom $p_ring_right $p_ring_top hvnsd
-    rect nwell 0 0 $well_right $well_top
+# RINGS
+proc wl_lpf1::place_rings {settings plan} {
+    take $settings well_over
+    take $plan ring_bottom p_ring_left p_ring_right p_ring_top n_ring_left n_ring_right n_ring_top \
+        follower_ring_left follower_ring_bottom follower_ring_right follower_ring_top
+    guard_well $p_ring_left $ring_bottom $p_ring_right $p_ring_top $well_over
     guard_ring $n_ring_left $ring_bottom $n_ring_right $n_ring_top hvpsd
-    guard_ring $follower_ring_left $follower_ring_bottom $follower_ring_right $follower_ring_top hvnsd
-    rect nwell 0 [expr {$follower_ring_bottom - $half_ring - $well_over}] $follower_well \
-        [expr {$follower_ring_top + $half_ring + $well_over}]
+    guard_well $follower_ring_left $follower_ring_bottom $follower_ring_right $follower_ring_top \
+        $well_over
+}
 
-    # MIRRORS
-    set edge [expr {$wire / 2.0}]
-    mirror_pair $upper_p $lower_p $p_diode $p_output $ya $yb $start(z) $edge $ring_bottom hvnsd
-    mirror_pair $upper_n $lower_n $n_diode $n_output $ya $yb $start(g3) $edge $ring_bottom hvpsd
+# MIRRORS
+proc wl_lpf1::route_pairs {plan} {
+    take $plan pairs start
+    set edge [expr {$weakloop::draw::wire / 2.0}]
+    mirror_pair [dict get $pairs p] [dict get $start z] $edge
+    mirror_pair [dict get $pairs n] [dict get $start g3] $edge
+}
 
-    # RAIL DIODE
-    # Turned, its strips run along x with the sources above and below the drain. The gate
-    # straps at both ends are tied to the drain.
-    set strip_half [dict get $rail_probe strip_half]
-    set rail_source [expr {-[lindex [dict get $rail_probe strips] 0]}]
-    set rail_strap [dict get $rail_probe strap]
+# RAIL DIODE
+# Turned, its strips run along x with the sources above and below the drain. The gate
+# straps at both ends are tied to the drain.
+proc wl_lpf1::route_rail {settings probe plan} {
+    take $settings stub
+    take $plan xr ym p_ring_top rail_tap
+    set wire $weakloop::draw::wire
+    set rail_reach [dict get $probe strip_top]
+    set strip_half [dict get $probe strip_half]
+    set rail_source [expr {-[lindex [dict get $probe strips] 0]}]
+    set rail_strap [dict get $probe strap]
     foreach side {-1 1} {
         rect m1 [expr {$xr + $side * ($rail_reach - $wire)}] [expr {$ym - $wire / 2.0}] \
             [expr {$xr + $side * $rail_strap}] [expr {$ym + $wire / 2.0}]
@@ -408,115 +362,144 @@ proc wl_lpf1::build {} {
         vertical m2 $x [expr {$ym - $rail_source}] [expr {$ym + $rail_source}]
     }
     via_ladder $rail_tap $ym 1 2
+}
 
-    # LIFTS
-    # The lift on y2 stands on the right, away from the g3 line. Each lift's gate is tied to
-    # its drain on the right strip; the right lift's source meets the left lift's drain, and
-    # the left lift's source rises on metal2 to the ring above.
-    set lift_strip_y [expr {$yl + ($lift_contact_bottom + $lift_contact_top) / 2.0}]
-    foreach k {1 2} {
-        set x $lift_x($k)
-        set d [expr {$x + [lindex $lift_strips end]}]
-        via_ladder $d $lift_strip_y 1 2
+# LIFTS
+# The lift on y2 stands on the right, away from the g3 line. Each lift's gate is tied to
+# its drain on the right strip; the right lift's source meets the left lift's drain, and
+# the left lift's source rises on metal2 to the ring above.
+proc wl_lpf1::route_lifts {probe plan} {
+    take $plan lift_x yl lift_strap_y lift_source n_ring_top
+    set strips [dict get $probe strips]
+    lassign [dict get $probe contacts] - contact_bottom - contact_top
+    set strip_y [expr {$yl + ($contact_bottom + $contact_top) / 2.0}]
+    foreach x $lift_x {
+        set d [expr {$x + [lindex $strips end]}]
+        via_ladder $d $strip_y 1 2
         via_ladder $x $lift_strap_y 1 2
-        vertical m2 $d $lift_strip_y $lift_strap_y
+        vertical m2 $d $strip_y $lift_strap_y
         horizontal m2 $lift_strap_y $d $x
     }
-    horizontal m1 $lift_strip_y [expr {$lift_x(1) + [lindex $lift_strips end]}] \
-        [expr {$lift_x(2) + [lindex $lift_strips 0]}]
-    via_ladder $lift_source $lift_strip_y 1 2
+    lassign $lift_x left right
+    horizontal m1 $strip_y [expr {$left + [lindex $strips end]}] [expr {$right + [lindex $strips 0]}]
+    via_ladder $lift_source $strip_y 1 2
     via_ladder $lift_source $n_ring_top 1 2
-    vertical m2 $lift_source $lift_strip_y $n_ring_top
+    vertical m2 $lift_source $strip_y $n_ring_top
+}
 
-    # FOLLOWER CASCODE WIRING
-    # Turned, a strip at u in the device lies at y = -u. Sources run west to the ring, which
-    # ties the well to yf. Drains join on a metal2 line near their west ends that runs on
-    # down as y2.
-    set half [dict get $follower strip_half]
-    foreach s $follower_strips index [lsearch -all $follower_strips *] {
+# FOLLOWER CASCODE WIRING
+# Turned, a strip at u in the device lies at y = -u. Sources run west to the ring, which
+# ties the well to yf. Drains join on a metal2 line near their west ends that runs on
+# down as y2.
+proc wl_lpf1::route_follower {probe plan} {
+    take $plan xf yf_center follower_ring_left high iin_abs
+    lassign [dict get $probe contacts] - strip_end - -
+    set strips [dict get $probe strips]
+    set half [dict get $probe strip_half]
+    foreach s $strips index [lsearch -all $strips *] {
         set y [expr {$yf_center - $s}]
         if {$index % 2 == 0} {
-            rect m1 $follower_ring_left [expr {$y - $half}] [expr {$xf + $follower_strip_end}] [expr {$y + $half}]
+            rect m1 $follower_ring_left [expr {$y - $half}] [expr {$xf + $strip_end}] [expr {$y + $half}]
         } else {
-            via_ladder $high(y2) $y 1 2
+            via_ladder [dict get $high y2] $y 1 2
         }
     }
-    via_ladder [expr {$xf + [dict get $follower strap]}] $iin_abs 1 3
+    via_ladder [expr {$xf + [dict get $probe strap]}] $iin_abs 1 3
+}
 
-    # CHANNEL ROUTES
+# CHANNEL ROUTES
+proc wl_lpf1::route_channel {plan} {
+    take $plan low high level start loop_y p_ring_top n_ring_top lift_strap_y follower_drain
     foreach net {r z g3 vdd vss} {
-        climb $low($net) $start($net) $high($net) $loop_y $level($net)
+        climb [dict get $low $net] [dict get $start $net] [dict get $high $net] $loop_y \
+            [dict get $level $net]
     }
-    via_ladder $low(vdd) $p_ring_top 1 2
-    via_ladder $low(vss) $n_ring_top 1 2
-    set turn [expr {$level(y2) eq "" ? $follower_drain : $level(y2)}]
-    climb $low(y2) $lift_strap_y $high(y2) $follower_drain $turn
+    via_ladder [dict get $low vdd] $p_ring_top 1 2
+    via_ladder [dict get $low vss] $n_ring_top 1 2
+    set turn [expr {[dict get $level y2] eq "" ? $follower_drain : [dict get $level y2]}]
+    climb [dict get $low y2] $lift_strap_y [dict get $high y2] $follower_drain $turn
+}
 
-    # LOOP
-    box values [um $loop_x] [um $loop_y] [um $loop_x] [um $loop_y]
-    getcell wl_quad
-    lassign [box values] - - loop_x2 loop_top
+# LOOP
+proc wl_lpf1::place_loop {settings plan pins} {
+    take $settings cap_space tie_rise
+    take $plan loop_x loop_y
+    lassign [place_cell wl_quad $loop_x $loop_y] - - loop_x2 loop_top
+    set above [dict create]
     foreach name {z fd} {
-        set above($name) [expr {$loop_x + $above($name)}]
+        dict set above $name [expr {$loop_x + [dict get $pins above $name]}]
     }
-    set r_tops [lmap x $r_tops {expr {$loop_x + $x}}]
-    set cap_y [on_grid [expr {$loop_top + $cap_space}]]
+    set r_tops [lmap x [dict get $pins r_tops] {expr {$loop_x + $x}}]
+    return [dict merge $plan [dict create loop_x2 $loop_x2 loop_top $loop_top above $above \
+        r_tops $r_tops cap_y [on_grid [expr {$loop_top + $cap_space}]] \
+        tie_y [expr {$loop_top + $tie_rise}]]]
+}
 
-    # CAPACITOR
-    # Turned a quarter turn to bring its west edge, which holds both ports, to face the loop,
-    # and put with its z port over the loop's z riser where the cell's west edge allows.
-    lassign [extent_of build/mag/wl_cap.mag] - - cap_width cap_height
-    lassign [lindex [dict get $cap top] 0] cap_edge cap_z
-    lassign [lindex [dict get $cap bot] 0] - cap_r
-    set cap_x [on_grid [expr {max(0.0, $above(z) - ($cap_height - $cap_z))}]]
-    set cap_x2 [expr {$cap_x + $cap_height}]
-    set cap_y2 [expr {$cap_y + $cap_width}]
-    box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
-    getcell wl_cap 270
-    set z_x [expr {$cap_x2 - $cap_z}]
-    set r_x [expr {$cap_x2 - $cap_r}]
-    set above(r) [lindex $r_tops 0]
+# CAPACITOR
+# Turned a quarter turn to bring its west edge, which holds both ports, to face the loop,
+# and put with its z port over the loop's z riser where the cell's west edge allows. r joins
+# the loop's r riser nearest the capacitor's r port.
+proc wl_lpf1::place_cap {plan} {
+    take $plan above r_tops cap_y
+    set cap [place_capacitor wl_cap [dict get $above z] $cap_y]
+    set r_x [dict get $cap bot_x]
+    set nearest [lindex $r_tops 0]
     foreach x $r_tops {
-        if {abs($x - $r_x) < abs($above(r) - $r_x)} {
-            set above(r) $x
+        if {abs($x - $r_x) < abs($nearest - $r_x)} {
+            set nearest $x
         }
     }
-    set port_y [expr {$cap_y + $cap_edge}]
+    dict set above r $nearest
+    return [dict merge $plan [dict create above $above cap_x2 [dict get $cap x2] \
+        cap_y2 [dict get $cap y2] z_x [dict get $cap top_x] r_x $r_x port_y [dict get $cap port_y]]]
+}
 
-    # JOINS OVER THE LOOP
-    # z and r climb straight from their risers to the capacitor's ports and step across on
-    # metal3 under the port.
+# JOINS OVER THE LOOP
+# z and r climb straight from their risers to the capacitor's ports and step across on
+# metal3 under the port.
+proc wl_lpf1::route_joins {plan} {
+    take $plan above z_x r_x port_y loop_top xf follower_ring_top tie_y
     foreach net {z r} port_x [list $z_x $r_x] {
-        vertical m2 $above($net) $loop_top $port_y
-        via_ladder $above($net) $port_y 2 3
-        horizontal m3 $port_y $above($net) $port_x
+        set x [dict get $above $net]
+        vertical m2 $x $loop_top $port_y
+        via_ladder $x $port_y 2 3
+        horizontal m3 $port_y $x $port_x
     }
 
     # yf rises from the follower cascode's ring and runs above the loop to its fd riser.
-    set yf_x $xf
-    set tie_y [expr {$loop_top + $tie_rise}]
-    via_ladder $yf_x $follower_ring_top 1 2
-    vertical m2 $yf_x $follower_ring_top $tie_y
-    horizontal m2 $tie_y $yf_x $above(fd)
-    vertical m2 $above(fd) $loop_top $tie_y
+    via_ladder $xf $follower_ring_top 1 2
+    vertical m2 $xf $follower_ring_top $tie_y
+    horizontal m2 $tie_y $xf [dict get $above fd]
+    vertical m2 [dict get $above fd] $loop_top $tie_y
+}
 
-    # PINS
-    set vdd_pin [expr {$p_diode - $gate_x(p)}]
-    set vss_pin [expr {$n_diode - $gate_x(n)}]
+# OUTLINE
+proc wl_lpf1::outline {settings plan} {
+    take $settings halo
+    take $plan cap_x2 loop_x2 n_ring_right cap_y2
+    set half_ring [expr {$weakloop::draw::ring_diff / 2.0}]
+    return [list [expr {max($cap_x2, $loop_x2, $n_ring_right + $half_ring + $halo)}] $cap_y2]
+}
+
+# PINS
+proc wl_lpf1::route_pins {plan pins width} {
+    take $plan p_diode n_diode gate_x ring_bottom loop_x loop_y loop_x2 iin_abs
+    set wire $weakloop::draw::wire
+    set vdd_pin [expr {$p_diode - [dict get $gate_x p]}]
+    set vss_pin [expr {$n_diode - [dict get $gate_x n]}]
     foreach x [list $vdd_pin $vss_pin] {
-        via_ladder $x $ring_bottom 1 2
-        vertical m2 $x $edge $ring_bottom
+        drop_to_edge $x $ring_bottom
     }
 
     # iin runs from the west edge over the follower cascode's gate to the loop's track;
     # iout runs from the loop's track on to the east edge.
-    set width [expr {max($cap_x2, $loop_x2, $n_ring_right + $half_ring + $halo)}]
-    set iout_y [expr {$loop_y + $iout_y}]
+    set iout_y [expr {$loop_y + [dict get $pins iout]}]
     rect m3 [expr {$loop_x2 - $wire}] [expr {$iout_y - $wire / 2.0}] $width [expr {$iout_y + $wire / 2.0}]
     rect m3 0 [expr {$iin_abs - $wire / 2.0}] [expr {$loop_x + $wire}] [expr {$iin_abs + $wire / 2.0}]
     port_label 1 iin m3 0 [expr {$iin_abs - $wire / 2.0}] $wire [expr {$iin_abs + $wire / 2.0}]
     set index 1
-    foreach {name x} [list ia [expr {$p_diode + $gate_x(p)}] ib [expr {$n_diode + $gate_x(n)}]] {
+    foreach {name x} [list ia [expr {$p_diode + [dict get $gate_x p]}] \
+            ib [expr {$n_diode + [dict get $gate_x n]}]] {
         port_label [incr index] $name m2 [expr {$x - $wire / 2.0}] 0 [expr {$x + $wire / 2.0}] $wire
     }
     port_label [incr index] iout m3 [expr {$width - $wire}] [expr {$iout_y - $wire / 2.0}] \
@@ -524,23 +507,63 @@ proc wl_lpf1::build {} {
     foreach {name x} [list vdd $vdd_pin vss $vss_pin] {
         port_label [incr index] $name m2 [expr {$x - $wire / 2.0}] 0 [expr {$x + $wire / 2.0}] $wire
     }
+}
 
-    # PROBE LABELS
+# PROBE LABELS
+proc wl_lpf1::label_probes {plan} {
+    take $plan level high bias_top loop_y xf follower_ring_top tie_y
+    set wire $weakloop::draw::wire
     set probes {}
     foreach net {z r g3} {
-        set from [expr {$level($net) eq "" ? $bias_top : $level($net)}]
-        lappend probes $net $high($net) [expr {($from + $loop_y) / 2.0}]
+        set from [expr {[dict get $level $net] eq "" ? $bias_top : [dict get $level $net]}]
+        lappend probes $net [dict get $high $net] [expr {($from + $loop_y) / 2.0}]
     }
-    lappend probes yf $yf_x [expr {($follower_ring_top + $tie_y) / 2.0}]
+    lappend probes yf $xf [expr {($follower_ring_top + $tie_y) / 2.0}]
     foreach {name x y} $probes {
         set y [expr {$y - $wire / 2.0}]
         box values [um [expr {$x - $wire / 2.0}]] [um $y] [um [expr {$x + $wire / 2.0}]] [um [expr {$y + $wire}]]
         label $name c m2
     }
     select clear
+}
 
-    fixed_bbox $width $cap_y2
-    puts "wl_lpf1: [format %.2f $width] x [format %.2f $cap_y2] um"
+proc wl_lpf1::build {} {
+    check_record
+    set settings [settings_of wl_lpf1]
+    set devices [devices]
+    set pins [loop_pins build/mag/wl_quad.mag]
+
+    # PLAN
+    set plan [rows $settings $devices]
+    set plan [columns $settings $devices $plan]
+    set plan [follower_columns $settings [dict get $devices fcascode probe] $plan]
+    set plan [channel $settings $devices $plan $pins]
+    set plan [follower_rows $settings [dict get $devices fcascode probe] $plan $pins]
+    check_channel $settings $plan
+    set plan [pairs $settings $devices $plan]
+
+    # PLACEMENT
+    place_devices $devices $plan
+    place_rings $settings $plan
+
+    # ROUTING
+    route_pairs $plan
+    route_rail $settings [dict get $devices rail probe] $plan
+    route_lifts [dict get $devices lift probe] $plan
+    route_follower [dict get $devices fcascode probe] $plan
+    route_channel $plan
+
+    # LOOP AND CAPACITOR
+    set plan [place_loop $settings $plan $pins]
+    set plan [place_cap $plan]
+    route_joins $plan
+
+    # PINS AND LABELS
+    lassign [outline $settings $plan] width height
+    route_pins $plan $pins $width
+    label_probes $plan
+    fixed_bbox $width $height
+    puts "wl_lpf1: [format %.2f $width] x [format %.2f $height] um"
 }
 
 weakloop::draw::generate wl_lpf1 wl_lpf1::build

@@ -65,6 +65,32 @@ test draw-extent-of-empty {a cell with no paint is refused} -body {
     weakloop::draw::extent_of [makeFile "magic\ntech ihp-sg13g2\n<< end >>" empty.mag $scratch]
 } -returnCodes error -match glob -result {*holds no paint}
 
+test draw-edge-pins {a port's labels on the named edge give their x} -body {
+    list [weakloop::draw::edge_pins $saved r bottom] [weakloop::draw::edge_pins $saved r top]
+} -result {0.15 0.15}
+
+test draw-edge-pins-missing {a port with no label on the named edge is refused} -body {
+    weakloop::draw::edge_pins $saved iout east
+} -returnCodes error -match glob -result {*has no iout port on its east edge}
+
+# PLANS
+test draw-take {each named key of a dict becomes a local} -body {
+    apply {{} {
+        weakloop::draw::take {ya 1.5 yb 0.5 ym 3.0} yb ya
+        list $ya $yb [info exists ym]
+    }}
+} -result {1.5 0.5 0}
+
+test draw-channel-levels {only nets that step across get a level, in the order given} -body {
+    weakloop::draw::channel_levels {z r g3} {z 4.0 r 2.0 g3 9.0} {z 7.0 r 2.0 g3 6.0} 10.0 0.8
+} -result {{z 10.8 r {} g3 11.6} 2}
+
+test draw-track-clash {two nets overlapping in y closer than the space clash} -body {
+    list [weakloop::draw::track_clash {{z 1.0 0 10} {r 1.5 5 20}} 0.6] \
+        [weakloop::draw::track_clash {{z 1.0 0 10} {r 1.5 10 20}} 0.6] \
+        [weakloop::draw::track_clash {{z 1.0 0 10} {z 1.2 0 10} {r 2.0 0 10}} 0.6]
+} -result {{z r} {} {}}
+
 # GENERATORS IN MAGIC
 testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)] && [info exists env(PDK)]}]
 if {[testConstraint magic]} {
