@@ -21,7 +21,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - A pole inside a two-integrator loop removes damping. One node at C/20 in each integrator gives a channel Q of 6.3, and Magic's IHP extraction leaves out every n-well capacitance.
      - high
      - A loop-phase budget, Q times the sum of (Cp/C)(Ib/I) at most 0.1 at the bcs capacitor, and a Q current of (1 + 1/Q + sum) Ib, with well capacitance added from the kit's diode values.
-     - The sizing record carries the sum of phi from the characterised gate and n-well capacitance, and Q times that sum at the bcs capacitor is 0.93 against 0.1, which stands in signoff/pending. Not written yet: the loop-phase check on the extracted netlist with its tests, and the q, tune_q_low and tune_q_high rows at the fast corner. The missing well capacitance stands in signoff/pending as a row starting with 'tool:'.
+     - The sizing record carries the sum of phi from the characterised gate and n-well capacitance. In the record written by ``bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs`` (sizing/fc1k_q4_1u.tcl), Q times that sum at the bcs capacitor is 1.09 at the sized fc (phase_product), 1.03 at span_lo (phase_low) and 1.90 at span_hi (phase_high), against 0.1, which stands in signoff/pending. The loop-phase check on the extracted netlist and its tests are written (R11, R12). The q, tune_q_low and tune_q_high rows run at the fast corner on the schematics of wl_channel and wl_top (doc/channel.md, doc/top.md), and their runs on the layout wait for it. The missing well capacitance stands in signoff/pending as a row starting with 'tool:'.
    * - R3
      - The first plan's 43 dB rested on a swing that the class A path cannot carry, and an earlier wording of the definition referred the noise to the input frequency by frequency.
      - high
@@ -31,7 +31,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - A tuning range fixed in volts loses about a third of its decades from -40 C to 85 C, so ff at 85 C with bcs passives stops at 297 Hz. Widening it puts the slow corner where each 32/2 PMOS leaks 4 to 12 pA and 1/Q moves by 2 to 9%.
      - high
      - The tuning input is a fraction of an on-chip span that scales with Vt. Leakage into each capacitor node stays below 3 pA at 85 C, with cascodes holding Vsd low and off branches held off by gate drive. The corner study adds ff at 85 C with bcs passives.
-     - The characteriser's drain leakage column at every corner and crossing (char/). At 2.5 V a 32/2 loop device leaks 6.4 pA at the slow corner and 53 pA at ff and 85 C, so the Vsd of the channel's loop devices must be held low. The bias bench on the schematic of wl_bias, with the 200 Mohm tuning divider connected, scales each corner's predicted fc by the master current at both ends of the span (rows bias_tune_low and bias_tune_high), and was run once at the crossings, where ff at 85 C with bcs passives reaches 178 Hz. Not written yet: the tune bench on wl_top at every corner (benches/tune.sp waits for wl_channel) and the corner study of the channel at the crossings.
+     - The characteriser's drain leakage column at every corner and crossing (char/). At 2.5 V a 32/2 loop device leaks 6.4 pA at the slow corner and 53 pA at ff and 85 C, so the Vsd of the channel's loop devices must be held low. The bias bench on the schematic of wl_bias, with the 200 Mohm tuning divider connected, scales each corner's predicted fc by the master current at both ends of the span (rows bias_tune_low and bias_tune_high), and was run once at the crossings, where ff at 85 C with bcs passives reaches 172 Hz. The tune bench runs wl_top's schematic at every corner (doc/top.md). Not done yet: the corner study of the channel at the crossings, which were run once on the schematics (plan:study:corners).
    * - R5
      - At ss and 85 C a fixed 10 pA to 2 nA fit window returns n = 1.76 to 1.81 against a local 1.64, and the prediction sits 7 to 11% low.
      - medium
@@ -41,7 +41,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - rhigh at 85 C sits 12.6% below its wcs sheet value, so a prediction from sheet values is off by +22% at the slow corner and -18% at the fast one.
      - medium
      - rppd by default, and the prediction takes the resistor from an operating point at the corner's temperature.
-     - The characteriser's resistor table (char/ref_rppd.tsv), compared with a hand calculation from the kit's sheet resistance, tc1 and tc2 at 85 C and -40 C in tests/tcl/characterise.test. The bias bench holds the reference of wl_bias within 5% of Vt ln(8) / R, R from that table at the run's corner (row bias_reference, 1.4% to 1.5% on the schematic). Not written yet: fc_error at the slow and fast corners.
+     - The characteriser's resistor table (char/ref_rppd.tsv), compared with a hand calculation from the kit's sheet resistance, tc1 and tc2 at 85 C and -40 C in tests/tcl/characterise.test. The bias bench holds the reference of wl_bias within 5% of Vt ln(8) / R, R from that table at the run's corner (row bias_reference, 1.4% to 1.5% on the schematic). fc_error runs at the slow and fast corners on the schematic of wl_channel (doc/channel.md), and its run on the layout waits for it.
    * - R7
      - A crossing run such as the slow corner at -40 C would read the 85 C prediction.
      - medium
@@ -75,7 +75,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
    * - R13
      - The follower's drain sat on vss, 2.56 V from its well on z, and its junction leaked 6.4 pA at the slow corner and 53 pA at ff and 85 C into the capacitor node, against 3 pA.
      - high
-     - The follower's drain is cascoded by a 128/0.5 um PMOS with its gate on iin and its well on its own source, its drain lifted by two NMOS diodes, which holds the follower's Vsd near 0.15 V. The characteriser tables the junction at that Vsd and the n-well leakage to the substrate.
+     - The follower's drain is cascoded by a 256/0.5 um PMOS with its gate on iin and its well on its own source, its drain lifted by two NMOS diodes, which holds the follower's Vsd near 0.15 V. The characteriser tables the junction at that Vsd and the n-well leakage to the substrate.
      - char/follower_p32x2m2.tsv and char/nwell.tsv, with a hand check of the n-well leakage against the kit's diode card (tests/tcl/characterise.test); the row lpf1_leakage holds the leakage into z at 3 pA at the five corners.
    * - R14
      - A sizing record with ib changed from 1.26 to 1.36 nA, or an exponent raised by one, was accepted and written to the benches.
@@ -91,12 +91,12 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - Raising the loop nodes' currents to cut phi multiplies the source and sink error at the capacitor nodes and breaks the supply at the top of the tuning range.
      - medium
      - Capacitance comes down before any current goes up. No node current is raised in the first-order cell; the loop phase is weighed at each node's own current.
-     - The loop-phase check and the sizing's loop-phase product in the record, with the product at span_lo and span_hi (phase_low, phase_high). The tune bench on wl_top shows Q at both ends (README, Top block).
+     - The loop-phase check and the sizing's loop-phase product in the record, with the product at span_lo and span_hi (phase_low, phase_high). The tune bench on wl_top shows Q at both ends (doc/top.md).
    * - R17
      - The first-order cell's own self-cascode mirrors, 2/8 um lower devices of 16 um2, gave its corner 8.5% sigma over 40 mismatch samples, against 5% for the whole channel.
      - high
      - The sizing chooses the Ib sinks from their share of sigma(fc)/fc and the Ia sources with them from sigma(Q)/Q, using the kit's mismatch library, and predicts each sigma.
-     - tests/tcl/size.test: each share just inside and just past its figure, and the kit's figures read from its library. The record's lpf1_sigma_f3db against a 40-sample run of the lpf1_ac bench (README).
+     - tests/tcl/size.test: each share just inside and just past its figure, and the kit's figures read from its library. The record's lpf1_sigma_f3db against a 40-sample run of the lpf1_ac bench (doc/lpf1.md).
 
 Cases from a second review of the plan
 --------------------------------------
@@ -112,11 +112,11 @@ A second review of the plan raised three cases by reading, without simulation.
      - test or run
    * - 1
      - The supply row can pass at the sized fc while the block draws over 1 uA at the top of its tuning range, because the Ib and Q copies follow the tuning input.
-     - benches/supply.sp runs wl_top at span_lo, the sized fc's tap and span_hi with the 200 Mohm divider, and the row supply_span_hi of the project's own holds the largest. On the schematic it comes to 1.84 to 2.24 uA, and the row stands in signoff/pending with that figure (README, Top block).
+     - benches/supply.sp runs wl_top at span_lo, the sized fc's tap and span_hi with the 200 Mohm divider, and the row supply_span_hi of the project's own holds the largest. On the schematic it comes to 1.93 to 2.34 uA, and the row stands in signoff/pending with that figure (doc/top.md).
    * - 2
      - A user's divider across span_lo and span_hi loads a span of megohms and loses the top of the range, while a bench on ideal sources passes.
-     - The lowest divider resistance, 200 Mohm, is stated in the README (Bias generator) and is the record's divider_min, the span is sized with it, and the bias, supply, tune and startup benches each drive tune through that divider. The datasheet, which would carry it to a user, is not written yet (plan:view:datasheet).
+     - The lowest divider resistance, 200 Mohm, is stated in doc/bias.md and is the record's divider_min, the span is sized with it, and the bias, supply, tune and startup benches each drive tune through that divider. The datasheet, which would carry it to a user, is not written yet (plan:view:datasheet).
    * - 3
      - The n-wells on a capacitor node leak to the substrate, and nothing counted it. The kit's ddnwpsub card gives 10 fA per um2 and 56 fA per um of edge at 85 C, so the wells on z of the first-order cell leak about 11 pA against 3 pA.
-     - char/nwell.tsv with its hand check, and the row lpf1_leakage, which stands in signoff/pending with its figure.
+     - char/nwell.tsv with its hand check, and the row lpf1_leakage, which stands in signoff/pending with its figure. On the extracted cell the wells on z leak 16.2 pA at 85 C (doc/lpf1.md).
 

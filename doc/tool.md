@@ -1,0 +1,90 @@
+# Sizing tool
+
+The tool sizes the channel from a request of centre frequency, Q and current budget. It works from tables that it characterises itself in ngspice, chooses every geometry from characterised candidates, derives the currents from the equations below, and holds class A and the budget at every corner and crossing. The result is a sizing record, Tcl that the schematics, the layout generators and the benches read through the array ::wl, so a size is written in one place only. A second command predicts the channel's figures from the record at every corner and crossing.
+
+The default request's record is sizing/fc1k_q4_1u.tcl, written by `bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs`. Its predictions are in sizing/fc1k_q4_1u.predict.tsv beside it, written by `bin/weakloop predict sizing/fc1k_q4_1u.tcl`. Unless another run is named, every figure below for the default request is the record's.
+
+## The record
+
+A record holds its inputs first, which are the request, the design choices, the figures taken from the characterisation, the chosen geometry and the drawn cells' node table and areas. The values derived from them follow. Loading a record derives them again and refuses one that departs by more than one part in a million, naming the key, both values and the file (design review R14, in doc/design_review.rst).
+
+## Characterisation
+
+`bin/weakloop characterise` sweeps the gate of every geometry in char/devices.txt in ngspice at the five corners of the specification and the five crossings in char/crossings.toml, and writes one table for each geometry in char/. Each device is wired as the channel wires it, with the loop PMOS bulk at its source and the mirror devices' bulk on their rail. A row gives:
+
+- I0 and n of I = I0 exp(Vgs/(n Vt)), fitted over two decades from 100 times the current at Vgs = 0
+- n at 1 nA and at 100 nA
+- the currents where the fit departs by 10 %
+- the current at Vgs = 0
+- the junction leakage into the drain at the operating Vds
+- the gate capacitance at 1 nA
+
+Where the local slope factor at 1 nA or 100 nA exceeds the fitted n by more than 15 %, about an inversion coefficient of 0.17 in the EKV model, the cell reads not_wi instead of a number, so a reader that needs it stops and names it. In the committed tables this marks n at 100 nA of the mirror, cascode PMOS, budget and Q-path geometries at every corner.
+
+The reference resistor (rppd, 4100 squares) has a table of its own, and so has the n-well, with its capacitance and its leakage to the substrate per um2 and per um of edge at 2.6 V reverse bias. A log that is cut short, that reports an error, or whose sweep does not hold the rows that it states and the deck asks for is refused, naming its corner. Runs are spread over one worker per core, each in its own folder under build/char.
+
+The loop device of the default sizing (64/2 um in two units, Vsd 1 V for the sweep) gives the figures below, from `bin/weakloop characterise` on 2026-12-20. The drain junction is taken at the follower's 0.15 V from char/follower_p32x2m2.tsv.
+
+| corner | n fitted | n at 1 nA | n at 100 nA | end of weak inversion | drain junction at 0.15 V |
+|---|---|---|---|---|---|
+| tt | 1.574 | 1.559 | 1.566 | 760 nA | 0.003 pA |
+| slow (ss, 85 C) | 1.608 | 1.652 | 1.615 | 831 nA | 1.35 pA |
+| fast (ff, -40 C) | 1.538 | 1.495 | 1.528 | 610 nA | below 0.0001 pA |
+| ff, 85 C, 3.3 V | 1.587 | 1.625 | 1.584 | 917 nA | 1.57 pA |
+
+The end of weak inversion is the current where the local slope factor first exceeds the fitted n by 15 %, the same measure as the not_wi mark. At -40 C the slope factor changes enough between 0.1 pA and 1 nA that the fit departs by 10 % below 1 nA, so the sizing takes n at the current where a device runs.
+
+The kit's ddnwpsub card gives an n-well leakage to the substrate of 10.0 fA per um2 and 56.1 fA per um of edge at 85 C and 2.6 V, the same at ss and ff, and 0.0041 fA and 0.021 fA at 27 C. These are in char/nwell.tsv, written by the same `bin/weakloop characterise` command and held by a hand check against the card in tests/tcl/characterise.test. The date of the run that wrote char/nwell.tsv is not recorded.
+
+## Currents
+
+The currents follow from these equations:
+
+- Each integrator's Ib is 2 pi fc n Vt C, with n of the loop device at its own Ib and C the capacitor with the wiring across it. The thesis chapter's (3.38) (Current-Mode Filterbank Frontend, section 3.8), fc = 2 pi omega = 1/tau, is not used, because it would put fc off by 2 pi.
+- Section 2's Q is 0.9, or half the request below Q = 1.8, and section 1's Q is solved so that the product of the two sections has the requested Q. For Q = 4, section 1's Q is 3.80.
+- Section 1's input weight is one, so its gain at fc is its Q. The mirror between the sections scales by 1/(Q1 Q2) for unity gain at fc, and each section gets its own input DC bias.
+- Every state keeps 20 % of its DC value at a 30 nA peak input, at the corner of the specification where the PTAT tree (Vt ln K / R) runs lowest. The lossy integrator's Ia carries the loop phase, so its DC gain is 1 / (1/Q + phi), and the input biases are raised to keep the lossless state where the margin needs it. phi follows the chosen geometry, which follows the largest loop current, so the sizing goes round until the three agree.
+- The lossy integrator takes (1 + 1/Q + sum of phi) Ib. The sum counts each integrator's nodes from the drawn first-order cell's node table (doc/lpf1.md), each at its own current. It also counts two inner feedback nodes a section, taken as two loop gates, one loop device's wells and 10 fF of routing until they are drawn.
+- The supply is summed from the record's branches and the bias generator and scaled to each corner by Vt / R. A sizing over the budget is refused.
+
+Class A and the budget are then held at every corner and crossing. A failure at a corner refuses the sizing, naming the state. A failure at a crossing refuses it too, unless the request lists that crossing with -list, and the record and signoff/pending then carry it. The default request lists slow_cold and fast_wcs, where the tree scale is 0.713 against the 0.871 that the biases are set at. There the states keep 2.6 nA (section 1) and 0.7 nA (section 2) against margins of 23.3 and 6.1 nA (record key `listed`).
+
+## Geometry
+
+The geometry is chosen among the characterised candidates of char/devices.txt, the smallest that meets its conditions. The record writes the condition that bound each size beside it.
+
+| size | condition | default request |
+|---|---|---|
+| loop devices | weak inversion (local n at most 1.15 times the fitted n) ends at least 1.2 times above the largest loop current at every corner and crossing, and the four loop devices of an integrator give at most 2 % of sigma(fc)/fc | 64/2 um, 2.37 times at slow_bcs (351 nA), 1.40 % |
+| Ib sinks | at most 2 % of sigma(fc)/fc from the sink pair | 16/25 um NMOS, 0.98 % |
+| Ia sources | with the sink, sigma(Q)/Q of section 1 within the stretch row's 10 %, or where no characterised pair reaches it, the pair with the least, said so | 20/20 um PMOS, 9.2 % |
+| self-cascodes | the mirror device keeps at least 4 Vt of Vds, and with the cascode's own 4 Vt stays within 8 Vt + 100 mV at the hottest corner | 64/1 um both, 4.17 Vt (P) and 4.62 Vt (N) |
+| capacitor | the smallest that meets the dynamic range (the plan's 35 dB estimate at 5 pF, scaled as the square root of C, against 30 dB) and the loop-phase budget within the plan's 10 pF, or where none meets the loop phase, the largest | 10 pF, bound by the loop phase, which is not met |
+| follower cascode | 16 times the loop device's W/L at 0.5 um, which holds the follower's Vsd near n Vt ln 16 | 256/0.5 um |
+
+## Mismatch
+
+Mismatch comes from the kit's library (sg13g2_moshv_mismatch.lib), with 7 mV um and 0.5 % um for hv NMOS and 4.5 mV um and 0.4 % um for hv PMOS. A device's current sigma is sqrt((A_VT / n Vt)^2 + A_beta^2) / sqrt(W L).
+
+- sigma(fc)/fc adds the loop devices, the Ib sinks and the reference and tuning pairs, which are taken at 100 um2 until wl_bias is drawn. It comes to 2.96 % against the 5 % row, and a sizing over that row is refused.
+- sigma(Q)/Q of section 1 is Q1 sqrt 2 times the error of a capacitor node's source against its sink, 9.2 %.
+
+## Predictions
+
+The predictions use each corner's characterisation, its capacitor and resistor, and the equations above. They are keyed by process, temperature, supply and passives, and benches/prediction.py reads them for the bench post scripts. From `bin/weakloop predict sizing/fc1k_q4_1u.tcl` on 2026-12-20:
+
+| corner | fc (Hz) | Q | gain at fc (dB) | supply (uA) | wl_lpf1 -3 dB (Hz) |
+|---|---|---|---|---|---|
+| tt | 1000 | 4.00 | 0.00 | 0.731 | 941 |
+| slow (ss, 85 C) | 776 | 3.78 | -0.66 | 0.784 | 684 |
+| fast (ff, -40 C) | 1296 | 4.29 | 0.81 | 0.638 | 1392 |
+| sf | 1005 | 4.03 | 0.08 | 0.731 | 945 |
+| fs | 995 | 3.97 | -0.08 | 0.731 | 937 |
+
+How the schematic departs from these is in doc/channel.md and doc/top.md.
+
+## Misses
+
+**Loop-phase budget.** The loop phase does not meet the plan's budget of 0.1. Q times the sum of phi at the bcs capacitor comes to 1.09 at the sized fc, 1.03 at span_lo and 1.90 at span_hi (record keys `phase_product`, `phase_low` and `phase_high`), even at 10 pF. Each integrator's z and g3 carry a loop device's gate to a net that does not follow them, and z carries its wells as well (doc/lpf1.md, loop-phase check). The Q current centres the design at tt, but Q then moves with the capacitor corner, as the fast corner of the predictions shows. This stands in signoff/pending (plan:budget:loop_phase).
+
+**Channel area.** The channel that four first-order cells and four loops as drawn would make takes 117,000 um2 (record key `channel_area`), against the 30,000 um2 stretch row. This stands in signoff/pending too.

@@ -1,0 +1,93 @@
+# Top block
+
+wl_top is wl_bias (doc/bias.md) and wl_channel (doc/channel.md) with the pins of the plan's ports table (xschem/wl_top.sch and .sym). It is the block that is signed off, and it is drawn on its schematic only until the layouts exist.
+
+| pin | meaning |
+|---|---|
+| iin | the channel's input |
+| iout | the channel's output, section 2's output device |
+| span_lo, span_hi | the ends of the tuning span, across which the user connects a divider of at least 200 Mohm |
+| tune | the tuning input, taken from the user's divider |
+| vdd, vss | supplies |
+
+## Benches
+
+Three benches run wl_top at the five corners of the specification. Each has the user's divider of 200 Mohm across span_lo and span_hi, with tune on the divider's tap and no ideal source on the span's ends.
+
+| bench | deck | prints | rows |
+|---|---|---|---|
+| supply | benches/supply.sp | the supply current at span_lo, at the sized fc's tap and at span_hi, and any current that the block draws from the output's load | supply (at the tap), supply_span_hi (the largest of the three, issue 6 case 1), supply_prediction |
+| tune | benches/tune.sp | fc, Q and the peak gain at span_lo and at span_hi | tune_low, tune_high, tune_q_low, tune_q_high, tune_low_prediction, tune_high_prediction |
+| startup | benches/startup.sp | the time until Ib and the supply current stay within 10 % of the operating point, from a 1 ms supply ramp and from a reference held at zero current | startup, startup_zero |
+
+Each operating point starts Newton's method from the tt solution at its tap (benches/top.nodeset, written by `python3 benches/nodeset.py top`) and falls back to a 250 ms pseudo-transient with a ramped supply. The supply and tune decks add a 10 fF shunt on each node (`cshunt=1e-14`). Without it ngspice stops in the reference's turn-on at the fast corner or at the -40 C crossings, and 0.1 fF and 1 fF each failed at one of them. On a loop node the shunt is 0.1 % of the capacitor and some 4 % of the node's own parasitic capacitance. The startup deck needs 30 fF at fast and fs. The post scripts (benches/supply_post.py, tune_post.py, startup_post.py) refuse a log that lacks a value, holds one that is not a number, or ends before the block settles.
+
+## Results on the schematic
+
+These figures come from `signoff sim signoff/channel.toml BENCH --schematic` for each bench on 2026-12-21, with the hold devices' level shifts:
+
+| corner | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | peak gain at span_lo, span_hi (dB) | settle, ramp and zero (ms) | against the tool: supply, fc at span_lo, fc at span_hi (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.856, 0.955, 2.199 | 112, 10622 | 2.99, 2.16 | -2.9, -8.1 | 14.9, 12.8 | +30.6, +11.6, -26.2 |
+| slow | 0.941, 1.026, 2.344 | 93, 8551 | 3.07, 2.28 | -2.6, -7.5 | 12.6, 10.2 | +30.8, +19.9, -23.5 |
+| fast | 0.757, 0.840, 1.934 | 141, 13194 | 3.16, 1.89 | -1.9, -9.9 | 19.5, 15.0 | +31.7, +8.5, -29.3 |
+| sf | 0.865, 0.957, 2.201 | 112, 10681 | 3.05, 2.18 | -2.6, -7.9 | 14.8, 11.8 | +30.8, +11.7, -26.2 |
+| fs | 0.854, 0.954, 2.197 | 111, 10554 | 2.96, 2.13 | -3.0, -8.3 | 14.9, 13.3 | +30.4, +11.8, -26.4 |
+
+The tuning range holds at every corner. The block starts within 20 ms at every corner, at fast with 0.5 ms to spare.
+
+On its way up the supply peaks at 39 uA (sf) to 243 uA (fast), and stays over 10 uA for up to 6 ms, in the same runs. During that time the gate of the limiters, some 15,000 um2 for each of the four, charges from Ib and each hold device carries all it can (signoff/pending, plan:size:limiters).
+
+The settling time depends on the integration. Before the level shifts, with 0.1 fF node shunts instead of 10 fF, the startup bench at tt (`signoff sim` on 2026-12-21) rested 10 % under its operating point from 12 to 25 ms and settled at 25.8 ms (plan:check:operating_point).
+
+## Tuning ends by hand
+
+The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the supply bench at tt in the same run, with the 200 Mohm divider, the chains sit at 2.2936 V (span_lo), 2.3796 V (the tap's chain) and 2.4805 V (span_hi), so the span shrinks to 0.187 V. The master current then runs exp(-0.0860 / 0.0404) = 0.119 and exp(0.1009 / 0.0404) = 12.2 times its value at the tap, and exp(0.187 / 0.0404) = 103 from end to end. wl_bias's own bench at tt gives nearly the same, 105 from end to end (doc/bias.md). With the ac bench's fc at tt at the tap (doc/channel.md), the ends by hand are 111 Hz and 11.4 kHz, against the tt row of wl_top above.
+
+## Misses at the corners
+
+These do not hold:
+
+- supply at slow, 1.026 uA against the 1.0 uA budget at the sized fc's tap. The bias generator's own current is over the plan's budget (doc/bias.md, plan:budget:bias_generator).
+- supply at span_hi at every corner. Every Ib and Q copy runs 14.4 times the sized Ib there, and each section's second flipped follower alone carries 8 Ib.
+- Q at span_lo at tt and fs, and Q at span_hi at every corner, with 7.5 to 9.9 dB of loss at the peak. The sizing's loop phase at span_hi is far over its budget (doc/tool.md, plan:budget:loop_phase), and the Q current does not follow it.
+- The tool's targets of supply within 10 % and tuning ends within 15 %. The supply is 30 % over the prediction, because the tool's sum leaves out branches that the schematic has (signoff/pending, supply_prediction). The ends lie away from the predicted fc times the span's factors, in part because the divider loads the span (Tuning ends by hand, above).
+
+## The hold devices and their level shifts
+
+The first wl_top runs used 0.5/80 um hold devices (MS1, MS2) from the follower study. At span_hi each must carry 8 Ib + IDC with about 0.2 V across it, and they could not. The flipped followers' f nodes fell to vss, the start-up aid lifted z2, and the channel left its state, with fc at 841 to 2474 Hz, Q near 0.1 and 36 dB of loss.
+
+Four stronger hold devices were tried with the tune and ac benches at every corner. These were `signoff sim` runs on 2026-12-21, before the level shifts, with the decks' earlier 0.1 fF node shunts and 20 us steps, so some runs did not converge.
+
+| hold (um) | fc at span_hi (Hz) | Q at span_hi | Q at span_lo | Q at the sized fc (ac bench, wl_channel) |
+|---|---|---|---|---|
+| 0.5/80 | 841 to 2474 | 0.08 to 0.15 | 1.59 to 3.28 | 3.00 to 3.37 |
+| 1/10 | 8911 to 13895 | 2.19 to 2.41 | 1.52 to 3.24 | 2.87 to 3.28 |
+| 1/20 | 7893 to 9810 (fast did not converge) | 1.42 to 1.74 | 0.95 to 2.02 | 2.95 to 3.30 |
+| 2/40 | 7711 to 9895 (fast did not converge) | 1.37 to 1.43 | 0.88 to 2.11 | 3.02 to 3.21 (fast did not converge) |
+| 4/40 | 8100 to 12414 | 1.75 to 2.34 | 1.36 to 3.37 | 3.03 to 3.29 (fast did not converge) |
+
+1/10 um kept the tuning range and the highest Q at span_hi, but Q at span_lo fell to 1.5 to 1.7. There the hold devices carry a few nanoamps, and the 1/10 um device needs only some 0.6 V of Vsg for that, so f rose close to e. At tt, section 1's MF1 kept 22 mV across it (e1 2.764 V, f1 2.741 V), where the 0.5/80 um device left it 126 mV. The run that gave these node voltages is not recorded. MF1 then left saturation, and the -Ix term's loop no longer held. A capacitor of 0.2 or 1 pF from f to e changed neither Q nor the gain at span_lo at tt (a debug run of the tune deck), so the cause was the followers' headroom and not their dynamics.
+
+The same device also cost two other figures:
+
+- section 1's least state at fast, 0.39 nA (class_a bench in `make test` on 2026-12-21) against 5.2 nA with the 0.5/80 um device (`make test` on 2026-12-20).
+- Q at the fast hot crossings, 2.2 (`python3 benches/by_hand.py ac CROSSING` on 2026-12-21) against 3.3 with the 0.5/80 um device (the same command on 2026-12-20).
+
+One device cannot both drop a large Vsg at a few nanoamps, which MF needs at span_lo, and carry 8 Ib + IDC with 0.2 V across it at span_hi. Each flipped follower therefore now drives its hold device's gate through a level shift. MLS is a 1/10 um PMOS source follower from f with its bulk on vdd, fed Ib by MPS from the section's pb mirror. f then sits one Vsg of MLS below the hold device's gate, and MF keeps its Vsd at span_lo. The two level shifts add 2 Ib a section to the supply. With them, Q at span_lo, Q at the sized fc and section 1's least state at fast are those of the results above and of doc/channel.md.
+
+## Crossings
+
+The crossings were run once with `python3 benches/by_hand.py BENCH CROSSING` on 2026-12-21, with the hold devices' level shifts:
+
+| crossing | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | settle, ramp and zero (ms) |
+|---|---|---|---|---|
+| slow_cold | 0.608, 0.681, 1.548 | 96, 8978 | 2.86, 2.22 | not settled, the supply current ends the 40 ms run 47 % over its operating point |
+| fast_hot_3v0 | 1.286, 1.267, 2.855 | 148, 13680 | 4.46 (+2.6 dB), 1.66 | 6.4, 6.3 |
+| slow_bcs | 1.142, 1.250, 2.851 | 132, 13200 | 3.24, 1.69 | 10.7, 8.4 |
+| fast_wcs | 0.623, 0.690, 1.573 | 99, 9228 | 3.00, 2.18 | 19.7, 18.3 |
+| fast_hot_bcs | ngspice stops in the reference's turn-on | ngspice stops in the reference's turn-on | ngspice stops in the reference's turn-on | not reported, because from zero current Ib ends the run at 1 % of its operating point and the post script stops there |
+
+At the hot crossings the block draws 1.25 to 1.27 uA at the sized fc's tap, over the 1 uA budget, where the sizing's sum (30 % low, as at the corners) let the request through. Q at span_hi stays low at every crossing. At fast_hot_3v0, Q at span_lo rises with 2.6 dB of gain, as leakage into the capacitor nodes at 85 C would make it (issue 6, case 3), but that cause was not isolated by a run. The block has not settled 40 ms after the ramp at slow_cold. At fast_hot_bcs ngspice does not find the operating point on the supply and tune benches, and the start from zero current does not come up within the run.
+
+None of this gates CI. The crossings are the plan's corner study (plan:study:corners), which is still open.
