@@ -2,6 +2,11 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
+# Another kit's PDK given on the command line would leave every cell unresolved in the netlists.
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK is '$(PDK)'; the project needs PDK=ihp-sg13g2)
+endif
+
 # REQUEST AND TREE
 # The default request is the one signed off: its record and predictions are committed in sizing/
 # and it builds into build/. Any other request is sized into a tree of its own, build/requests/NAME,

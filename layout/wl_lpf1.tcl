@@ -531,7 +531,7 @@ proc wl_lpf1::build {} {
     check_record
     set settings [settings_of wl_lpf1]
     set devices [devices]
-    set pins [loop_pins build/mag/wl_quad.mag]
+    set pins [loop_pins [file join [tree] mag wl_quad.mag]]
 
     # PLAN
     set plan [rows $settings $devices]

@@ -1,4 +1,13 @@
 # written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs
+# the request is not met at 2 listed crossings, which the record names:
+#   slow_cold: section 1 output IDC keeps 2.6 nA at corner slow_cold, less than its margin of 23.3 nA
+#   slow_cold: section 1 lossless state Ix keeps 2.6 nA at corner slow_cold, less than its margin of 23.3 nA
+#   slow_cold: section 2 output IDC keeps 0.7 nA at corner slow_cold, less than its margin of 6.1 nA
+#   slow_cold: section 2 lossless state Ix keeps 0.7 nA at corner slow_cold, less than its margin of 6.1 nA
+#   fast_wcs: section 1 output IDC keeps 2.6 nA at corner fast_wcs, less than its margin of 23.3 nA
+#   fast_wcs: section 1 lossless state Ix keeps 2.6 nA at corner fast_wcs, less than its margin of 23.3 nA
+#   fast_wcs: section 2 output IDC keeps 0.7 nA at corner fast_wcs, less than its margin of 6.1 nA
+#   fast_wcs: section 2 lossless state Ix keeps 0.7 nA at corner fast_wcs, less than its margin of 6.1 nA
 
 # INPUTS
 set a                  1

@@ -16,7 +16,8 @@ proc weakloop::home {path} {
     return [file join $root $path]
 }
 
-# A path as the project names it: relative to the project's root where it lies inside it
+# A path as the project names it: relative to the project's root where it lies inside it, and
+# whole elsewhere
 proc weakloop::shown {path} {
     variable root
     set full [file normalize $path]
@@ -24,7 +25,7 @@ proc weakloop::shown {path} {
     if {[string first $top/ $full] == 0} {
         return [string range $full [string length $top/] end]
     }
-    return $path
+    return $full
 }
 
 # ARGUMENTS

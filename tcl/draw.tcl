@@ -3,7 +3,7 @@ namespace eval weakloop::draw {
     namespace export on_grid um rect centred bbox_of vertical horizontal via_ladder \
         probe place unstage guard_ring tap_strip port_label fixed_bbox ports_of size_of extent_of \
         settings_of take clamp device record_device edge_pins place_cell place_capacitor pair_span \
-        place_pair mirror_pair guard_well climb drop_to_edge channel_levels track_clash
+        place_pair mirror_pair guard_well climb drop_to_edge channel_levels track_clash tree
 
     variable wire 0.30          ;# routing width on every metal
     variable via_cut 0.20       ;# Magic via area, one 0.19 cut
@@ -511,7 +511,7 @@ proc weakloop::draw::place_cell {cell x y} {
 # south, and put at y with its top port over x where the origin allows. Gives its x span and
 # top, the x of its top and bot ports and the y of both.
 proc weakloop::draw::place_capacitor {cell x y} {
-    set path [file join build mag $cell.mag]
+    set path [file join [tree] mag $cell.mag]
     set ports [ports_of $path]
     lassign [extent_of $path] - - width height
     lassign [lindex [dict get $ports top] 0] edge top

@@ -138,7 +138,7 @@ proc weakloop::record::trust {record options} {
 
     # CHOICES
     foreach {name value} [concat $weakloop::model::choices $weakloop::model::lpf1] {
-        if {[dict get $record $name] != $value} {
+        if {abs([dict get $record $name] - $value) > $weakloop::model::tolerance * abs($value)} {
             return [list [list $name [dict get $record $name] $value "the tool's design choice"]]
         }
     }

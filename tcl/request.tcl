@@ -3,10 +3,11 @@ namespace eval weakloop::request {
     variable fc_range {50 20000}         ;# Hz
     variable q_range {0.5 10}
     variable budget_most 10e-6           ;# A, above the largest supply of any request in range
-    variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    variable suffixes {f -15 p -12 n -9 u -6 m -3 k 3 meg 6 g 9}   ;# decimal exponents
 
     # How each key is shown: its unit, and the scale of that unit in SI
     variable shown {fc {Hz 1} q {{} 1} budget {uA 1e-6}}
+    variable units {fc Hz q {} budget A}
 }
 
 # REFUSALS
@@ -16,16 +17,20 @@ proc weakloop::request::refuse {message} {
 }
 
 # NUMBERS
-# A number with an optional SPICE suffix, such as 1k, 4 or 1u
+# A number with an optional SPICE suffix, such as 1k, 4 or 1u. The suffix joins the exponent
+# before the text is read, so 1000n and 1u give one value to the last bit.
 proc weakloop::request::quantity {name text} {
     variable suffixes
-    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[fpnumkg])?$} $text - number suffix]} {
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:e([+-]?[0-9]+))?(meg|[fpnumkg])?$} $text - mantissa exponent suffix]} {
         weakloop::usage_error "size: $name = '$text' is not a number (a plain or e-notation number, with one of the suffixes [join [dict keys $suffixes] {, }])"
     }
-    set value [expr {double($number)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
+    if {$exponent eq ""} {
+        set exponent 0
     }
+    if {$suffix ne ""} {
+        set exponent [expr {[scan $exponent %d] + [dict get $suffixes [string tolower $suffix]]}]
+    }
+    set value [expr {double("${mantissa}e$exponent")}]
     if {$value != $value || abs($value) > 1e300} {
         refuse "size: $name = '$text' is not a finite number"
     }
@@ -47,12 +52,12 @@ proc weakloop::request::amount {key value} {
 # The request's text for a key and how it was read. SPICE reads M as milli, which is rarely
 # meant, so that case is said.
 proc weakloop::request::reading {request key} {
+    variable units
     set text [dict get $request ${key}_text]
-    set amount [amount $key [dict get $request $key]]
     if {![regexp -nocase {(meg|[fpnumkg])$} $text suffix]} {
-        return "$key = $amount"
+        return [string trim "$key = $text [dict get $units $key]"]
     }
-    set found "$key = $text, read as $amount"
+    set found "$key = $text, read as [amount $key [dict get $request $key]]"
     if {$suffix eq "M"} {
         append found " (M is milli, as in SPICE; mega is meg)"
     }
@@ -60,13 +65,13 @@ proc weakloop::request::reading {request key} {
 }
 
 # A value as written back for a record's name: fc 1000 is 1k, budget 1e-06 is 1u. The text must
-# give back exactly the parsed value, so that two requests share a name only when they are one
+# read back exactly as the parsed value, so that two requests share a name only when they are one
 # request; where no suffix does, the value is written in full.
 proc weakloop::request::spelled {value scales} {
-    foreach {suffix scale} $scales {
-        if {abs($value) >= $scale * (1.0 - 1e-12)} {
-            set text [digits [expr {$value / $scale}]]
-            if {double($text) * $scale == $value} {
+    foreach {suffix exponent} $scales {
+        if {abs($value) >= 10.0 ** $exponent * (1.0 - 1e-12)} {
+            set text [digits [expr {$value / 10.0 ** $exponent}]]
+            if {double("${text}e$exponent") == $value} {
                 return $text$suffix
             }
             break
@@ -77,9 +82,9 @@ proc weakloop::request::spelled {value scales} {
 
 proc weakloop::request::spell {key value} {
     switch -- $key {
-        fc {return [spelled $value {k 1e3 {} 1}]}
-        budget {return [spelled $value {u 1e-6 n 1e-9 p 1e-12}]}
-        default {return [spelled $value {{} 1}]}
+        fc {return [spelled $value {k 3 {} 0}]}
+        budget {return [spelled $value {u -6 n -9 p -12}]}
+        default {return [spelled $value {{} 0}]}
     }
 }
 
@@ -123,7 +128,7 @@ proc weakloop::request::parse {words} {
         refuse "size: [reading $found budget], which is not a positive current"
     }
     if {[dict get $found budget] > $budget_most} {
-        refuse "size: [reading $found budget], which lies above [amount budget $budget_most], more than any channel in the request's range draws"
+        refuse "size: [reading $found budget], which lies above [amount budget $budget_most], more than any request in range draws at its sized fc"
     }
     return $found
 }

@@ -98,7 +98,7 @@ if {[testConstraint magic]} {
 }
 
 # Runs a one-rectangle generator in Magic and returns its exit status and whether it saved
-proc generator {name body} {
+proc generator {name body {record sizing/fc1k_q4_1u.tcl}} {
     set script [makeFile [string map [list @NAME@ $name @BODY@ $body @OUT@ $::scratch] {
 lappend auto_path [file normalize tcl]
 package require weakloop
@@ -110,7 +110,7 @@ weakloop::draw::generate @NAME@ build -out @OUT@
 }] $name.tcl $::scratch]
     set status 0
     try {
-        exec magic -dnull -noconsole -rcfile $::magicrc $script < /dev/null > [file join $::scratch $name.log] 2>@1
+        exec env WL_RECORD=$record magic -dnull -noconsole -rcfile $::magicrc $script < /dev/null > [file join $::scratch $name.log] 2>@1
     } trap CHILDSTATUS {- options} {
         set status [lindex [dict get $options -errorcode] 2]
     }
@@ -124,5 +124,9 @@ test draw-generate-pass {a generator that finishes exits 0 with its cell saved} 
 test draw-generate-fail {an error in the builder ends Magic with status 1 and no cell} -constraints magic -body {
     generator draw_fail {error "planted fault"}
 } -result {1 0}
+
+test draw-generate-no-record {a generator run without WL_RECORD ends Magic with status 1, naming it} -constraints magic -body {
+    list {*}[generator draw_no_record {} {}] [string match "*WL_RECORD is not set*" [weakloop::read_text [file join $::scratch draw_no_record.log]]]
+} -result {1 0 1}
 
 cleanupTests

@@ -56,8 +56,8 @@ test record-string {a name the record gives as a string is kept} -body {
 } -result fast
 
 test record-above {a value just above its least allowed value passes} -body {
-    dict get [weakloop::record::load [variant above {^set vout .*$} {set vout 0.0001}]] vout
-} -result 0.0001
+    dict get [weakloop::record::load [variant above {^set budget .*$} {set budget 1e-12}]] budget
+} -result 1e-12
 
 test record-infinite {a value that is not finite is refused} -body {
     weakloop::record::load [variant infinite {^set budget .*$} {set budget Inf}]
@@ -129,11 +129,97 @@ test record-no-file {a missing record is named} -body {
 
 # THE BUILD STOPS
 test record-build {write_record.tcl exits 1, names the number and writes nothing} -body {
-    set out [file join $::scratch out.spice]
-    file delete $out
+    set out [file join $::scratch built]
+    file delete -force $out
     set code [catch {exec tclsh [file join $root tcl write_record.tcl] [variant build {^set c .*$} {set c 5e-1x2}] $out} message]
     list $code [string match {*c in * is '5e-1x2', not a number*} $message] [file exists $out]
 } -result {1 1 0}
+
+test record-build-drawn {write_record.tcl refuses a record whose capacitor side was edited, and writes nothing} -body {
+    set out [file join $::scratch built_drawn]
+    file delete -force $out
+    set code [catch {exec tclsh [file join $root tcl write_record.tcl] [variant build_drawn {^set cap_side .*$} {set cap_side 30}] $out} message]
+    list $code $message [file exists $out]
+} -result [list 1 "sizing record: cap_side in [file join $scratch build_drawn.tcl] is 30, but geometry_cap integ_cmim_10 in char/devices.txt gives 40.77" 0]
+
+test record-build-json {write_record.tcl writes the parameters and a JSON copy that names the record and its predictions} -body {
+    set out [file join $::scratch built_json]
+    file delete -force $out
+    exec tclsh [file join $root tcl write_record.tcl] $record_file $out
+    package require json
+    set copy [json::json2dict [weakloop::read_text [file join $out record.json]]]
+    set record [weakloop::record::load $record_file]
+    list [dict get $copy source] [dict get $copy predictions] \
+        [expr {[dict get $copy record ib] == [dict get $record ib]}] [dict get $copy record geometry_loop] \
+        [dict keys [dict get $copy record listed]] [lsort [dict keys [dict get $copy record]]] eq [lsort [dict keys $record]] \
+        [file exists [file join $out params.spice]]
+} -result [list sizing/fc1k_q4_1u.tcl sizing/fc1k_q4_1u.predict.tsv 1 loop_p32x2m2 {slow_cold fast_wcs} \
+    [lsort [dict keys [weakloop::record::load [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing fc1k_q4_1u.tcl]]]] eq \
+    [lsort [dict keys [weakloop::record::load [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing fc1k_q4_1u.tcl]]]] 1]
+
+# TRUST
+# An input that the tool takes from its design choices, the kit, the device list or the
+# characterisation is held against them, and a departure is named with both values and the file.
+foreach {name pattern replacement expected} {
+    cap_side {^set cap_side .*$} {set cap_side 30}
+        {cap_side in FILE is 30, but geometry_cap integ_cmim_10 in char/devices.txt gives 40.77}
+    cap_units {^set cap_units .*$} {set cap_units 2}
+        {cap_units in FILE is 2, but geometry_cap integ_cmim_10 in char/devices.txt gives 4}
+    c_most {^set c_most .*$} {set c_most 2e-11}
+        {c_most in FILE is 2e-11, but the tool's design choice gives 10.5e-12}
+    loop_geometry {^set geometry_loop .*$} {set geometry_loop loop_p8x1m2}
+        {loop_w in FILE is 64, but geometry_loop loop_p8x1m2 in char/devices.txt gives 16}
+    unknown_geometry {^set geometry_loop .*$} {set geometry_loop nokit_p1}
+        {geometry_loop in FILE is nokit_p1, not a loop geometry of char/devices.txt}
+    fixed_geometry {^set geometry_rail .*$} {set geometry_rail pcascode_p64x1}
+        {geometry_rail in FILE is pcascode_p64x1, not a rail geometry of char/devices.txt}
+    fcascode {^set fcascode_w .*$} {set fcascode_w 128}
+        {fcascode_w in FILE is 128, but the loop device's W/L gives 256}
+    hold {^set hold_l .*$} {set hold_l 80}
+        {hold_l in FILE is 80, but the hold device as drawn gives 10}
+    least_corner {^set least_corner .*$} {set least_corner bogus}
+        {least_corner in FILE is bogus, not a corner of signoff/channel.limits.toml}
+    greatest_corner {^set greatest_corner .*$} {set greatest_corner slow_cold}
+        {greatest_corner in FILE is slow_cold, not a corner of signoff/channel.limits.toml}
+    bcs_corner {^set bcs_corner .*$} {set bcs_corner slow}
+        {bcs_corner in FILE is slow, not a corner or crossing with bcs passives}
+    listed {^set listed .*$} {set listed {fast {{a reason}}}}
+        {listed in FILE is fast, not a crossing of char/crossings.toml}
+} {
+    test record-trust-$name "a record with $name edited is refused, naming the key, both values and the file" -body {
+        catch {weakloop::record::load [variant trust_$name $pattern $replacement]} found
+        set found
+    } -result "sizing record: [string map [list FILE [file join $scratch trust_$name.tcl]] $expected]"
+}
+
+# An input whose derived values were worked out again with it, as a careful hand edit would
+# leave the record, so that only its source can catch it
+proc rederived {name key value} {
+    set record [weakloop::record::load $::record_file]
+    dict set record $key $value
+    set path [file join $::scratch $name.tcl]
+    weakloop::size::write_record $path "an edited record" [weakloop::model::derive $record]
+    return $path
+}
+
+foreach {key value expected} {
+    avt_n 0.005 {avt_n in FILE is 0.005, but the kit's mismatch library gives 0.007}
+    n_n 1.38 {n_n in FILE is 1.38, but geometry_nmirror nmirror_n16x25 at tt in char gives 1.37715}
+    ref_r 1.1e6 {ref_r in FILE is 1100000, but geometry_ref ref_rppd at tt in char gives 1.04116e+06}
+    c_bcs 9.5e-12 {c_bcs in FILE is 9.5e-12, but geometry_cap integ_cmim_10 at fast_hot_3v0 in char gives 9.00387e-12}
+} {
+    test record-trust-rederived-$key "a record with $key edited and its values derived again is refused" -body {
+        catch {weakloop::record::load [rederived rederived_$key $key $value]} found
+        set found
+    } -result "sizing record: [string map [list FILE [file join $scratch rederived_$key.tcl]] $expected]"
+}
+
+# Each geometry name in the committed record agrees with its sizes, and its corners are known.
+test record-trust-committed {the committed record passes every trust check} -body {
+    weakloop::record::trust [weakloop::record::load $record_file] [dict create -char [weakloop::home char] \
+        -devices [weakloop::home char/devices.txt] -limits [weakloop::home signoff/channel.limits.toml] \
+        -crossings [weakloop::home char/crossings.toml]]
+} -result {}
 
 test record-spice {the SPICE parameters carry Ib and the capacitor side} -body {
     set text [weakloop::record::spice $record_file]

@@ -93,7 +93,7 @@ test size-fc-low-inside {fc = 50 is sized} -body {
 
 test size-fc-low-outside {fc = 49.9 is refused and nothing is written} -body {
     lassign [size_listed fc49 fc=49.9 q=4 budget=1u] code message files
-    list $code [string match {*fc = 49.9 is 49.9 Hz, which lies outside 50 Hz to 20000 Hz*} $message] $files
+    list $code [string equal $message {size: fc = 49.9 Hz, which lies below the lowest fc the tool sizes, 50 Hz}] $files
 } -result {1 1 {}}
 
 test size-fc-high-inside {fc = 20k passes the request's range} -body {
@@ -110,7 +110,7 @@ test size-q-low-inside {Q = 0.5 is sized} -body {
 
 test size-q-low-outside {Q = 0.49 is refused} -body {
     lassign [size_listed q049 fc=1k q=0.49 budget=1u] code message files
-    list $code [string match {*q = 0.49 lies outside 0.5 to 10*} $message] $files
+    list $code [string equal $message {size: q = 0.49, which lies below the lowest Q the tool sizes, 0.5}] $files
 } -result {1 1 {}}
 
 test size-q-high-inside {Q = 10 passes the request's range} -body {
@@ -149,7 +149,7 @@ test size-budget-crossing {a budget met at every corner but not at a crossing is
 test size-budget-outside {a budget just below the worst corner's supply cannot be met, and nothing is written} -body {
     set worst [dict get [weakloop::record::load sizing/fc1k_q4_1u.tcl] supply_worst]
     lassign [size_listed budget_out fc=1k q=4 budget=[format %.6e [expr {$worst * 0.999}]]] code message files
-    list $code [string match {size: the channel needs * uA at slow, over the budget*} $message] $files
+    list $code [string match "*\n  the channel needs * uA at slow, over the budget*" $message] $files
 } -result {1 1 {}}
 
 # CROSSINGS
@@ -160,7 +160,7 @@ test size-crossing-refused {the default request without its list is refused, nam
 
 test size-crossing-one {listing one of the two crossings still refuses the other} -body {
     lassign [size_into one fc=1k q=4 budget=1u -list slow_cold] code message files
-    list $code [string match {*at crossing fast_wcs:*} $message] [string match {*slow_cold*} $message] $files
+    list $code [string match {*at crossing fast_wcs:*} $message] [string match {*slow_cold*} [lrange [split $message "\n"] 0 end-2]] $files
 } -result {1 1 0 {}}
 
 test size-crossing-record {a listed crossing is named in the record with its reasons} -body {
@@ -185,7 +185,7 @@ test size-list-unknown {an unknown crossing cannot be listed} -body {
 # crossings, where the tree runs 1.31 times its tt currents.
 test size-crossing-only {a request that fails at a crossing only is refused, naming it} -body {
     lassign [size_listed fc2k5 fc=2.5k q=4 budget=1u] code message files
-    list $code [regexp {^size: at crossing fast_hot_3v0: the channel needs 1\.\d+ uA at fast_hot_3v0} $message] $files
+    list $code [regexp {\n  at crossing fast_hot_3v0: the channel needs 1\.\d+ uA at fast_hot_3v0} $message] $files
 } -result {1 1 {}}
 
 test size-garbled-fc {fc=abc is refused, listing the suffixes} -body {
@@ -198,7 +198,7 @@ test size-garbled-q {q= is refused} -body {
 
 test size-garbled-budget {budget=-1 is refused} -body {
     lrange [size_into negative fc=1k q=4 budget=-1] 0 1
-} -result {1 {size: budget = -1 must be a positive current}}
+} -result {1 {size: budget = -1 A, which is not a positive current}}
 
 test size-infinite {budget=1e400 is refused} -body {
     lrange [size_into infinite fc=1k q=4 budget=1e400] 0 1
@@ -206,11 +206,11 @@ test size-infinite {budget=1e400 is refused} -body {
 
 test size-milli {fc=1M is read as milli and says so} -body {
     lrange [size_into milli fc=1M q=4 budget=1u] 0 1
-} -result {1 {size: fc = 1M is 0.001 Hz; M is milli, write meg, which lies outside 50 Hz to 20000 Hz}}
+} -result {1 {size: fc = 1M, read as 0.001 Hz (M is milli, as in SPICE; mega is meg), which lies below the lowest fc the tool sizes, 50 Hz}}
 
 test size-meg {fc=1meg is a megahertz} -body {
     lrange [size_into meg fc=1meg q=4 budget=1u] 0 1
-} -result {1 {size: fc = 1meg is 1000k Hz, which lies outside 50 Hz to 20000 Hz}}
+} -result {1 {size: fc = 1meg, read as 1000000 Hz, which lies above the highest fc the tool sizes, 20000 Hz}}
 
 test size-missing-key {a request without a budget is refused} -body {
     lrange [size_into nobudget fc=1k q=4] 0 1
@@ -230,6 +230,111 @@ test size-name-fractions {fractions and other decades are spelled with p and the
         weakloop::request::name [weakloop::request::parse $words]
     }
 } -result {fc2p5k_q6_1p5u fc200_q0p5_500n fc20k_q10_2u}
+
+test size-name-unique {requests that differ past the sixth figure get names of their own} -body {
+    lmap words {{fc=1000.0004 q=4 budget=1u} {fc=1k q=4.0000004 budget=1u} {fc=1k q=4 budget=1.0000001u}} {
+        weakloop::request::name [weakloop::request::parse $words]
+    }
+} -result {fc1p0000004k_q4_1u fc1k_q4p0000004_1u fc1k_q4_1p0000001u}
+
+# A name is read back into the parsed value, digit for digit, whatever the value.
+test size-name-reads-back {every name's parts read back as the parsed values} -body {
+    set misses {}
+    foreach fc {50 99.99 1000 1000.0004 3333.3333333333 19999.999999999} {
+        foreach budget {1e-9 1.5e-7 9.999999999e-6 3.3333333333333e-7} {
+            set request [weakloop::request::parse [list fc=$fc q=4 budget=$budget]]
+            regexp {^fc(.*)_q(.*)_(.*)$} [weakloop::request::name $request] - fc_text - budget_text
+            foreach {key text} [list fc $fc_text budget $budget_text] {
+                set text [string map {p . m -} $text]
+                regexp {^(.*?)([kunp]?)$} $text - number suffix
+                set exponent [dict get {{} 0 k 3 u -6 n -9 p -12} $suffix]
+                if {[string first . $number] == [string length $number] - 1} {
+                    set number [string trimright $number .]
+                }
+                if {double("${number}e$exponent") != [dict get $request $key]} {
+                    lappend misses $key=[dict get $request ${key}_text]
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test size-budget-most-inside {a budget of 10u is read} -body {
+    expr {[dict get [weakloop::request::parse {fc=1k q=4 budget=10u}] budget] == 1e-5}
+} -result 1
+
+test size-budget-most-outside {a budget just above 10u is refused, saying how it was read} -body {
+    list [catch {weakloop::request::parse {fc=1k q=4 budget=10.0000001u}} message options] $message [dict get $options -errorcode]
+} -result {1 {size: budget = 10.0000001u, read as 10.0000001 uA, which lies above 10 uA, more than any request in range draws at its sized fc} {WEAKLOOP REQUEST}}
+
+# The requests that draw most are those at the top of the band: the highest Q that the loop
+# devices still serve at 20 kHz, and the lowest. Their supply at every corner and crossing must
+# stay well under the largest budget the tool accepts.
+test size-budget-most-held {the largest supply of the band's top requests stays under the largest budget} -body {
+    set most 0.0
+    foreach request {{fc=20k q=7} {fc=20k q=0.5}} {
+        lassign [size_listed top_[lindex $request 1] {*}$request budget=10u] code path
+        set out [weakloop::predict::predict $path]
+        foreach row [weakloop::read_table $out] {
+            set most [expr {max($most, [dict get $row supply_ua])}]
+        }
+    }
+    list [expr {$most > 1.0}] [expr {$most * 1e-6 < $weakloop::request::budget_most / 2}]
+} -result {1 1}
+
+test size-q-suffix {q=4M is refused, saying it was read as 0.004} -body {
+    lrange [size_into q_milli fc=1k q=4M budget=1u] 0 1
+} -result {1 {size: q = 4M, read as 0.004 (M is milli, as in SPICE; mega is meg), which lies below the lowest Q the tool sizes, 0.5}}
+
+test size-fc-digits {fc just above 20 kHz is refused with every digit the request gave} -body {
+    lrange [size_into fc_digits fc=20000.0001 q=4 budget=1u] 0 1
+} -result {1 {size: fc = 20000.0001 Hz, which lies above the highest fc the tool sizes, 20000 Hz}}
+
+# REFUSALS
+# The refusal's first failure is the one furthest past its limit, whichever order they come in.
+test size-refusal-binding-first {the binding failure leads in both orders} -body {
+    set record [weakloop::record::load sizing/fc1k_q4_1u.tcl]
+    set request [weakloop::request::parse {fc=1k q=4 budget=1u}]
+    set kinds {slow spec slow_cold crossing}
+    set scales {slow 1.07 slow_cold 0.71}
+    set failures {{slow 0.02 {the channel needs 1.02 uA at slow, over the budget of 1 uA}} {slow_cold 0.89 {section 2 output IDC keeps 0.7 nA}}}
+    lmap order [list $failures [lreverse $failures]] {
+        lindex [split [weakloop::size::refusal $request $record $order {} $kinds $scales] \n] 1
+    }
+} -result {{  at crossing slow_cold: section 2 output IDC keeps 0.7 nA} {  at crossing slow_cold: section 2 output IDC keeps 0.7 nA}}
+
+# The fc that the refusal offers serves the budget, and 1% above it does not.
+test size-refusal-fc {the greatest fc that serves the budget, just inside and just past} -body {
+    set record [weakloop::record::load sizing/fc1k_q4_1u.tcl]
+    dict set record budget 0.75e-6
+    set scales {tt 1.0}
+    set fc [weakloop::size::greatest_serving $record fc 50 20000 tt $scales]
+    list [expr {$fc > 1000 && $fc < 20000}] [expr {[weakloop::size::supply_with $record fc $fc tt $scales] <= 0.75e-6}] \
+        [expr {[weakloop::size::supply_with $record fc [expr {$fc * 1.01}] tt $scales] > 0.75e-6}]
+} -result {1 1 1}
+
+test size-refusal-hints {a refusal at the budget ends with the list, the budget and the fc and Q that serve} -body {
+    lassign [size_listed hints fc=2.5k q=4 budget=1u] code message
+    set tail [lrange [split $message \n] end-4 end]
+    list $code [lindex $tail 0] [regexp {^  -list slow_cold,fast_wcs,fast_hot_3v0,slow_bcs,fast_hot_bcs accepts} [lindex $tail 1]] \
+        [regexp {^  budget=1\.\d+u serves fast_hot_3v0, slow_bcs, fast_hot_bcs$} [lindex $tail 2]] \
+        [regexp {^  fc=\d+ or lower serves} [lindex $tail 3]] [regexp {^  q=[0-9.]+ or lower serves} [lindex $tail 4]]
+} -result {1 {what can change:} 1 1 1 1}
+
+# LISTED CROSSINGS OVER THE BUDGET
+test size-listed-over-budget {a record sized over its budget at listed crossings says so in its head and in the summary} -body {
+    set out [file join $::scratch size_over]
+    file delete -force $out
+    set printed [exec tclsh bin/weakloop size fc=2.5k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_3v0,slow_bcs,fast_hot_bcs -out $out]
+    set path [file join $out fc2p5k_q4_1u.tcl]
+    set head [lindex [split [weakloop::read_text $path] \n] 1]
+    set summary [lindex [split $printed \n] 1]
+    list $head $summary [dict keys [dict get [weakloop::record::load $path] listed]]
+} -result [list \
+    {# the request is not met at 5 listed crossings, which the record names, and at fast_hot_3v0, slow_bcs, fast_hot_bcs the channel draws more than its budget:} \
+    {size: the request is not met at 5 listed crossings, which the record names, and at fast_hot_3v0, slow_bcs, fast_hot_bcs the channel draws more than its budget:} \
+    {slow_cold fast_wcs fast_hot_3v0 slow_bcs fast_hot_bcs}]
 
 test size-missing-corner {a corner missing from the characterisation is refused and named} -body {
     set char [file join $::scratch char_no_slow]
@@ -259,18 +364,20 @@ test size-option-value {an option without its value is refused} -body {
 # GEOMETRY
 # Each rule is moved just past the figure that the default request reaches under it, and just
 # short of it; the choice must change in the first case only.
+# The record is loaded while the choice is still changed, because the loader holds a record's
+# choices against the tool's.
 proc sized_with {name key value} {
     set kept [dict get $weakloop::model::choices $key]
     dict set weakloop::model::choices $key $value
     try {
         lassign [size_listed $name fc=1k q=4 budget=1u] code path
+        if {$code} {
+            return [list error $path]
+        }
+        return [weakloop::record::load $path]
     } finally {
         dict set weakloop::model::choices $key $kept
     }
-    if {$code} {
-        return [list error $path]
-    }
-    return [weakloop::record::load $path]
 }
 
 proc reason_figure {key pattern} {
@@ -382,12 +489,12 @@ test size-band-200 {fc 200 Hz is sized with every condition met} -body {
 
 test size-band-8k {fc 8 kHz is refused, naming the supply at a corner, and nothing is written} -body {
     lassign [size_listed band8k fc=8k q=4 budget=1u] code message files
-    list $code [string match {size: the channel needs * uA at tt, over the budget of 1u*} $message] $files
+    list $code [string match "*\n  the channel needs * uA at tt, over the budget of 1 uA*" $message] $files
 } -result {1 1 {}}
 
 test size-band-2k5-q6 {fc 2.5 kHz at Q 6 is refused at a corner's supply, and nothing is written} -body {
     lassign [size_listed band2k5 fc=2.5k q=6 budget=1u] code message files
-    list $code [string match {size: the channel needs * uA at tt, over the budget of 1u*} $message] $files
+    list $code [string match "*\n  the channel needs * uA at tt, over the budget of 1 uA*" $message] $files
 } -result {1 1 {}}
 
 # COMMITTED FILES
