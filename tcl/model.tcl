@@ -181,6 +181,9 @@ proc weakloop::model::channel_q {q1 q2} {
     foreach {near far} {0.0 -12.0 0.0 12.0} {
         for {set k 0} {$k < 200} {incr k} {
             set middle [expr {($near + $far) / 2.0}]
+            if {$middle == $near || $middle == $far} {
+                break
+            }
             if {[power [expr {exp($middle)}] $q1 $q2] > $half} {
                 set near $middle
             } else {
@@ -206,6 +209,9 @@ proc weakloop::model::section_1_q {q q2} {
     }
     for {set k 0} {$k < 200} {incr k} {
         set middle [expr {($low + $high) / 2.0}]
+        if {$middle == $low || $middle == $high} {
+            break
+        }
         if {[channel_q [expr {exp($middle)}] $q2] < $q} {
             set low $middle
         } else {
