@@ -30,6 +30,7 @@ proc weakloop::draw::generate {cell builder args} {
     set output [file join [dict get $options -out] $cell.mag]
     try {
         file delete -force $output
+        file mkdir [dict get $options -out]
         weakloop::record::publish [weakloop::record::path]
         addpath [file join [tree] mag]
         drc off

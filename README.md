@@ -49,30 +49,31 @@ The specification's table lands in build/signoff/channel/spec/table.md and value
 
 A request is sized and built in a tree of its own with
 
-    make REQUEST="fc=2k q=4 budget=1u -list slow_cold,fast_wcs"
+    make REQUEST="fc=500 q=4 budget=1u -list slow_cold,fast_wcs"
 
-Each request gets its own tree, named from the parsed request, so this one is built under build/requests/fc2k_q4_1u/. The tree holds:
+Each request gets its own tree, named from the parsed request, so this one is built under build/requests/fc500_q4_1u/. The tree holds:
 
 | path | contents |
 |---|---|
-| fc2k_q4_1u.tcl | the sizing record |
-| fc2k_q4_1u.predict.tsv | its predictions at every corner |
+| fc500_q4_1u.tcl | the sizing record |
+| fc500_q4_1u.predict.tsv | its predictions at every corner |
 | record/params.spice | the record's parameters for the benches |
 | netlist/*.spice | the schematic netlists |
 | mag/*.mag, gds/*.gds | the layouts |
 
 One bench deck of signoff/channel.toml (ac, class_a, bias, supply, tune, startup or lpf1_ac) is run with its post script on that tree's schematic netlists with
 
-    make sim REQUEST="fc=2k q=4 budget=1u -list slow_cold,fast_wcs" BENCH=ac CORNER=tt
+    make sim REQUEST="fc=500 q=4 budget=1u -list slow_cold,fast_wcs" BENCH=ac CORNER=tt
 
 which prints the bench's figures. CORNER is a corner of the specification or a crossing of char/crossings.toml. The run is placed in build/requests/NAME/hand/BENCH/CORNER/.
 
 The tool can also be run directly:
 
-    bin/weakloop size fc=2k q=4 budget=1u -list slow_cold,fast_wcs -out DIR
-    bin/weakloop predict DIR/fc2k_q4_1u.tcl
+    bin/weakloop size fc=500 q=4 budget=1u -list slow_cold,fast_wcs -out build/mine
+    bin/weakloop predict build/mine/fc500_q4_1u.tcl
+    bin/weakloop name fc=500 q=4 budget=1u
 
-`bin/weakloop` with no command prints the forms. Paths given on the command line are read from the caller's folder, and the tool's own tables come from its own tree. An existing record is not overwritten without `-force`.
+The first writes the record build/mine/fc500_q4_1u.tcl and prints how each value was read and which listed crossings the request does not meet. The second writes the predictions beside it, and the third prints the record's name. `bin/weakloop` with no command prints the forms. Paths given on the command line are read from the caller's folder, and the tool's own tables come from its own tree. An existing record is not overwritten without `-force`.
 
 A request must lie within these limits:
 
@@ -92,15 +93,17 @@ The tool is also a Tcl package that xschem and Magic can load:
 
     lappend auto_path /path/to/weakloop-sizer/tcl
     package require weakloop
-    weakloop::size::size fc=2k q=4 budget=1u -list slow_cold,fast_wcs -out DIR
-    weakloop::predict::predict RECORD
-    weakloop::record::publish RECORD
+    weakloop::size::size fc=500 q=4 budget=1u -list slow_cold,fast_wcs -out mine
+    weakloop::predict::predict mine/fc500_q4_1u.tcl
+    weakloop::record::publish mine/fc500_q4_1u.tcl
 
-`weakloop::record::publish` sets the array ::wl, which the schematics' attributes and the layout generators read. A layout generator is run from the project's root as
+Relative paths are read from the folder that the program was started in, as on the command line. `weakloop::record::load` returns the record as a dict, and `weakloop::record::publish` sets the array ::wl, which the schematics' attributes and the layout generators read. A record is loaded only when every derived value is what its inputs give and every input is what the tool's design choices, the kit's mismatch library, char/devices.txt and the characterisation give. Otherwise it is refused, naming the key, both values and the file.
 
-    WL_RECORD=RECORD magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/wl_quad.tcl
+A layout generator is run from the project's root, with WL_RECORD naming the record and WL_TREE the folder that receives mag/:
 
-xschem refuses to netlist when PDK is not ihp-sg13g2.
+    WL_RECORD=build/mine/fc500_q4_1u.tcl WL_TREE=build/mine magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/wl_quad.tcl
+
+xschem and make refuse to run when PDK is not ihp-sg13g2. xschem sends its own output to /dev/null when its input is not a terminal, so in a batch run the refusal shows only as exit status 1.
 
 ## Tools
 
@@ -116,7 +119,8 @@ xschem refuses to netlist when PDK is not ihp-sg13g2.
 
 ## Working on the project
 
-- `python3 benches/by_hand.py BENCH CORNER` runs one of the channel's decks and its post script on the schematic netlists at a corner or at a crossing of char/crossings.toml, in build/hand/. signoff sim reaches a crossing only where the passives are those of a corner (`--at temp=-40`).
+- `python3 benches/by_hand.py BENCH CORNER` runs one of the channel's decks and its post script on the schematic netlists at a corner or at a crossing of char/crossings.toml, in build/hand/ (`make sim` runs it on a request's tree, through WL_TREE). signoff sim reaches a crossing only where the passives are those of a corner (`--at temp=-40`).
+- The Python benches and checks read the record through benches/sizing_record.py, from the JSON copy that `make record` writes beside the benches' parameters (build/record/record.json).
 - One test file runs alone with `tclsh tests/tcl/size.test` or `python3 -m pytest tests/python/test_loop_phase.py`. Each file works in its own folder under build/, and `make test` fails if a run leaves anything changed outside build/.
 - A new cell gets a schematic and symbol in xschem/, and a generator in layout/ that draws it with the kit's device generators and labels its ports on metal. It is added to CELLS in the Makefile and to `cells` in signoff/channel.toml, and its plan:cell row comes out of signoff/pending.
 - A new bench is a plain ngspice deck in benches/ with a title line that prints `name = value` lines, and a [[bench]] entry in signoff/channel.toml. A post script in Python is added where a figure needs more than ngspice's measures. A row is a [[spec]] entry that names the bench's figure. A row that cannot be met yet is listed in signoff/pending with its figure and the reason.
