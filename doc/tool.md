@@ -4,9 +4,41 @@ The tool sizes the channel from a request of centre frequency, Q and current bud
 
 The default request's record is sizing/fc1k_q4_1u.tcl, written by `bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs`. Its predictions are in sizing/fc1k_q4_1u.predict.tsv beside it, written by `bin/weakloop predict sizing/fc1k_q4_1u.tcl`. Unless another run is named, every figure below for the default request is the record's.
 
+The package is split by what each part knows:
+
+| file | holds |
+|---|---|
+| tcl/request.tcl | the request's keys, suffixes and limits, and the record's name |
+| tcl/model.tcl | the design choices and the circuit model: Ib, the sections' Q, loop phase, class A, supply, mismatch, the bias tree, and the derivation of a record from its inputs |
+| tcl/tables.tcl | the characterised tables, the kit's mismatch library, the node table and the drawn areas |
+| tcl/geometry.tcl | the candidates of each role, the choosers and the drawn sizes of a chosen geometry |
+| tcl/size.tcl | the size command, its refusals and the record writer |
+| tcl/predict.tcl | the predictions at every corner and crossing |
+| tcl/record.tcl | the record loader and the views the benches read |
+
+## The request
+
+fc lies between 50 Hz and 20 kHz and Q between 0.5 and 10. The budget is positive and at most 10 uA. The tool sizes the currents from fc, Q and the target input, never from the budget, which only caps the supply at the sized fc's tap. The requests that draw most lie at the top of the band, and fc=20k q=7 draws 2.61 uA at fast_hot_3v0. At 20 kHz q=8 is refused, because no characterised loop device keeps weak inversion there. So 10 uA is far above any request the tool can size (`bin/weakloop size fc=20k q=7 budget=10u -list slow_cold,fast_wcs` and its predictions, held by size-budget-most-held in tests/tcl/size.test).
+
+A suffix joins the number's exponent before the number is read, so 1000n and 1u are the same request to the last bit, and the record's name reads back exactly as the parsed values. Two requests share a name only when they are one request (fc=1000.0004 is fc1p0000004k). A value that was given with a suffix is echoed with how it was read.
+
+A refusal prints one failure a line, the one furthest past its limit first, and then what can change: the -list option that accepts the failing crossings, the budget that serves every failing corner, and the highest fc and Q that serve the budget there. The last two are estimated with the refused request's geometry and n, by bisection on the record's derivation. Every refused request exits with status 2, and a failure of the tool itself (a missing table, an unreadable file) with 1.
+
 ## The record
 
-A record holds its inputs first, which are the request, the design choices, the figures taken from the characterisation, the chosen geometry and the drawn cells' node table and areas. The values derived from them follow. Loading a record derives them again and refuses one that departs by more than one part in a million, naming the key, both values and the file (design review R14, in doc/design_review.rst).
+A record holds its inputs first, which are the request, the design choices, the figures taken from the characterisation, the chosen geometry and the drawn cells' node table and areas. The values derived from them follow. A record with listed crossings names them in its head, with each condition that fails there, and says plainly where the channel draws more than its budget.
+
+Loading a record derives its values again and refuses one that departs by more than one part in a million, naming the key, both values and the file (design review R14, in doc/design_review.rst). Its inputs are then held against where the tool takes them:
+
+- every design choice and the first-order cell's settings against the tool's own
+- the mismatch figures against the kit's library
+- each geometry name against char/devices.txt: it must be a candidate of its role, and every drawn size (W, L, fingers, units, the capacitor's side and unit count, the follower cascode and the devices drawn without characterisation) must be what that geometry gives
+- the corner names: least_corner and greatest_corner must be corners of the specification, bcs_corner a corner or crossing with bcs passives, and every listed name a crossing, each characterised for the loop geometry
+- c and c_bcs, ref_r, n_n and n against the characterised tables of the chosen geometries
+
+The node table's weights (integrator_f and its kin), plate_f and the drawn areas are inputs that the sizing works out from the node table and areas.tsv, and they are not held against those files when a record loads.
+
+`tclsh tcl/write_record.tcl RECORD FOLDER` loads a record and writes FOLDER/params.spice, the parameters that the decks include, and FOLDER/record.json, the whole record with its source and predictions paths. The Python benches and checks read that copy through benches/sizing_record.py and nothing else.
 
 ## Characterisation
 
