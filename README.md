@@ -128,7 +128,7 @@ xschem and make refuse to run when PDK is not ihp-sg13g2. xschem sends its own o
 - After a layout change, `make test` (or `signoff run signoff/channel.toml --only drc,lvs,pex`) extracts it, and `make nodes size predict` remakes the loop-node table that the sizing reads.
 - After a change to wl_section, wl_bias or the record, `python3 benches/nodeset.py` writes benches/channel.nodeset and benches/top.nodeset again from tt, so that Newton's method starts near the block's own state.
 - While working on one bench, `signoff run signoff/channel.toml --only spec` runs the benches alone, and `signoff sim signoff/channel.toml BENCH --corner tt` prints everything that one run prints.
-- `bash .ci/run` on a fresh clone with an empty HOME took 1182 s on two cores (`taskset -c 0,1`) on 2026-12-21. CI must end within 60 minutes on two cores.
+- `bash .ci/run` on a fresh clone with an empty HOME took 1144 s on two cores (`taskset -c 0,1`) on 2026-12-21, at the commit that added doc/tool.md's notes on the request and the record. CI must end within 60 minutes on two cores.
 - `make lock` copies the locked specification into signoff/. CI never runs it.
 
 ## Layout of the repository
