@@ -231,11 +231,18 @@ proc weakloop::size::greatest_serving {record key low high names scales} {
     return $low
 }
 
-# The refusal: one failure a line, the one that falls shortest of its limit first, then what the
-# request can change
+# A value cut down to a few significant digits, so that an offered value still serves
+proc weakloop::size::below {value digits} {
+    set step [expr {10.0 ** (floor(log10($value)) - $digits + 1)}]
+    return [weakloop::request::digits [format %.${digits}g [expr {floor($value / $step) * $step}]]]
+}
+
+# The refusal: one failure a line, the one furthest past its limit first, then what the request
+# can change
 proc weakloop::size::refusal {request record refused listed kinds scales} {
     set asked [join [lmap key {fc q budget} {string cat $key = [dict get $request ${key}_text]}]]
-    set lines [list "size: $asked cannot be sized; [llength $refused] conditions fail, the binding one first:"]
+    set count [expr {[llength $refused] == 1 ? "1 condition fails" : "[llength $refused] conditions fail"}]
+    set lines [list "size: $asked cannot be sized; $count, the binding one first:"]
     set crossings $listed
     set budget_names {}
     set most 0.0
@@ -269,12 +276,12 @@ proc weakloop::size::refusal {request record refused listed kinds scales} {
         lassign $weakloop::request::fc_range fc_low
         set fc [greatest_serving $record fc $fc_low [dict get $record fc] $budget_names $scales]
         if {$fc ne ""} {
-            lappend changes "fc=[format %.4g $fc] or lower serves the budget there, estimated with this request's geometry"
+            lappend changes "fc=[below $fc 4] or lower serves the budget there, estimated with this request's geometry"
         }
         lassign $weakloop::request::q_range q_low
         set q [greatest_serving $record q $q_low [dict get $record q] $budget_names $scales]
         if {$q ne ""} {
-            lappend changes "q=[format %.3g $q] or lower serves the budget there, estimated with this request's geometry"
+            lappend changes "q=[below $q 3] or lower serves the budget there, estimated with this request's geometry"
         }
     }
     if {[llength $changes] == 0} {

@@ -314,6 +314,10 @@ test size-refusal-fc {the greatest fc that serves the budget, just inside and ju
         [expr {[weakloop::size::supply_with $record fc [expr {$fc * 1.01}] tt $scales] > 0.75e-6}]
 } -result {1 1 1}
 
+test size-below {an offered value is cut down, never rounded up} -body {
+    list [weakloop::size::below 1656.99 4] [weakloop::size::below 12345.6 4] [weakloop::size::below 3.849 3] [weakloop::size::below 0.5 3]
+} -result {1656 12340 3.84 0.5}
+
 test size-refusal-hints {a refusal at the budget ends with the list, the budget and the fc and Q that serve} -body {
     lassign [size_listed hints fc=2.5k q=4 budget=1u] code message
     set tail [lrange [split $message \n] end-4 end]
@@ -321,6 +325,18 @@ test size-refusal-hints {a refusal at the budget ends with the list, the budget 
         [regexp {^  budget=1\.\d+u serves fast_hot_3v0, slow_bcs, fast_hot_bcs$} [lindex $tail 2]] \
         [regexp {^  fc=\d+ or lower serves} [lindex $tail 3]] [regexp {^  q=[0-9.]+ or lower serves} [lindex $tail 4]]
 } -result {1 {what can change:} 1 1 1 1}
+
+# The offered budget, fc and Q are estimates at the refused request's geometry; each is sized
+# here in full and must serve.
+test size-refusal-hints-serve {the budget, fc and Q that a refusal offers are each sized without a refusal} -body {
+    lassign [size_listed hints_offered fc=2.5k q=4 budget=1u] code message
+    regexp -line {^  budget=(\S+) serves} $message - budget
+    regexp -line {^  fc=(\S+) or lower} $message - fc
+    regexp -line {^  q=(\S+) or lower} $message - q
+    lmap request [list "fc=2.5k q=4 budget=$budget" "fc=$fc q=4 budget=1u" "fc=2.5k q=$q budget=1u"] {
+        lindex [size_listed offered_[incr ::offered] {*}$request] 0
+    }
+} -result {0 0 0}
 
 # LISTED CROSSINGS OVER THE BUDGET
 test size-listed-over-budget {a record sized over its budget at listed crossings says so in its head and in the summary} -body {
