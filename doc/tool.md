@@ -22,7 +22,7 @@ fc lies between 50 Hz and 20 kHz and Q between 0.5 and 10. The budget is positiv
 
 A suffix joins the number's exponent before the number is read, so 1000n and 1u are the same request to the last bit, and the record's name reads back exactly as the parsed values. Two requests share a name only when they are one request (fc=1000.0004 is fc1p0000004k). A value that was given with a suffix is echoed with how it was read.
 
-A refusal prints one failure a line, the one furthest past its limit first, and then what can change: the -list option that accepts the failing crossings, the budget that serves every failing corner, and the highest fc and Q that serve the budget there. The last two are estimated with the refused request's geometry and n, by bisection on the record's derivation, and cut down to four and three significant digits. For fc=2.5k q=4 budget=1u the refusal offers budget=1.053u, fc=1624 and q=3.6, and each of these is sized in full without a refusal (size-refusal-hints-serve in tests/tcl/size.test). Every refused request exits with status 2, and a failure of the tool itself (a missing table, an unreadable file) with 1.
+A refusal prints one failure a line, the one furthest past its limit first, and then what can change: the -list option that accepts the failing crossings, the budget that serves every failing corner, and the highest fc and Q that serve the budget there. The last two are estimated with the refused request's geometry and n, by bisection on the record's derivation, and cut down to four and three significant digits. For fc=2.5k q=4 budget=1u -list slow_cold,fast_wcs the refusal offers budget=1.053u, fc=1624 and q=3.6, and each of these is sized in full without a refusal (size-refusal-hints-serve in tests/tcl/size.test). Every refused request exits with status 2, and a failure of the tool itself (a missing table, an unreadable file) with 1.
 
 ## The record
 
