@@ -214,6 +214,26 @@ foreach {key value expected} {
     } -result "sizing record: [string map [list FILE [file join $scratch rederived_$key.tcl]] $expected]"
 }
 
+# A design choice and a characterised figure are held to the same one part in a million as a
+# derived value: half of it passes, twice it is refused.
+test record-trust-choice-inside {a design choice off by half the tolerance loads} -body {
+    set record [weakloop::record::load [rederived choice_inside loop_share [expr {0.02 * (1 + 5e-7)}]]]
+    expr {[dict get $record loop_share] > 0.02}
+} -result 1
+
+test record-trust-choice-outside {a design choice off by twice the tolerance is refused} -body {
+    weakloop::record::load [rederived choice_outside loop_share [expr {0.02 * (1 + 2e-6)}]]
+} -returnCodes error -match glob -result {*loop_share in * but the tool's design choice gives 0.02}
+
+test record-trust-figure-inside {the capacitor off by half the tolerance loads} -body {
+    set record [weakloop::record::load [rederived figure_inside c_bcs [expr {9.00387e-12 * (1 + 5e-7)}]]]
+    expr {[dict get $record c_bcs] > 9.00387e-12}
+} -result 1
+
+test record-trust-figure-outside {the capacitor off by twice the tolerance is refused} -body {
+    weakloop::record::load [rederived figure_outside c_bcs [expr {9.00387e-12 * (1 + 2e-6)}]]
+} -returnCodes error -match glob -result {*c_bcs in * but geometry_cap integ_cmim_10 at fast_hot_3v0 in char gives 9.00387e-12}
+
 # Each geometry name in the committed record agrees with its sizes, and its corners are known.
 test record-trust-committed {the committed record passes every trust check} -body {
     weakloop::record::trust [weakloop::record::load $record_file] [dict create -char [weakloop::home char] \
