@@ -135,7 +135,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -330 3 0 {name=l39 lab=fd2}
 C {devices/lab_pin.sym} 1020 -270 1 0 {name=l40 lab=lift2}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l41 lab=g1}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l41 lab=iin}
 C {devices/lab_pin.sym} 1020 -300 2 0 {name=l42 lab=fd2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -180 0 0 {name=MB2l1
 l="tcleval($::wl(lift_l)u)"
