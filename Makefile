@@ -32,6 +32,7 @@ CELLS := wl_quad wl_cap wl_lpf1
 SCHEMATICS := wl_bias wl_mirror wl_section wl_section_q4 wl_section_q1 wl_channel wl_top  # no layout yet
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LPF1_LOOP := --cell wl_lpf1 --nodes layout/wl_lpf1.loop.toml --gds build/gds/wl_lpf1.gds --netlist build/signoff/channel/netlists/wl_lpf1.spice
+SECTION_LOOP := --cell wl_section --nodes layout/wl_section.loop.toml --schematic --netlist build/netlist/wl_section.spice
 LOAD_RECORD := lappend auto_path [file normalize tcl]; package require weakloop; weakloop::record::publish $(WL_RECORD)
 DEFAULT_ONLY = @test "$(TREE)" = build || { echo "make $@ serves the default request; a request of its own has make and make sim"; exit 2; }
 
@@ -112,9 +113,12 @@ signoff: netlist layout record
 
 # LOOP NODES
 # The loop-phase check's table for wl_lpf1 on signoff's extracted netlist: tt, the bcs capacitor, and
-# the two hot corners that set the leakage into z
-loop-phase:
+# the two hot corners that set the leakage into z. The section's table comes from its schematic
+# until it is drawn.
+loop-phase: netlist record
 	$(DEFAULT_ONLY)
+	python3 rules/loop_phase.py $(SECTION_LOOP) --corner tt --table build/loop/wl_section.nodes.tsv
+	@diff build/loop/wl_section.nodes.tsv layout/wl_section.nodes.tsv || { echo "layout/wl_section.nodes.tsv is stale: run make nodes size predict"; exit 1; }
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner tt --table build/loop/wl_lpf1.nodes.tsv
 	@diff build/loop/wl_lpf1.nodes.tsv layout/wl_lpf1.nodes.tsv || { echo "layout/wl_lpf1.nodes.tsv is stale: run make nodes size predict"; exit 1; }
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner fast
@@ -126,10 +130,11 @@ areas: $(GDS)
 	$(DEFAULT_ONLY)
 	python3 rules/areas.py --out layout/areas.tsv $(CELLS)
 
-# The node table that the sizing reads, from the last signoff run's extraction
-nodes:
+# The node tables that the sizing reads, from the last signoff run's extraction and the section's schematic
+nodes: netlist record
 	$(DEFAULT_ONLY)
 	python3 rules/loop_phase.py $(LPF1_LOOP) --corner tt --table layout/wl_lpf1.nodes.tsv > /dev/null
+	python3 rules/loop_phase.py $(SECTION_LOOP) --corner tt --table layout/wl_section.nodes.tsv > /dev/null
 
 # TESTS
 # A run must leave the tree outside build/ as it found it, ignored files included.

@@ -95,7 +95,7 @@ def device_area(devices, name):
     raise CheckError(f"{devices} has no geometry {name}")
 
 
-def read_nodes(path):
+def read_nodes(path, limits=True):
     try:
         table = tomllib.loads(Path(path).read_text())
     except OSError as error:
@@ -109,7 +109,7 @@ def read_nodes(path):
         for key in ("name", "follows", "current"):
             if key not in node:
                 raise CheckError(f"{path}: a node has no {key}")
-    if not any("routing_max_f" in node for node in nodes):
+    if limits and not any("routing_max_f" in node for node in nodes):
         raise CheckError(f"{path} holds no node to a routing_max_f")
     return table
 
@@ -287,13 +287,18 @@ def node_figures(nodes, capacitors, devices, wells, record, densities, well_dens
         leak = None
         if node.get("capacitor") and leakage is not None:
             leak = area * leakage["area"] + edge * leakage["edge"] + drain_area * leakage["drain"]
-        rows.append({"node": name, "current_a": current, "routing_f": routing, "gate_f": gate,
+        rows.append({"node": name, "phase": node.get("phase", True), "current_a": current, "routing_f": routing, "gate_f": gate,
                      "routing_max_f": node.get("routing_max_f"), "current": str(node["current"]),
                      "capacitor": bool(node.get("capacitor")), "plate_f": plate, "gate_p_um2": gate_area["p"],
                      "gate_n_um2": gate_area["n"], "drain_p_um2": drain_area if node.get("capacitor") else 0.0,
                      "well_f": well, "well_um2": area, "well_um": edge, "total_f": total,
                      "phi": (total / c) * (ib / current), "coupling": coupling, "leak_a": leak})
     return rows
+
+
+def phase_sum(rows):
+    """The sum of phi over the nodes in the loop; a node marked phase = false is only reported."""
+    return sum(row["phi"] for row in rows if row["phase"])
 
 
 def worst(rows, column):
@@ -311,7 +316,7 @@ def report(rows, out=sys.stdout):
         coupling = ", ".join(f"{net} {value * 1e15:.1f}" for net, value in sorted(row["coupling"].items(), key=lambda item: -item[1]))
         print(f"{row['node']:6} {row['current_a'] * 1e9:8.2f}nA {row['routing_f'] * 1e15:7.1f}fF {row['gate_f'] * 1e15:7.1f}fF "
               f"{row['well_f'] * 1e15:7.1f}fF {row['total_f'] * 1e15:7.1f}fF {row['phi']:8.4f}  {coupling}", file=out)
-    print(f"sum of phi {sum(row['phi'] for row in rows):.4f}", file=out)
+    print(f"sum of phi {phase_sum(rows):.4f}", file=out)
     for row in rows:
         if row["leak_a"] is not None:
             print(f"leakage into {row['node']} {row['leak_a'] * 1e12:.2f} pA", file=out)
@@ -323,8 +328,9 @@ def figures(rows):
         lines.append(f"routing_{row['node']}_ff = {row['routing_f'] * 1e15:.6g}")
         lines.append(f"phi_{row['node']} = {row['phi']:.6g}")
     held = [row for row in rows if row["routing_max_f"] is not None]
-    lines.append(f"routing_max_ff = {worst(held, 'routing_f')['routing_f'] * 1e15:.6g}")
-    lines.append(f"phi_sum = {sum(row['phi'] for row in rows):.6g}")
+    if held:
+        lines.append(f"routing_max_ff = {worst(held, 'routing_f')['routing_f'] * 1e15:.6g}")
+    lines.append(f"phi_sum = {phase_sum(rows):.6g}")
     for row in rows:
         if row["leak_a"] is not None:
             lines.append(f"leak_{row['node']}_pa = {row['leak_a'] * 1e12:.6g}")
@@ -337,7 +343,7 @@ def failures(rows, nodes):
         if row["routing_max_f"] is not None and row["routing_f"] > row["routing_max_f"]:
             found.append(f"node {row['node']} carries {row['routing_f'] * 1e15:.2f} fF of routing, over {row['routing_max_f'] * 1e15:g} fF")
     if "phi_sum_max" in nodes:
-        total = sum(row["phi"] for row in rows)
+        total = phase_sum(rows)
         if total > nodes["phi_sum_max"]:
             found.append(f"the sum of phi is {total:.4f}, over {nodes['phi_sum_max']:g}")
     return found
@@ -351,6 +357,8 @@ TABLE_COLUMNS = ("node", "current", "capacitor", "routing_f", "plate_f", "well_u
 def write_table(rows, path, command):
     lines = [f"# written by {command}", "\t".join(TABLE_COLUMNS)]
     for row in rows:
+        if not row["phase"]:
+            continue
         cells = []
         for column in TABLE_COLUMNS:
             value = row[column]
@@ -379,7 +387,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="rules/loop_phase.py")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--nodes", required=True, help="the cell's node table")
-    parser.add_argument("--gds", required=True)
+    drawn = parser.add_mutually_exclusive_group(required=True)
+    drawn.add_argument("--gds", help="the cell's layout, for the wells of each net")
+    drawn.add_argument("--schematic", action="store_true",
+                       help="the netlist is the schematic's: no routing and no wells, devices only")
     parser.add_argument("--netlist", help="extracted netlist; default $SIGNOFF_NETLIST")
     parser.add_argument("--record", help="the record's JSON copy; default the build tree's, from make record")
     parser.add_argument("--char", default=ROOT / "char")
@@ -398,9 +409,9 @@ def main(arguments=None):
             key = corner_key(options.corner, options.limits, options.crossings)
         else:
             key = prediction.environment_key()
-        nodes = read_nodes(options.nodes)
+        nodes = read_nodes(options.nodes, limits=not options.schematic)
         capacitors, devices = read_netlist(netlist, options.cell)
-        wells = read_wells(options.gds)
+        wells = {} if options.schematic else read_wells(options.gds)
         record = read_record(options.record)
         for needed in ("c", "ib"):
             if needed not in record:
@@ -411,8 +422,9 @@ def main(arguments=None):
             raise CheckError("the sizing record names no geometry_cap")
         cap = record["geometry"]["cap"]
         record = dict(record, c=figure(char_row(options.char, cap, key), "c_f", cap))
+        # A schematic has no wells, so its leakage would be a part only.
         leakage = None
-        if any(node.get("capacitor") for node in nodes["node"]):
+        if not options.schematic and any(node.get("capacitor") for node in nodes["node"]):
             name = nodes.get("drain_leakage", "")
             drain_row = char_row(options.char, name, key)
             leakage = {"area": figure(well_row, "i_area_a_um2", "nwell"), "edge": figure(well_row, "i_edge_a_um", "nwell"),
@@ -424,7 +436,8 @@ def main(arguments=None):
         return 2
 
     if options.table:
-        write_table(rows, options.table, f"rules/loop_phase.py --cell {options.cell} --nodes {options.nodes}")
+        view = " --schematic" if options.schematic else ""
+        write_table(rows, options.table, f"rules/loop_phase.py --cell {options.cell} --nodes {options.nodes}{view}")
     report(rows)
     for line in figures(rows):
         print(line)

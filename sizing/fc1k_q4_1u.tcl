@@ -20,7 +20,7 @@ set budget             1e-06
 set c                  9.99925e-12
 set c_bcs              9.00387e-12
 set c_most             1.05e-11
-set cap_side           40.77 ;# 10 pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi 1.086 against 0.1; dynamic range near 38 dB
+set cap_side           40.77 ;# 10 pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi 0.332 against 0.1; dynamic range near 38 dB
 set cap_units          4
 set cascode_vt         4
 set copies_per_section 7
@@ -33,8 +33,6 @@ set fcascode_fingers   32
 set fcascode_l         0.5
 set fcascode_units     1
 set fcascode_w         256 ;# W/L 512, 16 times the loop device's W/L of 32, for the follower's Vsd
-set feedback_bcs_f     1.0500542e-12
-set feedback_f         9.8557146e-13
 set geometry_cap       integ_cmim_10
 set geometry_loop      loop_p32x2m2
 set geometry_ncascode  ncascode_n64x1
@@ -55,10 +53,6 @@ set idc_div            8
 set iin                1e-07
 set iin_state          4.3032772e-08
 set input_peak         3e-08
-set integrator_bcs_f   6.9773867e-13
-set integrator_f       6.620083e-13
-set integrator_high_f  1.6091636e-12
-set integrator_low_f   6.3652356e-13
 set kick_fingers       1
 set kick_l             10
 set kick_units         1
@@ -75,7 +69,7 @@ set loop_l             2
 set loop_share         0.02
 set loop_unit_w        32
 set loop_units         2
-set loop_w             64 ;# W/L 32: weak inversion ends 2.37 times above the largest loop current, 351 nA at slow_bcs; 128 um2: 1.40% of sigma(fc)/fc
+set loop_w             64 ;# W/L 32: weak inversion ends 2.38 times above the largest loop current, 257 nA at fast; 128 um2: 1.40% of sigma(fc)/fc
 set lpf1_area          24462.8
 set margin             0.2
 set master_div         32
@@ -115,7 +109,10 @@ set ref_pair_area      100
 set ref_r              1041160
 set ref_w              0.5
 set reference_branches 2.5
-set routing_estimate   1e-14
+set section_bcs_f      7.4844375e-13
+set section_f          6.974125e-13
+set section_high_f     7.4844375e-13
+set section_low_f      7.4844375e-13
 set section_mirror_units 24
 set sense_fingers      1
 set sense_l            10
@@ -142,33 +139,33 @@ set wi_margin          1.2
 set channel_area       116729.68
 set divider_current    1.0028485e-09
 set f_unity            1000
-set generator_tt       2.3026588e-07
+set generator_tt       2.281834e-07
 set i_ref              5.1658344e-08
 set ia                 5.0820273e-09
 set ib                 2.5410136e-09
-set ibias1_units       1.1830297
-set ibias2_units       0.25635895
+set ibias1_units       1.0553568
+set ibias2_units       0.22278181
 set idc1               1.6362677e-07
 set idc1_units         1.58374
 set idc2               4.3032772e-08
 set idc2_units         0.41651328
-set iin1               2.4445342e-07
-set iin2               5.2972316e-08
+set iin1               2.1807193e-07
+set iin2               4.6034157e-08
 set ilossless          2.5410136e-09
 set im                 1.6143232e-09
-set iq1                3.7961972e-09
-set iq1_width          1.4939696
-set iq2                5.9512756e-09
-set iq2_width          2.3420872
+set iq1                3.3865104e-09
+set iq1_width          1.33274
+set iq2                5.5415889e-09
+set iq2_width          2.1808576
 set lpf1_sigma_f3db    0.02102864
 set master_width       0.6353068
 set ncascode_vds       0.11936975
 set pcascode_vds       0.10797022
-set phase_high         1.896243
-set phase_low          1.0320457
-set phase_product      1.0864357
-set phi                0.23097613
-set phi_bcs            0.27160893
+set phase_high         0.33249869
+set phase_low          0.33249869
+set phase_product      0.33249869
+set phi                0.069746481
+set phi_bcs            0.083124673
 set q1                 3.8023757
 set q2                 0.9
 set ratio              0.29221498
@@ -180,9 +177,9 @@ set span_high_factor   14.4
 set span_low_factor    0.1
 set span_ratio         144
 set span_v             0.2005697
-set supply_high        1.4357254e-06
-set supply_tt          7.3136699e-07
-set supply_worst       7.8422274e-07
+set supply_high        1.3873236e-06
+set supply_tt          6.9722797e-07
+set supply_worst       7.4759952e-07
 set tail               2.5829172e-08
 set tap_fraction       0.4633142
 set tap_ratio          10

@@ -14,7 +14,6 @@ namespace eval weakloop::model {
         q2_most            0.9
         input_peak         30e-9
         margin             0.2
-        routing_estimate   10e-15
         phase_budget       0.1
         ref_k              8
         startup_limit      5e-9
@@ -57,11 +56,11 @@ namespace eval weakloop::model {
         f_unity       {Hz "Ib / (2 pi (C + plate) n Vt)"}
         q2            {{} "the lesser of q2_most and q / 2"}
         q1            {{} "the section 1 Q that gives the channel q"}
-        phi           {{} "(2 integrator_f + feedback_f) / C"}
-        phi_bcs       {{} "(2 integrator_bcs_f + feedback_bcs_f) / c_bcs"}
+        phi           {{} "section_f / C"}
+        phi_bcs       {{} "section_bcs_f / c_bcs"}
         phase_product {{} "q phi_bcs"}
-        phase_low     {{} "q (2 integrator_low_f + feedback_bcs_f) / c_bcs, at span_lo"}
-        phase_high    {{} "q (2 integrator_high_f + feedback_bcs_f) / c_bcs, at span_hi"}
+        phase_low     {{} "q section_low_f / c_bcs, at span_lo"}
+        phase_high    {{} "q section_high_f / c_bcs, at span_hi"}
         iq1           {A "(1 + 1/q1 + phi) Ib"}
         iq2           {A "(1 + 1/q2 + phi) Ib"}
         ilossless     {A "Ib"}
@@ -223,16 +222,15 @@ proc weakloop::model::section_1_q {q q2} {
 
 # LOOP PHASE
 # A node carrying current I adds phi = (Cp / C)(Ib / I), where Cp counts its capacitance to nets
-# that do not follow it. The integrators' nodes come from the drawn first-order cell; the two
-# inner nodes of a section's feedback loops are not drawn yet, so each is taken as two loop
-# gates, one loop device's wells and the routing estimate.
+# that do not follow it. The section's loop nodes come from its node table, the first-order
+# cell's from the drawn wl_lpf1.
 
 # A node's current from its expression in the node table, such as ib or 2 * iin
 proc weakloop::model::node_current {expression currents} {
     if {![regexp {^[a-z_0-9.*/+ ()-]+$} $expression]} {
         error "size: a node's current '$expression' is not a sum or product of currents"
     }
-    set text [regsub -all {[a-z_]+} $expression {[dict get $currents &]}]
+    set text [regsub -all {[a-z_][a-z_0-9]*} $expression {[dict get $currents &]}]
     if {[catch {expr [subst $text]} value]} {
         error "size: a node's current '$expression' cannot be worked out: $value"
     }
@@ -245,27 +243,14 @@ proc weakloop::model::node_capacitance {row figures} {
         + $gate_p_um2 * [dict get $figures gate_p] + $gate_n_um2 * [dict get $figures gate_n]}]
 }
 
-# Sum of Cp (Ib / I) over one integrator's nodes, in farads
-proc weakloop::model::integrator_weight {nodes figures currents} {
+# Sum of Cp (Ib / I) over a table's nodes, in farads
+proc weakloop::model::node_weight {nodes figures currents} {
     set sum 0.0
     foreach row $nodes {
         set current [node_current [dict get $row current] $currents]
         set sum [expr {$sum + [node_capacitance $row $figures] * [dict get $currents ib] / $current}]
     }
     return $sum
-}
-
-# The same for the two inner feedback nodes of a section
-proc weakloop::model::feedback_weight {nodes figures loop_area routing} {
-    foreach row $nodes {
-        if {[dict get $row capacitor]} {
-            set wells [dict create well_um2 [dict get $row well_um2] well_um [dict get $row well_um]]
-        }
-    }
-    set gates [expr {2.0 * $loop_area * [dict get $figures gate_p]}]
-    set well [expr {([dict get $wells well_um2] * [dict get $figures well_c_area] \
-        + [dict get $wells well_um] * [dict get $figures well_c_edge]) / 2.0}]
-    return [expr {2.0 * ($gates + $well + $routing)}]
 }
 
 # Wiring from the capacitor node to the capacitor's other plate, which adds to C
@@ -399,8 +384,8 @@ proc weakloop::model::derive {inputs} {
     set ib [bias_current $fc $n $temp [expr {$c + $plate_f}]]
     set q2 [section_2_q $q $q2_most]
     set q1 [section_1_q $q $q2]
-    set phi [expr {(2.0 * $integrator_f + $feedback_f) / $c}]
-    set phi_bcs [expr {(2.0 * $integrator_bcs_f + $feedback_bcs_f) / $c_bcs}]
+    set phi [expr {$section_f / $c}]
+    set phi_bcs [expr {$section_bcs_f / $c_bcs}]
     set biases [biases $q1 $q2 $least_scale $input_peak $margin $phi]
     dict set record vt $vt
     dict set record ib $ib
@@ -410,8 +395,8 @@ proc weakloop::model::derive {inputs} {
     dict set record phi $phi
     dict set record phi_bcs $phi_bcs
     dict set record phase_product [expr {$q * $phi_bcs}]
-    dict set record phase_low [expr {$q * (2.0 * $integrator_low_f + $feedback_bcs_f) / $c_bcs}]
-    dict set record phase_high [expr {$q * (2.0 * $integrator_high_f + $feedback_bcs_f) / $c_bcs}]
+    dict set record phase_low [expr {$q * $section_low_f / $c_bcs}]
+    dict set record phase_high [expr {$q * $section_high_f / $c_bcs}]
     dict set record iq1 [expr {(1.0 + 1.0 / $q1 + $phi) * $ib}]
     dict set record iq2 [expr {(1.0 + 1.0 / $q2 + $phi) * $ib}]
     dict set record ilossless $ib

@@ -3,8 +3,8 @@ namespace eval weakloop::record {
     # values are checked against their derivation from these.
     variable needed {
         fc 0 q 0 budget 0 temp -273.15 n 1 c 0 plate_f -1e-9 ref_r 0 c_bcs 0
-        integrator_f 0 feedback_f 0 iin_state 0 integrator_low_f 0 integrator_high_f 0 integrator_bcs_f 0 feedback_bcs_f 0 least_scale 0 greatest_scale 0
-        q2_most 0 input_peak 0 margin 0 routing_estimate 0 phase_budget 0 ref_k 1 startup_limit 0
+        section_f 0 section_bcs_f 0 section_low_f 0 section_high_f 0 iin_state 0 least_scale 0 greatest_scale 0
+        q2_most 0 input_peak 0 margin 0 phase_budget 0 ref_k 1 startup_limit 0
         copies_per_section 0 reference_branches 0
         tree_units 0 mirror_units 0 master_div 0 tail_div 0 span_div 0
         span_upper 0 span_lower 0 tap_upper 0 tap_lower 0 divider_min 0

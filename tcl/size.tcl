@@ -41,6 +41,7 @@ proc weakloop::size::size {args} {
     set listed [weakloop::geometry::listed ${-devices}]
     set mismatch [weakloop::tables::kit_mismatch]
     set node_rows [weakloop::tables::read_nodes ${-nodes}]
+    set section_rows [weakloop::tables::read_nodes ${-section}]
 
     # TREE
     # The biases are set for class A at the lowest tree scale of the specification's corners,
@@ -91,16 +92,15 @@ proc weakloop::size::size {args} {
 
         # The capacitor's loop phase is weighed at each candidate, at the bcs corner where it is largest.
         set context [dict create char ${-char} listed $listed chosen $chosen corners $corners \
-            nodes $node_rows fc $fc q [dict get $request q] temp $temp biases $biases]
+            nodes $node_rows section $section_rows fc $fc q [dict get $request q] temp $temp biases $biases]
         lassign [weakloop::geometry::choose_cap ${-char} $listed $corners [list weakloop::size::phase_of $context]] cap reason
         dict set chosen cap $cap
         dict set reasons cap_side $reason
 
         # WEIGHTS AT THE CHOSEN GEOMETRY
-        lassign [weights $context $cap] n ib iin_state integrator_f feedback_f bcs_name integrator_bcs_f feedback_bcs_f \
-            integrator_low_f integrator_high_f
+        lassign [weights $context $cap] n ib iin_state section_f bcs_name section_bcs_f section_low_f section_high_f
         set reference [weakloop::tables::corner_figures ${-char} $tt $listed $chosen]
-        set found [expr {(2.0 * $integrator_f + $feedback_f) / [dict get $reference c]}]
+        set found [expr {$section_f / [dict get $reference c]}]
         if {abs($found - $phi) < 1e-9} {
             break
         }
@@ -115,9 +115,8 @@ proc weakloop::size::size {args} {
         fc $fc q [dict get $request q] budget [dict get $request budget] \
         temp $temp n $n n_n [dict get $reference n_n] c [dict get $reference c] \
         plate_f [weakloop::model::plate $node_rows] ref_r [dict get $reference r] c_bcs [dict get $bcs_figures c] \
-        integrator_f $integrator_f feedback_f $feedback_f iin_state $iin_state \
-        integrator_bcs_f $integrator_bcs_f feedback_bcs_f $feedback_bcs_f \
-        integrator_low_f $integrator_low_f integrator_high_f $integrator_high_f \
+        section_f $section_f iin_state $iin_state section_bcs_f $section_bcs_f \
+        section_low_f $section_low_f section_high_f $section_high_f \
         least_scale $least_scale greatest_scale $greatest_scale] [weakloop::tables::drawn_areas ${-areas}]]
     dict for {role name} $chosen {
         dict set inputs geometry_$role $name
@@ -178,7 +177,8 @@ proc weakloop::size::options {arguments} {
     return [weakloop::arguments size [dict create -limits [weakloop::home signoff/channel.limits.toml] \
         -crossings [weakloop::home char/crossings.toml] -char [weakloop::home char] \
         -devices [weakloop::home char/devices.txt] -nodes [weakloop::home $weakloop::tables::nodes] \
-        -areas [weakloop::home $weakloop::tables::areas] -out [weakloop::home sizing] -list {}] $arguments -force]
+        -section [weakloop::home $weakloop::tables::section] -areas [weakloop::home $weakloop::tables::areas] \
+        -out [weakloop::home sizing] -list {}] $arguments -force]
 }
 
 # The record's name for a request, as the sizing would write it; the options are read and left alone
@@ -197,7 +197,7 @@ proc weakloop::size::failures {record scales} {
         set supply [weakloop::model::supply $record $scale]
         if {$supply > $budget} {
             lappend found [list $name [expr {$supply / $budget - 1.0}] [format "the channel needs %s uA at %s, over the budget of %s uA" \
-                [weakloop::request::digits [format %.4g [expr {$supply * 1e6}]]] $name [weakloop::request::digits [expr {$budget * 1e6}]]]]
+                [above [expr {$supply * 1e6}] 4] $name [weakloop::request::digits [expr {$budget * 1e6}]]]]
         }
     }
     return $found
@@ -235,6 +235,12 @@ proc weakloop::size::greatest_serving {record key low high names scales} {
 proc weakloop::size::below {value digits} {
     set step [expr {10.0 ** (floor(log10($value)) - $digits + 1)}]
     return [weakloop::request::digits [format %.${digits}g [expr {floor($value / $step) * $step}]]]
+}
+
+# A value raised to a few significant digits, so that a need over a limit never prints as the limit
+proc weakloop::size::above {value digits} {
+    set step [expr {10.0 ** (floor(log10($value)) - $digits + 1)}]
+    return [weakloop::request::digits [format %.${digits}g [expr {ceil($value / $step) * $step}]]]
 }
 
 # The refusal: one failure a line, the one furthest past its limit first, then what the request
@@ -319,16 +325,14 @@ proc weakloop::size::listed_lines {listed} {
     return $lines
 }
 
-# The integrators' n and Ib at a capacitor, and the loop-phase weights at tt and at the bcs corner
-# where the loop phase is largest
+# The integrators' n and Ib at a capacitor, and the section's loop-phase weight at tt, at the bcs
+# corner where it is largest and at both ends of the tuning span there
 proc weakloop::size::weights {context cap} {
     variable ::weakloop::model::choices
     dict with context {}
     dict set chosen cap $cap
     set tt [lindex $corners 0]
     set reference [weakloop::tables::corner_figures $char $tt $listed $chosen]
-    set loop_area [weakloop::geometry::device_area [dict get $listed [dict get $chosen loop]]]
-    set routing [dict get $choices routing_estimate]
 
     # n at the integrators' own Ib, which depends on n, so a few rounds settle it
     set c_eff [expr {[dict get $reference c] + [weakloop::model::plate $nodes]}]
@@ -338,36 +342,34 @@ proc weakloop::size::weights {context cap} {
     }
     set ib [weakloop::model::bias_current $fc $n $temp $c_eff]
 
-    # An integrator's input node carries a state current of its section; the smallest DC state
-    # of the class A sizing weighs it.
+    # A node that carries a state of its section is weighed at the smallest DC state of the class A
+    # sizing.
     set least_state {}
     foreach {state dc swing} [weakloop::model::states $biases 1.0] {
         lappend least_state $state $dc
     }
     set iin_state [lindex [weakloop::model::smallest $least_state] 1]
-    set currents [dict create ib $ib iin $iin_state]
+    set currents [dict merge $biases [dict create ib $ib iin $iin_state]]
     set bcs {}
     foreach corner $corners {
         set figures [weakloop::tables::corner_figures $char $corner $listed $chosen]
-        set weight([dict get $corner name]) [list [weakloop::model::integrator_weight $nodes $figures $currents] \
-            [weakloop::model::feedback_weight $nodes $figures $loop_area $routing]]
+        set weight([dict get $corner name]) [weakloop::model::node_weight $section $figures $currents]
         if {[dict get $corner cap] eq "bcs"} {
-            lassign $weight([dict get $corner name]) integrator feedback
-            lappend bcs [dict get $corner name] [expr {(2.0 * $integrator + $feedback) / [dict get $figures c]}]
+            lappend bcs [dict get $corner name] [expr {$weight([dict get $corner name]) / [dict get $figures c]}]
         }
     }
     lassign [weakloop::model::largest $bcs] bcs_name bcs_phi
 
-    # At the ends of the tuning span every Ib follows the tuning input and the input states do
-    # not, so the nodes that carry a state weigh more at span_hi and less at span_lo.
+    # At the ends of the tuning span every Ib follows the tuning input and the states do not, so a
+    # node that carries a state weighs more at span_hi and less at span_lo.
     set tap [expr {[dict get $choices tap_upper] * [dict get $choices tap_lower]}]
     set span [expr {[dict get $choices span_upper] * [dict get $choices span_lower]}]
     set figures [weakloop::tables::corner_figures $char [lindex $corners [lsearch -index 1 $corners $bcs_name]] $listed $chosen]
     set ends {}
     foreach factor [list [expr {1.0 / $tap}] [expr {double($span) / $tap}]] {
-        lappend ends [weakloop::model::integrator_weight $nodes $figures [dict create ib [expr {$ib * $factor}] iin $iin_state]]
+        lappend ends [weakloop::model::node_weight $section $figures [dict replace $currents ib [expr {$ib * $factor}]]]
     }
-    return [concat [list $n $ib $iin_state] $weight([dict get $tt name]) [list $bcs_name] $weight($bcs_name) $ends [list $bcs_phi]]
+    return [concat [list $n $ib $iin_state $weight([dict get $tt name]) $bcs_name $weight($bcs_name)] $ends [list $bcs_phi]]
 }
 
 proc weakloop::size::phase_of {context cap} {

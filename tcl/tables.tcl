@@ -1,7 +1,8 @@
 namespace eval weakloop::tables {
     # The drawn integrator's loop nodes, written by the loop-phase check from the extracted wl_lpf1,
-    # and the drawn cells' areas
+    # the section's from its schematic, and the drawn cells' areas
     variable nodes layout/wl_lpf1.nodes.tsv
+    variable section layout/wl_section.nodes.tsv
     variable areas layout/areas.tsv
 }
 

@@ -481,10 +481,24 @@ test size-loop-both-orders {the loop device's worst corner is the same with the 
 
 # At span_hi the integrators' input nodes carry the same state current against 14.4 times the Ib,
 # so the loop phase rises there and falls at span_lo.
+# Every loop node of the section carries a current that follows Ib, so its weight does not move
+# across the span; a node at a fixed current weighs more at span_hi and less at span_lo.
 test size-phase-tuning-points {the loop phase is weighed at both ends of the tuning span} -body {
     set product [dict get $default_record phase_product]
-    list [expr {[dict get $default_record phase_low] < $product}] [expr {[dict get $default_record phase_high] > $product}]
-} -result {1 1}
+    set rows [list [dict create node a current ib capacitor 0 routing_f 1e-13 plate_f 0 well_um2 0 well_um 0 \
+        gate_p_um2 0 gate_n_um2 0 drain_p_um2 0]]
+    set fixed [list [dict replace [lindex $rows 0] current iin]]
+    set figures {well_c_area 0 well_c_edge 0 gate_p 0 gate_n 0}
+    set weights {}
+    foreach scale {0.1 1 14.4} {
+        set currents [dict create ib [expr {1e-9 * $scale}] iin 1e-8]
+        lappend weights [weakloop::model::node_weight $rows $figures $currents] [weakloop::model::node_weight $fixed $figures $currents]
+    }
+    lassign $weights low low_fixed tap tap_fixed high high_fixed
+    list [expr {[dict get $default_record phase_low] == $product}] [expr {[dict get $default_record phase_high] == $product}] \
+        [within $low $tap 1e-12] [within $high $tap 1e-12] [expr {$low_fixed < $tap_fixed && $tap_fixed < $high_fixed}] \
+        [within $high_fixed 1.44e-13 1e-6]
+} -result {1 1 1 1 1 1}
 
 test size-kit-mismatch {the kit's mismatch figures are read from its library} -body {
     set found [weakloop::tables::kit_mismatch]
@@ -508,8 +522,8 @@ test size-band-8k {fc 8 kHz is refused, naming the supply at a corner, and nothi
     list $code [string match "*\n  the channel needs * uA at tt, over the budget of 1 uA*" $message] $files
 } -result {1 1 {}}
 
-test size-band-2k5-q6 {fc 2.5 kHz at Q 6 is refused at a corner's supply, and nothing is written} -body {
-    lassign [size_listed band2k5 fc=2.5k q=6 budget=1u] code message files
+test size-band-2k5-q7 {fc 2.5 kHz at Q 7 is refused at a corner's supply, and nothing is written} -body {
+    lassign [size_listed band2k5 fc=2.5k q=7 budget=1u] code message files
     list $code [string match "*\n  the channel needs * uA at tt, over the budget of 1 uA*" $message] $files
 } -result {1 1 {}}
 
@@ -572,13 +586,13 @@ test size-hand-slow-fc {the predicted fc at the slow corner is the hand scaling 
 # The span chains' density ratios are 12 x 12 = 144 across the span and 2 x 5 = 10 from span_lo to
 # the sized fc's tap, so the tap sits at ln 10 / ln 144 = 0.4633 of the span and Ib moves by 1/10 at
 # span_lo and 144/10 = 14.4 at span_hi. A unit of the reference's PMOS mirror carries
-# 51.658 nA / 4 = 12.915 nA, and section 1's input bias pin takes iin1 / 16 = 244.45 nA / 16 =
-# 15.278 nA, with the loop phase in its lossy integrator, which is 1.183 of those units.
+# 51.658 nA / 4 = 12.915 nA, and section 1's input bias pin takes iin1 / 16 = 218.07 nA / 16 =
+# 13.630 nA, with the loop phase in its lossy integrator, which is 1.055 of those units.
 test size-hand-bias-tree {the tree's ratios and the tap of the sized fc are the hand figures} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
     list [format %.4f [dict get $r tap_fraction]] [format %.4f [dict get $r span_low_factor]] \
         [format %.3f [dict get $r span_high_factor]] [format %.4e [dict get $r source_unit]] [format %.3f [dict get $r ibias1_units]]
-} -result {0.4633 0.1000 14.400 1.2915e-08 1.183}
+} -result {0.4633 0.1000 14.400 1.2915e-08 1.055}
 
 test size-tap-outside {a tap ratio at or beyond the span's ratio is refused} -body {
     set r [weakloop::record::load sizing/fc1k_q4_1u.tcl]
