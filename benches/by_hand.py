@@ -92,11 +92,11 @@ def main(arguments):
         if status != 0 or re.search(r"^\s*Error", text, re.M):
             raise HandError(f"ngspice failed at {corner_name}; see {folder / 'run.log'}")
         for line in text.splitlines():
-            if re.match(r"\s*[A-Za-z_]\w*\s*=\s*\S+", line) and not line.startswith("ac_point"):
+            if re.match(r"\s*[A-Za-z_]\w*\s*=\s*([-+.\d]|failed)", line) and not line.startswith("ac_point"):
                 print(line.strip())
         if "post" in entry:
-            environ |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner_name,
-                        "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_TEMP": str(corner["temp"]),
+            environ |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                        "SIGNOFF_CORNER": corner_name, "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_TEMP": str(corner["temp"]),
                         "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_RES": corner.get("res", "typ"),
                         "SIGNOFF_CAP": corner.get("cap", "typ")}
             post = subprocess.run(entry["post"], shell=True, cwd=ROOT, env=environ, capture_output=True, text=True)
