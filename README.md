@@ -61,7 +61,7 @@ Each request gets its own tree, named from the parsed request, so this one is bu
 | netlist/*.spice | the schematic netlists |
 | mag/*.mag, gds/*.gds | the layouts |
 
-One bench deck of signoff/channel.toml (ac, class_a, bias, supply, tune, startup or lpf1_ac) is run with its post script on that tree's schematic netlists with
+One bench deck of signoff/channel.toml (ac, class_a, bias, supply, tune, startup, headroom or lpf1_ac) is run with its post script on that tree's schematic netlists with
 
     make sim REQUEST="fc=500 q=4 budget=1u -list slow_cold,fast_wcs" BENCH=ac CORNER=tt
 
@@ -126,6 +126,7 @@ xschem and make refuse to run when PDK is not ihp-sg13g2. xschem sends its own o
 - A new bench is a plain ngspice deck in benches/ with a title line that prints `name = value` lines, and a [[bench]] entry in signoff/channel.toml. A post script in Python is added where a figure needs more than ngspice's measures. A row is a [[spec]] entry that names the bench's figure. A row that cannot be met yet is listed in signoff/pending with its figure and the reason.
 - After a geometry changes, `make char size predict` characterises it again and remakes the sizing record and the predictions, which are committed.
 - After a layout change, `make test` (or `signoff run signoff/channel.toml --only drc,lvs,pex`) extracts it, and `make nodes size predict` remakes the loop-node table that the sizing reads.
+- A MOS added, removed or renamed in wl_section, wl_mirror or wl_bias gets its class in benches/headroom.toml in the same change. The headroom bench fails on a device that the table lacks or names in vain, and tests/python/test_headroom_post.py holds the table against the schematic netlists.
 - After a change to wl_section, wl_bias or the record, `python3 benches/nodeset.py` writes benches/channel.nodeset and benches/top.nodeset again from tt, so that Newton's method starts near the block's own state.
 - While working on one bench, `signoff run signoff/channel.toml --only spec` runs the benches alone, and `signoff sim signoff/channel.toml BENCH --corner tt` prints everything that one run prints.
 - `bash .ci/run` on a fresh clone with an empty HOME took 1144 s on two cores (`taskset -c 0,1`) on 2026-12-21, at the commit that added doc/tool.md's notes on the request and the record. CI must end within 60 minutes on two cores.

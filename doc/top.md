@@ -12,15 +12,16 @@ wl_top is wl_bias (doc/bias.md) and wl_channel (doc/channel.md) with the pins of
 
 ## Benches
 
-Three benches run wl_top at the five corners of the specification. Each has the user's divider of 200 Mohm across span_lo and span_hi, with tune on the divider's tap and no ideal source on the span's ends.
+Four benches run wl_top at the five corners of the specification. Each has the user's divider of 200 Mohm across span_lo and span_hi, with tune on the divider's tap and no ideal source on the span's ends.
 
 | bench | deck | prints | rows |
 |---|---|---|---|
 | supply | benches/supply.sp | the supply current at span_lo, at the sized fc's tap and at span_hi, and any current that the block draws from the output's load | supply (at the tap), supply_span_hi (the largest of the three, issue 6 case 1), supply_prediction |
 | tune | benches/tune.sp | fc, Q and the peak gain at span_lo and at span_hi | tune_low, tune_high, tune_q_low, tune_q_high, tune_low_prediction, tune_high_prediction |
 | startup | benches/startup.sp | the time until Ib and the supply current stay within 10 % of the operating point, from a 1 ms supply ramp and from a reference held at zero current | startup, startup_zero |
+| headroom | benches/headroom.sp | the least saturation margin of the held devices at span_lo, at the sized fc's tap and at span_hi, and the device and point where it is least | headroom |
 
-Each operating point starts Newton's method from the tt solution at its tap (benches/top.nodeset, written by `python3 benches/nodeset.py top`) and falls back to a 250 ms pseudo-transient with a ramped supply. The supply and tune decks add a 10 fF shunt on each node (`cshunt=1e-14`). Without it ngspice stops in the reference's turn-on at the fast corner or at the -40 C crossings, and 0.1 fF and 1 fF each failed at one of them. On a loop node the shunt is 0.1 % of the capacitor and some 4 % of the node's own parasitic capacitance. The startup deck needs 30 fF at fast and fs. The post scripts (benches/supply_post.py, tune_post.py, startup_post.py) refuse a log that lacks a value, holds one that is not a number, or ends before the block settles.
+Each operating point starts Newton's method from the tt solution at its tap (benches/top.nodeset, written by `python3 benches/nodeset.py top`) and falls back to a 250 ms pseudo-transient with a ramped supply. The supply, tune and headroom decks add a 10 fF shunt on each node (`cshunt=1e-14`). Without it ngspice stops in the reference's turn-on at the fast corner or at the -40 C crossings, and 0.1 fF and 1 fF each failed at one of them. On a loop node the shunt is 0.1 % of the capacitor and some 4 % of the node's own parasitic capacitance. The startup deck needs 30 fF at fast and fs. The post scripts (benches/supply_post.py, tune_post.py, startup_post.py, headroom_post.py) refuse a log that lacks a value, holds one that is not a number, or ends before the block settles.
 
 ## Results on the schematic
 
@@ -40,6 +41,34 @@ On its way up the supply peaks at 39 uA (sf) to 243 uA (fast), and stays over 10
 
 The settling time depends on the integration. Before the level shifts, with 0.1 fF node shunts instead of 10 fF, the startup bench at tt (`signoff sim` on 2026-12-21) rested 10 % under its operating point from 12 to 25 ms and settled at 25.8 ms (plan:check:operating_point).
 
+## Saturation margins
+
+The headroom bench takes the operating point at span_lo, at the sized fc's tap and at span_hi, and dumps every MOS of wl_top with ngspice's `show`. A device's margin is its Vds less the saturation voltage vdss that the PSP model reports at the corner's temperature. PSP gives both with the PMOS signs folded in and, for a device whose drain sits below its source, after swapping the two. It then sets sdint to -1, and the post script counts that Vds as negative.
+
+Every MOS and the reference's rppd has a class in benches/headroom.toml, by cell and schematic name. The margin is held on three classes:
+
+- source, the device of a mirror, copy or tail whose drain feeds a node. In a self-cascode this is the upper device.
+- cascode, with a gate of its own, and the follower cascodes.
+- loop, a translinear loop device whose drain leaves the loop (MD, MF1, MF2, MJ, ME1, ME2), because its current follows its Vgs only while it is saturated.
+
+The other classes are not held, each for its own reason in the table. The lower device of a self-cascode is the largest group. Its Vds is set by the size ratio to about Vt ln(1 + S_upper / S_lower), whatever the node. That is 4.6 Vt for the sections' 100:1 NMOS sinks, 23 to 34 mV under PSP's vdss at tt, and 1.1 Vt for the generator's 2:1 PMOS mirrors. The post script fails on a device of the run that the table lacks, and on a device of the table that the run lacks. A device added, removed or renamed in a schematic is therefore entered in the table in the same change.
+
+The hand check in tests/python/test_headroom_sim.py runs the deck at tt. It holds the margins of wl_bias's T1 (the PMOS bank's Ib sink) and P1 (section 1's Ib source) within 15 mV of their node voltages less 4 Vt, and T1's vdss against the knee of a swept replica.
+
+These figures come from `signoff sim signoff/channel.toml headroom --schematic` at each corner on 2026-12-21, with 68 held devices at each point:
+
+| corner | least at span_lo (mV) | least at the tap (mV) | least at span_hi (mV) |
+|---|---|---|---|
+| tt | 194 | 281 | -100 |
+| slow | 68 | 174 | -119 |
+| fast | 325 | 391 | -77 |
+| sf | 171 | 257 | -100 |
+| fs | 218 | 305 | -100 |
+
+At span_lo and the tap the least is section 2's ME1, whose Vsd is MF1's Vsg. At span_hi it is section 2's MN2c, the 8 Ib sink on f2, at every corner. At tt, z2 sits 0.58 V below vdd. MF2's source e2 sits its 0.54 V of Vsg higher, at 3.26 V, which leaves the hold device MS2 34 mV, so MS2 runs in the triode region. f2 falls to 24 mV, and MN2c sinks 146 nA where section 1's sinks 263 nA. These node voltages come from a debug run of the deck at tt that printed them. The next least at span_hi at tt is section 1's MN2c at 205 mV. The row headroom stands in signoff/pending with these figures.
+
+The bench takes some 5 s a corner, except at fast, where Newton's method fails from the tt nodeset at all three points and the pseudo-transients take some 320 s.
+
 ## Tuning ends by hand
 
 The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the supply bench at tt in the same run, with the 200 Mohm divider, the chains sit at 2.2936 V (span_lo), 2.3796 V (the tap's chain) and 2.4805 V (span_hi), so the span shrinks to 0.187 V. The master current then runs exp(-0.0860 / 0.0404) = 0.119 and exp(0.1009 / 0.0404) = 12.2 times its value at the tap, and exp(0.187 / 0.0404) = 103 from end to end. wl_bias's own bench at tt gives nearly the same, 105 from end to end (doc/bias.md). With the ac bench's fc at tt at the tap (doc/channel.md), the ends by hand are 111 Hz and 11.4 kHz, against the tt row of wl_top above.
@@ -51,6 +80,7 @@ These do not hold:
 - supply at slow, 1.026 uA against the 1.0 uA budget at the sized fc's tap. The bias generator's own current is over the plan's budget (doc/bias.md, plan:budget:bias_generator).
 - supply at span_hi at every corner. Every Ib and Q copy runs 14.4 times the sized Ib there, and each section's second flipped follower alone carries 8 Ib.
 - Q at span_lo at tt and fs, and Q at span_hi at every corner, with 7.5 to 9.9 dB of loss at the peak. The sizing's loop phase at span_hi is far over its budget (doc/tool.md, plan:budget:loop_phase), and the Q current does not follow it.
+- The saturation margin at span_hi at every corner, where section 2's 8 Ib sink MN2c leaves saturation (Saturation margins, above).
 - The tool's targets of supply within 10 % and tuning ends within 15 %. The supply is 30 % over the prediction, because the tool's sum leaves out branches that the schematic has (signoff/pending, supply_prediction). The ends lie away from the predicted fc times the span's factors, in part because the divider loads the span (Tuning ends by hand, above).
 
 ## The hold devices and their level shifts
