@@ -61,7 +61,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - In the thesis chapter's first-order cell built in PMOS (Current-Mode Filterbank Frontend, section 3.7) the capacitor node sits 176 mV below the loop's rail, which leaves no room for a cascoded source.
      - high
      - The loop and its capacitor are referred to an internal rail about 0.5 V below vdd, and every current source into a capacitor node keeps at least 8 Vt plus 100 mV of headroom.
-     - wl_lpf1 is built this way. Its lpf1_ac bench prints the Ia source's headroom, and the row lpf1_headroom holds it above 8 Vt plus 100 mV at the five corners after extraction. The headroom bench holds the saturation margin of every current source, cascode and loop device of wl_top at span_lo, the sized fc's tap and span_hi (row headroom, benches/headroom.toml). On the schematic it misses at span_hi, where section 2's 8 Ib sink MN2c leaves saturation (doc/top.md). Not run yet: the crossings.
+     - wl_lpf1 is built this way. Its lpf1_ac bench prints the Ia source's headroom, and the row lpf1_headroom holds it above 8 Vt plus 100 mV at the five corners after extraction. The headroom bench holds the saturation margin of every current source, cascode and loop device of wl_top at span_lo, the sized fc's tap and span_hi (row headroom, benches/headroom.toml). On the schematic it misses at span_hi, where section 2's 8 Ib sink MN2c leaves saturation, at the corners and at the crossings, which were run once by hand (doc/top.md).
    * - R11
      - wl_quad ran all twelve device pins on metal3 over every unit, so the extracted wl_lpf1 carried 65 fF on g3 and 82 fF on z of coupling to nets that do not follow them, against about 10 fF.
      - high

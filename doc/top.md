@@ -108,16 +108,16 @@ One device cannot both drop a large Vsg at a few nanoamps, which MF needs at spa
 
 ## Crossings
 
-The crossings were run once with `python3 benches/by_hand.py BENCH CROSSING` on 2026-12-21, with the hold devices' level shifts:
+The crossings were run once with `python3 benches/by_hand.py BENCH CROSSING` on 2026-12-21, with the hold devices' level shifts, the headroom bench after the others:
 
-| crossing | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | settle, ramp and zero (ms) |
-|---|---|---|---|---|
-| slow_cold | 0.608, 0.681, 1.548 | 96, 8978 | 2.86, 2.22 | not settled, the supply current ends the 40 ms run 47 % over its operating point |
-| fast_hot_3v0 | 1.286, 1.267, 2.855 | 148, 13680 | 4.46 (+2.6 dB), 1.66 | 6.4, 6.3 |
-| slow_bcs | 1.142, 1.250, 2.851 | 132, 13200 | 3.24, 1.69 | 10.7, 8.4 |
-| fast_wcs | 0.623, 0.690, 1.573 | 99, 9228 | 3.00, 2.18 | 19.7, 18.3 |
-| fast_hot_bcs | ngspice stops in the reference's turn-on | ngspice stops in the reference's turn-on | ngspice stops in the reference's turn-on | not reported, because from zero current Ib ends the run at 1 % of its operating point and the post script stops there |
+| crossing | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | settle, ramp and zero (ms) | least saturation margin at span_lo, tap, span_hi (mV) |
+|---|---|---|---|---|---|
+| slow_cold | 0.608, 0.681, 1.548 | 96, 8978 | 2.86, 2.22 | not settled, the supply current ends the 40 ms run 47 % over its operating point | 417, 453, -77 |
+| fast_hot_3v0 | 1.286, 1.267, 2.855 | 148, 13680 | 4.46 (+2.6 dB), 1.66 | 6.4, 6.3 | -11, 91, -120 |
+| slow_bcs | 1.142, 1.250, 2.851 | 132, 13200 | 3.24, 1.69 | 10.7, 8.4 | 76, 184, -120 |
+| fast_wcs | 0.623, 0.690, 1.573 | 99, 9228 | 3.00, 2.18 | 19.7, 18.3 | 320, 385, -77 |
+| fast_hot_bcs | ngspice stops in the reference's turn-on | ngspice stops in the reference's turn-on | ngspice stops in the reference's turn-on | not reported, because from zero current Ib ends the run at 1 % of its operating point and the post script stops there | ngspice stops in the reference's turn-on at span_hi |
 
-At the hot crossings the block draws 1.25 to 1.27 uA at the sized fc's tap, over the 1 uA budget, where the sizing's sum (30 % low, as at the corners) let the request through. Q at span_hi stays low at every crossing. At fast_hot_3v0, Q at span_lo rises with 2.6 dB of gain, as leakage into the capacitor nodes at 85 C would make it (issue 6, case 3), but that cause was not isolated by a run. The block has not settled 40 ms after the ramp at slow_cold. At fast_hot_bcs ngspice does not find the operating point on the supply and tune benches, and the start from zero current does not come up within the run.
+At the hot crossings the block draws 1.25 to 1.27 uA at the sized fc's tap, over the 1 uA budget, where the sizing's sum (30 % low, as at the corners) let the request through. Q at span_hi stays low at every crossing. At fast_hot_3v0, Q at span_lo rises with 2.6 dB of gain, as leakage into the capacitor nodes at 85 C would make it (issue 6, case 3), but that cause was not isolated by a run. The block has not settled 40 ms after the ramp at slow_cold. At fast_hot_bcs ngspice does not find the operating point on the supply, tune and headroom benches, and the start from zero current does not come up within the run. The least saturation margin at span_hi is section 2's MN2c at every crossing that runs, as at the corners. At fast_hot_3v0 section 2's ME1 keeps -11 mV at span_lo, because MF1's Vsg at a tenth of Ib, hot and at ff, falls under ME1's vdss.
 
 None of this gates CI. The crossings are the plan's corner study (plan:study:corners), which is still open.
