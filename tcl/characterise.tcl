@@ -6,6 +6,9 @@ namespace eval weakloop::char {
     variable departure 0.10
     variable inversion_margin 0.15
     variable inversion_mark not_wi
+    variable below_mark below_sweep    ;# the current at Vgs = 0 already exceeds the level
+    variable above_mark above_sweep    ;# the sweep ends below the level
+    variable vgs_levels {1e-10 vgs_100p_v 1e-9 vgs_1n_v 1e-8 vgs_10n_v 1e-7 vgs_100n_v 1e-6 vgs_1u_v}
     variable least_points 5
     variable sweep_top 1.5        ;# V
     variable sweep_step 0.0025    ;# V
@@ -13,7 +16,7 @@ namespace eval weakloop::char {
     variable end_marker "characterise: end"
     variable columns {
         mos {corner process temp_c vdd_v res cap i0_a n n_ib n_idc i_low_a i_high_a i_wi_a i_zero_a
-             i_junction_a cgg_ib_f vds_op_v}
+             i_junction_a cgg_ib_f vgs_100p_v vgs_1n_v vgs_10n_v vgs_100n_v vgs_1u_v vds_op_v}
         rppd {corner process temp_c vdd_v res cap r_ohm v_v}
         nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um i_area_a_um2 i_edge_a_um
                v_reverse_v}
@@ -168,11 +171,12 @@ proc weakloop::char::deck {device corner models} {
 }
 
 # LOGS
+# Tcl takes nan and inf as doubles, and ngspice prints them for a failed point.
 proc weakloop::char::number {text what where} {
-    if {![string is double -strict $text]} {
+    if {![string is double -strict $text] || [catch {expr {double($text)}} value] || !(abs($value) < Inf)} {
         error "characterise: $what = '$text' is not a number, at corner $where"
     }
-    return [expr {double($text)}]
+    return $value
 }
 
 # The log's named values and its sweep table, with each row's Index. A missing end line means
@@ -375,6 +379,36 @@ proc weakloop::char::vgs_at {vgs id current} {
     error "the sweep does not reach [format %.3g $current] A"
 }
 
+# |Vgs| where the current first reaches a level, interpolated in ln I from the row below. A level
+# outside the sweep is marked rather than read off its end.
+proc weakloop::char::level_vgs {vgs id current} {
+    variable below_mark
+    variable above_mark
+    set first [lindex $id 0]
+    if {$first > $current} {
+        return $below_mark
+    }
+    if {$first == $current} {
+        return [lindex $vgs 0]
+    }
+    for {set k 1} {$k < [llength $id]} {incr k} {
+        set i2 [lindex $id $k]
+        if {$i2 < $current} {
+            continue
+        }
+        set i1 [lindex $id [expr {$k - 1}]]
+        if {$i1 <= 0} {
+            error "the current below [format %.3g $current] A is [format %.4g $i1] A, which cannot be read in ln I"
+        }
+        set l1 [expr {log($i1)}]
+        set l2 [expr {log($i2)}]
+        set v1 [lindex $vgs [expr {$k - 1}]]
+        set v2 [lindex $vgs $k]
+        return [expr {$v1 + (log($current) - $l1) / ($l2 - $l1) * ($v2 - $v1)}]
+    }
+    return $above_mark
+}
+
 # Local slope factor from Vgs at half and twice the level
 proc weakloop::char::local_n {vgs id vt level} {
     set low [vgs_at $vgs $id [expr {$level / 2.0}]]
@@ -434,6 +468,7 @@ proc weakloop::char::weak_limit {vgs id vt fitted_n} {
 proc weakloop::char::mos_row {values vgs id rows corner device} {
     variable ib_level
     variable idc_level
+    variable vgs_levels
     set name [dict get $corner name]
     set vt [weakloop::thermal_voltage [dict get $corner temp]]
     if {[llength $vgs] < 2} {
@@ -453,11 +488,15 @@ proc weakloop::char::mos_row {values vgs id rows corner device} {
         set n_ib [level_n $vgs $id $vt $ib_level $n]
         set n_idc [level_n $vgs $id $vt $idc_level $n]
         set i_wi [weak_limit $vgs $id $vt $n]
+        set levels {}
+        foreach {level column} $vgs_levels {
+            lappend levels [level_vgs $vgs $id $level]
+        }
     } message]} {
         error "characterise: at corner $name ([dict get $device name]) $message"
     }
-    return [list [dict get $fitted i0] $n $n_ib $n_idc $low $high $i_wi \
-        [dict get $fitted zero] [value $values i_junction_a $name] [value $values cgg_ib_f $name]]
+    return [concat [list [dict get $fitted i0] $n $n_ib $n_idc $low $high $i_wi \
+        [dict get $fitted zero] [value $values i_junction_a $name] [value $values cgg_ib_f $name]] $levels]
 }
 
 proc weakloop::char::row {device corner text} {
