@@ -59,6 +59,49 @@ proc weakloop::tables::char_figure {char name corner column} {
     return [weakloop::figure $row $column $path]
 }
 
+# |Vgs| of a geometry at a current, interpolated in ln I between the tabled levels. A current
+# outside them, or one that needs a level that the characteriser marked, is refused.
+proc weakloop::tables::vgs_at {char name corner current} {
+    if {![string is double -strict $current] || !($current > 0 && $current < Inf)} {
+        error "size: |Vgs| of $name at corner [dict get $corner name] is asked at '$current' A, not a positive current"
+    }
+    set where "|Vgs| of $name at corner [dict get $corner name] at [format %.4g $current] A"
+    set currents [dict keys $weakloop::char::vgs_levels]
+    if {$current < [lindex $currents 0] || $current > [lindex $currents end]} {
+        error "size: $where is outside the tabled [format %g [lindex $currents 0]] to [format %g [lindex $currents end]] A"
+    }
+    lassign [table_row $char $name $corner] row path
+
+    set k 1
+    while {$current > [lindex $currents $k]} {
+        incr k
+    }
+    set low [lindex $currents [expr {$k - 1}]]
+    set high [lindex $currents $k]
+    set readings {}
+    foreach level [list $low $high] {
+        if {($level == $low && $current == $high) || ($level == $high && $current == $low)} {
+            continue
+        }
+        set column [dict get $weakloop::char::vgs_levels $level]
+        if {![dict exists $row $column]} {
+            error "size: $where needs $column, which $path does not have"
+        }
+        set cell [dict get $row $column]
+        if {![string is double -strict $cell] || [catch {expr {abs($cell) < Inf}} finite] || !$finite} {
+            error "size: $where needs $column, which is '$cell' in $path"
+        }
+        dict set readings $level $cell
+    }
+
+    if {[dict size $readings] == 1} {
+        return [lindex $readings 1]
+    }
+    set v1 [dict get $readings $low]
+    set v2 [dict get $readings $high]
+    return [expr {$v1 + log($current / $low) / log($high / $low) * ($v2 - $v1)}]
+}
+
 # Figures of one corner for the chosen geometries: n of the loop device at the Ib and IDC levels,
 # gate capacitance per um2, n-well capacitance, the reference resistor, the integrating capacitor
 # and n of the Ib sink
