@@ -6,9 +6,10 @@ namespace eval weakloop::geometry {
         nwell    nwell
     }
 
-    # Devices that set no figure the sizing reads, so they are not characterised: the follower
-    # cascode's lift diodes, each flipped follower's hold device and its level shift, and the
-    # start-up aid's sense and kick devices. doc/top.md gives how the hold and shift sizes were found.
+    # Devices that set no figure the sizing reads: the follower cascode's lift diodes, each flipped
+    # follower's hold device and its level shift, and the start-up aid's sense and kick devices.
+    # hold_p1x10 and shift_p1x10 in char/devices.txt table the hold and shift devices' Vgs, and the
+    # sizes below stay what is drawn. doc/top.md gives how the hold and shift sizes were found.
     variable drawn {
         lift     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
         hold     {kind sg13_hv_pmos w 1 l 10 ng 1 m 1}
