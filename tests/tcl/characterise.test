@@ -378,6 +378,161 @@ test char-n-above-one {a fitted n of 1.002 is kept} -body {
     within [lindex [slope_case slope_above 1.002] 7] 1.002 0.0001
 } -result 1
 
+# VGS AT A CURRENT
+# At 27 C, Vt = 25.8649 mV, so n Vt = 38.7974 mV for n = 1.5. On I = 0.1 pA exp(Vgs / (n Vt))
+# 100 pA lies ln 1000 = 6.9078 e-folds up, at 268.003 mV, and each decade adds 89.334 mV:
+# 357.337, 446.671, 536.006 and 625.340 mV for 1 nA to 1 uA. Between them, 3 nA is at 399.960 mV
+# and 250 nA at 571.555 mV. The square-law top starts at 10 uA, above every level.
+set tt_corner [dict create name tt process tt temp 27 vdd 3.3 res typ cap typ]
+set vgs_hand {1e-10 0.268003 1e-9 0.357337 1e-8 0.446671 1e-7 0.536006 1e-6 0.625340}
+
+proc vgs_row {name curve} {
+    set device [dict create name $name kind sg13_hv_pmos vds_op 1.0]
+    set row [weakloop::char::row $device $::tt_corner [sweep_log $curve]]
+    set found [dict create]
+    foreach key [dict get $weakloop::char::columns mos] cell $row {
+        dict set found $key $cell
+    }
+    return $found
+}
+
+# Each name is written once, because vgs_at keeps a table once it has read it.
+proc vgs_table {name curve} {
+    set row [vgs_row $name $curve]
+    set folder [file join $::scratch vgs_tables]
+    file mkdir $folder
+    weakloop::write_table [file join $folder $name.tsv] test [dict get $weakloop::char::columns mos] \
+        [list [dict values $row]]
+    return $folder
+}
+
+# The curve with a 10 nA knee, scaled so that its sweep ends at a given current
+proc ending_at {current} {
+    lassign [square_curve 1e-13 1.5 1e-8] vgs id
+    set scale [expr {$current / [lindex $id end]}]
+    list $vgs [lmap i $id {expr {$i * $scale}}]
+}
+
+test char-vgs-exponential {|Vgs| at the five levels of an exponential sweep, within 10 uV of the hand values} -body {
+    set row [vgs_row vgs_exponential [square_curve 1e-13 1.5 1e-5]]
+    set found {}
+    foreach {level column} $weakloop::char::vgs_levels {
+        lappend found [expr {abs([dict get $row $column] - [dict get $vgs_hand $level]) < 1e-5}]
+    }
+    set found
+} -result {1 1 1 1 1}
+
+test char-vgs-exponential-sense {the 1 nA reading is told from that of n = 1.49, 2.4 mV lower} -body {
+    set row [vgs_row vgs_exponential_sense [square_curve 1e-13 1.5 1e-5]]
+    expr {abs([dict get $row vgs_1n_v] - 0.357337 * 1.49 / 1.5) < 1e-5}
+} -result 0
+
+test char-vgs-interpolated {vgs_at between and at the tabled levels, within 10 uV of the hand values} -body {
+    set char [vgs_table vgs_between [square_curve 1e-13 1.5 1e-5]]
+    set found {}
+    foreach {current hand} {3e-9 0.399960 2.5e-7 0.571555 1e-10 0.268003 1e-6 0.625340} {
+        lappend found [expr {abs([weakloop::tables::vgs_at $char vgs_between $tt_corner $current] - $hand) < 1e-5}]
+    }
+    set found
+} -result {1 1 1 1}
+
+test char-vgs-outside-levels {vgs_at refuses a current just outside the tabled levels and names geometry, corner and current} -body {
+    set char [vgs_table vgs_outside [square_curve 1e-13 1.5 1e-5]]
+    set found {}
+    foreach current {0.999e-10 1.001e-6 0 -1e-9 1e-9A} {
+        catch {weakloop::tables::vgs_at $char vgs_outside $tt_corner $current} message
+        lappend found $message
+    }
+    join $found \n
+} -result {size: |Vgs| of vgs_outside at corner tt at 9.99e-11 A is outside the tabled 1e-10 to 1e-06 A
+size: |Vgs| of vgs_outside at corner tt at 1.001e-06 A is outside the tabled 1e-10 to 1e-06 A
+size: |Vgs| of vgs_outside at corner tt is asked at '0' A, not a positive current
+size: |Vgs| of vgs_outside at corner tt is asked at '-1e-9' A, not a positive current
+size: |Vgs| of vgs_outside at corner tt is asked at '1e-9A' A, not a positive current}
+
+test char-vgs-top-inside {a sweep that ends just above 1 uA reads it on its last step} -body {
+    set v [dict get [vgs_row vgs_top_inside [ending_at 1.001e-6]] vgs_1u_v]
+    expr {$v > 1.4975 && $v < 1.5}
+} -result 1
+
+test char-vgs-top-outside {a sweep that ends just below 1 uA marks it} -body {
+    dict get [vgs_row vgs_top_outside [ending_at 0.999e-6]] vgs_1u_v
+} -result above_sweep
+
+# A sweep from 0.999 x 100 pA at Vgs = 0 reaches 100 pA at n Vt ln(1 / 0.999) = 38.82 uV.
+test char-vgs-bottom-inside {a sweep that starts just below 100 pA reads it on its first step} -body {
+    set v [dict get [vgs_row vgs_bottom_inside [square_curve 0.999e-10 1.5 1e-5]] vgs_100p_v]
+    expr {abs($v - 38.82e-6) < 0.05e-6}
+} -result 1
+
+test char-vgs-bottom-outside {a sweep that starts just above 100 pA marks it and reads 1 nA} -body {
+    set row [vgs_row vgs_bottom_outside [square_curve 1.001e-10 1.5 1e-5]]
+    list [dict get $row vgs_100p_v] [string is double -strict [dict get $row vgs_1n_v]]
+} -result {below_sweep 1}
+
+test char-vgs-marked {the reader and vgs_at refuse a marked level and name it; the unmarked levels still read} -body {
+    set char [vgs_table vgs_marked [ending_at 0.999e-6]]
+    set path [file join $char vgs_marked.tsv]
+    set row [weakloop::row_at [weakloop::read_table $path] $tt_corner $path]
+    list [catch {weakloop::figure $row vgs_1u_v $path} message] $message \
+        [catch {weakloop::tables::vgs_at $char vgs_marked $tt_corner 5e-7} message] $message \
+        [string is double -strict [weakloop::tables::vgs_at $char vgs_marked $tt_corner 5e-8]]
+} -match glob -result {1 {vgs_1u_v = 'above_sweep' in */vgs_marked.tsv at tt is not a number} 1 {size: |Vgs| of vgs_marked at corner tt at 5e-07 A needs vgs_1u_v, which is 'above_sweep' in */vgs_marked.tsv} 1}
+
+# 50 pA to 200 pA over the first 0.1 V step puts 100 pA at ln 2 / ln 4 of it, 50 mV. The later
+# crossing from 50 pA to 300 pA would read 238.7 mV.
+test char-vgs-first-crossing {a sweep that rises through a level, falls back and rises again is read at its first rise} -body {
+    format %.6f [weakloop::char::level_vgs {0 0.1 0.2 0.3 0.4} {5e-11 2e-10 5e-11 3e-10 1e-9} 1e-10]
+} -result 0.050000
+
+test char-vgs-first-row-above {a sweep that starts above a level, falls under it and rises again marks it} -body {
+    weakloop::char::level_vgs {0 0.1 0.2 0.3 0.4} {2e-10 5e-11 3e-10 1e-9 3e-9} 1e-10
+} -result below_sweep
+
+test char-vgs-row-below-zero {a row at or under zero below the level cannot be read in ln I and fails} -body {
+    weakloop::char::level_vgs {0 0.1 0.2} {-1e-12 2e-10 1e-9} 1e-10
+} -returnCodes error -result {the current below 1e-10 A is -1e-12 A, which cannot be read in ln I}
+
+# The tt loop log first reaches 1 uA at row 265 (1.0095 uA).
+test char-vgs-garbled {a garbled, nan or inf current in the sweep fails and names its corner} -body {
+    set found {}
+    foreach {index text} {265 1.0O94967342e-06 265 nan 100 -inf 100 1e999} {
+        set logs [log_copy vgs_garbled]
+        set path $logs/loop_p16x2m2/tt/run.log
+        set log [regsub "(\n$index\t\\S+\t\\S+\t)\\S+" [read_file $path] "\\1$text"]
+        set channel [open $path w]
+        puts -nonewline $channel $log
+        close $channel
+        set out [file join $::scratch vgs_garbled_out]
+        file delete -force $out
+        catch {run_char -corners {tt slow} -logs $logs -out $out} message
+        lappend found $message [file exists $out]
+    }
+    set found
+} -result {{characterise: id = '1.0O94967342e-06' is not a number, at corner tt (loop_p16x2m2)} 0 {characterise: id = 'nan' is not a number, at corner tt (loop_p16x2m2)} 0 {characterise: id = '-inf' is not a number, at corner tt (loop_p16x2m2)} 0 {characterise: id = '1e999' is not a number, at corner tt (loop_p16x2m2)} 0}
+
+# The hold device's logs at tt and slow, taken from the committed run: at slow the 1/10 um device
+# carries 0.80 uA at 1.5 V.
+test char-vgs-hold {the hold device's 1 uA is read at tt, marked at slow and refused there by name, and both rows are the committed ones} -body {
+    set out [file join $::scratch vgs_hold]
+    file delete -force $out
+    weakloop::char::characterise -devices [file join $::cases char_devices_hold.txt] \
+        -limits [file join $::root signoff channel.limits.toml] -crossings [file join $::root char crossings.toml] \
+        -corners {tt slow} -logs $fixtures -out $out
+    set path [file join $out hold_p1x10.tsv]
+    lassign [weakloop::read_table $path] tt slow
+    set fresh [lrange [split [string trim [read_file $path]] \n] 2 end]
+    set kept [split [string trim [read_file [file join $root char hold_p1x10.tsv]]] \n]
+    set stale {}
+    foreach line $fresh {
+        if {$line ni $kept} {
+            lappend stale $line
+        }
+    }
+    list [string is double -strict [dict get $tt vgs_1u_v]] [dict get $slow vgs_1u_v] \
+        [catch {weakloop::figure $slow vgs_1u_v $path} message] $message [llength $fresh] $stale
+} -match glob -result {1 above_sweep 1 {vgs_1u_v = 'above_sweep' in */vgs_hold/hold_p1x10.tsv at slow is not a number} 2 {}}
+
 # N-WELL LEAKAGE LOGS
 proc nwell_case {name} {
     set logs [log_copy nwell_$name]
@@ -494,6 +649,35 @@ print op1.low high
     set high [dict get $values high]
     set n [expr {0.092 / ($vt27 * log($high / $low))}]
     list [expr {$high / $low > 8 && $high / $low < 12}] [within $n [dict get [table_row loop_p16x2m2 tt] n_ib] 0.01]
+} -result {1 1}
+
+# An operating point at a tabled |Vgs| gives back its level: the 2/2 um rail diode at 100 nA, and
+# the level shift at 1 nA with its bulk 0.7 V above its source, each at the swept 1 V of Vsd.
+# The sweep runs at ngspice's default abstol of 1 pA and near 1 nA reads some 1.6 pA (0.18 %) under
+# an operating point, so the levels are held to 0.5 %, about 0.2 mV of Vgs.
+test char-hand-vgs {tabled |Vgs| at tt gives 100 nA and 1 nA again in ngspice, within 0.5%} -body {
+    set rail [dict get [table_row rail_p2x2 tt] vgs_100n_v]
+    set shift [dict get [table_row shift_p1x10 tt] vgs_1n_v]
+    set values [ngspice hand_vgs "* two operating points at tabled gate voltages
+.lib @models/cornerMOShv.lib mos_tt
+.temp 27
+Vs s 0 3.3
+Vb b s 0.7
+Vg1 s g1 $rail
+Vd1 s d1 1.0
+XM1 d1 g1 s s sg13_hv_pmos w=2u l=2u ng=1 m=1
+Vg2 s g2 $shift
+Vd2 s d2 1.0
+XM2 d2 g2 s b sg13_hv_pmos w=1u l=10u ng=1 m=1
+.control
+set numdgt=10
+op
+let rail_a = -i(vd1)
+let shift_a = -i(vd2)
+print rail_a shift_a
+.endc
+.end"]
+    list [within [dict get $values rail_a] 1e-7 0.005] [within [dict get $values shift_a] 1e-9 0.005]
 } -result {1 1}
 
 # R = (rsh l / (w + 2 x 0.006 um) + 2 x 35 ohm um / w) (1 + tc1 dT + tc2 dT^2), tc1 = 170 ppm/K, tc2 = 0.4 ppm/K2
