@@ -310,13 +310,21 @@ proc weakloop::char::first_reaching {id current} {
 
 # Every row a figure reads must rise from the row before it. The fit reads from the window's
 # first row; n_ib interpolates at half the Ib level from the row below its first crossing, which
-# at hot corners lies below the window. Under both the leakage floor may wobble and is not judged.
+# at hot corners lies below the window, and so does the lowest |Vgs| level above I(0). Under all
+# three the leakage floor may wobble and is not judged.
 proc weakloop::char::check_rise {id rows} {
     variable floor_factor
     variable ib_level
-    set window [first_reaching $id [expr {$floor_factor * [lindex $id 0]}]]
-    set level [expr {[first_reaching $id [expr {$ib_level / 2.0}]] - 1}]
-    for {set k [expr {max(1, min($window, $level))}]} {$k < [llength $id]} {incr k} {
+    variable vgs_levels
+    set start [first_reaching $id [expr {$floor_factor * [lindex $id 0]}]]
+    set start [expr {min($start, [first_reaching $id [expr {$ib_level / 2.0}]] - 1)}]
+    foreach {level column} $vgs_levels {
+        if {$level > [lindex $id 0]} {
+            set start [expr {min($start, [first_reaching $id $level] - 1)}]
+            break
+        }
+    }
+    for {set k [expr {max(1, $start)}]} {$k < [llength $id]} {incr k} {
         set previous [lindex $id [expr {$k - 1}]]
         set current [lindex $id $k]
         if {$current <= $previous} {

@@ -493,6 +493,27 @@ test char-vgs-row-below-zero {a row at or under zero below the level cannot be r
     weakloop::char::level_vgs {0 0.1 0.2} {-1e-12 2e-10 1e-9} 1e-10
 } -returnCodes error -result {the current below 1e-10 A is -1e-12 A, which cannot be read in ln I}
 
+# A 10 pA floor under the exponential, as at 85 C, puts the window at 1 nA and the first row at or
+# above 100 pA at row 106, below both the window and n_ib's reading.
+proc hot_curve {{index ""} {value ""}} {
+    lassign [square_curve 1e-13 1.5 1e-5] vgs id
+    set id [lmap i $id {expr {$i + 1e-11}}]
+    if {$index ne ""} {
+        lset id $index $value
+    }
+    list $vgs $id
+}
+
+test char-vgs-drop-at-level {a drop just past the 100 pA crossing under a hot window fails and names its row} -body {
+    vgs_row vgs_drop_at_level [hot_curve 107 0.95e-10]
+} -returnCodes error -match glob -result {characterise: at corner tt (vgs_drop_at_level) the current does not rise from row 106 (1.0*e-10 A) to row 107 (9.5e-11 A)}
+
+test char-vgs-drop-under-level {a drop in the floor under the 100 pA crossing is not judged and leaves the reading as it was} -body {
+    set plain [dict get [vgs_row vgs_drop_plain [hot_curve]] vgs_100p_v]
+    set dropped [dict get [vgs_row vgs_drop_under_level [hot_curve 50 1.0e-11]] vgs_100p_v]
+    list [expr {$plain == $dropped}] [expr {$plain > 0.26 && $plain < 0.27}]
+} -result {1 1}
+
 # The tt loop log first reaches 1 uA at row 265 (1.0095 uA).
 test char-vgs-garbled {a garbled, nan or inf current in the sweep fails and names its corner} -body {
     set found {}
