@@ -22,29 +22,31 @@ Rhigh tune span_hi {tap_point == 2 ? 1 : (tap_point == 1 ? rec_divider_min * (1 
 * bench's 250 ms pseudo-transient. show then lists every OSDI instance, the PSP MOS and the rppd,
 * under its full name, one block of lines each with altshow. PSP reports vds and vdss after it has
 * swapped source and drain to make vds positive, and sets sdint to -1 where it did, so sdint is
-* printed with them. tk is the device's temperature. A block's "model = ..." line holds no number, so
-* signoff lists a figure model without a value, which no row reads.
+* printed with them. tk is the device's temperature. The dump goes to headroom.txt, because each
+* block's "model = ..." line would read as a figure in the log; the log's own headroom_end marks a
+* run that reached its end.
 .include $ROOT/benches/top.nodeset
 .control
 set altshow
 optran 1 0 0 10u 250m 1m
 op
-echo "headroom_point tap"
-show n : sdint vds vdss tk
+echo "headroom_point tap" > headroom.txt
+show n : sdint vds vdss tk >> headroom.txt
 
 alterparam tap_point = 2
 reset
 optran 1 0 0 10u 250m 1m
 op
-echo "headroom_point hi"
-show n : sdint vds vdss tk
+echo "headroom_point hi" >> headroom.txt
+show n : sdint vds vdss tk >> headroom.txt
 
 alterparam tap_point = 0
 reset
 optran 1 0 0 10u 250m 1m
 op
-echo "headroom_point lo"
-show n : sdint vds vdss tk
+echo "headroom_point lo" >> headroom.txt
+show n : sdint vds vdss tk >> headroom.txt
+echo "headroom_end" >> headroom.txt
 echo "headroom_end"
 .endc
 .end

@@ -214,7 +214,10 @@ def describe(entry):
 
 def main():
     try:
-        text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        if "headroom_end" not in (folder / "run.log").read_text().split():
+            raise BenchError("the run's log ends before headroom_end, so its dump may be an earlier run's")
+        text = (folder / "headroom.txt").read_text()
         cells = read_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         table = read_table(Path(os.environ.get("WL_HEADROOM_TABLE") or TABLE).read_text())
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + ZERO_CELSIUS

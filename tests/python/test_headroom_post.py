@@ -15,11 +15,12 @@ def row(name):
     return next(spec for spec in rows if spec["name"] == name)
 
 
-def post(monkeypatch, capsys, tmp_path, log=LOG, netlist=NETLIST, table=None, **changed):
-    """main() at tt on the case, or on a changed log, netlist, table or setting: its status, the figures
-    it printed, its other lines and its errors."""
+def post(monkeypatch, capsys, tmp_path, log=LOG, netlist=NETLIST, table=None, ended="headroom_end\n", **changed):
+    """main() at tt on the case as the run's dump, or on a changed dump, log, netlist, table or setting:
+    its status, the figures it printed, its other lines and its errors."""
     if log is not None:
-        (tmp_path / "run.log").write_text(log)
+        (tmp_path / "headroom.txt").write_text(log)
+        (tmp_path / "run.log").write_text(ended)
     (tmp_path / "cells.spice").write_text(netlist)
     if table is not None:
         (tmp_path / "table.toml").write_text(table)
@@ -124,6 +125,18 @@ def test_the_least_is_picked_in_both_orders(monkeypatch, capsys, tmp_path, case,
 def test_missing_log_fails(monkeypatch, capsys, tmp_path):
     status, printed, _, error = post(monkeypatch, capsys, tmp_path, None)
     assert status == 1 and not printed and "run.log" in error
+
+
+def test_missing_dump_fails(monkeypatch, capsys, tmp_path):
+    (tmp_path / "run.log").write_text("headroom_end\n")
+    status, printed, _, error = post(monkeypatch, capsys, tmp_path, None)
+    assert status == 1 and not printed and "headroom.txt" in error
+
+
+# A run that stops early leaves the last run's dump in a folder used again.
+def test_a_log_that_ends_early_fails_with_an_old_dump(monkeypatch, capsys, tmp_path):
+    status, printed, _, error = post(monkeypatch, capsys, tmp_path, ended="Error: Transient op failed, timestep too small\n")
+    assert status == 1 and not printed and "headroom_end" in error
 
 
 def test_missing_netlist_fails(monkeypatch, capsys, tmp_path):
