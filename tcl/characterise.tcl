@@ -8,7 +8,7 @@ namespace eval weakloop::char {
     variable inversion_mark not_wi
     variable below_mark below_sweep    ;# the current at Vgs = 0 already exceeds the level
     variable above_mark above_sweep    ;# the sweep ends below the level
-    variable vgs_levels {1e-10 vgs_100p_v 1e-9 vgs_1n_v 1e-8 vgs_10n_v 1e-7 vgs_100n_v 1e-6 vgs_1u_v}
+    variable vgs_levels {1e-10 vgs_100p_v 1e-9 vgs_1n_v 1e-8 vgs_10n_v 1e-7 vgs_100n_v 2e-7 vgs_200n_v 5e-7 vgs_500n_v 1e-6 vgs_1u_v}
     variable least_points 5
     variable sweep_top 1.5        ;# V
     variable sweep_step 0.0025    ;# V
@@ -16,7 +16,7 @@ namespace eval weakloop::char {
     variable end_marker "characterise: end"
     variable columns {
         mos {corner process temp_c vdd_v res cap i0_a n n_ib n_idc i_low_a i_high_a i_wi_a i_zero_a
-             i_junction_a cgg_ib_f vgs_100p_v vgs_1n_v vgs_10n_v vgs_100n_v vgs_1u_v vds_op_v}
+             i_junction_a cgg_ib_f vgs_100p_v vgs_1n_v vgs_10n_v vgs_100n_v vgs_200n_v vgs_500n_v vgs_1u_v vds_op_v}
         rppd {corner process temp_c vdd_v res cap r_ohm v_v}
         nwell {corner process temp_c vdd_v res cap c_area_f_um2 c_edge_f_um i_area_a_um2 i_edge_a_um
                v_reverse_v}

@@ -381,10 +381,10 @@ test char-n-above-one {a fitted n of 1.002 is kept} -body {
 # VGS AT A CURRENT
 # At 27 C, Vt = 25.8649 mV, so n Vt = 38.7974 mV for n = 1.5. On I = 0.1 pA exp(Vgs / (n Vt))
 # 100 pA lies ln 1000 = 6.9078 e-folds up, at 268.003 mV, and each decade adds 89.334 mV:
-# 357.337, 446.671, 536.006 and 625.340 mV for 1 nA to 1 uA. Between them, 3 nA is at 399.960 mV
+# 357.337, 446.671, 536.006 and 625.340 mV for 1 nA to 1 uA, 562.898 and 598.448 mV at 200 and 500 nA. Between them, 3 nA is at 399.960 mV
 # and 250 nA at 571.555 mV. The square-law top starts at 10 uA, above every level.
 set tt_corner [dict create name tt process tt temp 27 vdd 3.3 res typ cap typ]
-set vgs_hand {1e-10 0.268003 1e-9 0.357337 1e-8 0.446671 1e-7 0.536006 1e-6 0.625340}
+set vgs_hand {1e-10 0.268003 1e-9 0.357337 1e-8 0.446671 1e-7 0.536006 2e-7 0.562898 5e-7 0.598448 1e-6 0.625340}
 
 proc vgs_row {name curve} {
     set device [dict create name $name kind sg13_hv_pmos vds_op 1.0]
@@ -413,14 +413,14 @@ proc ending_at {current} {
     list $vgs [lmap i $id {expr {$i * $scale}}]
 }
 
-test char-vgs-exponential {|Vgs| at the five levels of an exponential sweep, within 10 uV of the hand values} -body {
+test char-vgs-exponential {|Vgs| at the seven levels of an exponential sweep, within 10 uV of the hand values} -body {
     set row [vgs_row vgs_exponential [square_curve 1e-13 1.5 1e-5]]
     set found {}
     foreach {level column} $weakloop::char::vgs_levels {
         lappend found [expr {abs([dict get $row $column] - [dict get $vgs_hand $level]) < 1e-5}]
     }
     set found
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test char-vgs-exponential-sense {the 1 nA reading is told from that of n = 1.49, 2.4 mV lower} -body {
     set row [vgs_row vgs_exponential_sense [square_curve 1e-13 1.5 1e-5]]
@@ -475,9 +475,9 @@ test char-vgs-marked {the reader and vgs_at refuse a marked level and name it; t
     set path [file join $char vgs_marked.tsv]
     set row [weakloop::row_at [weakloop::read_table $path] $tt_corner $path]
     list [catch {weakloop::figure $row vgs_1u_v $path} message] $message \
-        [catch {weakloop::tables::vgs_at $char vgs_marked $tt_corner 5e-7} message] $message \
-        [string is double -strict [weakloop::tables::vgs_at $char vgs_marked $tt_corner 5e-8]]
-} -match glob -result {1 {vgs_1u_v = 'above_sweep' in */vgs_marked.tsv at tt is not a number} 1 {size: |Vgs| of vgs_marked at corner tt at 5e-07 A needs vgs_1u_v, which is 'above_sweep' in */vgs_marked.tsv} 1}
+        [catch {weakloop::tables::vgs_at $char vgs_marked $tt_corner 7e-7} message] $message \
+        [string is double -strict [weakloop::tables::vgs_at $char vgs_marked $tt_corner 5e-7]]
+} -match glob -result {1 {vgs_1u_v = 'above_sweep' in */vgs_marked.tsv at tt is not a number} 1 {size: |Vgs| of vgs_marked at corner tt at 7e-07 A needs vgs_1u_v, which is 'above_sweep' in */vgs_marked.tsv} 1}
 
 # 50 pA to 200 pA over the first 0.1 V step puts 100 pA at ln 2 / ln 4 of it, 50 mV. The later
 # crossing from 50 pA to 300 pA would read 238.7 mV.

@@ -53,7 +53,7 @@ The node table's weights (integrator_f and its kin), plate_f and the drawn areas
 
 Where the local slope factor at 1 nA or 100 nA exceeds the fitted n by more than 15 %, about an inversion coefficient of 0.17 in the EKV model, the cell reads not_wi instead of a number, so a reader that needs it stops and names it. In the committed tables this marks n at 100 nA of the mirror, cascode PMOS, budget and Q-path geometries at every corner.
 
-A MOS row also gives |Vgs| where the swept current first reaches 100 pA, 1 nA, 10 nA, 100 nA and 1 uA (vgs_100p_v to vgs_1u_v), interpolated in ln I between the two rows around it. A level that the current already exceeds at Vgs = 0 reads below_sweep, and one that the sweep never reaches by 1.5 V reads above_sweep. A reader that needs such a cell stops and names the table, corner and column. `weakloop::tables::vgs_at` gives |Vgs| at any current from 100 pA to 1 uA by interpolating in ln I between the levels, and refuses a current outside them or next to a marked level, naming the geometry, corner and current. In the committed tables only 1 uA is marked, for the 1/10 um level shift at every corner and the 1/10 um hold device at slow, fs, slow_cold and slow_bcs. Above weak inversion Vgs grows faster than ln I, so between two levels vgs_at reads high. Against the sweep itself at 150 nA and 430 nA, this is 1 to 3 mV for the 20/1 um rail diode, up to 36 mV for the 1/2 um one and up to 53 mV for the 1/4 um one.
+A MOS row also gives |Vgs| where the swept current first reaches 100 pA, 1 nA, 10 nA, 100 nA, 200 nA, 500 nA and 1 uA (vgs_100p_v to vgs_1u_v), interpolated in ln I between the two rows around it. A level that the current already exceeds at Vgs = 0 reads below_sweep, and one that the sweep never reaches by 1.5 V reads above_sweep. A reader that needs such a cell stops and names the table, corner and column. `weakloop::tables::vgs_at` gives |Vgs| at any current from 100 pA to 1 uA by interpolating in ln I between the levels, and refuses a current outside them or next to a marked level, naming the geometry, corner and current. In the committed tables only 1 uA is marked, for the 1/10 um level shift at every corner and the 1/10 um hold device at slow, fs, slow_cold and slow_bcs. Above weak inversion Vgs grows faster than ln I, so between two levels vgs_at reads high. The levels at 200 nA and 500 nA keep this within a few millivolts where the rail diodes work: at 430 nA the 2/2 um diode reads 2 mV above the sweep at tt.
 
 The reference resistor (rppd, 4100 squares) has a table of its own, and so has the n-well, with its capacitance and its leakage to the substrate per um2 and per um of edge at 2.6 V reverse bias. A log that is cut short, that reports an error, or whose sweep does not hold the rows that it states and the deck asks for is refused, naming its corner. So is a sweep whose current fails to rise from one row to the next anywhere between the lowest current a figure reads (the bottom of the fit window, 0.5 nA where n at 1 nA is taken, or the lowest |Vgs| level above the current at Vgs = 0, whichever is lowest) and its end, and a fit that gives n below 1. These name the device and the row's Index in the log as well. Below that current the leakage floor may wobble and is not judged. Runs are spread over one worker per core, each in its own folder under build/char.
 
