@@ -11,7 +11,7 @@ endif
 # The default request is the one signed off: its record and predictions are committed in sizing/
 # and it builds into build/. Any other request is sized into a tree of its own, build/requests/NAME,
 # named from the parsed request.
-DEFAULT_REQUEST := fc=1k q=4 budget=1u -list slow_cold,fast_wcs
+DEFAULT_REQUEST := fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0
 REQUEST := $(DEFAULT_REQUEST)
 NAME := $(shell bin/weakloop name $(REQUEST) 2>/dev/null)
 ifeq ($(NAME),)

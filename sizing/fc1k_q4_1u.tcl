@@ -1,5 +1,5 @@
-# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs
-# the request is not met at 2 listed crossings, which the record names:
+# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0
+# the request is not met at 4 listed crossings, which the record names:
 #   slow_cold: section 1 output IDC keeps 2.6 nA at corner slow_cold, less than its margin of 23.3 nA
 #   slow_cold: section 1 lossless state Ix keeps 2.6 nA at corner slow_cold, less than its margin of 23.3 nA
 #   slow_cold: section 2 output IDC keeps 0.7 nA at corner slow_cold, less than its margin of 6.1 nA
@@ -8,6 +8,8 @@
 #   fast_wcs: section 1 lossless state Ix keeps 2.6 nA at corner fast_wcs, less than its margin of 23.3 nA
 #   fast_wcs: section 2 output IDC keeps 0.7 nA at corner fast_wcs, less than its margin of 6.1 nA
 #   fast_wcs: section 2 lossless state Ix keeps 0.7 nA at corner fast_wcs, less than its margin of 6.1 nA
+#   fast_hot_3v0: the flipped followers of section 1 keep 72 mV of Vsd at span_lo at corner fast_hot_3v0, less than its margin of 153 mV
+#   fast_hot_bcs: the flipped followers of section 1 keep 72 mV of Vsd at span_lo at corner fast_hot_bcs, less than its margin of 153 mV
 
 # INPUTS
 set a                  1
@@ -33,20 +35,24 @@ set fcascode_fingers   32
 set fcascode_l         0.5
 set fcascode_units     1
 set fcascode_w         256 ;# W/L 512, 16 times the loop device's W/L of 32, for the follower's Vsd
+set follower_vt        4
 set geometry_cap       integ_cmim_10
+set geometry_hold      hold_p1x10
 set geometry_loop      loop_p32x2m2
 set geometry_ncascode  ncascode_n64x1
 set geometry_nmirror   nmirror_n16x25
 set geometry_nwell     nwell
 set geometry_pcascode  pcascode_p64x1
 set geometry_pmirror   qpath_p20x20
-set geometry_rail      rail_p20x1
+set geometry_rail      rail_p2x2
 set geometry_ref       ref_rppd
+set geometry_shift     shift_p1x10
 set greatest_corner    slow
 set greatest_scale     1.0727673
 set hold_fingers       1
 set hold_l             10
 set hold_units         1
+set hold_vt            3
 set hold_w             1
 set ibias_div          16
 set idc_div            8
@@ -63,7 +69,7 @@ set lift_fingers       1
 set lift_l             10
 set lift_units         1
 set lift_w             1
-set listed             {slow_cold {{section 1 output IDC keeps 2.6 nA at corner slow_cold, less than its margin of 23.3 nA} {section 1 lossless state Ix keeps 2.6 nA at corner slow_cold, less than its margin of 23.3 nA} {section 2 output IDC keeps 0.7 nA at corner slow_cold, less than its margin of 6.1 nA} {section 2 lossless state Ix keeps 0.7 nA at corner slow_cold, less than its margin of 6.1 nA}} fast_wcs {{section 1 output IDC keeps 2.6 nA at corner fast_wcs, less than its margin of 23.3 nA} {section 1 lossless state Ix keeps 2.6 nA at corner fast_wcs, less than its margin of 23.3 nA} {section 2 output IDC keeps 0.7 nA at corner fast_wcs, less than its margin of 6.1 nA} {section 2 lossless state Ix keeps 0.7 nA at corner fast_wcs, less than its margin of 6.1 nA}}}
+set listed             {slow_cold {{section 1 output IDC keeps 2.6 nA at corner slow_cold, less than its margin of 23.3 nA} {section 1 lossless state Ix keeps 2.6 nA at corner slow_cold, less than its margin of 23.3 nA} {section 2 output IDC keeps 0.7 nA at corner slow_cold, less than its margin of 6.1 nA} {section 2 lossless state Ix keeps 0.7 nA at corner slow_cold, less than its margin of 6.1 nA}} fast_wcs {{section 1 output IDC keeps 2.6 nA at corner fast_wcs, less than its margin of 23.3 nA} {section 1 lossless state Ix keeps 2.6 nA at corner fast_wcs, less than its margin of 23.3 nA} {section 2 output IDC keeps 0.7 nA at corner fast_wcs, less than its margin of 6.1 nA} {section 2 lossless state Ix keeps 0.7 nA at corner fast_wcs, less than its margin of 6.1 nA}} fast_hot_3v0 {{the flipped followers of section 1 keep 72 mV of Vsd at span_lo at corner fast_hot_3v0, less than its margin of 153 mV}} fast_hot_bcs {{the flipped followers of section 1 keep 72 mV of Vsd at span_lo at corner fast_hot_bcs, less than its margin of 153 mV}}}
 set loop_fingers       2
 set loop_l             2
 set loop_share         0.02
@@ -72,6 +78,7 @@ set loop_units         2
 set loop_w             64 ;# W/L 32: weak inversion ends 2.38 times above the largest loop current, 257 nA at fast; 128 um2: 1.40% of sigma(fc)/fc
 set lpf1_area          24462.8
 set margin             0.2
+set margin_v           0.03
 set master_div         32
 set mirror_share       0.02
 set mirror_units       4
@@ -99,10 +106,10 @@ set q                  4
 set q2_most            0.9
 set q_spread_most      0.1
 set quad_area          4719.62
-set rail_fingers       2
-set rail_l             1
+set rail_fingers       1
+set rail_l             2
 set rail_units         1
-set rail_w             20
+set rail_w             2 ;# W/L 1: the e nodes of section 2 keep 111 mV under vdd at span_hi at fast, 90 mV needed; the flipped followers of section 1 keep 245 mV of Vsd at span_lo at slow, 153 mV needed
 set ref_k              8
 set ref_l              2050
 set ref_pair_area      100

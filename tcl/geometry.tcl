@@ -1,19 +1,18 @@
 namespace eval weakloop::geometry {
     # Characterised geometry of the roles that the sizing does not choose, by name in char/devices.txt
+    # Each flipped follower's hold device and its level shift are tabled so that the rail can be
+    # chosen from their Vgs; doc/top.md gives how their sizes were found.
     variable fixed {
-        rail     rail_p20x1
         ref      ref_rppd
         nwell    nwell
+        hold     hold_p1x10
+        shift    shift_p1x10
     }
 
-    # Devices that set no figure the sizing reads: the follower cascode's lift diodes, each flipped
-    # follower's hold device and its level shift, and the start-up aid's sense and kick devices.
-    # hold_p1x10 and shift_p1x10 in char/devices.txt table the hold and shift devices' Vgs, and the
-    # sizes below stay what is drawn. doc/top.md gives how the hold and shift sizes were found.
+    # Devices that set no figure the sizing reads: the follower cascode's lift diodes and the
+    # start-up aid's sense and kick devices
     variable drawn {
         lift     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
-        hold     {kind sg13_hv_pmos w 1 l 10 ng 1 m 1}
-        shift    {kind sg13_hv_pmos w 1 l 10 ng 1 m 1}
         sense    {kind sg13_hv_nmos w 8 l 10 ng 1 m 1}
         kick     {kind sg13_hv_nmos w 1 l 10 ng 1 m 1}
     }
@@ -32,6 +31,7 @@ namespace eval weakloop::geometry {
         nmirror  {nmirror_n qpath_n}
         pcascode {pcascode_p}
         ncascode {ncascode_n}
+        rail     {rail_p}
     }
 }
 
@@ -306,4 +306,133 @@ proc weakloop::geometry::departures {record listed devices_path} {
         lappend found [list $key $kept $expected $source]
     }
     return $found
+}
+
+# RAIL
+# Node voltages of one section from vdd down, by the tabled |Vgs| of each device at its current, with
+# every Ib at factor times the tap's and the states at their DC. The rail diode carries the input
+# bias, IDC and the IDC reference. z1 sits below r by the lossy loop's Vsg difference and z2 follows
+# through the level shifter and the lossless follower. Each flipped follower's source e sits one Vsg
+# above its capacitor node, and its drain f one hold and one shift Vsg below vdd.
+proc weakloop::geometry::section_nodes {char names corner vdd currents {drains 1}} {
+    dict with names {}
+    dict with currents {}
+    set vgs [list apply {{char corner name current} {weakloop::tables::vgs_at $char $name $corner $current}} $char $corner]
+    set r [expr {$vdd - [{*}$vgs $rail [expr {$input + $idc + $idc_ref}]]}]
+    set follower [expr {$input * $ib / $idc}]
+    set z1 [expr {$r - [{*}$vgs $loop $input] + [{*}$vgs $loop $follower]}]
+    set iy [expr {$idc * $ib / $state}]
+    set z2 [expr {$z1 - [{*}$vgs $loop $ib] + [{*}$vgs $loop $iy]}]
+    set e1 [expr {$z1 + [{*}$vgs $loop $ib]}]
+    set e2 [expr {$z2 + [{*}$vgs $loop [expr {$idc_multiple * $ib}]]}]
+    set found [dict create r $r z1 $z1 z2 $z2 e1 $e1 e2 $e2]
+    if {$drains} {
+        set hold1 [expr {$ib + $state * $ib / $idc}]
+        set hold2 [expr {$idc_multiple * $ib + $idc * $ib / $state}]
+        dict set found f1 [expr {$vdd - [{*}$vgs $hold $hold1] - [{*}$vgs $shift $ib]}]
+        dict set found f2 [expr {$vdd - [{*}$vgs $hold $hold2] - [{*}$vgs $shift $ib]}]
+    }
+    return $found
+}
+
+# The margins that a rail diode leaves at one corner: the e nodes' headroom under vdd at span_hi
+# against hold_vt Vt plus margin_v, so that the hold devices can carry 8 Ib + IDC there, and the
+# flipped followers' Vsd at span_lo against follower_vt Vt plus margin_v, in both sections. Returns
+# {what kept needed} for each.
+proc weakloop::geometry::rail_margins {char names corner scale biases ib} {
+    variable ::weakloop::model::choices
+    set vdd [dict get $corner vdd]
+    set vt [weakloop::thermal_voltage [dict get $corner temp]]
+    set tap [expr {double([dict get $choices tap_upper] * [dict get $choices tap_lower])}]
+    set span [expr {double([dict get $choices span_upper] * [dict get $choices span_lower])}]
+    set divider [dict get $choices idc_div]
+    foreach key {iin1 idc1 iin2 idc2 ratio q1 q2 phi} {
+        set $key [dict get $biases $key]
+    }
+    set in2 [expr {$ratio * $idc1 + $iin2}]
+    set found {}
+    foreach {section input idc state} [list 1 $iin1 $idc1 [expr {$iin1 - $idc1 * (1.0 / $q1 + $phi)}] \
+        2 $in2 $idc2 [expr {$in2 - $idc2 * (1.0 / $q2 + $phi)}]] {
+        foreach {end factor vt_count} [list span_hi [expr {$span / $tap}] [dict get $choices hold_vt] \
+            span_lo [expr {1.0 / $tap}] [dict get $choices follower_vt]] {
+            set currents [dict create input [expr {$input * $scale}] idc [expr {$idc * $scale}] \
+                idc_ref [expr {$idc * $scale / $divider}] state [expr {$state * $scale}] \
+                ib [expr {$ib * $scale * $factor}] idc_multiple $divider]
+            set needed [expr {$vt_count * $vt + [dict get $choices margin_v]}]
+
+            # A device outside its table leaves no estimate, which fails the condition.
+            if {[catch {section_nodes $char $names $corner $vdd $currents [expr {$end eq "span_lo"}]} nodes]} {
+                lappend found [list $end "section $section cannot be estimated at $end: [string map {{size: } {}} $nodes]" -Inf $needed]
+                continue
+            }
+            if {$end eq "span_hi"} {
+                set kept [expr {$vdd - max([dict get $nodes e1], [dict get $nodes e2])}]
+                set what "the e nodes of section $section keep [format %.0f [expr {$kept * 1e3}]] mV under vdd at span_hi"
+            } else {
+                set kept [expr {min([dict get $nodes e1] - [dict get $nodes f1], [dict get $nodes e2] - [dict get $nodes f2])}]
+                set what "the flipped followers of section $section keep [format %.0f [expr {$kept * 1e3}]] mV of Vsd at span_lo"
+            }
+            lappend found [list $end $what $kept $needed]
+        }
+    }
+    return $found
+}
+
+# A margin that falls short, as a line of a refusal
+proc weakloop::geometry::shortfall {margin name} {
+    lassign $margin end what kept needed
+    if {$kept < -1e300} {
+        return "$what at corner $name"
+    }
+    return [format "%s at corner %s, less than its margin of %.0f mV" $what $name [expr {$needed * 1e3}]]
+}
+
+# The rail diode: the widest that leaves both margins at every corner of the specification. A wider
+# diode leaves the rail higher and its impedance lower, and where a candidate's flipped followers
+# fall short every narrower one falls further, so the search stops there. Where no candidate serves,
+# the one that falls least short is returned with its failures, so that the refusal names them
+# beside the request's other conditions.
+proc weakloop::geometry::choose_rail {char listed chosen corners scales biases ib} {
+    set ordered {}
+    foreach candidate [role_candidates $listed rail] {
+        set device [dict get $listed $candidate]
+        lappend ordered [list [expr {[dict get $device w] * [dict get $device m] / double([dict get $device l])}] $candidate]
+    }
+    set best {}
+    foreach entry [lsort -real -decreasing -index 0 $ordered] {
+        lassign $entry ratio candidate
+        set names [dict create rail $candidate loop [dict get $chosen loop] hold [dict get $chosen hold] shift [dict get $chosen shift]]
+        set least [dict create span_hi {} span_lo {}]
+        set failures {}
+        foreach corner $corners {
+            if {[dict get $corner kind] ne "spec"} {
+                continue
+            }
+            set name [dict get $corner name]
+            foreach margin [rail_margins $char $names $corner [dict get $scales $name] $biases $ib] {
+                lassign $margin end what kept needed
+                set spare [expr {$kept - $needed}]
+                if {[dict get $least $end] eq "" || $spare < [lindex [dict get $least $end] 0]} {
+                    dict set least $end [list $spare "$what at $name, [format %.0f [expr {$needed * 1e3}]] mV needed"]
+                }
+                if {$spare < 0} {
+                    lappend failures [list $name [expr {min(1e3, -$spare / $needed)}] "with the rail diode $candidate, [shortfall $margin $name]"]
+                }
+            }
+        }
+        lassign [dict get $least span_hi] high_spare high_said
+        lassign [dict get $least span_lo] low_spare low_said
+        set found [list $candidate [format "W/L %.3g: %s; %s" $ratio $high_said $low_said] $failures]
+        if {[llength $failures] == 0} {
+            return $found
+        }
+        set shortfall [expr {-min($high_spare, $low_spare)}]
+        if {$best eq "" || $shortfall < [lindex $best 0]} {
+            set best [list $shortfall $found]
+        }
+        if {$low_spare < 0} {
+            break
+        }
+    }
+    return [lindex $best 1]
 }

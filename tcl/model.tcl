@@ -4,7 +4,9 @@ namespace eval weakloop::model {
     # the plan's low estimate of the dynamic range at 5 pF (dB) against the binding row, the
     # plan's largest integrating capacitor (F), the loop devices' and the Ib sinks' shares of
     # sigma(fc)/fc against the binding row, sigma(Q)/Q of the stretch row, the reference and
-    # tuning pairs' gate areas (um2) until wl_bias is drawn, and the mirror devices' Vds in Vt.
+    # tuning pairs' gate areas (um2) until wl_bias is drawn, the mirror devices' Vds in Vt, and the
+    # room in Vt and volts that the rail leaves the hold devices at span_hi and the flipped
+    # followers at span_lo.
     # Then the bias generator's tree units and dividers of i_ref, the span's and the tap's diode
     # densities and the least divider across the span (ohm), and the input units of the mirror
     # between the sections, whose output units round ratio times that. Each section takes a
@@ -30,6 +32,9 @@ namespace eval weakloop::model {
         ref_pair_area      100
         tune_pair_area     100
         cascode_vt         4
+        hold_vt            3
+        follower_vt        4
+        margin_v           0.03
         tree_units         8
         mirror_units       4
         master_div         32

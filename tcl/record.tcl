@@ -21,7 +21,7 @@ namespace eval weakloop::record {
         ref_w 0 ref_l 0 cap_side 0 cap_units 0
         a 0 iin 0 vout 0
         n_n 1 avt_n 0 avt_p 0 abeta_n 0 abeta_p 0 wi_margin 1 dr_at_5p 0 dr_least 0 c_most 0
-        loop_share 0 mirror_share 0 q_spread_most 0 fc_spread_most 0 ref_pair_area 0 tune_pair_area 0 cascode_vt 0
+        loop_share 0 mirror_share 0 q_spread_most 0 fc_spread_most 0 ref_pair_area 0 tune_pair_area 0 cascode_vt 0 hold_vt 0 follower_vt 0 margin_v 0
         lpf1_area 0 quad_area 0 section_mirror_units 0 ibias_div 0 idc_div 0
     }
     variable counts {
@@ -36,7 +36,7 @@ namespace eval weakloop::record {
     variable names {
         least_corner greatest_corner bcs_corner listed
         geometry_loop geometry_cap geometry_pmirror geometry_nmirror geometry_pcascode geometry_ncascode
-        geometry_rail geometry_ref geometry_nwell
+        geometry_rail geometry_ref geometry_nwell geometry_hold geometry_shift
     }
 }
 

@@ -108,6 +108,11 @@ proc weakloop::size::size {args} {
     }
     set bcs_figures [weakloop::tables::corner_figures ${-char} $at($bcs_name) $listed $chosen]
 
+    # RAIL
+    lassign [weakloop::geometry::choose_rail ${-char} $listed $chosen $corners $scales $biases $ib] rail reason rail_failures
+    dict set chosen rail $rail
+    dict set reasons rail_w $reason
+
     # INPUTS
     set geometry [weakloop::geometry::sizes $listed $chosen]
     dict set reasons fcascode_w [weakloop::geometry::follower_reason $geometry]
@@ -131,7 +136,23 @@ proc weakloop::size::size {args} {
         weakloop::request::refuse [format "size: sigma(fc)/fc comes to %.2f%%, over the %.0f%% of the fc_spread row" \
             [expr {[dict get $record sigma_fc] * 100}] [expr {[dict get $choices fc_spread_most] * 100}]]
     }
-    set failures [failures $record $scales]
+    set failures [concat [failures $record $scales] $rail_failures]
+
+    # The rail is chosen at the corners of the specification; a crossing where it leaves less than
+    # either margin fails like any other condition there.
+    set names [dict create rail $rail loop [dict get $chosen loop] hold [dict get $chosen hold] shift [dict get $chosen shift]]
+    foreach corner $corners {
+        if {[dict get $corner kind] ne "crossing"} {
+            continue
+        }
+        set name [dict get $corner name]
+        foreach margin [weakloop::geometry::rail_margins ${-char} $names $corner [dict get $scales $name] $record [dict get $record ib]] {
+            lassign $margin end what kept needed
+            if {$kept < $needed} {
+                lappend failures [list $name [expr {min(1e3, ($needed - $kept) / $needed)}] [weakloop::geometry::shortfall $margin $name]]
+            }
+        }
+    }
 
     # A failure at a corner of the specification refuses the sizing; at a crossing, only where
     # the request lists that crossing.

@@ -68,10 +68,20 @@ proc weakloop::tables::vgs_at {char name corner current} {
     }
     set where "|Vgs| of $name at corner [dict get $corner name] at [format %.4g $current] A"
     set currents [dict keys $weakloop::char::vgs_levels]
-    if {$current < [lindex $currents 0] || $current > [lindex $currents end]} {
+    lassign [table_row $char $name $corner] row path
+
+    # Below the lowest level the weak-inversion fit serves, down to where it departs from the sweep.
+    if {$current < [lindex $currents 0]} {
+        set floor [weakloop::figure $row i_low_a $path]
+        if {$current < $floor} {
+            error "size: $where is below both the tabled [format %g [lindex $currents 0]] A and the fit's lower end of [format %.3g $floor] A"
+        }
+        set vt [weakloop::thermal_voltage [dict get $corner temp]]
+        return [expr {[weakloop::figure $row n $path] * $vt * log($current / [weakloop::figure $row i0_a $path])}]
+    }
+    if {$current > [lindex $currents end]} {
         error "size: $where is outside the tabled [format %g [lindex $currents 0]] to [format %g [lindex $currents end]] A"
     }
-    lassign [table_row $char $name $corner] row path
 
     set k 1
     while {$current > [lindex $currents $k]} {

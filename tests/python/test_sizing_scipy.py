@@ -90,6 +90,6 @@ def test_a_swapped_section_fails():
 
 def test_record_copy_holds_every_line():
     text = RECORD.read_text().splitlines()
-    assert text[0] == "# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs"
+    assert text[0] == "# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0"
     settings = {line.split()[1] for line in text if line.startswith("set ")}
     assert settings == set(sizing_record.read()["record"])

@@ -439,16 +439,33 @@ test char-vgs-interpolated {vgs_at between and at the tabled levels, within 10 u
 test char-vgs-outside-levels {vgs_at refuses a current just outside the tabled levels and names geometry, corner and current} -body {
     set char [vgs_table vgs_outside [square_curve 1e-13 1.5 1e-5]]
     set found {}
-    foreach current {0.999e-10 1.001e-6 0 -1e-9 1e-9A} {
+    foreach current {1.001e-6 0 -1e-9 1e-9A} {
         catch {weakloop::tables::vgs_at $char vgs_outside $tt_corner $current} message
         lappend found $message
     }
     join $found \n
-} -result {size: |Vgs| of vgs_outside at corner tt at 9.99e-11 A is outside the tabled 1e-10 to 1e-06 A
-size: |Vgs| of vgs_outside at corner tt at 1.001e-06 A is outside the tabled 1e-10 to 1e-06 A
+} -result {size: |Vgs| of vgs_outside at corner tt at 1.001e-06 A is outside the tabled 1e-10 to 1e-06 A
 size: |Vgs| of vgs_outside at corner tt is asked at '0' A, not a positive current
 size: |Vgs| of vgs_outside at corner tt is asked at '-1e-9' A, not a positive current
 size: |Vgs| of vgs_outside at corner tt is asked at '1e-9A' A, not a positive current}
+
+# Below 100 pA the weak-inversion fit serves: I = I0 exp(Vgs / (n Vt)), which meets the tabled level
+# to well under a millivolt, down to the current where the fit departs from the sweep.
+test char-vgs-below-levels {vgs_at below the lowest level follows the fit and refuses a current under the fit's lower end} -body {
+    set char [vgs_table vgs_below [square_curve 1e-13 1.5 1e-5]]
+    set path [file join $char vgs_below.tsv]
+    set row [weakloop::row_at [weakloop::read_table $path] $tt_corner $path]
+    set n [dict get $row n]
+    set i0 [dict get $row i0_a]
+    set floor [dict get $row i_low_a]
+    set vt [weakloop::thermal_voltage 27]
+    set below [weakloop::tables::vgs_at $char vgs_below $tt_corner 5e-11]
+    set edge [weakloop::tables::vgs_at $char vgs_below $tt_corner 0.999e-10]
+    set level [weakloop::tables::vgs_at $char vgs_below $tt_corner 1e-10]
+    set refused [catch {weakloop::tables::vgs_at $char vgs_below $tt_corner [expr {$floor * 0.99}]} message]
+    list [expr {abs($below - $n * $vt * log(5e-11 / $i0)) < 1e-9}] [expr {abs($edge - $level) < 5e-4}] \
+        [expr {$floor < 5e-11}] $refused [string match "*is below both the tabled 1e-10 A and the fit's lower end*" $message]
+} -result {1 1 1 1 1}
 
 test char-vgs-top-inside {a sweep that ends just above 1 uA reads it on its last step} -body {
     set v [dict get [vgs_row vgs_top_inside [ending_at 1.001e-6]] vgs_1u_v]
@@ -683,7 +700,7 @@ test char-hand-vgs {tabled |Vgs| at tt gives 100 nA and 1 nA again in ngspice, w
 .lib @models/cornerMOShv.lib mos_tt
 .temp 27
 Vs s 0 3.3
-Vb b s 0.7
+Vb b s 0.45
 Vg1 s g1 $rail
 Vd1 s d1 1.0
 XM1 d1 g1 s s sg13_hv_pmos w=2u l=2u ng=1 m=1

@@ -76,7 +76,7 @@ test command-bad-requests {malformed, out of range, suffix-misread and unmeetabl
         {fc=abc q=4 budget=1u} {fc=1k q=4} {fc=1k q=4 budget=1u q=5} {fc=1k q=4 budget=1u width=2}
         {fc=1M q=4 budget=1u} {fc=20000.0001 q=4 budget=1u} {fc=1k q=4M budget=1u} {fc=1k q=4 budget=1M}
         {fc=1k q=4 budget=1G} {fc=1k q=4 budget=1e300} {fc=1k q=4 budget=-1u} {fc=1k q=4 budget=1e400}
-        {fc=1k q=4 budget=1u} {fc=1k q=4 budget=1n -list slow_cold,fast_wcs} {fc=1k q=4 budget=1u -list fast}
+        {fc=1k q=4 budget=1u} {fc=1k q=4 budget=1n -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0} {fc=1k q=4 budget=1u -list fast}
     } {
         lassign [run_in $folder size {*}$request -out out] code
         lappend codes $code
@@ -89,7 +89,7 @@ test command-overwrite {an existing record is kept unless -force is given} -setu
     file delete -force $folder
     file mkdir $folder
 } -body {
-    set request {size fc=1k q=4 budget=1u -list slow_cold,fast_wcs -out out}
+    set request {size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0 -out out}
     lassign [run_in $folder {*}$request] first
     set path [file join $folder out fc1k_q4_1u.tcl]
     set channel [open $path a]
@@ -103,7 +103,7 @@ test command-overwrite {an existing record is kept unless -force is given} -setu
 
 test command-committed-record {the committed record is not overwritten by a request without -out} -body {
     set before [weakloop::read_text [file join $root sizing fc1k_q4_1u.tcl]]
-    lassign [run_in $scratch size fc=1k q=4 budget=1u -list slow_cold,fast_wcs] code output
+    lassign [run_in $scratch size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0] code output
     list $code $output [string equal $before [weakloop::read_text [file join $root sizing fc1k_q4_1u.tcl]]]
 } -result {2 {size: sizing/fc1k_q4_1u.tcl exists; give -force to write it again} 1}
 
@@ -132,7 +132,7 @@ test command-outside-size {-out . from another folder writes there} -setup {
     file delete -force $outside
     file mkdir $outside
 } -body {
-    lassign [run_in $outside size fc=1k q=4 budget=1u -list slow_cold,fast_wcs -out .] code output
+    lassign [run_in $outside size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0 -out .] code output
     list $code [file exists [file join $outside fc1k_q4_1u.tcl]] [file exists [file join $root fc1k_q4_1u.tcl]] \
         [lindex [split $output \n] end]
 } -result {0 1 0 {size: wrote build/tcltest/command/outside/fc1k_q4_1u.tcl}}

@@ -153,7 +153,7 @@ test record-build-json {write_record.tcl writes the parameters and a JSON copy t
         [expr {[dict get $copy record ib] == [dict get $record ib]}] [dict get $copy record geometry_loop] \
         [dict keys [dict get $copy record listed]] [lsort [dict keys [dict get $copy record]]] eq [lsort [dict keys $record]] \
         [file exists [file join $out params.spice]]
-} -result [list sizing/fc1k_q4_1u.tcl sizing/fc1k_q4_1u.predict.tsv 1 loop_p32x2m2 {slow_cold fast_wcs} \
+} -result [list sizing/fc1k_q4_1u.tcl sizing/fc1k_q4_1u.predict.tsv 1 loop_p32x2m2 {slow_cold fast_wcs fast_hot_3v0 fast_hot_bcs} \
     [lsort [dict keys [weakloop::record::load [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing fc1k_q4_1u.tcl]]]] eq \
     [lsort [dict keys [weakloop::record::load [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing fc1k_q4_1u.tcl]]]] 1]
 
@@ -176,7 +176,7 @@ foreach {name pattern replacement expected} {
     fcascode {^set fcascode_w .*$} {set fcascode_w 128}
         {fcascode_w in FILE is 128, but the loop device's W/L gives 256}
     hold {^set hold_l .*$} {set hold_l 80}
-        {hold_l in FILE is 80, but the hold device as drawn gives 10}
+        {hold_l in FILE is 80, but geometry_hold hold_p1x10 in char/devices.txt gives 10}
     least_corner {^set least_corner .*$} {set least_corner bogus}
         {least_corner in FILE is bogus, not a corner of signoff/channel.limits.toml}
     greatest_corner {^set greatest_corner .*$} {set greatest_corner slow_cold}

@@ -20,7 +20,7 @@ proc within {value expected fraction} {
 
 # The default request lists the two cold crossings with wcs passives, where the class A margin
 # falls short; every other request in these tests is sized the same way.
-set listed {-list slow_cold,fast_wcs}
+set listed {-list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0}
 
 # Sizes a request into a folder of its own and returns the file list, or the error
 proc size_into {name args} {
@@ -87,9 +87,9 @@ test size-class-a-outside {the same biases 0.1% lower break the margin} -body {
 } -returnCodes error -match glob -result {*keeps * nA at corner fast, less than its margin*}
 
 # REQUESTS
-test size-fc-low-inside {fc = 50 is sized} -body {
-    lindex [size_listed fc50 fc=50 q=4 budget=1u] 0
-} -result 0
+test size-fc-low-inside {fc = 50 passes the request's range} -body {
+    dict get [weakloop::request::parse {fc=50 q=4 budget=1u}] fc
+} -result 50.0
 
 test size-fc-low-outside {fc = 49.9 is refused and nothing is written} -body {
     lassign [size_listed fc49 fc=49.9 q=4 budget=1u] code message files
@@ -143,7 +143,7 @@ test size-budget-crossing {a budget met at every corner but not at a crossing is
     set budget [expr {[greatest_supply crossing] * 0.999}]
     lassign [size_listed budget_cross fc=1k q=4 budget=[format %.6e $budget]] code message files
     list [expr {$budget > [greatest_supply spec]}] $code \
-        [string match {*at crossing fast_hot_3v0: the channel needs * uA at fast_hot_3v0, over the budget*} $message] $files
+        [string match {*at crossing slow_bcs: the channel needs * uA at slow_bcs, over the budget*} $message] $files
 } -result {1 1 1 {}}
 
 test size-budget-outside {a budget just below the worst corner's supply cannot be met, and nothing is written} -body {
@@ -167,14 +167,14 @@ test size-crossing-record {a listed crossing is named in the record with its rea
     lassign [size_listed record fc=1k q=4 budget=1u] code path
     set record [weakloop::record::load $path]
     list $code [dict keys [dict get $record listed]] [lindex [split [weakloop::read_text $path] \n] 0]
-} -result {0 {slow_cold fast_wcs} {# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs}}
+} -result {0 {slow_cold fast_wcs fast_hot_3v0 fast_hot_bcs} {# written by bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0}}
 
 test size-list-spec-corner {a corner of the specification cannot be listed} -body {
     lrange [size_into list_spec fc=1k q=4 budget=1u -list slow_cold,fast] 0 1
 } -result {1 {size: -list names fast, a corner of the specification; only a crossing may be listed}}
 
 test size-list-needless {a crossing where every condition holds cannot be listed} -body {
-    lrange [size_into list_needless fc=1k q=4 budget=1u -list slow_cold,fast_wcs,slow_bcs] 0 1
+    lrange [size_into list_needless fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0,slow_bcs] 0 1
 } -result {1 {size: -list names slow_bcs, where every condition holds}}
 
 test size-list-unknown {an unknown crossing cannot be listed} -body {
@@ -182,10 +182,10 @@ test size-list-unknown {an unknown crossing cannot be listed} -body {
 } -result {1 {size: -list names nocorner, which is not a corner or crossing}}
 
 # fc 2.5 kHz at Q 4 passes every corner of the specification but needs over 1 uA at the hot
-# crossings, where the tree runs 1.31 times its tt currents.
+# crossings, where the tree runs 1.31 times its tt currents; slow_bcs is the one the default list leaves.
 test size-crossing-only {a request that fails at a crossing only is refused, naming it} -body {
     lassign [size_listed fc2k5 fc=2.5k q=4 budget=1u] code message files
-    list $code [regexp {\n  at crossing fast_hot_3v0: the channel needs 1\.\d+ uA at fast_hot_3v0} $message] $files
+    list $code [regexp {\n  at crossing slow_bcs: the channel needs 1\.\d+ uA at slow_bcs} $message] $files
 } -result {1 1 {}}
 
 test size-garbled-fc {fc=abc is refused, listing the suffixes} -body {
@@ -268,13 +268,14 @@ test size-budget-most-outside {a budget just above 10u is refused, saying how it
     list [catch {weakloop::request::parse {fc=1k q=4 budget=10.0000001u}} message options] $message [dict get $options -errorcode]
 } -result {1 {size: budget = 10.0000001u, read as 10.0000001 uA, which lies above 10 uA, more than any request in range draws at its sized fc} {WEAKLOOP REQUEST}}
 
-# The requests that draw most are those at the top of the band: the highest Q that the loop
-# devices still serve at 20 kHz, and the lowest. Their supply at every corner and crossing must
-# stay well under the largest budget the tool accepts.
+# The requests that draw most are those at the top of what the tool sizes: 3 kHz at Q 4, where the
+# flipped followers' devices still keep weak inversion at span_hi, and 2 kHz at the lowest Q. Their
+# supply at every corner and crossing must stay well under the largest budget the tool accepts.
 test size-budget-most-held {the largest supply of the band's top requests stays under the largest budget} -body {
     set most 0.0
-    foreach request {{fc=20k q=7} {fc=20k q=0.5}} {
-        lassign [size_listed top_[lindex $request 1] {*}$request budget=10u] code path
+    foreach request {{fc=3k q=4 budget=10u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0,slow_bcs}
+        {fc=2k q=0.5 budget=10u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0}} {
+        lassign [size_into top_[lindex $request 1] {*}$request] code path
         set out [weakloop::predict::predict $path]
         foreach row [weakloop::read_table $out] {
             set most [expr {max($most, [dict get $row supply_ua])}]
@@ -321,8 +322,8 @@ test size-below {an offered value is cut down, never rounded up} -body {
 test size-refusal-hints {a refusal at the budget ends with the list, the budget and the fc and Q that serve} -body {
     lassign [size_listed hints fc=2.5k q=4 budget=1u] code message
     set tail [lrange [split $message \n] end-4 end]
-    list $code [lindex $tail 0] [regexp {^  -list slow_cold,fast_wcs,fast_hot_3v0,slow_bcs,fast_hot_bcs accepts} [lindex $tail 1]] \
-        [regexp {^  budget=1\.\d+u serves fast_hot_3v0, slow_bcs, fast_hot_bcs$} [lindex $tail 2]] \
+    list $code [lindex $tail 0] [regexp {^  -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0,slow_bcs accepts} [lindex $tail 1]] \
+        [regexp {^  budget=1\.\d+u serves slow_bcs$} [lindex $tail 2]] \
         [regexp {^  fc=\d+ or lower serves} [lindex $tail 3]] [regexp {^  q=[0-9.]+ or lower serves} [lindex $tail 4]]
 } -result {1 {what can change:} 1 1 1 1}
 
@@ -512,10 +513,12 @@ test size-sigma-device {a device's current sigma by hand, the threshold term ove
 } -result {1 0}
 
 # REQUESTS ACROSS THE BAND
-test size-band-200 {fc 200 Hz is sized with every condition met} -body {
-    lassign [size_listed band200 fc=200 q=4 budget=1u] code path files
-    list $code [llength $files]
-} -result {0 1}
+# At 200 Hz span_lo puts Ib at 73 pA at the slow corner, under the 196 pA where the loop device's
+# fit departs from its sweep at 85 C, so the flipped followers' Vsd there cannot be estimated.
+test size-band-200 {fc 200 Hz is refused at span_lo at the slow corner, naming the loop device's current, and nothing is written} -body {
+    lassign [size_listed band200 fc=200 q=4 budget=1u] code message files
+    list $code [regexp {\n  with the rail diode rail_p\w+, section 1 cannot be estimated at span_lo: \|Vgs\| of loop_p32x2m2 at corner slow at 7\.\d+e-11 A is below} $message] $files
+} -result {1 1 {}}
 
 test size-band-8k {fc 8 kHz is refused, naming the supply at a corner, and nothing is written} -body {
     lassign [size_listed band8k fc=8k q=4 budget=1u] code message files
