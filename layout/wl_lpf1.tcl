@@ -27,7 +27,7 @@ namespace eval wl_lpf1 {
 # one drain strip at its end. The follower cascode's outer strips are both sources.
 proc wl_lpf1::check_record {} {
     global wl
-    foreach key {pcascode_fingers ncascode_fingers rail_fingers} {
+    foreach key {pcascode_fingers ncascode_fingers lpf1_rail_fingers} {
         if {$wl($key) != 2} {
             error "wl_lpf1: the layout draws two fingers for $key, not $wl($key)"
         }
@@ -40,7 +40,7 @@ proc wl_lpf1::check_record {} {
     if {$wl(fcascode_fingers) % 2 != 0} {
         error "wl_lpf1: the layout draws an even count for fcascode_fingers, not $wl(fcascode_fingers)"
     }
-    foreach key {pmirror_units pcascode_units nmirror_units ncascode_units rail_units \
+    foreach key {pmirror_units pcascode_units nmirror_units ncascode_units lpf1_rail_units \
             fcascode_units lift_units} {
         if {$wl($key) != 1} {
             error "wl_lpf1: the layout draws one device for $key, not $wl($key)"
@@ -62,7 +62,7 @@ proc wl_lpf1::devices {} {
         fcascode sg13_hv_pmos {botc 0}
         lift sg13_hv_nmos {botc 0}
     } {
-        set parameters [record_device $key $kind {*}$options]
+        set parameters [record_device [expr {$key eq "rail" ? "lpf1_rail" : $key}] $kind {*}$options]
         dict set devices $key [dict create kind $kind parameters $parameters \
             probe [probe $kind $parameters]]
     }

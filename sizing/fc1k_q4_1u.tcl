@@ -39,6 +39,7 @@ set follower_vt        4
 set geometry_cap       integ_cmim_10
 set geometry_hold      hold_p1x10
 set geometry_loop      loop_p32x2m2
+set geometry_lpf1_rail rail_p20x1
 set geometry_ncascode  ncascode_n64x1
 set geometry_nmirror   nmirror_n16x25
 set geometry_nwell     nwell
@@ -77,6 +78,10 @@ set loop_unit_w        32
 set loop_units         2
 set loop_w             64 ;# W/L 32: weak inversion ends 2.38 times above the largest loop current, 257 nA at fast; 128 um2: 1.40% of sigma(fc)/fc
 set lpf1_area          24462.8
+set lpf1_rail_fingers  2
+set lpf1_rail_l        1
+set lpf1_rail_units    1
+set lpf1_rail_w        20
 set margin             0.2
 set margin_v           0.03
 set master_div         32

@@ -1,12 +1,14 @@
 namespace eval weakloop::geometry {
     # Characterised geometry of the roles that the sizing does not choose, by name in char/devices.txt
-    # Each flipped follower's hold device and its level shift are tabled so that the rail can be
-    # chosen from their Vgs; doc/top.md gives how their sizes were found.
+    # Each flipped follower's hold device and its level shift are tabled so that the section's rail
+    # can be chosen from their Vgs; doc/top.md gives how their sizes were found. The first-order
+    # test cell keeps the rail diode that it is drawn with, as it spans no tuning range.
     variable fixed {
-        ref      ref_rppd
-        nwell    nwell
-        hold     hold_p1x10
-        shift    shift_p1x10
+        ref       ref_rppd
+        nwell     nwell
+        hold      hold_p1x10
+        shift     shift_p1x10
+        lpf1_rail rail_p20x1
     }
 
     # Devices that set no figure the sizing reads: the follower cascode's lift diodes and the
@@ -295,7 +297,7 @@ proc weakloop::geometry::departures {record listed devices_path} {
         if {[string is double -strict $kept] && abs($kept - $expected) <= 1e-9 * max(1.0, abs($expected))} {
             continue
         }
-        set role [lindex [split $key _] 0]
+        set role [regsub {_(w|l|fingers|units|side)$} $key {}]
         if {[dict exists $chosen $role]} {
             set source "geometry_$role [dict get $chosen $role] in $devices"
         } elseif {[dict exists $drawn $role]} {

@@ -9,7 +9,7 @@ namespace eval weakloop::record {
         tree_units 0 mirror_units 0 master_div 0 tail_div 0 span_div 0
         span_upper 0 span_lower 0 tap_upper 0 tap_lower 0 divider_min 0
         loop_w 0 loop_l 0 loop_units 0 loop_fingers 0 loop_unit_w 0
-        rail_w 0 rail_l 0 rail_fingers 0 rail_units 0
+        rail_w 0 rail_l 0 rail_fingers 0 rail_units 0 lpf1_rail_w 0 lpf1_rail_l 0 lpf1_rail_fingers 0 lpf1_rail_units 0
         pmirror_w 0 pmirror_l 0 pmirror_fingers 0 pmirror_units 0
         pcascode_w 0 pcascode_l 0 pcascode_fingers 0 pcascode_units 0
         nmirror_w 0 nmirror_l 0 nmirror_fingers 0 nmirror_units 0
@@ -25,7 +25,7 @@ namespace eval weakloop::record {
         lpf1_area 0 quad_area 0 section_mirror_units 0 ibias_div 0 idc_div 0
     }
     variable counts {
-        loop_units loop_fingers rail_fingers rail_units pmirror_fingers pmirror_units
+        loop_units loop_fingers rail_fingers rail_units lpf1_rail_fingers lpf1_rail_units pmirror_fingers pmirror_units
         pcascode_fingers pcascode_units nmirror_fingers nmirror_units ncascode_fingers ncascode_units
         fcascode_fingers fcascode_units lift_fingers lift_units cap_units
         hold_fingers hold_units sense_fingers sense_units kick_fingers kick_units shift_fingers shift_units
@@ -36,7 +36,7 @@ namespace eval weakloop::record {
     variable names {
         least_corner greatest_corner bcs_corner listed
         geometry_loop geometry_cap geometry_pmirror geometry_nmirror geometry_pcascode geometry_ncascode
-        geometry_rail geometry_ref geometry_nwell geometry_hold geometry_shift
+        geometry_rail geometry_ref geometry_nwell geometry_hold geometry_shift geometry_lpf1_rail
     }
 }
 

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 170 90 0 0 {name=l14 lab=vss}
 C {wl_cap.sym} 200 250 0 0 {name=xcap}
 C {devices/lab_pin.sym} 140 250 0 0 {name=l15 lab=z}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l16 lab=r}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=Mrail l="tcleval($::wl(rail_l)u)" w="tcleval($::wl(rail_w)u)" ng="tcleval($::wl(rail_fingers))" m="tcleval($::wl(rail_units))" model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=Mrail l="tcleval($::wl(lpf1_rail_l)u)" w="tcleval($::wl(lpf1_rail_w)u)" ng="tcleval($::wl(lpf1_rail_fingers))" m="tcleval($::wl(lpf1_rail_units))" model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l17 lab=r}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l18 lab=r}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l19 lab=vdd}
