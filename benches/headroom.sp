@@ -19,12 +19,12 @@ Rhigh tune span_hi {tap_point == 2 ? 1 : (tap_point == 1 ? rec_divider_min * (1 
 
 * OPERATING POINTS
 * Each point starts Newton's method from the tt solution at its tap and falls back to the supply
-* bench's 250 ms pseudo-transient. show then lists every OSDI instance, the PSP MOS and the rppd,
-* under its full name, one block of lines each with altshow. PSP reports vds and vdss after it has
-* swapped source and drain to make vds positive, and sets sdint to -1 where it did, so sdint is
-* printed with them. tk is the device's temperature. The dump goes to headroom.txt, because each
-* block's "model = ..." line would read as a figure in the log; the log's own headroom_end marks a
-* run that reached its end.
+* bench's 250 ms pseudo-transient, in 5 us steps at span_hi as there. show then lists every OSDI
+* instance, the PSP MOS and the rppd, under its full name, one block of lines each with altshow.
+* PSP reports vds and vdss after it has swapped source and drain to make vds positive, and sets
+* sdint to -1 where it did, so sdint is printed with them. tk is the device's temperature. The
+* dump goes to headroom.txt, because each block's "model = ..." line would read as a figure in the
+* log; the log's own headroom_end marks a run that reached its end.
 .include $ROOT/benches/top.nodeset
 .control
 set altshow
@@ -35,7 +35,7 @@ show n : sdint vds vdss tk >> headroom.txt
 
 alterparam tap_point = 2
 reset
-optran 1 0 0 10u 250m 1m
+optran 1 0 0 5u 250m 1m
 op
 echo "headroom_point hi" >> headroom.txt
 show n : sdint vds vdss tk >> headroom.txt

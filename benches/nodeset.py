@@ -1,4 +1,5 @@
-"""usage: python3 benches/nodeset.py [channel|top], from the project's root: writes benches/channel.nodeset, benches/top.nodeset or both"""
+"""usage: python3 benches/nodeset.py [channel|span|top], from the project's root: writes benches/channel.nodeset,
+benches/span.nodeset, benches/top.nodeset or all three"""
 import os
 import re
 import subprocess
@@ -57,6 +58,33 @@ def channel():
     return "benches/channel.nodeset", lines
 
 
+# SPAN
+# The q_span deck at each of its Ib scales, reached like the channel's own. At some scales the
+# pseudo-transient stops with too small a step after Newton's first try and at others without it,
+# so where one fails the other is run.
+SCALES = {0: 0.1, 1: 1, 2: 3, 3: 6, 4: 12.2, 5: 14.4}
+
+
+def span():
+    def at(point):
+        replaced = [(r"^\.param scale_point = \d+$", f".param scale_point = {point}")]
+        try:
+            return operating_point("benches/q_span.sp", "optran 1 0 0 10u 300m 1m", ROOT / f"build/nodeset/span_{point}", replaced)
+        except by_hand.HandError:
+            return operating_point("benches/q_span.sp", "optran 0 0 0 10u 300m 1m", ROOT / f"build/nodeset/span_{point}", replaced)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        points = dict(zip(SCALES, pool.map(at, SCALES)))
+    lines = ["* written by python3 benches/nodeset.py from the q_span bench's operating points at tt",
+             "* scale_point 0 to 5 scale Ib by " + ", ".join(f"{scale:g}" for scale in SCALES.values())
+             + "; any other value sets no node"]
+    for point, found in points.items():
+        lines.append(f".{'if' if point == 0 else 'elseif'} (scale_point == {point})")
+        lines += nodeset_lines(found)
+    lines.append(".endif")
+    return "benches/span.nodeset", lines
+
+
 # TOP
 # The supply deck at each tap, at the end of a 250 ms pseudo-transient with a 1 ms supply ramp and
 # 10 us steps. Newton's method is skipped, because from the kit's initial guess it can land on an
@@ -79,7 +107,7 @@ def top():
 
 
 def main(arguments):
-    targets = {"channel": channel, "top": top}
+    targets = {"channel": channel, "span": span, "top": top}
     chosen = arguments or list(targets)
     if len(arguments) > 1 or not set(chosen) <= set(targets):
         print(__doc__.strip(), file=sys.stderr)

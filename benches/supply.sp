@@ -25,9 +25,11 @@ Rhigh tune span_hi {tap_point == 2 ? 1 : (tap_point == 1 ? rec_divider_min * (1 
 * Newton's method starts from the tt solution at each tap (python3 benches/nodeset.py top). Where it
 * fails, ngspice takes the end of a 250 ms pseudo-transient with a ramped supply; at span_lo the
 * channel rests near an unstable state for some 100 ms of that at tt before it settles. Steps of
-* 20 us failed at the -40 C crossings, where 10 us holds. A reset
-* reloads the nodeset for the next tap and drops the optran setting, so that is given again. The
-* post script adds any current that the block draws from the output's load.
+* 20 us failed at the -40 C crossings, where 10 us holds. At span_hi the pseudo-transient takes
+* 5 us steps: with 10 us it stops with too small a step at the fast corner, and run without
+* Newton's first try it stops at fs. A reset reloads the nodeset for the next tap and drops the
+* optran setting, so that is given again. The post script adds any current that
+* the block draws from the output's load.
 .include $ROOT/benches/top.nodeset
 .control
 optran 1 0 0 10u 250m 1m
@@ -38,7 +40,7 @@ print vdd_ref_a out_ref_a
 
 alterparam tap_point = 2
 reset
-optran 1 0 0 10u 250m 1m
+optran 1 0 0 5u 250m 1m
 op
 let vdd_hi_a = i(vdd)
 let out_hi_a = i(vout)

@@ -22,7 +22,8 @@ Rhigh tune span_hi {tap_point == 0 ? rec_divider_min : 1}
 
 * RESPONSES
 * Each operating point starts Newton's method from the tt solution at its tap and falls back to a
-* 250 ms pseudo-transient with a ramped supply, as on the supply bench. Each sweep runs from a
+* 250 ms pseudo-transient with a ramped supply, as on the supply bench, which also gives why span_hi
+* takes 5 us steps. Each sweep runs from a
 * thousandth to ten times the record's fc scaled by the span, wide enough that a channel which has
 * left its intended state still shows a peak, and the post script finds it and its half-power edges.
 .include $ROOT/benches/top.nodeset
@@ -43,7 +44,7 @@ end
 
 alterparam tap_point = 2
 reset
-optran 1 0 0 10u 250m 1m
+optran 1 0 0 5u 250m 1m
 let centre = rec_fc * rec_span_high_factor
 let start = centre / 1000
 let stop = centre * 10

@@ -11,7 +11,7 @@ from benchlog import thermal_voltage
 from conftest import ROOT
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-DUMP = "show n : sdint vds vdss tk"
+DUMP = "show n : sdint vds vdss tk >> headroom.txt"
 PROBES = ("v(vdd)", "v(xdut.x1.master)", "v(xdut.x1.t1)", "v(xdut.x1.pb1)")
 
 REPLICA = """* T1 of wl_bias alone, its gate at the bench's master node, drain swept
@@ -66,7 +66,8 @@ def bench_at_tt(tmp_path_factory):
 def margin(log, folder, cell_path, device):
     cells = headroom_post.read_cells((folder / "cells.spice").read_text())
     table = headroom_post.read_table(headroom_post.TABLE.read_text())
-    held = headroom_post.margins(headroom_post.read_dump(log), cells, table, 27 + headroom_post.ZERO_CELSIUS)
+    held = headroom_post.margins(headroom_post.read_dump((folder / "headroom.txt").read_text()), cells, table,
+                                  27 + headroom_post.ZERO_CELSIUS)
     return next(entry[0] for entry in held if entry[1:3] == ("tap", cell_path) and entry[4] == device)
 
 
@@ -107,6 +108,6 @@ def test_saturation_voltage_matches_a_swept_replica(bench_at_tt):
     assert len(sweep) > 100
     saturated = sweep[-1][1]
     knee = next(volts for volts, amperes in sweep if amperes >= 0.98 * saturated)
-    dumped = headroom_post.read_dump(log)["tap"]["n.xdut.x1.xt1.nsg13_hv_nmos"]
+    dumped = headroom_post.read_dump((folder / "headroom.txt").read_text())["tap"]["n.xdut.x1.xt1.nsg13_hv_nmos"]
     assert float(dumped["vdss"]) == pytest.approx(knee, rel=0.25)
     assert knee == pytest.approx(4 * thermal_voltage(27.0), rel=0.25)
