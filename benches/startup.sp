@@ -40,14 +40,15 @@ Rhigh tune span_hi {rec_divider_min * (1 - rec_tap_fraction)}
 * leave 10% of the block's operating point, and refuses a run that ends outside that band. On its
 * way up the channel can rest for tens of milliseconds near an unstable state, and how long depends
 * on the integration's steps, so the largest step is fixed rather than left to follow the run's
-* length. A reset drops the optran setting, so it is given again. The operating point starts
-* Newton's method from the tt solution at the sized fc's tap, as on the supply bench; the runs from
-* zero take no nodeset.
+* length. The ramp's run tries Newton's method at zero supply first, because at the fast corner the
+* pseudo-transient alone stops there with too small a step. A reset drops the optran setting, so it
+* is given again. The operating point starts Newton's method from the tt solution at the sized fc's
+* tap, as on the supply bench; the runs from zero take no nodeset.
 .param tap_point = {phase == 2 ? 1 : -1}
 .include $ROOT/benches/top.nodeset
 .control
 save vdd#branch @n.xdut.x1.xp1c.nsg13_hv_pmos[ids]
-optran 0 0 0 20u 20m 0
+optran 1 0 0 20u 20m 0
 tran 10u 40m 0 10u
 let ib_na = @n.xdut.x1.xp1c.nsg13_hv_pmos[ids] * 1e9
 let idd_na = -i(vdd) * 1e9

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan's design review found R1 to R10 before design work began, and a second review of the first cells, the characteriser and the sizing tool found R11 to R17. Each changed the plan. This table carries every finding into the project and names the test or run that holds it. Tests that belong to parts not built yet are said to be so, and each such part has its row in signoff/pending.
+The plan's design review found R1 to R10 before design work began, a second review of the first cells, the characteriser and the sizing tool found R11 to R17, and reviews of the channel on its schematic and of the tool's repairs found R18 to R24. Each changed the plan. This table carries every finding into the project and names the test or run that holds it. Tests that belong to parts not built yet are said to be so, and each such part has its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan's design review found R1 to R10 before design work began, and a second 
      - A pole inside a two-integrator loop removes damping. One node at C/20 in each integrator gives a channel Q of 6.3, and Magic's IHP extraction leaves out every n-well capacitance.
      - high
      - A loop-phase budget, Q times the sum of (Cp/C)(Ib/I) at most 0.1 at the bcs capacitor, and a Q current of (1 + 1/Q + sum) Ib, with well capacitance added from the kit's diode values.
-     - The sizing record carries the sum of phi from the characterised gate and n-well capacitance. In the record written by ``bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs`` (sizing/fc1k_q4_1u.tcl), Q times that sum at the bcs capacitor is 1.09 at the sized fc (phase_product), 1.03 at span_lo (phase_low) and 1.90 at span_hi (phase_high), against 0.1, which stands in signoff/pending. The loop-phase check on the extracted netlist and its tests are written (R11, R12). The q, tune_q_low and tune_q_high rows run at the fast corner on the schematics of wl_channel and wl_top (doc/channel.md, doc/top.md), and their runs on the layout wait for it. The missing well capacitance stands in signoff/pending as a row starting with 'tool:'.
+     - The sizing record carries the sum of phi from the characterised gate and n-well capacitance of the section's loop nodes (layout/wl_section.nodes.tsv, from its schematic until it is drawn). In the record written by ``bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0`` (sizing/fc1k_q4_1u.tcl), Q times that sum at the bcs capacitor is 0.33 at the sized fc and at both ends of the span (phase_product, phase_low, phase_high), against 0.1, which stands in signoff/pending. Before R19 it was 1.09, 1.03 and 1.90 with wl_lpf1's routing and wells. The loop-phase check on the extracted netlist and its tests are written (R11, R12). The q, tune_q_low and tune_q_high rows run at the five corners on the schematics of wl_channel and wl_top (doc/channel.md, doc/top.md), and their runs on the layout wait for it. The missing well capacitance stands in signoff/pending as a row starting with 'tool:'.
    * - R3
      - The first plan's 43 dB rested on a swing that the class A path cannot carry, and an earlier wording of the definition referred the noise to the input frequency by frequency.
      - high
@@ -120,3 +120,53 @@ A second review of the plan raised three cases by reading, without simulation.
      - The n-wells on a capacitor node leak to the substrate, and nothing counted it. The kit's ddnwpsub card gives 10 fA per um2 and 56 fA per um of edge at 85 C, so the wells on z of the first-order cell leak about 11 pA against 3 pA.
      - char/nwell.tsv with its hand check, and the row lpf1_leakage, which stands in signoff/pending with its figure. On the extracted cell the wells on z leak 16.2 pA at 85 C (doc/lpf1.md).
 
+
+Review of the channel on the schematic and of the repairs
+---------------------------------------------------------
+
+A third review ran wl_channel, wl_bias and wl_top on their schematics with decks derived from the benches, and a fourth tried the tool and the build as a new user would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R18
+     - On ideal tree sources at tt, Q fell from 3.00 at the sized Ib to 2.29 at 12.2 Ib and 1.59 at 14.4 Ib, because section 2's flipped follower source e2 rose to 3.26 V, its hold device went into the triode region with 33 mV across it, and the 8 Ib sink MN2c left saturation.
+     - high
+     - The rail is set lower by a real device, a 2/2 um diode in place of 20/1 um, chosen by the sizing as the widest diode that leaves the e nodes 3 Vt + 30 mV under vdd at span_hi and the flipped followers 4 Vt + 30 mV of Vsd at span_lo at every corner, from the tabled gate voltages of the rail, loop, hold and shift devices (doc/tool.md, Rail). A lower rail from a 1/2 um diode gave the headroom too but cost Q at span_hi through the diode's impedance.
+     - The headroom bench (row headroom) holds every held current source, cascode and loop device of wl_top at span_lo, the tap and span_hi at the five corners. The tune bench gives Q at both ends of the span (rows tune_q_low, tune_q_high) and the q_span bench Q at six Ib scales on wl_channel (doc/channel.md, doc/top.md). At fast_hot_3v0 and fast_hot_bcs the flipped followers keep 72 mV at span_lo by the sizing's estimate, and the default request lists both crossings (plan:crossing rows in signoff/pending).
+   * - R19
+     - The Q current cancelled an estimated phi of 0.231, from wl_lpf1's routing and wells, where the schematic's effective phi was about 0.14, so Q sat 25 % low, and 1 % of Q current moves Q by about 4 %.
+     - high
+     - The lossless follower's cascode takes its gate from iin, off g1. Its gate-to-drain overlap had coupled g1 to its lift node, which swings with ln Iy, and that path alone moved Q by a fifth. The Q current centres the section's own loop phase, 0.070 at tt, counted from its schematic by rules that added capacitors on the schematic showed (doc/channel.md, Loop phase). Smaller followers and feedback devices moved Q by under 1 % and were not kept.
+     - The ac bench at five corners (row q, Q 3.65 to 3.94 within 3.5 to 7.2 % of the prediction). The q_span bench holds the tool's Q against the simulation at 0.1, 1, 3, 6, 12.2 and 14.4 times Ib (row q_span_model, within 10 %), which misses above 6 times Ib, where the simulated Q falls by up to 15 % and the model's does not move (signoff/pending). Q times the sum of phi before and after is in doc/channel.md.
+   * - R20
+     - The supply peaked at 243 uA on the startup deck at fast while the limiters' 59,000 um2 of gate charged from Ib, the trajectory depended on netlist details, and a latched state was seen.
+     - high
+     - Not made yet: a designed power-on path in place of the limiters.
+     - Open. The startup bench and the plan's operating-point check stand in signoff/pending (plan:size:limiters, plan:check:operating_point).
+   * - R21
+     - At slow the block drew 1025.8 nA at the tap, and the tool's supply sum was 30 % under the schematic.
+     - medium
+     - The generator's own current comes down and the tool counts every branch. Not made yet; R19's smaller loop phase lowered the input biases, so the block now draws 0.92 to 0.98 uA at the tap on the schematic.
+     - Open for the tool's sum (supply_prediction in signoff/pending). The supply bench at the five corners (rows supply, supply_prediction).
+   * - R22
+     - The Ib-proportional part of the channel, about 45 Ib, draws some 1.6 uA at span_hi before the class A bias and the generator.
+     - medium
+     - None within this topology. The project's row supply_span_hi stays printed as unmet with its analysis and attempts.
+     - The supply bench's row supply_span_hi with its out_of_reach record in signoff/channel.toml, listed in signoff/pending.
+   * - R23
+     - A drawn capacitor, a geometry name, an edited log and a re-used record name were taken as they came, and the package read its defaults from the working folder.
+     - medium
+     - Every drawn value and name is derived again on load, sweeps must rise and n be at least 1, record names are unique with no overwrite without -force, and defaults come from the package's own root.
+     - tests/tcl/record.test, tests/tcl/characterise.test and tests/tcl/command.test, a case each.
+   * - R24
+     - The Makefile's own PDK setting hid another kit in the environment, a record with an unknown key, another kit or a cut last digit loaded, a record's node capacitances could be forged consistently, -force without -out rewrote the committed record, and Q 8 to 10 was refused with no value offered.
+     - medium
+     - Not made yet.
+     - Open (issue on the fourth review's repairs).

@@ -41,7 +41,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
     make test   # unit tests, layouts, the signoff run and the loop-phase table
     make unit   # tcltest and pytest alone
 
-`make` builds the default request, fc=1k q=4 budget=1u -list slow_cold,fast_wcs. It writes the netlists and layouts into build/ and runs `signoff run signoff/channel.toml`. `make test` runs the unit tests, draws the layouts, runs the same signoff run and prints the loop-phase table. CI calls it through `bash .ci/run`. `make netlist`, `make layout` and `make record` build their parts alone.
+`make` builds the default request, fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0. It writes the netlists and layouts into build/ and runs `signoff run signoff/channel.toml`. `make test` runs the unit tests, draws the layouts, runs the same signoff run and prints the loop-phase table. CI calls it through `bash .ci/run`. `make netlist`, `make layout` and `make record` build their parts alone.
 
 The specification's table lands in build/signoff/channel/spec/table.md and values.csv, and signoff's report.json in build/signoff/channel/.
 
@@ -49,7 +49,7 @@ The specification's table lands in build/signoff/channel/spec/table.md and value
 
 A request is sized and built in a tree of its own with
 
-    make REQUEST="fc=500 q=4 budget=1u -list slow_cold,fast_wcs"
+    make REQUEST="fc=500 q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0"
 
 Each request gets its own tree, named from the parsed request, so this one is built under build/requests/fc500_q4_1u/. The tree holds:
 
@@ -61,15 +61,15 @@ Each request gets its own tree, named from the parsed request, so this one is bu
 | netlist/*.spice | the schematic netlists |
 | mag/*.mag, gds/*.gds | the layouts |
 
-One bench deck of signoff/channel.toml (ac, class_a, bias, supply, tune, startup, headroom or lpf1_ac) is run with its post script on that tree's schematic netlists with
+One bench deck of signoff/channel.toml (ac, class_a, q_span, bias, supply, tune, startup, headroom or lpf1_ac) is run with its post script on that tree's schematic netlists with
 
-    make sim REQUEST="fc=500 q=4 budget=1u -list slow_cold,fast_wcs" BENCH=ac CORNER=tt
+    make sim REQUEST="fc=500 q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0" BENCH=ac CORNER=tt
 
 which prints the bench's figures. CORNER is a corner of the specification or a crossing of char/crossings.toml. The run is placed in build/requests/NAME/hand/BENCH/CORNER/.
 
 The tool can also be run directly:
 
-    bin/weakloop size fc=500 q=4 budget=1u -list slow_cold,fast_wcs -out build/mine
+    bin/weakloop size fc=500 q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0 -out build/mine
     bin/weakloop predict build/mine/fc500_q4_1u.tcl
     bin/weakloop name fc=500 q=4 budget=1u
 
@@ -83,9 +83,11 @@ A request must lie within these limits:
 | q | 0.5 to 10 |
 | budget | positive, at most 10 uA |
 
+Within these limits the tool sizes fewer requests than it reads. The tuning span moves every Ib from a tenth to 14.4 times its value at the sized fc. At Q 4 and a 1 uA budget, requests from 400 Hz to 2 kHz are sized with the four crossings above listed. Below that the loop devices carry less at the low end of the span than their characterisation covers at 85 C, and above it the flipped followers' 8 Ib leaves it at the high end, and the refusal names the device, its current and the corner.
+
 Numbers take the SPICE suffixes f, p, n, u, m, k, meg and g. Note that M and m are both milli, so mega is written meg.
 
-When a request cannot be met, the tool refuses it. It prints one failure a line, the binding condition first, and ends with what can be changed. Every refused request exits with status 2. For example, fc=1k q=4 budget=1u alone is refused at the two cold crossings with wcs passives (slow_cold and fast_wcs), where the class A margin falls short. The refusal names `-list slow_cold,fast_wcs`, which accepts them as listed misses. The record and the summary then say which crossings were listed and why.
+When a request cannot be met, the tool refuses it. It prints one failure a line, the binding condition first, and ends with what can be changed. Every refused request exits with status 2. For example, fc=1k q=4 budget=1u alone is refused at four crossings: at the two cold crossings with wcs passives (slow_cold and fast_wcs) the class A margin falls short, and at ff and 85 C (fast_hot_3v0 and fast_hot_bcs) the flipped followers keep too little Vsd at the low end of the tuning span. The refusal names `-list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0`, which accepts them as listed misses. The record and the summary then say which crossings were listed and why.
 
 ## In xschem and Magic
 
@@ -93,7 +95,7 @@ The tool is also a Tcl package that xschem and Magic can load:
 
     lappend auto_path /path/to/weakloop-sizer/tcl
     package require weakloop
-    weakloop::size::size fc=500 q=4 budget=1u -list slow_cold,fast_wcs -out mine
+    weakloop::size::size fc=500 q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0 -out mine
     weakloop::predict::predict mine/fc500_q4_1u.tcl
     weakloop::record::publish mine/fc500_q4_1u.tcl
 
@@ -127,7 +129,8 @@ xschem and make refuse to run when PDK is not ihp-sg13g2. xschem sends its own o
 - After a geometry changes, `make char size predict` characterises it again and remakes the sizing record and the predictions, which are committed.
 - After a layout change, `make test` (or `signoff run signoff/channel.toml --only drc,lvs,pex`) extracts it, and `make nodes size predict` remakes the loop-node table that the sizing reads.
 - A MOS added, removed or renamed in wl_section, wl_mirror or wl_bias gets its class in benches/headroom.toml in the same change. The headroom bench fails on a device that the table lacks or names in vain, and tests/python/test_headroom_post.py holds the table against the schematic netlists.
-- After a change to wl_section, wl_bias or the record, `python3 benches/nodeset.py` writes benches/channel.nodeset and benches/top.nodeset again from tt, so that Newton's method starts near the block's own state.
+- After a change to wl_section, wl_bias or the record, `python3 benches/nodeset.py` writes benches/channel.nodeset, benches/span.nodeset and benches/top.nodeset again from tt, so that Newton's method starts near the block's own state.
+- After a change to wl_section's devices, `make nodes size predict` writes the section's loop-node table from its schematic again (layout/wl_section.nodes.tsv) and the record and predictions from it; `make test` fails while the table is stale.
 - While working on one bench, `signoff run signoff/channel.toml --only spec` runs the benches alone, and `signoff sim signoff/channel.toml BENCH --corner tt` prints everything that one run prints.
 - `bash .ci/run` on a fresh clone with an empty HOME took 1144 s on two cores (`taskset -c 0,1`) on 2026-12-21, at the commit that added doc/tool.md's notes on the request and the record. CI must end within 60 minutes on two cores.
 - `make lock` copies the locked specification into signoff/. CI never runs it.

@@ -27,12 +27,12 @@ A negative term at an integrator's input must be injected into its capacitor nod
 
 ## Devices
 
-Section 1's devices and currents at tt are listed below, with section 2's in brackets where they differ. The currents are the biases of the sizing record sizing/fc1k_q4_1u.tcl, written by `bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs`. The rail currents of Mrail are not in the record, and the run that gave them is not recorded.
+Section 1's devices and currents at tt are listed below, with section 2's in brackets where they differ. The currents are the biases of the sizing record sizing/fc1k_q4_1u.tcl, written by `bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0`. Mrail's current is the sum of MA's, MD's and MH's.
 
 | device | role | nets (source, gate, drain) | current |
 |---|---|---|---|
-| Mrail | internal rail, rail geometry 20/1 | vdd, r, r | 390 nA (140 nA) |
-| MA | input diode | r, iin, iin | iin1 244.5 nA (iin2 + ratio idc1 = 100.8 nA) and signal |
+| Mrail | internal rail, the record's rail diode (2/2 um) | vdd, r, r | 402 nA (142 nA) |
+| MA | input diode | r, iin, iin | iin1 218.1 nA (iin2 + ratio idc1 = 93.8 nA) and signal |
 | MB | lossy follower, behind the follower cascode | z1, iin, fd1 | Iin Ib / Iout |
 | MC | level shifter | z1, g1, g1 | Ib 2.54 nA |
 | MD | output device | r, g1, iout | idc1 163.6 nA (idc2 43.0 nA) and signal |
@@ -40,16 +40,16 @@ Section 1's devices and currents at tt are listed below, with section 2's in bra
 | MF1, ME1 | flipped follower of the -Ix term | e1, z1, f1 and e1, z2, z1 | Ib and Ib^2 / Iy |
 | MH, MJ | IDC reference | r, h, h and hp, h, vss | idc1 / 8 = 20.5 nA (5.4 nA) and Ib |
 | MF2, ME2 | flipped follower of the -IDC term | e2, z2, f2 and e2, hp, z2 | 8 Ib and IDC Iy / Iout |
-| MQ, MQc | Q current into z1, the record's Ia source (20/20 um) under its self-cascode | vdd, iq, z1 | iq1 3.80 nA (iq2 5.95 nA) |
+| MQ, MQc | Q current into z1, the record's Ia source (20/20 um) under its self-cascode | vdd, iq, z1 | iq1 3.39 nA (iq2 5.54 nA) |
 | MG, MGc | Ib sink at g1, the record's Ib sink (16/25 um) under its self-cascode | vss, ib, g1 | Ib |
 | MI, MIc | input DC bias at iin, 16 times the ibias pin | vss, ibias, iin | iin1 (iin2) |
-| MS1, MS2 | hold devices (regulators) of the flipped followers, 1/10 um (record hold), gate on the level shift | s1 or s2, fs1 or fs2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
-| MLS1, MLS2 | level shifts, PMOS source followers from f to the hold device's gate, 1/10 um (record shift), bulk on vdd | fs1 or fs2, f1 or f2, vss | Ib |
+| MS1, MS2 | hold devices (regulators) of the flipped followers, 1/10 um (record hold, hold_p1x10), gate on the level shift | s1 or s2, fs1 or fs2, e1 or e2 | Ib + Ix', 8 Ib + I'DC |
+| MLS1, MLS2 | level shifts, PMOS source followers from f to the hold device's gate, 1/10 um (record shift, shift_p1x10), bulk on vdd | fs1 or fs2, f1 or f2, vss | Ib |
 | MPS1, MPS2 | the level shifts' Ib from pb, the record's Ia source under its cascode | vdd, pb, fs1 or fs2 | Ib |
 | ML1, ML2 | limiters, 32 Ib each under a cascode | vdd, pb, s1 or s2 | off in operation |
 | MSK, MSU, MSP | start-up aid of z2 | see Start-up and other states, below | off in operation |
 
-Each follower sits behind the record's follower cascode (256/0.5 um), with the cascode's gate on the follower's gate and its well on the follower's drain, lifted above vss by two diode-connected 1/10 um NMOS. Every source and sink is a self-cascode from the record's geometries. Both capacitors are wl_cap (10 pF) from the capacitor node to r. How the hold devices and their level shifts came to be is told in doc/top.md.
+Each follower sits behind the record's follower cascode (256/0.5 um) with its well on the follower's drain, lifted above vss by two diode-connected 1/10 um NMOS. Both cascodes take their gate from iin. For MB that is its own gate. MB2's gate is g1, but a cascode on g1 hangs its gate-to-drain overlap between g1 and the lift node, which swings with ln Iy, and on the schematic that coupling alone moved Q by a fifth (Loop phase, below). On iin, which carries the input bias, MB2's Vsd is the difference of MA's and the cascode's Vsg and the lossless state's swing, 0.15 to 0.18 V at the sized fc. Every source and sink is a self-cascode from the record's geometries. Both capacitors are wl_cap (10 pF) from the capacitor node to r. How the hold devices and their level shifts came to be is told in doc/top.md.
 
 ## Pins
 
@@ -67,36 +67,60 @@ wl_channel has iin, iout, vdd, vss and the four bias pins of each section, ib1 t
 
 ## Results on the schematic
 
-The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak. It compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. These figures come from `signoff sim signoff/channel.toml ac --schematic` on 2026-12-21, with the 1/10 um hold devices and their level shifts:
+The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the gain at the peak. It compares fc with the tool's prediction for the run's corner and with the requested 1 kHz. These figures come from `signoff sim signoff/channel.toml ac --schematic` on 2026-12-21, with the 2/2 um rail diode, both follower cascodes on iin and the Q current centred on the section's own loop phase:
 
 | corner | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 936.6 | 1000 | -6.3 % | 3.00 | 4.00 | -25 % | -2.8 |
-| slow | 733.9 | 776.0 | -5.4 % | 2.90 | 3.78 | -23 % | -3.4 |
-| fast | 1212.6 | 1295.9 | -6.4 % | 3.18 | 4.29 | -26 % | -1.8 |
-| sf | 941.0 | 1004.7 | -6.3 % | 3.03 | 4.03 | -25 % | -2.7 |
-| fs | 932.7 | 995.3 | -6.3 % | 2.99 | 3.97 | -25 % | -2.8 |
+| tt | 939.3 | 1000 | -6.1 % | 3.77 | 4.00 | -5.8 % | -0.3 |
+| slow | 735.2 | 776.0 | -5.3 % | 3.65 | 3.94 | -7.2 % | -0.8 |
+| fast | 1217.5 | 1295.9 | -6.1 % | 3.94 | 4.08 | -3.5 % | 0.4 |
+| sf | 944.1 | 1004.7 | -6.0 % | 3.78 | 4.01 | -5.7 % | -0.2 |
+| fs | 935.0 | 995.3 | -6.1 % | 3.76 | 3.99 | -5.8 % | -0.3 |
 
-fc_error holds at every corner. q misses at slow and fs, where Q falls just under the row's 3. With the first 0.5/80 um hold devices Q was 3.00 to 3.37 (`make test` on 2026-12-20).
+fc_error and q hold at every corner. Over 40 mismatch samples at tt, fc has a sigma of 1.27 % and Q of 5.3 %, and every sample lies within -8.4 % to -2.8 % of the predicted fc (rows fc_spread, q_spread and fc_band, same run). Before this design Q was 2.90 to 3.18, 23 to 26 % under the prediction, with 1.8 to 3.4 dB of loss at the peak.
 
 The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak. It prints the least input, output and lossless state current of each section over the last 20 ms, with the lossless state taken as Ix = Iout Ib / Iy. The sizing counts the loop phase in the lossy integrator's DC gain, so Ix sits at Iin - (1/Q + phi) IDC. From `signoff sim signoff/channel.toml class_a --schematic` on 2026-12-21:
 
 | corner | least state, section 1 (nA) | least state, section 2 (nA) |
 |---|---|---|
-| tt | 66.4 | 19.3 |
-| slow | 81.0 | 23.8 |
-| fast | 40.5 | 11.8 |
-| sf | 65.2 | 19.0 |
-| fs | 67.4 | 19.5 |
+| tt | 41.6 | 12.0 |
+| slow | 56.1 | 16.4 |
+| fast | 22.8 | 6.6 |
+| sf | 41.0 | 11.8 |
+| fs | 42.3 | 12.1 |
 
-The states stay positive with margin at every corner.
+The states stay positive at every corner. They sit lower than with the earlier Q current, because the input biases follow the smaller loop phase that the lossy integrator now carries (iin1 218 nA against 244 nA).
 
-## Where the tool misses the schematic
+## Loop phase
 
-The tool misses its own targets against the schematic at every corner, which are fc within 5 % and Q within 10 %. Two terms are missing from the prediction:
+Every node inside a section's two-integrator loop adds a pole, and each pole's lag removes damping, which the Q current (1 + 1/Q + sum of phi) Ib gives back. The schematic was probed with a 200 fF capacitor added at one node at a time on the ac bench's tree at tt (exploration runs on the netlists of 2026-12-21, not committed):
 
-- The level-shifter node g1 carries the gates of the output device, the lossless follower and its cascode, which the level shifter charges from z1, and z2 carries ME1's and MB2's gates. They add to the two integrators' C and lower fc. The first-order cell's prediction counts its own nodes this way, but the channel's counts only the capacitor's wiring.
-- iq1 and iq2 add the loop phase of the drawn wl_lpf1, with the routing and the n-wells that the extraction and the loop-phase check find. The schematic carries neither, so both sections are damped more than the prediction assumes, and Q sits about a fifth low. On the layout this term is what centres Q.
+| capacitor | Q, from 3.06 | effective phi |
+|---|---|---|
+| none | 3.06 | 0.142 |
+| g1 to r | 3.22 | 0.161 |
+| g1 to vss | 3.40 | 0.181 |
+| g1 to the lift node of MB2's cascode | 4.55 | |
+| z1 to r | 3.09 | 0.146 |
+| z2 to r | 3.02 | 0.136 |
+
+The effective phi is the one that gives the measured Q with the record's Q current. A capacitor on g1 lags as the plan's phi = (Cp / C)(Ib / I) counts it, 0.020 for 200 fF, and twice that to vss, because r moves with the signal through the rail diode's impedance. A capacitor from a capacitor node to r adds to that node's C and barely moves Q. A capacitor from g1 to the lift node of the lossless follower's cascode moves Q by half, because that node swings with ln Iy, so the coupling feeds the lossless state back into the lossy integrator. MB2's cascode had its gate on g1 and its 44 fF of gate-to-drain overlap there. With it on iin, the effective phi of the schematic fell from 0.142 to 0.062, and halving or doubling that cascode on g1 had moved Q to 2.76 or 3.88.
+
+The section's node table (layout/wl_section.loop.toml, written to layout/wl_section.nodes.tsv) counts what these runs show: caps to r and iin from a capacitor node add to C, and a gate between two loop nodes counts once, at the node without a capacitor. Its sum is 0.070 at tt, against the 0.062 that the schematic shows, so Q sits 4 to 7 % under the prediction at the sized fc. Gates of half the W/L on the followers and the feedback devices (MB, MC, MB2, ME1, MF1 and ME2 at 16/2 um, the loop products kept) moved Q by under 1 % and were not kept.
+
+Q times the sum of phi at the bcs capacitor, the plan's budget of 0.1:
+
+| | before | after |
+|---|---|---|
+| record (phase_product) | 1.09, with wl_lpf1's routing and wells | 0.33, the section's own devices |
+| loop-phase check on the schematic, tt | 0.37 (0.092) | 0.28 (0.070) |
+| simulation, effective phi at tt | 0.57 (0.142) | 0.25 (0.062) |
+
+The budget is not met (plan:budget:loop_phase). What is left is the output device's and the lossless follower's gates on g1 and ME1's on e1, three loop devices of 128 um2.
+
+## Q across the tuning span
+
+The q_span bench runs wl_channel on the same tree with every Ib and Q current at 0.1, 1, 3, 6, 12.2 and 14.4 times the record's, and holds Q at each scale within 10 % of the tool's Q there (row q_span_model). The input biases and IDCs stay where they are, as on the tuning span. The figures are in the section below this one's results in doc/top.md and in signoff/pending.
 
 ## Crossings
 

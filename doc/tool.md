@@ -2,7 +2,7 @@
 
 The tool sizes the channel from a request of centre frequency, Q and current budget. It works from tables that it characterises itself in ngspice, chooses every geometry from characterised candidates, derives the currents from the equations below, and holds class A and the budget at every corner and crossing. The result is a sizing record, Tcl that the schematics, the layout generators and the benches read through the array ::wl, so a size is written in one place only. A second command predicts the channel's figures from the record at every corner and crossing.
 
-The default request's record is sizing/fc1k_q4_1u.tcl, written by `bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs`. Its predictions are in sizing/fc1k_q4_1u.predict.tsv beside it, written by `bin/weakloop predict sizing/fc1k_q4_1u.tcl`. Unless another run is named, every figure below for the default request is the record's.
+The default request's record is sizing/fc1k_q4_1u.tcl, written by `bin/weakloop size fc=1k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0`. Its predictions are in sizing/fc1k_q4_1u.predict.tsv beside it, written by `bin/weakloop predict sizing/fc1k_q4_1u.tcl`. Unless another run is named, every figure below for the default request is the record's.
 
 The package is split by what each part knows:
 
@@ -10,7 +10,7 @@ The package is split by what each part knows:
 |---|---|
 | tcl/request.tcl | the request's keys, suffixes and limits, and the record's name |
 | tcl/model.tcl | the design choices and the circuit model: Ib, the sections' Q, loop phase, class A, supply, mismatch, the bias tree, and the derivation of a record from its inputs |
-| tcl/tables.tcl | the characterised tables, the kit's mismatch library, the node table and the drawn areas |
+| tcl/tables.tcl | the characterised tables and their gate-voltage readings, the kit's mismatch library, the node tables and the drawn areas |
 | tcl/geometry.tcl | the candidates of each role, the choosers and the drawn sizes of a chosen geometry |
 | tcl/size.tcl | the size command, its refusals and the record writer |
 | tcl/predict.tcl | the predictions at every corner and crossing |
@@ -18,11 +18,11 @@ The package is split by what each part knows:
 
 ## The request
 
-fc lies between 50 Hz and 20 kHz and Q between 0.5 and 10. The budget is positive and at most 10 uA. The tool sizes the currents from fc, Q and the target input, never from the budget, which only caps the supply at the sized fc's tap. The requests that draw most lie at the top of the band, and fc=20k q=7 draws 2.61 uA at fast_hot_3v0. At 20 kHz q=8 is refused, because no characterised loop device keeps weak inversion there. So 10 uA is far above any request the tool can size (`bin/weakloop size fc=20k q=7 budget=10u -list slow_cold,fast_wcs` and its predictions, held by size-budget-most-held in tests/tcl/size.test).
+fc lies between 50 Hz and 20 kHz and Q between 0.5 and 10. The budget is positive and at most 10 uA. The tool sizes the currents from fc, Q and the target input, never from the budget, which only caps the supply at the sized fc's tap. Within that range the tool sizes fewer requests than it parses. The tuning span runs Ib from a tenth to 14.4 times its value at the sized fc, so at the low end the loop devices carry less than the fit of their characterisation holds at 85 C (196 pA at slow), and at the high end a flipped follower's 8 Ib leaves the tabled currents, up to 1 uA. At Q 4 and a 1 uA budget this sizes fc from 400 Hz to 2 kHz with the four listed crossings, and 3 kHz with slow_bcs listed as well. Each refusal names the device, its current and the corner. The requests that draw most are then 3 kHz at Q 4, which draws 1.03 uA at the hot crossings, so 10 uA is far above any request the tool can size (size-budget-most-held in tests/tcl/size.test).
 
 A suffix joins the number's exponent before the number is read, so 1000n and 1u are the same request to the last bit, and the record's name reads back exactly as the parsed values. Two requests share a name only when they are one request (fc=1000.0004 is fc1p0000004k). A value that was given with a suffix is echoed with how it was read.
 
-A refusal prints one failure a line, the one furthest past its limit first, and then what can change: the -list option that accepts the failing crossings, the budget that serves every failing corner, and the highest fc and Q that serve the budget there. The last two are estimated with the refused request's geometry and n, by bisection on the record's derivation, and cut down to four and three significant digits. For fc=2.5k q=4 budget=1u -list slow_cold,fast_wcs the refusal offers budget=1.053u, fc=1624 and q=3.6, and each of these is sized in full without a refusal (size-refusal-hints-serve in tests/tcl/size.test). Every refused request exits with status 2, and a failure of the tool itself (a missing table, an unreadable file) with 1.
+A refusal prints one failure a line, the one furthest past its limit first, and then what can change: the -list option that accepts the failing crossings, the budget that serves every failing corner, and the highest fc and Q that serve the budget there. The last two are estimated with the refused request's geometry and n, by bisection on the record's derivation, and cut down to four and three significant digits. For fc=2.5k q=4 budget=1u -list slow_cold,fast_wcs,fast_hot_bcs,fast_hot_3v0 the refusal offers budget=1.001u, fc=2495 and q=3.99, and each of these is sized in full without a refusal (size-refusal-hints-serve in tests/tcl/size.test). Every refused request exits with status 2, and a failure of the tool itself (a missing table, an unreadable file) with 1.
 
 ## The record
 
@@ -36,7 +36,7 @@ Loading a record derives its values again and refuses one that departs by more t
 - the corner names: least_corner and greatest_corner must be corners of the specification, bcs_corner a corner or crossing with bcs passives, and every listed name a crossing, each characterised for the loop geometry
 - c and c_bcs, ref_r, n_n and n against the characterised tables of the chosen geometries
 
-The node table's weights (integrator_f and its kin), plate_f and the drawn areas are inputs that the sizing works out from the node table and areas.tsv, and they are not held against those files when a record loads.
+The section's loop-phase weights (section_f and its kin), plate_f and the drawn areas are inputs that the sizing works out from the node tables and areas.tsv, and they are not held against those files when a record loads.
 
 `tclsh tcl/write_record.tcl RECORD FOLDER` loads a record and writes FOLDER/params.spice, the parameters that the decks include, and FOLDER/record.json, the whole record with its source and predictions paths. The Python benches and checks read that copy through benches/sizing_record.py and nothing else.
 
@@ -78,10 +78,10 @@ The currents follow from these equations:
 - Section 2's Q is 0.9, or half the request below Q = 1.8, and section 1's Q is solved so that the product of the two sections has the requested Q. For Q = 4, section 1's Q is 3.80.
 - Section 1's input weight is one, so its gain at fc is its Q. The mirror between the sections scales by 1/(Q1 Q2) for unity gain at fc, and each section gets its own input DC bias.
 - Every state keeps 20 % of its DC value at a 30 nA peak input, at the corner of the specification where the PTAT tree (Vt ln K / R) runs lowest. The lossy integrator's Ia carries the loop phase, so its DC gain is 1 / (1/Q + phi), and the input biases are raised to keep the lossless state where the margin needs it. phi follows the chosen geometry, which follows the largest loop current, so the sizing goes round until the three agree.
-- The lossy integrator takes (1 + 1/Q + sum of phi) Ib. The sum counts each integrator's nodes from the drawn first-order cell's node table (doc/lpf1.md), each at its own current. It also counts two inner feedback nodes a section, taken as two loop gates, one loop device's wells and 10 fF of routing until they are drawn.
+- The lossy integrator takes (1 + 1/Q + sum of phi) Ib. The sum counts the section's loop nodes from its node table, each at its own current (layout/wl_section.nodes.tsv, written by `make nodes` from the section's schematic with rules/loop_phase.py and layout/wl_section.loop.toml). Until the section is drawn the table holds the devices' gates alone, with no routing and no wells, so the Q current centres the loop phase of the schematic. Two rules of the table come from simulations of added capacitors on wl_channel (doc/channel.md): capacitance from a capacitor node to r, or to iin, adds to the integrating capacitor and moves fc rather than the phase, and a gate between two loop nodes counts once, at the node without a capacitor. At tt the sum is 0.070: the output device's and the lossless follower's gates on g1, ME1's gate on e1 and ME2's on e2 at 8 Ib.
 - The supply is summed from the record's branches and the bias generator and scaled to each corner by Vt / R. A sizing over the budget is refused.
 
-Class A and the budget are then held at every corner and crossing. A failure at a corner refuses the sizing, naming the state. A failure at a crossing refuses it too, unless the request lists that crossing with -list, and the record and signoff/pending then carry it. The default request lists slow_cold and fast_wcs, where the tree scale is 0.713 against the 0.871 that the biases are set at. There the states keep 2.6 nA (section 1) and 0.7 nA (section 2) against margins of 23.3 and 6.1 nA (record key `listed`).
+Class A and the budget are then held at every corner and crossing. A failure at a corner refuses the sizing, naming the state. A failure at a crossing refuses it too, unless the request lists that crossing with -list, and the record and signoff/pending then carry it. The default request lists slow_cold and fast_wcs, where the tree scale is 0.713 against the 0.871 that the biases are set at. There the states keep 2.6 nA (section 1) and 0.7 nA (section 2) against margins of 23.3 and 6.1 nA (record key `listed`). It also lists fast_hot_3v0 and fast_hot_bcs, where the rail leaves section 1's flipped followers 72 mV of Vsd at span_lo against a margin of 153 mV (Rail, below).
 
 ## Geometry
 
@@ -89,12 +89,28 @@ The geometry is chosen among the characterised candidates of char/devices.txt, t
 
 | size | condition | default request |
 |---|---|---|
-| loop devices | weak inversion (local n at most 1.15 times the fitted n) ends at least 1.2 times above the largest loop current at every corner and crossing, and the four loop devices of an integrator give at most 2 % of sigma(fc)/fc | 64/2 um, 2.37 times at slow_bcs (351 nA), 1.40 % |
+| loop devices | weak inversion (local n at most 1.15 times the fitted n) ends at least 1.2 times above the largest loop current at every corner and crossing, and the four loop devices of an integrator give at most 2 % of sigma(fc)/fc | 64/2 um, 2.38 times at fast (257 nA), 1.40 % |
 | Ib sinks | at most 2 % of sigma(fc)/fc from the sink pair | 16/25 um NMOS, 0.98 % |
 | Ia sources | with the sink, sigma(Q)/Q of section 1 within the stretch row's 10 %, or where no characterised pair reaches it, the pair with the least, said so | 20/20 um PMOS, 9.2 % |
 | self-cascodes | the mirror device keeps at least 4 Vt of Vds, and with the cascode's own 4 Vt stays within 8 Vt + 100 mV at the hottest corner | 64/1 um both, 4.17 Vt (P) and 4.62 Vt (N) |
 | capacitor | the smallest that meets the dynamic range (the plan's 35 dB estimate at 5 pF, scaled as the square root of C, against 30 dB) and the loop-phase budget within the plan's 10 pF, or where none meets the loop phase, the largest | 10 pF, bound by the loop phase, which is not met |
 | follower cascode | 16 times the loop device's W/L at 0.5 um, which holds the follower's Vsd near n Vt ln 16 | 256/0.5 um |
+| rail diode | the widest that leaves the hold devices' headroom at span_hi and the flipped followers' Vsd at span_lo at every corner (Rail, below) | 2/2 um |
+
+## Rail
+
+Each section's loop is referred to its internal rail r, one diode-connected PMOS below vdd, which carries the section's input bias, IDC and the IDC reference. The input biases and IDCs do not tune, so as Ib rises 14.4 times from the tap to span_hi each capacitor node rises by about n Vt ln 14.4 towards r, and each flipped follower's source e sits one more Vsg above it. The hold device MS must still carry 8 Ib + IDC under vdd there. At span_lo the followers MF need Vsd between e and their drain f, which sits one hold and one level-shift Vsg below vdd. A lower rail helps span_hi and costs span_lo.
+
+The sizing works the node voltages out at both ends in both sections from the tabled |Vgs| of the rail diode, the loop device, the hold device hold_p1x10 and the level shift shift_p1x10, each at its own current. It takes the widest rail diode, which leaves r highest and its impedance lowest, whose e nodes keep 3 Vt + 30 mV under vdd at span_hi and whose followers keep 4 Vt + 30 mV of Vsd at span_lo at every corner of the specification (design choices hold_vt, follower_vt and margin_v). A crossing short of either margin fails like any other condition there. For the default request:
+
+| rail diode | e nodes under vdd at span_hi, least | follower Vsd at span_lo, least |
+|---|---|---|
+| 20/1 um | -18 mV (section 2, fast_hot_3v0) | 345 mV (section 1, slow) |
+| 2/1 um | 102 mV (section 2, fast) | 190 mV (section 1, slow) |
+| 2/2 um, chosen | 111 mV at fast, 90 mV needed | 245 mV at slow, 153 mV needed |
+| 1/2 um | 146 mV (section 2, fast) | 157 mV (section 1, slow) |
+
+The 2/2 um diode leaves 72 mV of follower Vsd at span_lo at fast_hot_3v0 and fast_hot_bcs, where the hold and shift devices' thresholds fall with ff at 85 C, so the default request lists both. The estimates were held against wl_channel's schematic on the ac bench's tree: at slow with the 2/2 um rail the follower Vsd at span_lo is 0.245 V estimated and 0.255 V simulated, and section 2's headroom at 14.4 Ib is 0.178 V estimated and 0.194 V simulated (exploration runs, not committed).
 
 ## Mismatch
 
@@ -105,20 +121,22 @@ Mismatch comes from the kit's library (sg13g2_moshv_mismatch.lib), with 7 mV um 
 
 ## Predictions
 
-The predictions use each corner's characterisation, its capacitor and resistor, and the equations above. They are keyed by process, temperature, supply and passives, and benches/prediction.py reads them for the bench post scripts. From `bin/weakloop predict sizing/fc1k_q4_1u.tcl` on 2026-12-20:
+The predictions use each corner's characterisation, its capacitor and resistor, and the equations above. They are keyed by process, temperature, supply and passives, and benches/prediction.py reads them for the bench post scripts. From `bin/weakloop predict sizing/fc1k_q4_1u.tcl` on 2026-12-21:
 
 | corner | fc (Hz) | Q | gain at fc (dB) | supply (uA) | wl_lpf1 -3 dB (Hz) |
 |---|---|---|---|---|---|
-| tt | 1000 | 4.00 | 0.00 | 0.731 | 941 |
-| slow (ss, 85 C) | 776 | 3.78 | -0.66 | 0.784 | 684 |
-| fast (ff, -40 C) | 1296 | 4.29 | 0.81 | 0.638 | 1392 |
-| sf | 1005 | 4.03 | 0.08 | 0.731 | 945 |
-| fs | 995 | 3.97 | -0.08 | 0.731 | 937 |
+| tt | 1000 | 4.00 | 0.00 | 0.697 | 941 |
+| slow (ss, 85 C) | 776 | 3.94 | -0.19 | 0.748 | 684 |
+| fast (ff, -40 C) | 1296 | 4.08 | 0.24 | 0.608 | 1392 |
+| sf | 1005 | 4.01 | 0.03 | 0.697 | 945 |
+| fs | 995 | 3.99 | -0.03 | 0.697 | 937 |
+
+The table also gives Q with every Ib and Q current at 0.1, 3, 6, 12.2 and 14.4 times the record's (columns q_x0_1 to q_x14_4), for the q_span bench. Every loop node of the section carries a current that follows Ib, so the model's Q does not move across the span.
 
 How the schematic departs from these is in doc/channel.md and doc/top.md.
 
 ## Misses
 
-**Loop-phase budget.** The loop phase does not meet the plan's budget of 0.1. Q times the sum of phi at the bcs capacitor comes to 1.09 at the sized fc, 1.03 at span_lo and 1.90 at span_hi (record keys `phase_product`, `phase_low` and `phase_high`), even at 10 pF. Each integrator's z and g3 carry a loop device's gate to a net that does not follow them, and z carries its wells as well (doc/lpf1.md, loop-phase check). The Q current centres the design at tt, but Q then moves with the capacitor corner, as the fast corner of the predictions shows. This stands in signoff/pending (plan:budget:loop_phase).
+**Loop-phase budget.** The loop phase does not meet the plan's budget of 0.1. Q times the sum of phi at the bcs capacitor comes to 0.33 at the sized fc and at both ends of the span (record keys `phase_product`, `phase_low` and `phase_high`), even at 10 pF. g1 carries the output device's and the lossless follower's gates and e1 ME1's (layout/wl_section.nodes.tsv). It stands in signoff/pending (plan:budget:loop_phase).
 
 **Channel area.** The channel that four first-order cells and four loops as drawn would make takes 117,000 um2 (record key `channel_area`), against the 30,000 um2 stretch row. This stands in signoff/pending too.
