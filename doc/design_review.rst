@@ -61,7 +61,7 @@ The plan's design review found R1 to R10 before design work began, a second revi
      - In the thesis chapter's first-order cell built in PMOS (Current-Mode Filterbank Frontend, section 3.7) the capacitor node sits 176 mV below the loop's rail, which leaves no room for a cascoded source.
      - high
      - The loop and its capacitor are referred to an internal rail about 0.5 V below vdd, and every current source into a capacitor node keeps at least 8 Vt plus 100 mV of headroom.
-     - wl_lpf1 is built this way. Its lpf1_ac bench prints the Ia source's headroom, and the row lpf1_headroom holds it above 8 Vt plus 100 mV at the five corners after extraction. The headroom bench holds the saturation margin of every current source, cascode and loop device of wl_top at span_lo, the sized fc's tap and span_hi (row headroom, benches/headroom.toml). On the schematic it misses at span_hi, where section 2's 8 Ib sink MN2c leaves saturation, at the corners and at the crossings, which were run once by hand (doc/top.md).
+     - wl_lpf1 is built this way. Its lpf1_ac bench prints the Ia source's headroom, and the row lpf1_headroom holds it above 8 Vt plus 100 mV at the five corners after extraction. The headroom bench holds the saturation margin of every current source, cascode and loop device of wl_top at span_lo, the sized fc's tap and span_hi (row headroom, benches/headroom.toml). With the 20/1 um rail it missed at span_hi, where section 2's 8 Ib sink MN2c left saturation (R18). With the 2/2 um rail the least margin on the schematic is 68 mV (slow, section 2's ME1 at span_lo) to 325 mV (fast). At the crossings, run once by hand, it is 76 to 397 mV, but -41 mV at fast_hot_bcs, on section 1's MF1 at span_lo, and fast_hot_3v0 finds no operating point (doc/top.md).
    * - R11
      - wl_quad ran all twelve device pins on metal3 over every unit, so the extracted wl_lpf1 carried 65 fF on g3 and 82 fF on z of coupling to nets that do not follow them, against about 10 fF.
      - high
@@ -91,7 +91,7 @@ The plan's design review found R1 to R10 before design work began, a second revi
      - Raising the loop nodes' currents to cut phi multiplies the source and sink error at the capacitor nodes and breaks the supply at the top of the tuning range.
      - medium
      - Capacitance comes down before any current goes up. No node current is raised in the first-order cell; the loop phase is weighed at each node's own current.
-     - The loop-phase check and the sizing's loop-phase product in the record, with the product at span_lo and span_hi (phase_low, phase_high). The tune bench on wl_top shows Q at both ends (doc/top.md).
+     - The loop-phase check and the sizing's loop-phase product in the record, with the product at span_lo and span_hi (phase_low, phase_high), equal now that every loop node of the section carries a current that follows Ib. The tune bench on wl_top shows Q at both ends (doc/top.md), and the q_span bench on wl_channel at six Ib scales (doc/channel.md).
    * - R17
      - The first-order cell's own self-cascode mirrors, 2/8 um lower devices of 16 um2, gave its corner 8.5% sigma over 40 mismatch samples, against 5% for the whole channel.
      - high

@@ -340,7 +340,7 @@ proc weakloop::geometry::section_nodes {char names corner vdd currents {drains 1
 # The margins that a rail diode leaves at one corner: the e nodes' headroom under vdd at span_hi
 # against hold_vt Vt plus margin_v, so that the hold devices can carry 8 Ib + IDC there, and the
 # flipped followers' Vsd at span_lo against follower_vt Vt plus margin_v, in both sections. Returns
-# {what kept needed} for each.
+# {end what kept needed} for each.
 proc weakloop::geometry::rail_margins {char names corner scale biases ib} {
     variable ::weakloop::model::choices
     set vdd [dict get $corner vdd]

@@ -206,3 +206,32 @@ def test_gate_density_by_the_device_list():
 def test_unknown_geometry_fails():
     with pytest.raises(loop_phase.CheckError, match="has no geometry loop_p99"):
         loop_phase.device_area(ROOT / "char/devices.txt", "loop_p99")
+
+
+# SCHEMATIC AND REPORTED NODES
+# A node marked phase = false is printed with its phi but left out of the sum and the table: a at Ib
+# gives 39 fF of 5 pF, b at 2 Ib 7.5 fF, so the sum is 7.8e-3 with b left out and 8.55e-3 with it.
+def test_a_reported_node_stays_out_of_the_sum_and_the_table(tmp_path):
+    nodes = loop_phase.read_nodes(CASES / "nodes.toml")
+    nodes["node"][1]["phase"] = False
+    rows = rows_of(nodes)
+    assert loop_phase.phase_sum(rows) == pytest.approx(39e-15 / 5e-12)
+    nodes["node"][1]["phase"] = True
+    assert loop_phase.phase_sum(rows_of(nodes)) == pytest.approx(39e-15 / 5e-12 + 7.5e-15 / 5e-12 / 2)
+    loop_phase.write_table(rows, tmp_path / "nodes.tsv", "test")
+    assert [line.split("\t")[0] for line in (tmp_path / "nodes.tsv").read_text().splitlines()[2:]] == ["a"]
+
+
+def test_a_schematic_table_needs_no_routing_limit(tmp_path):
+    path = tmp_path / "nodes.toml"
+    path.write_text('[[node]]\nname = "a"\nfollows = []\ncurrent = "ib"\n')
+    assert loop_phase.read_nodes(path, limits=False)["node"][0]["name"] == "a"
+    with pytest.raises(loop_phase.CheckError, match="holds no node to a routing_max_f"):
+        loop_phase.read_nodes(path)
+
+
+def test_gds_and_schematic_exclude_each_other(capsys):
+    with pytest.raises(SystemExit):
+        loop_phase.main(["--cell", "cell", "--nodes", str(CASES / "nodes.toml"), "--gds", "x.gds", "--schematic"])
+    with pytest.raises(SystemExit):
+        loop_phase.main(["--cell", "cell", "--nodes", str(CASES / "nodes.toml")])

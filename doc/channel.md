@@ -120,23 +120,30 @@ The budget is not met (plan:budget:loop_phase). What is left is the output devic
 
 ## Q across the tuning span
 
-The q_span bench runs wl_channel on the same tree with every Ib and Q current at 0.1, 1, 3, 6, 12.2 and 14.4 times the record's, and holds Q at each scale within 10 % of the tool's Q there (row q_span_model). The input biases and IDCs stay where they are, as on the tuning span. The figures are in the section below this one's results in doc/top.md and in signoff/pending.
+The q_span bench runs wl_channel on the same tree with every Ib and Q current at 0.1, 1, 3, 6, 12.2 and 14.4 times the record's, and holds Q at each scale within 10 % of the tool's Q there (row q_span_model). The input biases and IDCs stay where they are, as on the tuning span. From `signoff sim signoff/channel.toml q_span --schematic` on 2026-12-21:
+
+| corner | Q at 0.1, 1, 3, 6, 12.2, 14.4 times Ib | tool's Q | largest error |
+|---|---|---|---|
+| tt | 3.84, 3.77, 3.66, 3.52, 3.41, 3.38 | 4.00 | -15.5 % at 14.4 |
+| slow | 3.54, 3.65, 3.59, 3.47, 3.36, 3.33 | 3.94 | -15.3 % at 14.4 |
+| sf | 3.88, 3.78, 3.67, 3.53, 3.43, 3.40 | 4.01 | -15.2 % at 14.4 |
+| fs | 3.83, 3.76, 3.65, 3.50, 3.39, 3.36 | 3.99 | -15.8 % at 14.4 |
+
+Every loop node of the section's table carries a current that follows Ib, so the tool's Q does not move across the span, while the simulated Q falls by about 10 % from the tap to the top. The model holds within 10 % up to 3 times Ib and misses above 6 times. The fall is the term the model lacks. An ideal rail with a 100 kohm resistance in series cost 0.08 of Q at 12.2 times Ib and nothing at the tap, and a narrower rail diode deepened the fall, so the rail's impedance under capacitance to fixed nets is one part of it (exploration runs, not committed). The row stands in signoff/pending. At the fast corner the tt nodesets do not hold at any scale and six pseudo-transients take over half an hour, so CI runs the row at the other four corners.
 
 ## Crossings
 
-The crossings come from `python3 benches/by_hand.py ac CROSSING` and `python3 benches/by_hand.py class_a CROSSING`, which run a bench's deck and post script on the schematic netlists with the crossing's models, in build/hand/. These are runs of 2026-12-21 with the 1/10 um hold devices and their level shifts:
+The crossings come from `python3 benches/by_hand.py ac CROSSING` and `python3 benches/by_hand.py class_a CROSSING`, which run a bench's deck and post script on the schematic netlists with the crossing's models, in build/hand/. These are runs of 2026-12-21 with the 2/2 um rail:
 
-| crossing | fc (Hz) | predicted | fc error | Q | predicted | Q error | gain (dB) | least states (nA) |
-|---|---|---|---|---|---|---|---|---|
-| slow_cold | 807.7 | 852.7 | -5.3 % | 2.93 | 3.59 | -18 % | -3.0 | 1.97, 0.58 |
-| fast_hot_3v0 | 1096 | 1179 | -7.0 % | 3.16 | 4.68 | -32 % | -2.2 | 106.2, 29.6 |
-| slow_bcs | 1079 | 1159 | -7.0 % | 3.05 | 4.50 | -32 % | -2.7 | 113.8, 31.6 |
-| fast_wcs | 826.6 | 869.2 | -4.9 % | 3.03 | 3.66 | -17 % | -2.5 | 3.61, 0.53 |
-| fast_hot_bcs | 1100 | 1179 | -6.7 % | 3.25 | 4.68 | -31 % | -1.8 | 99.1, 28.1 |
+| crossing | fc (Hz) | fc error | Q | Q error | gain (dB) | least states (nA) |
+|---|---|---|---|---|---|---|
+| slow_cold | 809.0 | -5.1 % | 3.78 | -2.2 % | -0.2 | 3.91, 1.04 |
+| fast_hot_3v0 | 1101.0 | -6.6 % | 3.78 | -10.1 % | -0.4 | 86.8, 24.3 |
+| slow_bcs | 1082.0 | -6.7 % | 3.73 | -10.1 % | -0.5 | 90.0, 25.0 |
+| fast_wcs | 828.7 | -4.7 % | 3.88 | -0.3 % | 0.2 | 3.98, 1.06 |
+| fast_hot_bcs | 1104.7 | -6.3 % | 3.85 | -8.2 % | -0.1 | 82.6, 23.5 |
 
-Without the level shifts Q was lower at the two fast hot crossings (doc/top.md).
-
-At the two cold crossings with wcs passives the tree runs at 0.713 of tt, against the 0.871 that the biases are set at. The states therefore keep only the few nanoamps in the table, as the listed crossings in the record foresee (doc/tool.md). At the hot crossings the prediction raises Q with the loop phase of the bcs capacitor, which the schematic does not carry.
+At the two cold crossings with wcs passives the tree runs at 0.713 of tt, against the 0.871 that the biases are set at. The states therefore keep only the few nanoamps in the table, as the listed crossings in the record foresee (doc/tool.md). The q_span deck at slow_bcs and fast_wcs gives a largest error of 19.3 % and 10.9 %, both at 14.4 times Ib. At fast_hot_bcs Q at 0.1 times Ib falls to 1.98, as the flipped followers lose their Vsd there (doc/top.md), and at slow_cold and fast_hot_3v0 the deck found no operating point at one scale.
 
 ## Start-up and other states
 

@@ -1,6 +1,6 @@
 # First-order cell
 
-wl_lpf1 is the first-order log-domain cell from which the channel's integrators are built. Its translinear loop and its integrating capacitor are referred to an internal rail r below vdd (design review R10, in doc/design_review.rst), its bias sources are self-cascoded, and a cascode sits under the follower's drain. The cell is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi fc n Vt C = 2.54 nA and Ia = 2 Ib.
+wl_lpf1 is the first-order log-domain cell from which the channel's integrators are built. Its translinear loop and its integrating capacitor are referred to an internal rail r below vdd (design review R10, in doc/design_review.rst), its bias sources are self-cascoded, and a cascode sits under the follower's drain. Its rail diode stays 20/1 um (the record's lpf1_rail), as the cell spans no tuning range; the sections' rail is chosen for theirs (doc/tool.md). The cell is set for A = 1 and a 1 kHz corner, so it takes the record's Ib = 2 pi fc n Vt C = 2.54 nA and Ia = 2 Ib.
 
 Two subcells are drawn as their own layouts:
 

@@ -21,25 +21,25 @@ Four benches run wl_top at the five corners of the specification. Each has the u
 | startup | benches/startup.sp | the time until Ib and the supply current stay within 10 % of the operating point, from a 1 ms supply ramp and from a reference held at zero current | startup, startup_zero |
 | headroom | benches/headroom.sp | the least saturation margin of the held devices at span_lo, at the sized fc's tap and at span_hi, and the device and point where it is least | headroom |
 
-Each operating point starts Newton's method from the tt solution at its tap (benches/top.nodeset, written by `python3 benches/nodeset.py top`) and falls back to a 250 ms pseudo-transient with a ramped supply. The supply, tune and headroom decks add a 10 fF shunt on each node (`cshunt=1e-14`). Without it ngspice stops in the reference's turn-on at the fast corner or at the -40 C crossings, and 0.1 fF and 1 fF each failed at one of them. On a loop node the shunt is 0.1 % of the capacitor and some 4 % of the node's own parasitic capacitance. The startup deck needs 30 fF at fast and fs. The post scripts (benches/supply_post.py, tune_post.py, startup_post.py, headroom_post.py) refuse a log that lacks a value, holds one that is not a number, or ends before the block settles.
+Each operating point starts Newton's method from the tt solution at its tap (benches/top.nodeset, written by `python3 benches/nodeset.py top`) and falls back to a 250 ms pseudo-transient with a ramped supply, in 5 us steps at span_hi, where 10 us steps stop at the fast corner. The supply, tune and headroom decks add a 10 fF shunt on each node (`cshunt=1e-14`). Without it ngspice stops in the reference's turn-on at the fast corner or at the -40 C crossings, and 0.1 fF and 1 fF each failed at one of them. On a loop node the shunt is 0.1 % of the capacitor and some 4 % of the node's own parasitic capacitance. The startup deck needs 30 fF at fast and fs. The post scripts (benches/supply_post.py, tune_post.py, startup_post.py, headroom_post.py) refuse a log that lacks a value, holds one that is not a number, or ends before the block settles.
 
 ## Results on the schematic
 
-These figures come from `signoff sim signoff/channel.toml BENCH --schematic` for each bench on 2026-12-21, with the hold devices' level shifts:
+These figures come from `signoff sim signoff/channel.toml BENCH --schematic` for each bench on 2026-12-21, with the 2/2 um rail diode, both follower cascodes on iin and the Q current centred on the section's own loop phase (doc/channel.md). The fast corner's startup figures come from one run of the startup deck by hand after the change to its ramp's operating point, the others from signoff sim.
 
 | corner | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | peak gain at span_lo, span_hi (dB) | settle, ramp and zero (ms) | against the tool: supply, fc at span_lo, fc at span_hi (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.856, 0.955, 2.199 | 112, 10622 | 2.99, 2.16 | -2.9, -8.1 | 14.9, 12.8 | +30.6, +11.6, -26.2 |
-| slow | 0.941, 1.026, 2.344 | 93, 8551 | 3.07, 2.28 | -2.6, -7.5 | 12.6, 10.2 | +30.8, +19.9, -23.5 |
-| fast | 0.757, 0.840, 1.934 | 141, 13194 | 3.16, 1.89 | -1.9, -9.9 | 19.5, 15.0 | +31.7, +8.5, -29.3 |
-| sf | 0.865, 0.957, 2.201 | 112, 10681 | 3.05, 2.18 | -2.6, -7.9 | 14.8, 11.8 | +30.8, +11.7, -26.2 |
-| fs | 0.854, 0.954, 2.197 | 111, 10554 | 2.96, 2.13 | -3.0, -8.3 | 14.9, 13.3 | +30.4, +11.8, -26.4 |
+| tt | 0.819, 0.916, 2.243 | 112, 11594 | 3.77, 3.35 | -0.3, -2.5 | 15.1, 12.8 | +31.3, +12.0, -19.5 |
+| slow | 0.899, 0.984, 2.388 | 93, 9149 | 3.78, 3.31 | -0.4, -2.7 | 12.7, 10.3 | +31.6, +20.3, -18.1 |
+| fast | 0.724, 0.806, 1.977 | 141, 14879 | 3.95, 3.43 | 0.4, -2.2 | 18.6, 14.9 | +32.5, +9.0, -20.3 |
+| sf | 0.826, 0.917, 2.244 | 113, 11651 | 3.81, 3.37 | -0.2, -2.5 | 14.6, 11.9 | +31.6, +12.0, -19.5 |
+| fs | 0.816, 0.914, 2.242 | 112, 11539 | 3.75, 3.33 | -0.4, -2.6 | 15.4, 13.2 | +31.1, +12.1, -19.5 |
 
-The tuning range holds at every corner. The block starts within 20 ms at every corner, at fast with 0.5 ms to spare.
+The tuning range, Q at both ends of the span and the supply at the tap hold at every corner, and the block starts within 20 ms, at fast with 1.4 ms to spare. Before this design Q at span_hi was 1.89 to 2.28 with 7.5 to 9.9 dB of loss, and the block drew 1.026 uA at the tap at slow.
 
-On its way up the supply peaks at 39 uA (sf) to 243 uA (fast), and stays over 10 uA for up to 6 ms, in the same runs. During that time the gate of the limiters, some 15,000 um2 for each of the four, charges from Ib and each hold device carries all it can (signoff/pending, plan:size:limiters).
+Q at span_hi sits some 11 % under Q at the tap. On wl_channel with ideal tree sources the same fall grows steadily with the Ib scale (q_span bench, doc/channel.md), and a series resistance added to the rail diode deepened it at span_hi, so the rail diode's impedance is one part of it. The tool's model of Q does not move across the span.
 
-The settling time depends on the integration. Before the level shifts, with 0.1 fF node shunts instead of 10 fF, the startup bench at tt (`signoff sim` on 2026-12-21) rested 10 % under its operating point from 12 to 25 ms and settled at 25.8 ms (plan:check:operating_point).
+On its way up the supply peaks at 11.9 uA (slow) to 19.2 uA (fast), some 3 to 5 ms after the ramp starts, in the same runs. Before this design it peaked at 39 to 243 uA. The limiters still load pb while it comes up (plan:size:limiters).
 
 ## Saturation margins
 
@@ -59,15 +59,15 @@ These figures come from `signoff sim signoff/channel.toml headroom --schematic` 
 
 | corner | least at span_lo (mV) | least at the tap (mV) | least at span_hi (mV) |
 |---|---|---|---|
-| tt | 194 | 281 | -100 |
-| slow | 68 | 174 | -119 |
-| fast | 325 | 391 | -77 |
-| sf | 171 | 257 | -100 |
-| fs | 218 | 305 | -100 |
+| tt | 194 | 281 | 233 |
+| slow | 68 | 174 | 116 |
+| fast | 325 | 391 | 338 |
+| sf | 171 | 257 | 209 |
+| fs | 218 | 305 | 257 |
 
-At span_lo and the tap the least is section 2's ME1, whose Vsd is MF1's Vsg. At span_hi it is section 2's MN2c, the 8 Ib sink on f2, at every corner. At tt, z2 sits 0.58 V below vdd. MF2's source e2 sits its 0.54 V of Vsg higher, at 3.26 V, which leaves the hold device MS2 34 mV, so MS2 runs in the triode region. f2 falls to 24 mV, and MN2c sinks 146 nA where section 1's sinks 263 nA. These node voltages come from a debug run of the deck at tt that printed them. The next least at span_hi at tt is section 1's MN2c at 205 mV. The row headroom stands in signoff/pending with these figures.
+At span_lo and the tap the least is section 2's ME1, whose Vsd is MF1's Vsg. At span_hi at slow it is wl_bias's tuning tail Mtc. With the 20/1 um rail section 2's 8 Ib sink MN2c left saturation at span_hi at every corner, 77 to 119 mV inside it, because its hold device MS2 was left 34 mV at tt and ran in the triode region.
 
-The bench takes some 5 s a corner, except at fast, where Newton's method fails from the tt nodeset at all three points and the pseudo-transients take some 320 s.
+The bench takes some 5 s a corner, except at fast, where Newton's method fails from the tt nodeset at all three points and the pseudo-transients take several minutes.
 
 ## Tuning ends by hand
 
@@ -77,11 +77,8 @@ The record's span is n Vt ln(144) = 0.2006 V at tt, so n Vt = 40.4 mV. On the su
 
 These do not hold:
 
-- supply at slow, 1.026 uA against the 1.0 uA budget at the sized fc's tap. The bias generator's own current is over the plan's budget (doc/bias.md, plan:budget:bias_generator).
-- supply at span_hi at every corner. Every Ib and Q copy runs 14.4 times the sized Ib there, and each section's second flipped follower alone carries 8 Ib.
-- Q at span_lo at tt and fs, and Q at span_hi at every corner, with 7.5 to 9.9 dB of loss at the peak. The sizing's loop phase at span_hi is far over its budget (doc/tool.md, plan:budget:loop_phase), and the Q current does not follow it.
-- The saturation margin at span_hi at every corner, where section 2's 8 Ib sink MN2c leaves saturation (Saturation margins, above).
-- The tool's targets of supply within 10 % and tuning ends within 15 %. The supply is 30 % over the prediction, because the tool's sum leaves out branches that the schematic has (signoff/pending, supply_prediction). The ends lie away from the predicted fc times the span's factors, in part because the divider loads the span (Tuning ends by hand, above).
+- supply at span_hi at every corner, 1.98 to 2.39 uA. Every Ib and Q copy runs 12.2 times the tap's there, and each section's second flipped follower alone carries 8 Ib. The row is out of reach in this topology (design review R22).
+- The tool's targets of supply within 10 % and tuning ends within 15 %. The supply is 31 to 33 % over the prediction, because the tool's sum leaves out branches that the schematic has (signoff/pending, supply_prediction). The ends lie away from the predicted fc times the span's factors, in part because the divider loads the span (Tuning ends by hand, above), and fc at span_hi also follows the fall of Q there.
 
 ## The hold devices and their level shifts
 
@@ -108,16 +105,16 @@ One device cannot both drop a large Vsg at a few nanoamps, which MF needs at spa
 
 ## Crossings
 
-The crossings were run once with `python3 benches/by_hand.py BENCH CROSSING` on 2026-12-21, with the hold devices' level shifts, the headroom bench after the others:
+The crossings were run once with `python3 benches/by_hand.py BENCH CROSSING` for the tune, headroom and supply benches on 2026-12-21, with the 2/2 um rail:
 
-| crossing | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | settle, ramp and zero (ms) | least saturation margin at span_lo, tap, span_hi (mV) |
-|---|---|---|---|---|---|
-| slow_cold | 0.608, 0.681, 1.548 | 96, 8978 | 2.86, 2.22 | not settled, the supply current ends the 40 ms run 47 % over its operating point | 417, 453, -77 |
-| fast_hot_3v0 | 1.286, 1.267, 2.855 | 148, 13680 | 4.46 (+2.6 dB), 1.66 | 6.4, 6.3 | -11, 91, -120 |
-| slow_bcs | 1.142, 1.250, 2.851 | 132, 13200 | 3.24, 1.69 | 10.7, 8.4 | 76, 184, -120 |
-| fast_wcs | 0.623, 0.690, 1.573 | 99, 9228 | 3.00, 2.18 | 19.7, 18.3 | 320, 385, -77 |
-| fast_hot_bcs | ngspice stops in the reference's turn-on | ngspice stops in the reference's turn-on | ngspice stops in the reference's turn-on | not reported, because from zero current Ib ends the run at 1 % of its operating point and the post script stops there | ngspice stops in the reference's turn-on at span_hi |
+| crossing | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | least saturation margin (mV) |
+|---|---|---|---|---|
+| slow_cold | 0.581, 0.653, 1.577 | 96, 9658 | 3.78, 3.33 | 397, P1 of wl_bias at span_hi |
+| fast_hot_3v0 | no operating point | no operating point | no operating point | no operating point |
+| slow_bcs | 1.091, 1.198, 2.952 | 132, 13619 | 3.86, 3.33 | 76, section 2's ME1 at span_lo |
+| fast_wcs | 0.595, 0.662, 1.602 | 99, 10025 | 3.85, 3.40 | 320, section 2's ME1 at span_lo |
+| fast_hot_bcs | 1.310, 1.234, 2.961 | 163, 13856 | 3.32, 3.39 | -41, section 1's MF1 at span_lo |
 
-At the hot crossings the block draws 1.25 to 1.27 uA at the sized fc's tap, over the 1 uA budget, where the sizing's sum (30 % low, as at the corners) let the request through. Q at span_hi stays low at every crossing. At fast_hot_3v0, Q at span_lo rises with 2.6 dB of gain, as leakage into the capacitor nodes at 85 C would make it (issue 6, case 3), but that cause was not isolated by a run. The block has not settled 40 ms after the ramp at slow_cold. At fast_hot_bcs ngspice does not find the operating point on the supply, tune and headroom benches, and the start from zero current does not come up within the run. The least saturation margin at span_hi is section 2's MN2c at every crossing that runs, as at the corners. At fast_hot_3v0 section 2's ME1 keeps -11 mV at span_lo, because MF1's Vsg at a tenth of Ib, hot and at ff, falls under ME1's vdss.
+Q holds at both ends of the span at every crossing that runs. At fast_hot_3v0 (ff, 85 C, 3.0 V) ngspice finds no operating point from the tt nodeset or the pseudo-transient on any of the three benches. At fast_hot_bcs section 1's flipped follower MF1 sits 41 mV inside saturation at span_lo. The sizing foresees both: with the 2/2 um rail the flipped followers keep 72 mV of Vsd at span_lo there by its estimate, and the default request lists the two crossings (plan:crossing rows in signoff/pending). At the hot crossings the block draws 1.20 to 1.23 uA at the tap, over the 1 uA budget, where the tree runs 1.31 times its tt currents.
 
 None of this gates CI. The crossings are the plan's corner study (plan:study:corners), which is still open.
