@@ -105,12 +105,16 @@ The sizing works the node voltages out at both ends in both sections from the ta
 
 | rail diode | e nodes under vdd at span_hi, least | follower Vsd at span_lo, least |
 |---|---|---|
-| 20/1 um | -18 mV (section 2, fast_hot_3v0) | 345 mV (section 1, slow) |
-| 2/1 um | 102 mV (section 2, fast) | 190 mV (section 1, slow) |
-| 2/2 um, chosen | 111 mV at fast, 90 mV needed | 245 mV at slow, 153 mV needed |
+| 20/1 um | -14 mV (section 2, slow) | 485 mV (section 1, slow) |
+| 4/1 um | 34 mV (section 2, fast) | 385 mV (section 1, slow) |
+| 2/1 um | 60 mV (section 2, fast) | 330 mV (section 1, slow) |
+| 2/2 um, chosen | 111 mV (section 2, fast), 90 mV needed | 245 mV (section 1, slow), 153 mV needed |
 | 1/2 um | 146 mV (section 2, fast) | 157 mV (section 1, slow) |
+| 1/4 um | 209 mV (section 2, fast) | 22 mV (section 1, slow) |
 
-The 2/2 um diode leaves 72 mV of follower Vsd at span_lo at fast_hot_3v0 and fast_hot_bcs, where the hold and shift devices' thresholds fall with ff at 85 C, so the default request lists both. The estimates were held against wl_channel's schematic on the ac bench's tree: at slow with the 2/2 um rail the follower Vsd at span_lo is 0.245 V estimated and 0.255 V simulated, and section 2's headroom at 14.4 Ib is 0.178 V estimated and 0.194 V simulated (exploration runs, not committed).
+These are the sizing's estimates for the committed record at the corners of the specification, from weakloop::geometry::choose_rail run on each candidate alone on 2026-12-21. The margin at span_hi is 3 Vt + 30 mV, 90 mV at fast and 123 mV at slow, and at span_lo 4 Vt + 30 mV, 153 mV at slow.
+
+The 2/2 um diode leaves 72 mV of follower Vsd at span_lo at fast_hot_3v0 and fast_hot_bcs, where the hold and shift devices' thresholds fall with ff at 85 C, so the default request lists both. The estimates were held against wl_channel's schematic on the ac bench's tree: at slow with the 2/2 um rail the follower Vsd at span_lo is 0.245 V estimated and 0.255 V simulated, and section 2's headroom at 14.4 Ib is 0.178 V estimated and 0.194 V simulated. These runs were made on scratch copies of the netlist with the 2/2 um rail and the Q currents scaled by hand to about the record's, and are not committed; the headroom bench holds the block itself (doc/top.md).
 
 ## Mismatch
 
