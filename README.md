@@ -132,7 +132,7 @@ xschem and make refuse to run when PDK is not ihp-sg13g2. xschem sends its own o
 - After a change to wl_section, wl_bias or the record, `python3 benches/nodeset.py` writes benches/channel.nodeset, benches/span.nodeset and benches/top.nodeset again from tt, so that Newton's method starts near the block's own state.
 - After a change to wl_section's devices, `make nodes size predict` writes the section's loop-node table from its schematic again (layout/wl_section.nodes.tsv) and the record and predictions from it; `make test` fails while the table is stale.
 - While working on one bench, `signoff run signoff/channel.toml --only spec` runs the benches alone, and `signoff sim signoff/channel.toml BENCH --corner tt` prints everything that one run prints.
-- `bash .ci/run` on a fresh clone with an empty HOME took 1144 s on two cores (`taskset -c 0,1`) on 2026-12-21, at the commit that added doc/tool.md's notes on the request and the record. CI must end within 60 minutes on two cores.
+- `bash .ci/run` on a fresh clone with an empty HOME took 1067 s on two cores (`taskset -c 0,1`) on 2026-12-21, at the commit that added the startup deck's operating point at zero supply. The fast corner's pseudo-transients on the supply, tune, headroom and startup benches take most of it. CI must end within 60 minutes on two cores.
 - `make lock` copies the locked specification into signoff/. CI never runs it.
 
 ## Layout of the repository

@@ -25,7 +25,7 @@ Each operating point starts Newton's method from the tt solution at its tap (ben
 
 ## Results on the schematic
 
-These figures come from `signoff sim signoff/channel.toml BENCH --schematic` for each bench on 2026-12-21, with the 2/2 um rail diode, both follower cascodes on iin and the Q current centred on the section's own loop phase (doc/channel.md). The fast corner's startup figures come from one run of the startup deck by hand after the change to its ramp's operating point, the others from signoff sim.
+These figures come from `signoff sim signoff/channel.toml BENCH --schematic` for each bench on 2026-12-21, with the 2/2 um rail diode, both follower cascodes on iin and the Q current centred on the section's own loop phase (doc/channel.md). The fast corner's startup figures come from the signoff run of `bash .ci/run` on a fresh clone the same day, after the change to the ramp's operating point in its deck.
 
 | corner | supply at span_lo, tap, span_hi (uA) | fc at span_lo, span_hi (Hz) | Q at span_lo, span_hi | peak gain at span_lo, span_hi (dB) | settle, ramp and zero (ms) | against the tool: supply, fc at span_lo, fc at span_hi (%) |
 |---|---|---|---|---|---|---|
