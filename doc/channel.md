@@ -129,7 +129,7 @@ The q_span bench runs wl_channel on the same tree with every Ib and Q current at
 | sf | 3.88, 3.78, 3.67, 3.53, 3.43, 3.40 | 4.01 | -15.2 % at 14.4 |
 | fs | 3.83, 3.76, 3.65, 3.50, 3.39, 3.36 | 3.99 | -15.8 % at 14.4 |
 
-Every loop node of the section's table carries a current that follows Ib, so the tool's Q does not move across the span, while the simulated Q falls by about 10 % from the tap to the top. The model holds within 10 % up to 3 times Ib and misses above 6 times. The fall is the term the model lacks. An ideal rail with a 100 kohm resistance in series cost 0.08 of Q at 12.2 times Ib and barely moved Q at the tap, and a narrower rail diode deepened the fall, so the rail's impedance under capacitance to fixed nets is one part of it (exploration runs, not committed). The row stands in signoff/pending. At the fast corner the tt nodesets do not hold at any scale and six pseudo-transients take over half an hour, so CI runs the row at the other four corners.
+Every loop node of the section's table carries a current that follows Ib, so the tool's Q does not move across the span, while the simulated Q falls by about 10 % from the tap to the top. The model holds within 10 % up to 3 times Ib and misses above 6 times. The fall is the term the model lacks. An ideal rail with a 100 kohm resistance in series cost 0.08 of Q at 12.2 times Ib and barely moved Q at the tap, and a narrower rail diode deepened the fall, so the rail's impedance under capacitance to fixed nets is one part of it (exploration runs, not committed). The row stands in signoff/pending. At the fast corner the tt nodesets do not hold. In the same signoff sim the pseudo-transients there took some 15 minutes, and the operating point at 12.2 times Ib stopped with too small a time step, which voids the run. CI therefore runs the row at the other four corners, and the fast corner has no figure yet.
 
 ## Crossings
 
