@@ -22,7 +22,7 @@ set budget             1e-06
 set c                  9.99925e-12
 set c_bcs              9.00387e-12
 set c_most             1.05e-11
-set cap_side           40.77 ;# 10 pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi 0.332 against 0.1; dynamic range near 38 dB
+set cap_side           40.77 ;# 10 pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi 0.332 against 0.1
 set cap_units          4
 set cascode_vt         4
 set copies_per_section 7

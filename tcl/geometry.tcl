@@ -254,16 +254,16 @@ proc weakloop::geometry::choose_cap {char listed corners phase_at} {
         set product [{*}$phase_at $candidate]
         lappend fitting $candidate $c $range $product
         if {$product <= [dict get $choices phase_budget]} {
-            return [list $candidate [format "%.3g pF: the loop phase, Q times the sum of phi %.3f within %g, and a dynamic range near %.0f dB" \
-                [expr {$c * 1e12}] $product [dict get $choices phase_budget] $range]]
+            return [list $candidate [format "%.3g pF: the smallest that meets the plan's estimate of the dynamic range and the loop phase, Q times the sum of phi %.3f within %g" \
+                [expr {$c * 1e12}] $product [dict get $choices phase_budget]]]
         }
     }
     if {[llength $fitting] == 0} {
         weakloop::request::refuse "size: no characterised capacitor up to [format %.3g [expr {[dict get $choices c_most] * 1e12}]] pF meets the dynamic range of [dict get $choices dr_least] dB"
     }
     lassign [lrange $fitting end-3 end] candidate c range product
-    return [list $candidate [format "%.3g pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi %.3f against %g; dynamic range near %.0f dB" \
-        [expr {$c * 1e12}] $product [dict get $choices phase_budget] $range]]
+    return [list $candidate [format "%.3g pF, the largest the plan allows: the loop phase binds and is not met, Q times the sum of phi %.3f against %g" \
+        [expr {$c * 1e12}] $product [dict get $choices phase_budget]]]
 }
 
 # RECORD

@@ -4,7 +4,7 @@ namespace eval weakloop::model {
     # the plan's low estimate of the dynamic range at 5 pF (dB) against the binding row, the
     # plan's largest integrating capacitor (F), the loop devices' and the Ib sinks' shares of
     # sigma(fc)/fc against the binding row, sigma(Q)/Q of the stretch row, the reference and
-    # tuning pairs' gate areas (um2) until wl_bias is drawn, the mirror devices' Vds in Vt, and the
+    # tuning pairs' gate areas (um2), not read from wl_bias, the mirror devices' Vds in Vt, and the
     # room in Vt and volts that the rail leaves the hold devices at span_hi and the flipped
     # followers at span_lo.
     # Then the bias generator's tree units and dividers of i_ref, the span's and the tap's diode

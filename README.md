@@ -1,6 +1,6 @@
 # weakloop-sizer
 
-weakloop-sizer is a Tcl sizing tool and the analog block that it sizes. A request names a centre frequency, a Q and a current budget. The tool turns it into a sizing record for a current-mode log-domain bandpass channel on IHP SG13G2, built from sg13_hv_pmos and sg13_hv_nmos in weak inversion with cap_cmim integrators, and predicts the channel's figures at every corner. The channel is two cascaded second-order bandpass sections with a bias generator and a tuning input. It is drawn in xschem and Magic, extracted, and signed off at every corner of the specification. It is meant for audio front-end teams with a few microwatts per channel.
+weakloop-sizer is a Tcl sizing tool and the analog block that it sizes. A request names a centre frequency, a Q and a current budget. The tool turns it into a sizing record for a current-mode log-domain bandpass channel on IHP SG13G2, built from sg13_hv_pmos and sg13_hv_nmos in weak inversion with cap_cmim integrators, and predicts the channel's figures at every corner. The channel is two cascaded second-order bandpass sections with a bias generator and a tuning input. wl_quad, wl_cap and wl_lpf1 are drawn in xschem and Magic and extracted; the other cells are schematics only. Nothing is signed off yet: `signoff run` ends SIGNOFF OPEN, and signoff/pending lists every row, cell and view that is not met or not built, among them rows that wl_top's schematic fails. It is meant for audio front-end teams with a few microwatts per channel.
 
 | cell | drawn as | contents | design notes |
 |---|---|---|---|

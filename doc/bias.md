@@ -32,6 +32,8 @@ The sized fc sits at ln(10) / ln(144) = 0.463 of the span, so Ib runs from a ten
 
 A PMOS diode and its chain are a few megohms, so the user's divider loads the span. **The divider across span_lo and span_hi must be at least 200 Mohm** (record `divider_min`). It then draws about 1 nA, a thirteenth of the current that each end's chain carries. The span shrinks by 5 % and the tap of the sized fc moves by 0.6 mV, which puts Ib 1.4 % high. The span is sized with that divider connected, and every bench that uses tune connects it. At 100 Mohm the span shrinks by 10 % and fast_hot_bcs loses its margin at span_lo. Dividers up to 2 Gohm were simulated, and above some 10 Gohm the gate leakage of the tune side moves the tap.
 
+**The user also connects at least 1 pF from tune to vss**, which a pad gives. The tuning source's loop (MA, the tail, Mf driven from the tune-side drain, C1 on that drain) closes through the divider's resistance at tune. With no capacitance there, its phase margin is small, and under mismatch the tuning source can oscillate, which moves Ib and fc with it. The project's benches connect no capacitance to tune.
+
 ## Operating point
 
 ngspice does not find this operating point by Newton iteration with gmin and source stepping at every corner. The benches therefore take each operating point as the end of an 80 ms transient from all nodes at zero (`optran 0 0 0 20u 80m 0`). The 20 us step holds at every corner and crossing, where 50 us and 100 us each failed somewhere. The span_lo point needs most of the 80 ms, because its tuned nodes charge the Q-path gates at a tenth of Ib.

@@ -77,7 +77,7 @@ The ac bench prints the peak of |Iout/Iin|, Q from the half-power points and the
 | sf | 944.1 | 1004.7 | -6.0 % | 3.78 | 4.01 | -5.7 % | -0.2 |
 | fs | 935.0 | 995.3 | -6.1 % | 3.76 | 3.99 | -5.8 % | -0.3 |
 
-fc_error and q hold at every corner. Over 40 mismatch samples at tt, fc has a sigma of 1.27 % and Q of 5.3 %, and every sample lies within -8.4 % to -2.8 % of the predicted fc (rows fc_spread, q_spread and fc_band, same run). Before this design Q was 2.90 to 3.18, 23 to 26 % under the prediction, with 1.8 to 3.4 dB of loss at the peak.
+fc_error and q hold at every corner. Over 40 mismatch samples at tt, fc has a sigma of 1.27 % and Q of 5.3 %, and every sample lies within -8.4 % to -2.8 % of the predicted fc (rows fc_spread, q_spread and fc_band, same run). These runs feed wl_channel from ideal bias currents. wl_top with its own generator fails fc_spread and fc_band: the sinks of the span and tap chains move tune against the tap, and Ib follows (signoff/pending). Before this design Q was 2.90 to 3.18, 23 to 26 % under the prediction, with 1.8 to 3.4 dB of loss at the peak.
 
 The class_a bench drives 1.2 times the 30 nA target peak at the channel's peak. It prints the least input, output and lossless state current of each section over the last 20 ms, with the lossless state taken as Ix = Iout Ib / Iy. The sizing counts the loop phase in the lossy integrator's DC gain, so Ix sits at Iin - (1/Q + phi) IDC. From `signoff sim signoff/channel.toml class_a --schematic` on 2026-12-21:
 

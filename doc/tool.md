@@ -120,7 +120,7 @@ The 2/2 um diode leaves 72 mV of follower Vsd at span_lo at fast_hot_3v0 and fas
 
 Mismatch comes from the kit's library (sg13g2_moshv_mismatch.lib), with 7 mV um and 0.5 % um for hv NMOS and 4.5 mV um and 0.4 % um for hv PMOS. A device's current sigma is sqrt((A_VT / n Vt)^2 + A_beta^2) / sqrt(W L).
 
-- sigma(fc)/fc adds the loop devices, the Ib sinks and the reference and tuning pairs, which are taken at 100 um2 until wl_bias is drawn. It comes to 2.96 % against the 5 % row, and a sizing over that row is refused.
+- sigma(fc)/fc adds the loop devices, the Ib sinks and the reference and tuning pairs, which it takes at 100 um2 each and does not read from wl_bias. It comes to 2.96 % against the 5 % row, and a sizing over that row is refused. The estimate leaves out the span and tap chains and their sinks, which set Ib in wl_top; wl_top's schematic fails the row (signoff/pending).
 - sigma(Q)/Q of section 1 is Q1 sqrt 2 times the error of a capacitor node's source against its sink, 9.2 %.
 
 ## Predictions

@@ -7,12 +7,12 @@ wl_top is wl_bias (doc/bias.md) and wl_channel (doc/channel.md) with the pins of
 | iin | the channel's input |
 | iout | the channel's output, section 2's output device |
 | span_lo, span_hi | the ends of the tuning span, across which the user connects a divider of at least 200 Mohm |
-| tune | the tuning input, taken from the user's divider |
+| tune | the tuning input, taken from the user's divider, with at least 1 pF from tune to vss, which a pad gives; without it the tuning source's loop closes through the divider's resistance and can oscillate (doc/bias.md) |
 | vdd, vss | supplies |
 
 ## Benches
 
-Four benches run wl_top at the five corners of the specification. Each has the user's divider of 200 Mohm across span_lo and span_hi, with tune on the divider's tap and no ideal source on the span's ends.
+Four benches run wl_top at the five corners of the specification. Each has the user's divider of 200 Mohm across span_lo and span_hi, with tune on the divider's tap and no ideal source on the span's ends. No bench puts capacitance on tune.
 
 | bench | deck | prints | rows |
 |---|---|---|---|
